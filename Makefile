@@ -1,0 +1,59 @@
+# baispreadclock build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist venv pytest test loop signoff clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlist
+
+# netlist leaf schematics
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# python environment
+venv: $(PY)
+
+$(PY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $(PY)
+
+# unit tests of the measurements, model and logic
+pytest: venv netlist
+	PYTHONPATH=python $(PY) -m pytest tests -q
+
+# sign-off of every configuration, then the open items
+signoff: venv netlist
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# closed loop at typical, with its lock transient plot
+loop: venv netlist
+	signoff sim signoff/baispreadclock.toml loop --corner tt
+	$(PY) benches/lock_plot.py build/signoff/baispreadclock.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# what CI runs
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+// Reset testbench
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  logic        clk_div = 1'b0;
+  logic        clk_ref = 1'b0;
+  logic        pclk = 1'b0;
+  logic        rst_n;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic        en = 1'b0;
+  logic        sign = 1'b0;
+  logic        clk_div_on = 1'b0;
+
+  logic [15:0] prdata;
+  logic        bias_pd, cp_hold, cp_preset, pfd_guard, out_en;
+  logic [4:0]  band;
+  logic [3:0]  p;
+  logic [7:0]  code;
+  logic        lock, lol, lor, cal_fail;
+  logic [41:0] outputs;
+  int          sequencer_errors = 0;
+
+  spreadclock_ctrl dut (.*);
+
+  assign outputs = {prdata, bias_pd, cp_hold, cp_preset, pfd_guard, out_en,
+                    band, p, code, lock, lol, lor, cal_fail};
+
+  // Run clk_ref and pclk, and clk_div only when switched on
+  always #4 clk_ref = ~clk_ref;
+  always #5 pclk = ~pclk;
+
+  always begin
+    wait (clk_div_on);
+    clk_div = 1'b1;
+    #2 clk_div = 1'b0;
+    #6;
+  end
+
+  // Count unknown output bits
+  task automatic check_known(input string name);
+    int unknown = 0;
+    for (int i = 0; i < $bits(outputs); i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
+    $display("unknown %s %0d", name, unknown);
+  endtask
+
+  task automatic expect_bit(input string name, input logic value, input logic wanted);
+    if (value !== wanted) begin
+      sequencer_errors++;
+      $display("sequencer %s is %b, expected %b", name, value, wanted);
+    end
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
+    @(posedge pclk);
+    psel  <= 1'b1;
+    paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(negedge pclk);
+    data = prdata;
+    check_known($sformatf("apb_read_%02h", address));
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  logic [15:0] status;
+
+  initial begin
+    // Assert reset from an undriven pin, with clk_div stopped
+    #1 rst_n = 1'b0;
+    #50 check_known("in_reset");
+
+    // Release reset and check again
+    rst_n = 1'b1;
+    #200 check_known("after_reset");
+    expect_bit("bias_pd in idle", bias_pd, 1'b1);
+    expect_bit("out_en in idle", out_en, 1'b0);
+
+    // Raise en, clk_div still stopped
+    en = 1'b1;
+    #200 check_known("after_en");
+    expect_bit("bias_pd after en", bias_pd, 1'b0);
+    expect_bit("cp_hold after en", cp_hold, 1'b0);
+    expect_bit("cp_preset after en", cp_preset, 1'b0);
+    expect_bit("pfd_guard after en", pfd_guard, 1'b0);
+    expect_bit("out_en after en", out_en, 1'b1);
+    apb_read(6'h0A, status);
+    expect_bit("running status", status[4], 1'b1);
+
+    // Start clk_div and let the modulator run
+    clk_div_on = 1'b1;
+    #400 check_known("clk_div_running");
+    apb_read(6'h00, status);
+
+    // Drop en and return to idle
+    en = 1'b0;
+    #200 check_known("after_disable");
+    expect_bit("bias_pd after disable", bias_pd, 1'b1);
+    expect_bit("out_en after disable", out_en, 1'b0);
+
+    $display("sequencer_errors %0d", sequencer_errors);
+    $display("reset_tb done");
+    $finish;
+  end
+
+endmodule

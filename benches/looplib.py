@@ -1,0 +1,167 @@
+"""Closed-loop bench helpers"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+@dataclass
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    coil_q: float
+    seed: int = 1
+    extra: dict = field(default_factory=dict)
+
+
+def corner_from_environment():
+    """Read the corner from the signoff variables, failing where one is missing."""
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+              "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing signoff variables: {' '.join(missing)}")
+    corner = Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        workdir=Path(os.environ["SIGNOFF_DIR"]),
+        coil_q=float(os.environ.get("SIGNOFF_COIL_Q", "10")),
+        seed=int(os.environ.get("SIGNOFF_SEED") or 1),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SystemExit(f"missing signoff file {path}")
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(corner.workdir)
+    return corner
+
+
+def write_spiceinit(folder):
+    """Write the ngspice start-up file that loads the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def subcircuits(text):
+    """Split SPICE text into its subcircuit definitions by name, with the rest under ''."""
+    blocks = {"": []}
+    name = ""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            blocks[name] = []
+        blocks[name].append(line)
+        if words and words[0].lower() == ".ends":
+            name = ""
+    return blocks
+
+
+def deck_head(corner, title, levels=(), behavioural=()):
+    """Return the first lines of a deck: title, corner models, cells and levels.
+
+    Blocks named in behavioural are taken from the behavioural models in
+    benches/behavioural instead of the transistor cells.
+    """
+    netlist = corner.netlist
+    lines = [title, f".include {corner.header}"]
+    if behavioural:
+        cells = subcircuits(netlist.read_text())
+        models = subcircuits((ROOT / "benches/behavioural/blocks.spice").read_text())
+        missing = [name for name in behavioural if name not in models]
+        if missing:
+            raise SystemExit(f"no behavioural model of {' '.join(missing)}")
+        kept = [cells[name] for name in cells if name and name not in behavioural]
+        kept += [models[name] for name in behavioural]
+        netlist = corner.workdir / ("cells_" + "_".join(sorted(behavioural)) + ".spice")
+        netlist.write_text("\n".join(line for block in kept for line in block) + "\n")
+        lines.append(f"* behavioural: {' '.join(behavioural)}")
+    lines += [f".include {netlist}", f".include {STDCELLS}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
+    return lines
+
+
+@dataclass
+class Run:
+    """What one ngspice run left behind."""
+
+    log: str
+    cpu_s: float
+    steps: int
+    reversals: int = 0
+
+
+def run_ngspice(corner, name, lines, limit_s=3600):
+    """Write and run one deck in the corner's folder; fail on any ngspice error."""
+    deck = corner.workdir / f"{name}.sp"
+    log = corner.workdir / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    print(f"loop: running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                                stdout=stream, stderr=subprocess.STDOUT, timeout=limit_s)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
+    # The co-simulation reports each step that ngspice takes back after Icarus
+    # has moved on. Only signals with a VCO period of slack or more cross it,
+    # so these lines are counted, not failed.
+    reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", text))
+    fatal = [line for line in text.splitlines()
+             if re.search(r"\b(error|Error|ERROR)\b", line) and "measure" not in line
+             and "Icarus Shim VPI" not in line]
+    if fatal:
+        raise SystemExit(f"ngspice reported errors on {name}: {fatal[0]} (see {log})")
+    match = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    steps = int(match.group(1)) if match else 0
+    print(f"loop: {name} took {cpu:.1f} s of CPU ({time.time() - start:.1f} s), "
+          f"{steps} time points, {reversals} steps taken back under co-simulation", flush=True)
+    return Run(text, cpu, steps, reversals)
+
+
+def measured(log, name):
+    """Return a value that the deck printed as 'name = value'; fail if it is absent."""
+    match = None
+    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M):
+        pass
+    if match is None:
+        raise SystemExit(f"the deck printed no value for {name}")
+    return float(match.group(1))
+
+
+def buffered(inputs, outputs, supply="vdd", ground="0", cell="sg13g2_buf_1", prefix="xb"):
+    """Return kit buffer instances from each input net to its output net (output first)."""
+    return [f"{prefix}{index} {out} {net} {supply} {ground} {cell}"
+            for index, (net, out) in enumerate(zip(inputs, outputs))]
+
+
+def bits(value, width):
+    """Return the bits of value, MSB first."""
+    return [(value >> (width - 1 - index)) & 1 for index in range(width)]

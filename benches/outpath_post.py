@@ -1,0 +1,108 @@
+"""Output path figures"""
+import os
+import sys
+
+import numpy as np
+
+
+def load(path):
+    with open(path) as f:
+        names = f.readline().split()
+        rows = np.loadtxt(f, ndmin=2)
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: expected {len(names)} columns of data")
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def crossings(t, v, level):
+    """Return interpolated times where v crosses level, and +1 or -1 for the direction."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    times = t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+    return times, np.where(above[idx + 1], 1, -1)
+
+
+def min_phase(t, v, level):
+    """Shortest high or low phase between two crossings of level."""
+    times, _ = crossings(t, v, level)
+    if len(times) < 3:
+        raise ValueError("fewer than three crossings, so no whole phase")
+    return float(np.min(np.diff(times)))
+
+
+def duty(t, v, level, start, stop):
+    """Mean duty cycle over the whole periods between start and stop."""
+    times, sense = crossings(t, v, level)
+    keep = (times >= start) & (times <= stop)
+    times, sense = times[keep], sense[keep]
+    rises = np.nonzero(sense > 0)[0]
+    if len(rises) < 3:
+        raise ValueError("fewer than three rising edges in the window")
+    first, last = rises[0], rises[-1]
+    high = np.sum(times[first + 1:last + 1:2] - times[first:last:2])
+    return float(high / (times[last] - times[first])), times[first], times[last]
+
+
+def mean_power(t, current, volts, start, stop):
+    """Average supply power over [start, stop], from a source current (negative when sourcing)."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no samples in the power window")
+    power = -current[keep] * volts[keep]
+    time = t[keep]
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time))
+    return float(energy / (time[-1] - time[0]))
+
+
+def longest_high(t, v, level):
+    """Start and stop of the longest interval where v stays above level."""
+    times, sense = crossings(t, v, level)
+    best = None
+    for i in range(len(times) - 1):
+        if sense[i] > 0 and sense[i + 1] < 0:
+            span = (times[i], times[i + 1])
+            if best is None or span[1] - span[0] > best[1] - best[0]:
+                best = span
+    if best is None:
+        raise ValueError("the enable never goes high and low again")
+    return best
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "outpath.dat")
+    print(f"outpath_post: reading {path}")
+    data = load(path)
+    t = data["time"]
+    clk_out = data["v(clk_out)"]
+    vdd = float(np.median(data["v(vdd_out)"]))
+    half = 0.5 * vdd
+
+    # whole run
+    shortest = min_phase(t, clk_out, half)
+    print(f"outpath_post: {len(crossings(t, clk_out, half)[0])} output edges")
+    swing_edges, _ = crossings(t, data["v(tank_p)"] - data["v(tank_n)"], 0.2)
+    reset_edges, _ = crossings(t, data["v(rst)"], half)
+    if len(swing_edges) and len(reset_edges):
+        print(f"outpath_post: tank swing above 0.2 V from {swing_edges[0] * 1e9:.2f} ns, "
+              f"reset falls at {reset_edges[0] * 1e9:.2f} ns")
+
+    # steady window inside the long enable, clear of the gate's own latency
+    enable_on, enable_off = longest_high(t, data["v(en)"], half)
+    start, stop = enable_on + 3e-9, enable_off
+    print(f"outpath_post: steady window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    ratio, first, last = duty(t, clk_out, half, start, stop)
+    power = mean_power(t, data["i(vdd_out)"], data["v(vdd_out)"], first, last)
+
+    print(f"min_phase_ps = {shortest * 1e12:.2f}")
+    print(f"duty_pct = {ratio * 100:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as err:
+        print(f"outpath_post: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and arithmetic before circuits
+existed. Each failing case found is listed with its severity, the fix that
+went into the design (or the reason for none) and the test or run that covers
+it. Where that test belongs to a part not built yet, the row says so, and the
+part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1. At the slow corner a 50 MHz/V VCO gives 13 MHz of band overlap, and
+       a SAR ending one band off puts the top of the spread outside the pump's
+       0.30 to 0.84 V range, so cycles slip at every turning point.
+     - High
+     - Kvco 75 to 95 MHz/V over 0.3 V to vdd - 0.3 V at every corner. The
+       search ends with a 1024-cycle refinement between two bands.
+     - ``vco`` bench at tt, slow and fast (rows vco_low, vco_high,
+       vco_overlap, with Kvco and band step printed). The model case with the
+       target at 0.1, 0.5 and 0.9 of a band step is not built yet (the model
+       and the band search are pending).
+   * - DR2. Counting reference toggles sampled by clk_div misses one edge in
+       every period that holds two, so each search step reads fast and the
+       search ends on the lowest band.
+     - High
+     - A free-running 4-bit Gray counter on clk_ref, sampled into clk_div;
+       the window count is the difference of two samples.
+     - Logic bench with the model VCO at 0.94 to 1.06 of the target. Not
+       built yet: the band search and the logic bench are pending.
+   * - DR3. "One clk_div period without a reference toggle" fires whenever
+       the clocks differ, so loss of reference trips during search and
+       relock and freezes the sequencer.
+     - High
+     - Before lock, the Gray count standing still for 4 clk_div periods.
+       From lock on, the first empty period holds the pump and the second
+       raises lor. One empty period followed by a toggle is a slip.
+     - Logic bench cases at 16 phases and ±1 %, ±6 %, reference stopped and
+       returned, forced slip. Not built yet (pending with the detector).
+   * - DR4. When the reference stops, dn stays high until the logic holds
+       the pump, and 1.6 pC on C2 moves the frequency 0.7 to 1.3 %.
+     - High
+     - A pulse-width watchdog in the PFD, armed by pfd_guard, tri-states the
+       pump 1 ns after up or dn rose.
+     - ``pump`` bench with the reference edge missing at two divider phases
+       (dn width and vtune step). The model's holdover row at slow is not
+       built yet.
+   * - DR5. With bias_pd high there is no clk_div, so a sequencer on clk_div
+       never sees en.
+     - High
+     - The en synchroniser, bias enable and start timer run on clk_ref; the
+       clk_div domain leaves reset only after 16 clk_div edges.
+     - ``reset`` bench (Icarus, clk_div stopped): no unknown output, and the
+       sequencer leaves idle on en. The logic bench case with irregular
+       start-up edges is not built yet.
+   * - DR6. Coding the residue r2 instead of the edge error
+       E[n] = r2[n-1] - r2[n], or changing the code under the edges, leaves
+       residuals worse than no DTC.
+     - High
+     - code = 128 + g·E[n], with the modulator and code registers on the
+       falling edge of clk_div.
+     - Unit test of the logic at word 25.5 and at random words against the
+       closed form (``tests/test_mash.py``). The loop bench's ten-cycle
+       transistor run prints the PFD error edge by edge; the comparison with
+       the DTC bench's table at ff is not built yet.
+   * - DR7. An 8-bit code without shaping makes in-band tones up to
+       -33.5 dBc, and 4 ps of cubic INL alone gives -39.9 dBc.
+     - High
+     - First-order error-feedback rounding on the code's fraction bits;
+       cubic INL budget of 2 ps peak for the pair; cubic predistortion as a
+       register mode.
+     - Closed-form tests of the spur model (``tests/test_spur.py``);
+       ``dtc`` bench spur from the measured INL. The model's frac_spur sweep
+       at every corner is not built yet.
+   * - DR8. A constant-gm pump current makes Icp·R1 follow 1/(µR), so the
+       crossover leaves 1.05 to 1.95 MHz at slow and fast.
+     - High
+     - The pump current is a fraction of vdd across an rppd resistor matched
+       to R1, so Icp·R1 holds within ±7 %.
+     - ``pump`` bench prints Icp·R1 against its typical value from -40 to
+       125 °C. The model's bandwidth and phase margin rows are not built yet.
+   * - DR9. The whole transistor loop may take 27 to 53 minutes a corner.
+     - Medium
+     - The loop bench settles with a behavioural oscillator and divider
+       fitted at the corner, then runs ten reference cycles on transistors
+       alone from lock, as the specification allows.
+     - The loop bench prints its time points and CPU seconds for both runs.

@@ -1,0 +1,57 @@
+// DTC code with error feedback
+`timescale 1ns / 1ps
+
+module spreadclock_dtc_code (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic [15:0]        gain,
+  input  logic signed [16:0] edge_error,
+  output logic [7:0]         code
+);
+
+  localparam logic signed [18:0] MIDSCALE = 19'sd32768;
+
+  logic signed [33:0] product;
+  logic signed [17:0] scaled;
+  logic signed [18:0] level;
+  logic signed [10:0] level_whole;
+  logic [7:0]         residue;
+  logic [7:0]         code_next;
+
+  // Scale the edge error by the gain, keep 8 fraction bits
+  assign product = $signed({1'b0, gain}) * edge_error;
+
+  // Add the midscale code and the last rounding residue
+  assign level = MIDSCALE + 19'(scaled) + $signed({11'b0, residue});
+
+  // Clip to the code range
+  assign level_whole = level[18:8];
+
+  always_comb begin
+    if (level_whole < 0)
+      code_next = 8'd0;
+    else if (level_whole > 11'sd255)
+      code_next = 8'd255;
+    else
+      code_next = 8'(level_whole);
+  end
+
+  // Register the product, then the rounded code one edge later
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      scaled  <= '0;
+      code    <= 8'd128;
+      residue <= '0;
+    end else if (enable) begin
+      scaled  <= 18'(product >>> 16);
+      code    <= code_next;
+      residue <= level[7:0];
+    end else begin
+      scaled  <= '0;
+      code    <= 8'd128;
+      residue <= '0;
+    end
+  end
+
+endmodule

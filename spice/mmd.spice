@@ -1,0 +1,24 @@
+** Multi-modulus divider
+
+.subckt mmd vdd vss inp inn p3 p2 p1 p0 ib div_out
+
+* first cell on the buffered VCO
+xcml vdd vss inp inn mod1 p0 ib cml_p cml_n request div23_cml
+
+* The converter inputs are crossed, so cell 1 counts falling edges of the first
+* cell. Its modulus output then has two input periods to reach the first cell.
+xconv vdd vss cml_n cml_p clk1 cml2cmos
+
+* TSPC cells, the last with its modulus input held high
+xcell1 vdd vss clk1 mod2 p1 clk2 mod1 div23_tspc
+xcell2 vdd vss clk2 mod3 p2 clk3 mod2 div23_tspc
+xcell3 vdd vss clk3 vdd p3 last mod3 div23_tspc
+
+* output drive
+* The last cell's out is the complement of its state, so one inversion gives
+* div_out high for exactly 8 input periods.
+xinv last_n last vdd vss sg13g2_inv_1
+xbuf div_out last_n vdd vss sg13g2_buf_4
+xcp_div div_out vss cparasitic C=10f
+
+.ends mmd
