@@ -26,11 +26,11 @@ xload_bufo ib_bufo ib_bufo load_bufo load_bufo sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 set num_threads=1
 tran 50p 1.02u 0 1n
 
-* power-down current
+* Measure the power-down current
 meas tran ipd_core avg i(vdd) from=5n to=18n
 meas tran ipd_load avg i(vdd_load) from=5n to=18n
 
-* settled currents and power
+* Measure the settled currents and power
 meas tran i_vco avg i(vm_vco) from=0.9u to=1u
 meas tran i_div avg i(vm_div) from=0.9u to=1u
 meas tran i_bufd avg i(vm_bufd) from=0.9u to=1u
@@ -40,7 +40,7 @@ meas tran iload avg i(vdd_load) from=0.9u to=1u
 let supply = v(vdd)[0]
 wrdata bias_start.txt v(pd) i(vm_vco) i(vm_div) i(vm_bufd) i(vm_bufo)
 
-* figures
+* Report the output furthest from 50 uA
 compose outputs values i_vco i_div i_bufd i_bufo
 let deviation = abs(outputs - 50u)
 let worst = 0

@@ -1,6 +1,6 @@
 ** Divider chain at rising input frequency, ratios 24 to 27
 
-.param fin=3.2e9
+.param fin=3.4e9
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/mmd.spice
 
@@ -93,8 +93,8 @@ foreach f 3.4e9 3.8e9 4.2e9
   let tmax = tin/50
   save v(div_out) v(src_p) v(src_n) i(vmmd) v(p3) v(p2) v(p1) v(p0)
 
-  * Start from zero without an operating point. The balanced CML latches and the
-  * dynamic TSPC nodes leave the operating point unsolved at some corners.
+  * Start from zero without an operating point, because the operating point does not
+  * converge with the XSPICE bridges in this deck. The first edges after 6 ns are used.
   tran $&tmax $&tstop 0 $&tmax uic
 
   * stop the sweep once 12 periods no longer add up to 306 input cycles

@@ -2,7 +2,6 @@
 
 import csv
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,7 +131,9 @@ def figures(table):
         raise ValueError(f"differential range {span:.3e} s is not positive")
     step = span / (CODES - 1)
 
-    # Fit a straight line, then a cubic, about the centre code
+    # Fit a straight line, then a cubic, about the centre code.
+    # The cubic figure is the peak of the u^3 term once the line through
+    # its end points is taken out, over the whole code range.
     centred = (codes - 128) / 128
     linear = np.polyval(np.polyfit(centred, differential, 1), centred)
     cubic = np.polyfit(centred, differential, 3)

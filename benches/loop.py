@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from looplib import ROOT, bits, buffered, corner_from_environment, deck_head, measured, run_ngspice
+from looplib import SOLVER, ROOT, bits, buffered, corner_from_environment, deck_head, measured, run_ngspice
 from spreadclock import counting, edges, pfd, waveform
 
 F_REF = 125e6
@@ -15,6 +15,7 @@ T_REF = 1 / F_REF
 WORD = 25.6
 FRACTION = round((WORD - 25) * (1 << 24))
 P_INTEGER = 9
+RATIO_LEAD = 0
 LOCK_WINDOW = 16
 TARGET_ERROR = 600e-12
 SETTLING_CYCLES = 160
@@ -70,7 +71,7 @@ def vco_point(corner, band, vtune, name):
               "xw1 tank_p 0 cparasitic C=10f", "xw2 tank_n 0 cparasitic C=10f",
               f".ic v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
               ".tran 5p 22n",
-              ".options method=trap",
+              SOLVER,
               ".control", "run",
               "let tank = v(tank_p) - v(tank_n)",
               "meas tran t1 when tank=0 rise=30",
@@ -133,7 +134,7 @@ def characterise_dtc(corner):
     lines += ["xpair vdd 0 ref_in div_in " + " ".join(CODE) + " ref_out div_out dtc_pair",
               "xlr1 lr1 ref_out vdd vdd 0 sg13g2_nand2_1", "xlr2 lr2 ref_out vdd vdd 0 sg13g2_nand2_1",
               "xld1 ld1 div_out vdd vdd 0 sg13g2_nand2_1", "xld2 ld2 div_out vdd vdd 0 sg13g2_nand2_1",
-              f".tran 5p {len(codes) * T_REF + 2e-9:.4e}", ".options method=trap",
+              f".tran 5p {len(codes) * T_REF + 2e-9:.4e}", SOLVER,
               ".control", "run"]
     for step in range(len(codes)):
         lines += [f"meas tran r{step} when v(ref_out)={vdd / 2} rise={step + 1}",
@@ -168,7 +169,8 @@ def compile_logic(corner, top, sources, parameters):
 
 def logic_presets(gain, band):
     """Return the register presets of the loop benches."""
-    return {"RESET_FRAC": f"24'd{FRACTION}", "RESET_GAIN": f"16'd{gain}", "RESET_BAND": f"5'd{band}"}
+    return {"RESET_FRAC": f"24'd{FRACTION}", "RESET_GAIN": f"16'd{gain}", "RESET_BAND": f"5'd{band}",
+            "RATIO_LEAD": str(RATIO_LEAD)}
 
 
 def bridges(corner):
@@ -273,7 +275,7 @@ def settling_deck(corner, fit, vvp, ref_delay, stop):
     lines += ["xdet vdd 0 ref_in div_in " + " ".join(net + "_b" for net in CODE)
               + " cp_hold_b cp_preset_b pfd_guard_b vtune sign pll_detector"]
     lines += [f".ic v(vtune)={fit['vlock']:.4f} v(xdet.xlpf.mid)={fit['vlock']:.4f}",
-              f".tran 100p {stop:.5e}", ".options method=trap",
+              f".tran 100p {stop:.5e}", SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l)",
               ".endc", ".end"]
@@ -339,7 +341,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
               f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f}"
               f" v(xtop.xcore.xosc.tank_p)={0.42 * vdd + 0.05:.3f}"
               f" v(xtop.xcore.xosc.tank_n)={0.42 * vdd - 0.05:.3f}",
-              f".tran 5p {stop:.5e}", ".options method=trap",
+              f".tran 5p {stop:.5e}", SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata transistor.txt v(xtop.xcore.xdet.ref_d) v(xtop.xcore.xdet.div_d) v(vtune) "
               "v(xtop.xcore.xosc.tank_p,xtop.xcore.xosc.tank_n) v(div_in) "

@@ -8,7 +8,8 @@ PFD transfer, reset pulse and watchdog
 vdut vdd_pfd 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
-* reference through 50 ohm and a kit buffer; missing drops its second and third edges
+* reference through 50 ohm and the reference buffer
+* Setting missing drops the second and third reference edges.
 vref ref_src 0 PWL(0 0 {ref_at} 0 {ref_at+50p} {vdd} {ref_at+4n} {vdd} {ref_at+4n+50p} 0
 + {ref_at+period} 0 {ref_at+period+50p} {vdd*(1-missing)} {ref_at+period+4n} {vdd*(1-missing)} {ref_at+period+4n+50p} 0
 + {ref_at+2*period} 0 {ref_at+2*period+50p} {vdd*(1-missing)} {ref_at+2*period+4n} {vdd*(1-missing)} {ref_at+2*period+4n+50p} 0
@@ -16,11 +17,12 @@ vref ref_src 0 PWL(0 0 {ref_at} 0 {ref_at+50p} {vdd} {ref_at+4n} {vdd} {ref_at+4
 rref ref_src ref_pad 50
 xrefbuf vdd_aux 0 ref_pad ref refbuf
 
-* divider edge late by error
+* divider edge, late by error
 vdiv div_src 0 PULSE(0 {vdd} {ref_at+error} 50p 50p 3.95n {period})
 rdiv div_src div_pad 50
 xdivbuf vdd_aux 0 div_pad div refbuf
 
+* guard through a kit buffer
 vguard guard_src 0 {guard_level*vdd}
 xguard guard guard_src vdd_aux 0 sg13g2_buf_1
 

@@ -60,7 +60,7 @@ set vhi = "$&vhi"
 set half = "$&half"
 set r1 = "$&r1"
 
-* up source alone
+* Sweep the up source alone
 alter vup_dc dc = $supply
 dc vt 0 $supply 0.01
 let iup = i(vt)
@@ -72,7 +72,7 @@ set iup_mid = "$&iup_mid"
 set iup_hi = "$&iup_hi"
 wrdata pump_up.txt iup
 
-* dn source alone
+* Sweep the dn source alone
 alter vup_dc dc = 0
 alter vdn_dc dc = $supply
 dc vt 0 $supply 0.01
@@ -85,7 +85,7 @@ set idn_mid = "$&idn_mid"
 set idn_hi = "$&idn_hi"
 wrdata pump_dn.txt idn
 
-* hold with each input state, both ends of the range
+* Hold in each input state at both ends of the range
 alter vhold_dc dc = $supply
 dc vt 0.3 $vhi 0.3
 let leak = vecmax(abs(i(vt)))
@@ -103,7 +103,7 @@ dc vt 0.3 $vhi 0.3
 let leak = vecmax(abs(i(vt)))
 set leak_idle = "$&leak"
 
-* preset divider as a Thevenin source
+* Read the preset divider as a Thevenin source
 alter vpre_dc dc = $supply
 dc vt 0.3 $vhi 0.3
 let ipre = i(vt)
@@ -115,7 +115,7 @@ set vpre = "$&vpre"
 alter vpre_dc dc = 0
 alter vhold_dc dc = 0
 
-* missing reference edge with the divider 0.1 ns early, then 0.1 ns late
+* Drop a reference edge with the divider 0.1 ns early, then 0.1 ns late
 alterparam missing = 1
 alterparam error = -0.1n
 reset
@@ -140,7 +140,7 @@ let step = vt_before - vt_min
 set width_late = "$&width"
 set step_late = "$&step"
 
-* on time: power over two cycles and the net charge a cycle
+* Measure power and net charge over two cycles on time
 alterparam missing = 0
 alterparam error = 0
 reset
@@ -148,7 +148,7 @@ tran 2p 26n 0 10p
 meas tran isupply avg i(vdd_tr) from=9.5n to=25.5n
 meas tran charge integ i(vmeter) from=9.5n to=25.5n
 
-* figures
+* Report the figures
 let icp = ($iup_mid + $idn_mid) / 2
 compose mism values abs($iup_lo - $idn_lo) / ($iup_lo + $idn_lo) abs($iup_mid - $idn_mid) / ($iup_mid + $idn_mid) abs($iup_hi - $idn_hi) / ($iup_hi + $idn_hi)
 compose leaks values $leak_idle $leak_up $leak_dn $leak_both

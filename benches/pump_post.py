@@ -76,6 +76,7 @@ def main():
     low, high = output_range(up, dn)
     print(f"range_lo_v = {low:.4f}")
     print(f"range_hi_v = {high:.4f}")
+    print(f"range_hi_headroom_v = {up[0][-1] - high:.4f}")
 
 
 if __name__ == "__main__":

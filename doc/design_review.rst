@@ -93,3 +93,52 @@ First review
        fitted at the corner, then runs ten reference cycles on transistors
        alone from lock, as the specification allows.
      - The loop bench prints its time points and CPU seconds for both runs.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The band is chosen once, and the die then warms from -40 to 125 °C
+       while locked. Coil Q falling from 13 to 7.5 was estimated to lower the
+       tank by 19 MHz and run vtune out of range.
+     - Medium
+     - None yet. A hand run of the VCO schematic (tt models, 1.14 V, vtune
+       0.57 V, -40 °C with Q 13 against 125 °C with Q 7.5) moved the
+       frequency by -3.3 to -4.8 MHz at bands 14 to 18, about 0.05 V of
+       vtune, far less than the estimate, because the tank's loss enters the
+       frequency only through the small 1/Q² term.
+     - A bench that holds the band chosen at one end of the range and checks
+       vtune at the other is not built yet (pending).
+   * - en falls while locked; the bias collapses before the output gate has
+       closed, so runts leave.
+     - High
+     - A disable sequence in the logic: out_en falls first, bias_pd rises
+       only after the gate has closed. Not built yet.
+     - The ``outpath`` bench disables the gate with en first and cuts the
+       bias 3 ns later. The logic's disable sequence is pending.
+   * - en falls while the reference is missing; the en synchroniser on
+       clk_ref never sees it, and at start no status is reported.
+     - High
+     - Take the falling edge of en through clk_div while the VCO runs, and
+       report a missing reference on pclk. Not built yet.
+     - Logic bench case, pending with the sequencer.
+   * - The output gate's dynamic flip-flops lose their state while the VCO
+       is stopped, so start-up runts can pass.
+     - High
+     - The gate uses static flip-flops and a static latch, cleared while
+       its rst input is high. rst is driven by bias_pd, so the gate stays
+       cleared until the bias is up.
+     - ``outpath`` bench start-up case: gate nodes start high with rst high,
+       the VCO starts, rst falls.
+   * - frac_spur reads the schematic DTC's INL, not the extracted layout's.
+     - High
+     - The DTC pair layout gets its own analog configuration, and frac_spur
+       takes its INL from the extracted netlist.
+     - Pending with the layout and the model.

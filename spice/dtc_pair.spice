@@ -1,5 +1,9 @@
 * DTC pair
 
+* The kit inverters come from sg13g2_stdcell.spice, which the including deck reads.
+* Change the code only while both inputs are low and their ramps have fallen,
+* because a code change under a high ramp makes a false output edge.
+
 .subckt dtc_pair vdd vss ref_in div_in code7 code6 code5 code4 code3 code2 code1 code0 ref_out div_out
 
 * Reference path, code as given

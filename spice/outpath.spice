@@ -2,12 +2,12 @@
 
 .subckt outpath vdd vss tank_p tank_n ib en rst clk_out
 
-* buffer off the tank
+* buffer the tank
 xbuf vdd vss tank_p tank_n ib cml_p cml_n cml_buf
 xcp_cml_p cml_p vss cparasitic C=8f
 xcp_cml_n cml_n vss cparasitic C=8f
 
-* full-swing clock
+* convert to full swing
 xconv vdd vss cml_p cml_n clk cml2cmos
 
 * gate and drive

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Digital-to-time converter, one path} -600 -520 0 0 0.5 0.5 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=in}
@@ -33,25 +34,25 @@ C {lab_pin.sym} 20 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=edge}
 C {lab_pin.sym} 20 -170 0 0 {name=l23 lab=ramp}
 C {lab_pin.sym} 20 -200 0 0 {name=l24 lab=vdd}
-T {slope driver, sets the range, 380 ps a path at fast} 40 -220 0 0 0.2 0.2 {}
+T {slope driver, sets the range to about 400 ps a path at fast} 40 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l25 lab=ramp}
 C {lab_pin.sym} -20 -60 0 0 {name=l26 lab=edge}
 C {lab_pin.sym} 20 -30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 -60 0 0 {name=l28 lab=vss}
-T {pulls the ramp down fast so the code can move early} 40 -80 0 0 0.2 0.2 {}
+T {pulls the ramp down fast so the code may move soon after the falling input} 40 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=ramp}
 C {lab_pin.sym} 320 -170 0 0 {name=l31 lab=sharp}
 C {lab_pin.sym} 320 -200 0 0 {name=l32 lab=vdd}
-T {weak pMOS lowers the threshold, margin to code kicks} 340 -220 0 0 0.2 0.2 {}
+T {weak, puts the threshold near 0.45 V, below where the idle plates let go} 340 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M3N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 0 {name=l33 lab=sharp}
 C {lab_pin.sym} 280 -60 0 0 {name=l34 lab=ramp}
 C {lab_pin.sym} 320 -30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 -60 0 0 {name=l36 lab=vss}
-T {strong nMOS lowers the threshold} 340 -80 0 0 0.2 0.2 {}
+T {strong, low threshold} 340 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4P l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l38 lab=sharp}
@@ -63,27 +64,27 @@ C {lab_pin.sym} 620 -90 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 580 -60 0 0 {name=l42 lab=sharp}
 C {lab_pin.sym} 620 -30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 620 -60 0 0 {name=l44 lab=vss}
-T {output driver, drives PFD and sampler inputs} 640 -80 0 0 0.2 0.2 {}
+T {output driver, kit inv_1 size} 640 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1000 -180 0 0 {name=l45 lab=ramp}
 C {lab_pin.sym} 1000 -120 0 0 {name=l46 lab=vss}
-T {bank wire, about 40 um} 1020 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C7 model=cap_cmim w=1.2u l=1.2u m=128 spiceprefix=X}
+T {top-plate wiring of the bank, estimate} 1020 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C7[127:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l47 lab=ramp}
 C {lab_pin.sym} -300 230 0 0 {name=l48 lab=plate7}
-T {128 unit caps, 1.2 um square} -280 140 0 0 0.2 0.2 {}
+T {128 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} -280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 330 0 0 {name=M7S l=0.13u w=0.3u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 300 0 0 {name=l49 lab=plate7}
 C {lab_pin.sym} -340 330 0 0 {name=l50 lab=on7}
 C {lab_pin.sym} -300 360 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -300 330 0 0 {name=l52 lab=vss}
-T {128 unit switches, tau well below the ramp} -280 310 0 0 0.2 0.2 {}
+T {128 units, RC of about 10 ps, far below the ramp} -280 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 480 0 0 {name=M7T l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 450 0 0 {name=l53 lab=plate7}
 C {lab_pin.sym} -340 480 0 0 {name=l54 lab=off7}
 C {lab_pin.sym} -300 510 0 0 {name=l55 lab=ramp}
 C {lab_pin.sym} -300 480 0 0 {name=l56 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} -280 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} -280 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 760 0 0 {name=M7Q l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 730 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -340 760 0 0 {name=l58 lab=code7}
@@ -108,22 +109,22 @@ C {lab_pin.sym} -340 1160 0 0 {name=l70 lab=off7}
 C {lab_pin.sym} -300 1190 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} -300 1160 0 0 {name=l72 lab=vss}
 T {one unit per cap, holds the switch off} -280 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -40 200 0 0 {name=C6 model=cap_cmim w=1.2u l=1.2u m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -40 200 0 0 {name=C6[63:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} -40 170 0 0 {name=l73 lab=ramp}
 C {lab_pin.sym} -40 230 0 0 {name=l74 lab=plate6}
-T {64 unit caps, 1.2 um square} -20 140 0 0 0.2 0.2 {}
+T {64 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} -20 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 330 0 0 {name=M6S l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 300 0 0 {name=l75 lab=plate6}
 C {lab_pin.sym} -80 330 0 0 {name=l76 lab=on6}
 C {lab_pin.sym} -40 360 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} -40 330 0 0 {name=l78 lab=vss}
-T {64 unit switches, tau well below the ramp} -20 310 0 0 0.2 0.2 {}
+T {64 units, RC of about 10 ps, far below the ramp} -20 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 480 0 0 {name=M6T l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 450 0 0 {name=l79 lab=plate6}
 C {lab_pin.sym} -80 480 0 0 {name=l80 lab=off6}
 C {lab_pin.sym} -40 510 0 0 {name=l81 lab=ramp}
 C {lab_pin.sym} -40 480 0 0 {name=l82 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} -20 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} -20 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 760 0 0 {name=M6Q l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 730 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -80 760 0 0 {name=l84 lab=code6}
@@ -148,22 +149,22 @@ C {lab_pin.sym} -80 1160 0 0 {name=l96 lab=off6}
 C {lab_pin.sym} -40 1190 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} -40 1160 0 0 {name=l98 lab=vss}
 T {one unit per cap, holds the switch off} -20 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 200 0 0 {name=C5 model=cap_cmim w=1.2u l=1.2u m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 200 0 0 {name=C5[31:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l99 lab=ramp}
 C {lab_pin.sym} 220 230 0 0 {name=l100 lab=plate5}
-T {32 unit caps, 1.2 um square} 240 140 0 0 0.2 0.2 {}
+T {32 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 330 0 0 {name=M5S l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 300 0 0 {name=l101 lab=plate5}
 C {lab_pin.sym} 180 330 0 0 {name=l102 lab=on5}
 C {lab_pin.sym} 220 360 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 330 0 0 {name=l104 lab=vss}
-T {32 unit switches, tau well below the ramp} 240 310 0 0 0.2 0.2 {}
+T {32 units, RC of about 10 ps, far below the ramp} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=M5T l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l105 lab=plate5}
 C {lab_pin.sym} 180 480 0 0 {name=l106 lab=off5}
 C {lab_pin.sym} 220 510 0 0 {name=l107 lab=ramp}
 C {lab_pin.sym} 220 480 0 0 {name=l108 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 240 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 240 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=M5Q l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 730 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 180 760 0 0 {name=l110 lab=code5}
@@ -188,22 +189,22 @@ C {lab_pin.sym} 180 1160 0 0 {name=l122 lab=off5}
 C {lab_pin.sym} 220 1190 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 220 1160 0 0 {name=l124 lab=vss}
 T {one unit per cap, holds the switch off} 240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=C4 model=cap_cmim w=1.2u l=1.2u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=C4[15:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 170 0 0 {name=l125 lab=ramp}
 C {lab_pin.sym} 480 230 0 0 {name=l126 lab=plate4}
-T {16 unit caps, 1.2 um square} 500 140 0 0 0.2 0.2 {}
+T {16 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 500 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 330 0 0 {name=M4S l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l127 lab=plate4}
 C {lab_pin.sym} 440 330 0 0 {name=l128 lab=on4}
 C {lab_pin.sym} 480 360 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 480 330 0 0 {name=l130 lab=vss}
-T {16 unit switches, tau well below the ramp} 500 310 0 0 0.2 0.2 {}
+T {16 units, RC of about 10 ps, far below the ramp} 500 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 480 0 0 {name=M4T l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 450 0 0 {name=l131 lab=plate4}
 C {lab_pin.sym} 440 480 0 0 {name=l132 lab=off4}
 C {lab_pin.sym} 480 510 0 0 {name=l133 lab=ramp}
 C {lab_pin.sym} 480 480 0 0 {name=l134 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 500 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 500 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 760 0 0 {name=M4Q l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 730 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 440 760 0 0 {name=l136 lab=code4}
@@ -228,22 +229,22 @@ C {lab_pin.sym} 440 1160 0 0 {name=l148 lab=off4}
 C {lab_pin.sym} 480 1190 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 480 1160 0 0 {name=l150 lab=vss}
 T {one unit per cap, holds the switch off} 500 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=C3 model=cap_cmim w=1.2u l=1.2u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=C3[7:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 740 170 0 0 {name=l151 lab=ramp}
 C {lab_pin.sym} 740 230 0 0 {name=l152 lab=plate3}
-T {8 unit caps, 1.2 um square} 760 140 0 0 0.2 0.2 {}
+T {8 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 760 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 330 0 0 {name=M3S l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 300 0 0 {name=l153 lab=plate3}
 C {lab_pin.sym} 700 330 0 0 {name=l154 lab=on3}
 C {lab_pin.sym} 740 360 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 740 330 0 0 {name=l156 lab=vss}
-T {8 unit switches, tau well below the ramp} 760 310 0 0 0.2 0.2 {}
+T {8 units, RC of about 10 ps, far below the ramp} 760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=M3T l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 450 0 0 {name=l157 lab=plate3}
 C {lab_pin.sym} 700 480 0 0 {name=l158 lab=off3}
 C {lab_pin.sym} 740 510 0 0 {name=l159 lab=ramp}
 C {lab_pin.sym} 740 480 0 0 {name=l160 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 760 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 760 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 760 0 0 {name=M3Q l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 730 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 700 760 0 0 {name=l162 lab=code3}
@@ -268,22 +269,22 @@ C {lab_pin.sym} 700 1160 0 0 {name=l174 lab=off3}
 C {lab_pin.sym} 740 1190 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 740 1160 0 0 {name=l176 lab=vss}
 T {one unit per cap, holds the switch off} 760 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=1.2u l=1.2u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2[3:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l177 lab=ramp}
 C {lab_pin.sym} 1000 230 0 0 {name=l178 lab=plate2}
-T {4 unit caps, 1.2 um square} 1020 140 0 0 0.2 0.2 {}
+T {4 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 1020 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 330 0 0 {name=M2S l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 300 0 0 {name=l179 lab=plate2}
 C {lab_pin.sym} 960 330 0 0 {name=l180 lab=on2}
 C {lab_pin.sym} 1000 360 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1000 330 0 0 {name=l182 lab=vss}
-T {4 unit switches, tau well below the ramp} 1020 310 0 0 0.2 0.2 {}
+T {4 units, RC of about 10 ps, far below the ramp} 1020 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 480 0 0 {name=M2T l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 450 0 0 {name=l183 lab=plate2}
 C {lab_pin.sym} 960 480 0 0 {name=l184 lab=off2}
 C {lab_pin.sym} 1000 510 0 0 {name=l185 lab=ramp}
 C {lab_pin.sym} 1000 480 0 0 {name=l186 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 1020 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 1020 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 760 0 0 {name=M2Q l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 730 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 960 760 0 0 {name=l188 lab=code2}
@@ -308,22 +309,22 @@ C {lab_pin.sym} 960 1160 0 0 {name=l200 lab=off2}
 C {lab_pin.sym} 1000 1190 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1000 1160 0 0 {name=l202 lab=vss}
 T {one unit per cap, holds the switch off} 1020 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=C1 model=cap_cmim w=1.2u l=1.2u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=C1[1:0] model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l203 lab=ramp}
 C {lab_pin.sym} 1260 230 0 0 {name=l204 lab=plate1}
-T {2 unit caps, 1.2 um square} 1280 140 0 0 0.2 0.2 {}
+T {2 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 1280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 330 0 0 {name=M1S l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 300 0 0 {name=l205 lab=plate1}
 C {lab_pin.sym} 1220 330 0 0 {name=l206 lab=on1}
 C {lab_pin.sym} 1260 360 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1260 330 0 0 {name=l208 lab=vss}
-T {2 unit switches, tau well below the ramp} 1280 310 0 0 0.2 0.2 {}
+T {2 units, RC of about 10 ps, far below the ramp} 1280 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 480 0 0 {name=M1T l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 450 0 0 {name=l209 lab=plate1}
 C {lab_pin.sym} 1220 480 0 0 {name=l210 lab=off1}
 C {lab_pin.sym} 1260 510 0 0 {name=l211 lab=ramp}
 C {lab_pin.sym} 1260 480 0 0 {name=l212 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 1280 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 1280 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 760 0 0 {name=M1Q l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 730 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 1220 760 0 0 {name=l214 lab=code1}
@@ -351,19 +352,19 @@ T {one unit per cap, holds the switch off} 1280 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 200 0 0 {name=C0 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l229 lab=ramp}
 C {lab_pin.sym} 1520 230 0 0 {name=l230 lab=plate0}
-T {1 unit caps, 1.2 um square} 1540 140 0 0 0.2 0.2 {}
+T {1 unit caps of 1.2 um square, 2.3 fF each, one instance a unit so mismatch averages} 1540 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 330 0 0 {name=M0S l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 300 0 0 {name=l231 lab=plate0}
 C {lab_pin.sym} 1480 330 0 0 {name=l232 lab=on0}
 C {lab_pin.sym} 1520 360 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 1520 330 0 0 {name=l234 lab=vss}
-T {1 unit switches, tau well below the ramp} 1540 310 0 0 0.2 0.2 {}
+T {1 units, RC of about 10 ps, far below the ramp} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=M0T l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l235 lab=plate0}
 C {lab_pin.sym} 1480 480 0 0 {name=l236 lab=off0}
 C {lab_pin.sym} 1520 510 0 0 {name=l237 lab=ramp}
 C {lab_pin.sym} 1520 480 0 0 {name=l238 lab=vss}
-T {ties the idle plate to the ramp up to about 0.7 V, so it never floats across the threshold} 1540 460 0 0 0.2 0.2 {}
+T {ties the idle plate to the ramp up to about 0.7 V, so it never floats} 1540 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=M0Q l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 730 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 1480 760 0 0 {name=l240 lab=code0}
