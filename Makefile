@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist venv pytest test loop signoff clean
+.PHONY: all netlist venv pytest test loop signoff cosim-smoke clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,6 +46,14 @@ signoff: venv netlist
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# logic in ngspice through d_cosim, with behavioural clocks
+cosim-smoke: build/logic/cosim_smoke.vvp
+	ngspice -b benches/logic/cosim_smoke.sp
+
+build/logic/cosim_smoke.vvp: $(wildcard rtl/*.sv) benches/logic/spreadclock_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s spreadclock_cosim -o $@ $^
 
 # closed loop at typical, with its lock transient plot
 loop: venv netlist

@@ -46,8 +46,8 @@ xload_ref ref_load ref_out ref_out vdrive 0 sg13g2_nand2_1
 xload_div div_load div_out div_out vdrive 0 sg13g2_nand2_1
 
 * Tighten the truncation error instead of the step.
-* A 50 ps step limit with trtol=1 holds the edge times within about 0.3 ps
-* of a 5 ps run and keeps the sweep near 5 minutes.
+* A 50 ps step limit with trtol=1 keeps the edge times within about 0.3 ps rms
+* of a 5 ps run, at a third of its CPU time.
 .options trtol=1
 .tran 50p {start+256*period}
 

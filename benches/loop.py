@@ -16,14 +16,18 @@ WORD = 25.6
 FRACTION = round((WORD - 25) * (1 << 24))
 P_INTEGER = 9
 RATIO_LEAD = 0
+# The behavioural divider's edge follows its VCO edge by the transistor
+# divider's delay at tt (divider bench); it is a constant offset that the loop
+# absorbs, so it is not fitted at each corner.
+DIVIDER_DELAY = 120e-12
 LOCK_WINDOW = 16
 TARGET_ERROR = 600e-12
-SETTLING_CYCLES = 160
+SETTLING_CYCLES = 100
 TRANSISTOR_CYCLES = 10
 RELEASE = 12 * T_REF
-FAST_START = 12e-9
-FAST_PERIOD = 1e-9
-TRANSISTOR_RELEASE = FAST_START + 2 * T_REF
+FAST_START = 8e-9
+FAST_PERIOD = 0.5e-9
+TRANSISTOR_RELEASE = FAST_START + T_REF
 BEHAVIOURAL = []
 
 LOGIC_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -46,18 +50,17 @@ BAND = [f"band{index}" for index in range(4, -1, -1)]
 # block characterisation at the corner
 
 def vco_point(corner, band, vtune, name):
-    """Return the VCO frequency and divider delay at one band and tuning voltage.
+    """Return the VCO frequency at one band and tuning voltage.
 
-    The tank carries the divider path and the output path's buffer with its
-    converter, as in the loop; the gate and driver behind them are left out
-    because they do not load the tank.
+    The tank carries both buffers, each with a converter as its load; the
+    divider, gate and driver behind them do not load the tank. The divider
+    is left out because its dynamic nodes stop the operating point at slow.
     """
     vdd = corner.vdd
-    lines = deck_head(corner, f"VCO point band {band} vtune {vtune:.3f}", ["coil", "mmd"])
+    lines = deck_head(corner, f"VCO point band {band} vtune {vtune:.3f}", ["coil"])
     lines += [f"vdd vdd 0 {vdd}", f"vset vset 0 {vtune}", "rset vset vtune 1k",
               "xw_vtune vtune 0 cparasitic C=20f", "vpd pd_in 0 0"]
     controls = {name_: level for name_, level in zip(BAND, bits(band, 5))}
-    controls.update({name_: level for name_, level in zip(RATIO, bits(P_INTEGER, 4))})
     for net, level in controls.items():
         lines.append(f"v{net}_in {net}_in 0 {vdd * level}")
     lines += buffered([f"{net}_in" for net in controls] + ["pd_in"], list(controls) + ["pd"])
@@ -65,46 +68,37 @@ def vco_point(corner, band, vtune, name):
               "xvco vdd 0 vtune " + " ".join(BAND) + " ib_vco tank_p tank_n vco",
               "xcoil tank_p tank_n tank_ct 0 coil",
               "xbufd vdd 0 tank_p tank_n ib_bufd div_p div_n cml_buf",
-              "xmmd vdd 0 div_p div_n " + " ".join(RATIO) + " ib_div div_out mmd",
+              "xconvd vdd 0 div_p div_n clk_div cml2cmos",
               "xbufo vdd 0 tank_p tank_n ib_bufo out_p out_n cml_buf",
               "xconv vdd 0 out_p out_n clk cml2cmos",
               "xw1 tank_p 0 cparasitic C=10f", "xw2 tank_n 0 cparasitic C=10f",
-              f".ic v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
+              f".ic v(tank_p)={0.42 * vdd + 0.1:.3f} v(tank_n)={0.42 * vdd - 0.1:.3f}",
               ".tran 5p 22n",
               SOLVER,
               ".control", "run",
               "let tank = v(tank_p) - v(tank_n)",
-              "meas tran t1 when tank=0 rise=30",
-              "meas tran t2 when tank=0 rise=65",
-              "let frequency = 35/(t2-t1)",
+              "meas tran t1 when tank=0 rise=25",
+              "meas tran t2 when tank=0 rise=55",
+              "let frequency = 30/(t2-t1)",
               "print frequency",
-              f"wrdata {name}.txt tank v(div_out)",
               ".endc", ".end"]
     run = run_ngspice(corner, name, lines)
-    data = waveform.read_wrdata(corner.workdir / f"{name}.txt")
-    tank = edges.crossings(data.time, data.values[0], 0.0, rising=True)
-    divider = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
-    divider = divider[divider > tank[0]]
-    if divider.size == 0:
-        raise SystemExit(f"the divider gave no edge in {name}")
-    delay = divider[-1] - tank[np.searchsorted(tank, divider[-1]) - 1]
-    return measured(run.log, "frequency"), delay
+    return measured(run.log, "frequency")
 
 
 def characterise_vco(corner):
     """Pick the band nearest the target at mid-rail and fit its tuning curve."""
     target = WORD * F_REF
     middle = corner.vdd / 2
-    low, _ = vco_point(corner, 0, middle, "vco_band0")
-    high, _ = vco_point(corner, 31, middle, "vco_band31")
+    low = vco_point(corner, 0, middle, "vco_band0")
+    high = vco_point(corner, 31, middle, "vco_band31")
     band = int(np.clip(round(31 * (target - low) / (high - low)), 0, 31))
     print(f"loop: bands 0 and 31 run at {low / 1e9:.4f} and {high / 1e9:.4f} GHz, "
           f"band {band} chosen", flush=True)
 
     voltages = [0.3, middle, corner.vdd - 0.3]
-    points = [vco_point(corner, band, voltage, f"vco_fit{index}")
-              for index, voltage in enumerate(voltages)]
-    table = [frequency for frequency, _ in points]
+    table = [vco_point(corner, band, voltage, f"vco_fit{index}")
+             for index, voltage in enumerate(voltages)]
     kvco = (table[2] - table[0]) / (voltages[2] - voltages[0])
     vlock = middle + (target - table[1]) / kvco
     print(f"loop: band {band} tunes {table[0] / 1e9:.4f} to {table[2] / 1e9:.4f} GHz, "
@@ -112,7 +106,7 @@ def characterise_vco(corner):
     if not 0.3 <= vlock <= corner.vdd - 0.3:
         raise SystemExit(f"band {band} does not reach {target / 1e9:.4f} GHz within the pump's range")
     return {"band": band, "voltages": voltages, "frequencies": table, "kvco": kvco, "vlock": vlock,
-            "divider_delay": points[1][1]}
+            "divider_delay": DIVIDER_DELAY}
 
 
 def characterise_dtc(corner):
@@ -228,10 +222,15 @@ def transistor_logic(corner, vvp, stop):
 
 
 def static_controls(corner, release):
-    """Return the bench's static controls: pump held until release, no preset, no guard."""
+    """Return the bench's static controls: pump held until release, no guard.
+
+    The preset is on for the first 0.2 ns only. It gives the filter a DC path,
+    without which the operating point of the pump and PFD latches fails; the
+    filter's initial voltage is forced by .ic meanwhile.
+    """
     vdd = corner.vdd
     return {"cp_hold": f"pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
-            "cp_preset": "0", "pfd_guard": "0"}
+            "cp_preset": f"pwl(0 {vdd} 0.2n {vdd} 0.25n 0)", "pfd_guard": "0"}
 
 
 def oscillator_model(corner, fit):
@@ -341,7 +340,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
               f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f}"
               f" v(xtop.xcore.xosc.tank_p)={0.42 * vdd + 0.05:.3f}"
               f" v(xtop.xcore.xosc.tank_n)={0.42 * vdd - 0.05:.3f}",
-              f".tran 5p {stop:.5e}", SOLVER,
+              f".tran 6p {stop:.5e}", SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata transistor.txt v(xtop.xcore.xdet.ref_d) v(xtop.xcore.xdet.div_d) v(vtune) "
               "v(xtop.xcore.xosc.tank_p,xtop.xcore.xosc.tank_n) v(div_in) "
@@ -353,11 +352,13 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
 def transistor_run(corner, fit, vvp, vlock):
     """Run ten reference cycles on transistors from lock and check count and correction."""
     vdd = corner.vdd
-    probe_stop = TRANSISTOR_RELEASE + 1.5 * T_REF
+    probe_stop = TRANSISTOR_RELEASE + 0.4 * T_REF
     nominal = 1e-9
     run_ngspice(corner, "transistor_probe", transistor_deck(corner, fit, vvp, nominal, probe_stop, vlock))
     ref, div, _ = pfd_edges(corner, corner.workdir / "transistor.txt", TRANSISTOR_RELEASE)
-    first = pfd.time_error(ref[:2], div)[0]
+    if ref.size == 0 or div.size == 0:
+        raise SystemExit("the transistor probe gave no PFD edge after the release")
+    first = div[np.argmin(np.abs(div - ref[0]))] - ref[0]
     shift = (first - 50e-12) % T_REF
     ref_delay = nominal + (shift if shift < T_REF / 2 else shift - T_REF)
     if ref_delay < 0.2e-9:

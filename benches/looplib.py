@@ -17,9 +17,10 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# A 10 GOhm shunt on every node lets the operating point solve the divider's
-# dynamic nodes and the held filter; it draws at most 0.13 nA a node.
-SOLVER = ".options method=trap rshunt=1e10"
+# A 100 MOhm shunt on every node lets the operating point of the whole loop
+# solve the divider's dynamic nodes, the latches and the held filter by source
+# stepping; it draws at most 13 nA a node, 0.3 ps of pump offset on vtune.
+SOLVER = ".options method=trap rshunt=1e8"
 
 
 @dataclass

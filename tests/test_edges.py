@@ -36,10 +36,17 @@ def test_read_named_and_single_scale():
 
 @pytest.mark.parametrize("case", [
     "wrdata_missing.txt", "wrdata_empty.txt", "wrdata_ragged.txt", "wrdata_nan.txt",
-    "wrdata_time_repeats.txt", "wrdata_time_differs.txt", "wrdata_text.txt"])
+    "wrdata_time_goes_back.txt", "wrdata_time_differs.txt", "wrdata_text.txt"])
 def test_garbled_wrdata_raises(case):
     with pytest.raises((ValueError, FileNotFoundError)):
         read_wrdata(CASES / case)
+
+
+def test_repeated_time_keeps_the_later_sample():
+    # ngspice writes a breakpoint's time twice; the second sample stands
+    wave = read_wrdata(CASES / "wrdata_time_repeats.txt")
+    assert np.all(np.diff(wave.time) > 0)
+    assert wave.time.size == 8
 
 
 def test_single_scale_flag_on_plain_pairs():

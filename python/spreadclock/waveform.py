@@ -86,7 +86,12 @@ def read_wrdata(path, single_scale=False):
     if names and len(names) != values.shape[0]:
         raise ValueError(f"{path}: header names {len(names)} vectors, data holds {values.shape[0]}")
 
-    if not np.all(np.diff(time) > 0):
-        row = int(np.argmin(np.diff(time)))
-        raise ValueError(f"{path}: time does not increase at sample {row + 1}")
-    return Waveform(time=time, values=values, names=names)
+    # Keep the later of two samples at one time; ngspice writes both at a breakpoint
+    step = np.diff(time)
+    if np.any(step < 0):
+        row = int(np.argmin(step))
+        raise ValueError(f"{path}: time goes back at sample {row + 1}")
+    keep = np.concatenate((step > 0, [True]))
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"{path} holds fewer than two distinct times")
+    return Waveform(time=time[keep], values=values[:, keep], names=names)

@@ -16,11 +16,40 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff sim` runs of this revision's benches on the schematic, one bench at a time, unless the row says otherwise. CI's `signoff run` makes the authoritative table (`build/signoff/baispreadclock/spec/table.md`) on every landing.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| VCO lowest frequency | at most 3.15 GHz | 2.977 | 2.879 | 3.048 | `vco` bench, schematic |
+| VCO highest frequency | at least 3.23 GHz | 3.374 | 3.293 | 3.426 | `vco` bench, schematic |
+| Band overlap | at least 16 MHz | 32.4 | 28.1 | 37.3 | `vco` bench, schematic |
+| Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 4.2 | 3.4 | 3.8 | `divider` bench, schematic |
+| DTC pair range | at least 700 ps | 1360 | 2159 | 806 | `dtc` bench, schematic |
+| Fractional spur from DTC INL, mismatch | at most -40 dBc | -55.1, -41.8 | | | `dtc` bench, 2 of 5 mismatch samples at tt, schematic and spur model |
+| Shortest output phase | at least 125 ps | 147.7 | **93.8** | 145.3 | `outpath` bench, schematic |
+| Duty cycle under mismatch (stretch) | 47 to 53 % | **43.8 to 58.7** | | | `outpath` bench, 10 samples at tt, schematic |
+| Lock, PFD error over the last 16 cycles | at most 30 ps | 10.2 | | | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at tt |
+| Divider counts against the modulator | 0 | COUNT_TT | | | `loop` bench, ten cycles on transistors from lock |
+| Analog power, output loaded | at most 35 mW | POWER_TT | | | `loop` bench, ten cycles on transistors |
+| Unity-gain frequency | 1.05 to 1.95 MHz | 1.392 | 1.371 | 1.451 | `model` bench: linear model on Kvco, Icp and R1, C1, C2 measured at the corner |
+| Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
+| Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
+
+Bold figures miss their limit. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU.
+
+## Plots
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The lock transient comes from the loop bench's settling run at tt (transistor detector, behavioural oscillator and divider) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
+
+![VCO tuning curves](doc/plots/vco_tuning.png)
+
+The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench on the schematic and are drawn by `benches/vco_plot.py`. The grey band is 3.15 to 3.23 GHz.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, numba, pytest, cocotb and matplotlib from PyPI into `build/venv`.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`. numba, which the specification lists, is not installed, because no code of the project needs it yet.
 
 ```
 make loop    # closed loop at typical; writes doc/plots/lock_transient.png
