@@ -213,7 +213,7 @@ codes without APB transfers (``iverilog -P``).
      - 1
      - DTC correction on
    * - ``RATIO_LEAD``
-     - 1
+     - 0
      - divider periods between a new ``p`` and the period it sets, 0 or 1
    * - ``RELEASE_EDGES``
      - 16
@@ -297,7 +297,7 @@ Which edge a code corrects
 
 Let R\ :sub:`k` be a rising edge of ``clk_div`` and F\ :sub:`k` the falling
 edge after it. The modulator forms y[n] and E[n] at F\ :sub:`n`. With the
-default ``RATIO_LEAD`` of 1, the timing is as follows.
+``RATIO_LEAD`` of 1, the timing is as follows.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,9 @@ The divider must therefore take the ``p`` that it finds at one of its
 output edges for the period that starts at that edge. A divider that
 samples ``p`` late in the period and applies it to the period in progress
 needs ``RATIO_LEAD`` = 0, which delays ``p`` by one more edge so that the
-code still meets its own edge. A code one edge out of place leaves a
+code still meets its own edge. The divider of this IP reads ``p`` late in
+the period in progress (divider bench, ratio sequence changing every
+period), so the default is 0. A code one edge out of place leaves a
 residual of E[n] - E[n-1], up to 2 VCO periods, which is worse than no DTC.
 
 Reset

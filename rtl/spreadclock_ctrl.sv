@@ -7,7 +7,7 @@ module spreadclock_ctrl #(
   parameter logic [4:0]  RESET_BAND    = 5'd31,
   parameter bit          RESET_MANUAL  = 1'b1,
   parameter bit          RESET_DTC_EN  = 1'b1,
-  parameter int          RATIO_LEAD    = 1,
+  parameter int          RATIO_LEAD    = 0,
   parameter int          RELEASE_EDGES = 16
 ) (
   input  logic        clk_div,

@@ -25,6 +25,17 @@ def test_counts_match_mash_ratios():
     assert counting.count_errors(vco, div, ratios) == 0
 
 
+@pytest.mark.parametrize("delay_periods", [0.0, 1.0, 0.5, 2.98])
+def test_delay_near_whole_periods_counts_right(delay_periods):
+    # a divider delay on a VCO edge, wandering by 2 ps either way
+    ratios, _ = mash11(word_fraction(25.6), 100)
+    vco, div = divided(ratios, delay=delay_periods * T_VCO)
+    wander = np.where(np.arange(div.size) % 2, 2e-12, -2e-12)
+    counts = counting.edge_counts(vco, div + wander)
+    print(f"delay {delay_periods} VCO periods: {np.count_nonzero(counts != ratios)} miscounts")
+    assert np.array_equal(counts, ratios)
+
+
 def test_each_miscount_is_caught():
     ratios, _ = mash11(word_fraction(25.5371), 200)
     vco, div = divided(ratios)

@@ -4,7 +4,7 @@ module settling_top #(
   parameter logic [23:0] RESET_FRAC = 24'd0,
   parameter logic [15:0] RESET_GAIN = 16'd0,
   parameter logic [4:0]  RESET_BAND = 5'd16,
-  parameter int          RATIO_LEAD = 1
+  parameter int          RATIO_LEAD = 0
 ) (
   input  wire       vco,
   input  wire       clk_div,

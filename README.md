@@ -29,13 +29,13 @@ Figures come from `signoff sim` runs of this revision's benches on the schematic
 | Shortest output phase | at least 125 ps | 147.7 | **93.8** | 145.3 | `outpath` bench, schematic |
 | Duty cycle under mismatch (stretch) | 47 to 53 % | **43.8 to 58.7** | | | `outpath` bench, 10 samples at tt, schematic |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 10.2 | | | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at tt |
-| Divider counts against the modulator | 0 | COUNT_TT | | | `loop` bench, ten cycles on transistors from lock |
-| Analog power, output loaded | at most 35 mW | POWER_TT | | | `loop` bench, ten cycles on transistors |
+| Divider counts against the modulator | 0 | 0 | | | `loop` bench, ten cycles on transistors from lock |
+| Analog power, output loaded | at most 35 mW | 12.4 | | | `loop` bench, ten cycles on transistors |
 | Unity-gain frequency | 1.05 to 1.95 MHz | 1.392 | 1.371 | 1.451 | `model` bench: linear model on Kvco, Icp and R1, C1, C2 measured at the corner |
 | Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
-Bold figures miss their limit. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU.
+Bold figures miss their limit. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock, counted every divider period right, moved vtune against the error, and took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves at every corner.
 
 ## Plots
 
