@@ -53,6 +53,15 @@ Loop bench cost
    takes eleven reference periods, so in the transistor run its clocks run
    at 2 GHz for the first 8 ns while the pump is held.
 
+Divider period counted one VCO edge long
+   The first ten-cycle transistor run at tt reported one count error. The
+   divider's edge came 0.5 ps before a VCO edge in that period and 0.5 ps
+   after it in the others, because its delay lies near a whole number of VCO
+   periods and moves a few ps with the ratio sequence. The count now starts
+   each period half a VCO period before the VCO edge that caused its divider
+   edge, found from the mean lag of the divider edges on a circle. The same
+   run then shows no count error.
+
 Operating point of the loop decks
    Decks with the divider spent minutes in gmin and source stepping, and the
    whole transistor loop failed its operating point outright, transient

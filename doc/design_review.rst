@@ -93,6 +93,9 @@ First review
        fitted at the corner, then runs ten reference cycles on transistors
        alone from lock, as the specification allows.
      - The loop bench prints its time points and CPU seconds for both runs.
+       At tt the settling run took 40,247 points and 804 s, and the ten-cycle
+       transistor run 35,145 points and 1,288 s at about 37 ms a point, so a
+       whole transistor settling run would take well over an hour.
 
 Second review
 -------------

@@ -25,7 +25,7 @@ Figures come from `signoff sim` runs of this revision's benches on the schematic
 | Band overlap | at least 16 MHz | 32.4 | 28.1 | 37.3 | `vco` bench, schematic |
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 4.2 | 3.4 | 3.8 | `divider` bench, schematic |
 | DTC pair range | at least 700 ps | 1360 | 2159 | 806 | `dtc` bench, schematic |
-| Fractional spur from DTC INL, mismatch | at most -40 dBc | -55.1, -41.8 | | | `dtc` bench, 2 of 5 mismatch samples at tt, schematic and spur model |
+| Fractional spur from DTC INL, mismatch | at most -40 dBc | **-55.1 to -38.9** | | | `dtc` bench, 5 mismatch samples at tt, schematic and spur model |
 | Shortest output phase | at least 125 ps | 147.7 | **93.8** | 145.3 | `outpath` bench, schematic |
 | Duty cycle under mismatch (stretch) | 47 to 53 % | **43.8 to 58.7** | | | `outpath` bench, 10 samples at tt, schematic |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 10.2 | | | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at tt |
@@ -35,13 +35,13 @@ Figures come from `signoff sim` runs of this revision's benches on the schematic
 | Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
-Bold figures miss their limit. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock, counted every divider period right, moved vtune against the error, and took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves at every corner.
+Bold figures miss their limit. The loop bench's figures at tt come from its settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves at every corner.
 
 ## Plots
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient comes from the loop bench's settling run at tt (transistor detector, behavioural oscillator and divider) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
+The lock transient comes from the same settling run at tt (transistor detector, behavioural oscillator and divider) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
