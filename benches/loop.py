@@ -3,7 +3,6 @@
 
 import argparse
 import subprocess
-from pathlib import Path
 
 import numpy as np
 
@@ -202,7 +201,6 @@ def transistor_logic(corner, vvp, stop):
     FAST_PERIOD until FAST_START, while the pump is still held, and the
     divider's output takes over the logic's divider clock from then on.
     """
-    vdd = corner.vdd
     lines = bridges(corner)
     lines = [line for line in lines if not line.startswith("vclkl")]
     lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop)}",
