@@ -139,7 +139,7 @@ def test_cosim_smoke_against_closed_form():
     p_values = np.array([p for _, p, _ in samples])
     codes = np.array([code for _, _, code in samples])
     steps = 200
-    p_expected, codes_expected = expected_sequences(0x89374C, 0x4E00, steps, lead=1)
+    p_expected, codes_expected = expected_sequences(0x89374C, 0x4E00, steps, lead=0)
     starts = [
         start for start in range(len(samples) - steps + 1)
         if np.array_equal(p_values[start:start + steps], p_expected)
