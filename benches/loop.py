@@ -394,6 +394,8 @@ def transistor_run(corner, fit, vvp, vlock):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=["settling", "loop"], default="loop")
+    parser.add_argument("--transistor-corners", default="tt",
+                        help="comma-separated corners that also run ten cycles on transistors")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated detector blocks taken from the behavioural models")
     args = parser.parse_args()
@@ -419,7 +421,11 @@ def main():
                "settling_cpu_s": settling["settling_cpu_s"]}
 
     # ten cycles on transistors from lock
-    if args.stage == "loop":
+    transistor_corners = [name for name in args.transistor_corners.split(",") if name]
+    if args.stage == "loop" and corner.name not in transistor_corners:
+        print(f"loop: no ten-cycle transistor run at {corner.name}; it is made at "
+              f"{', '.join(transistor_corners)} only", flush=True)
+    if args.stage == "loop" and corner.name in transistor_corners:
         presets.update(RESET_MANUAL="1'b1", RELEASE_EDGES="1")
         vvp = compile_logic(corner, "spreadclock_ctrl", LOGIC_SOURCES, presets)
         transistor = transistor_run(corner, fit, vvp, settling["vtune_locked"])
