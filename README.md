@@ -28,14 +28,14 @@ Figures come from `signoff sim` runs of this revision's benches on the schematic
 | Fractional spur from DTC INL, mismatch | at most -40 dBc | **-55.1 to -38.9** | | | `dtc` bench, 5 mismatch samples at tt, schematic and spur model |
 | Shortest output phase | at least 125 ps | 147.7 | **93.8** | 145.3 | `outpath` bench, schematic |
 | Duty cycle under mismatch (stretch) | 47 to 53 % | **43.8 to 58.7** | | | `outpath` bench, 10 samples at tt, schematic |
-| Lock, PFD error over the last 16 cycles | at most 30 ps | 10.2 | | | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at tt |
+| Lock, PFD error over the last 16 cycles | at most 30 ps | 13.4 | 12.3 | 27.9 | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at the corner; `signoff run` on a clean clone |
 | Divider counts against the modulator | 0 | 0 | | | `loop` bench, ten cycles on transistors from lock |
 | Analog power, output loaded | at most 35 mW | 12.4 | | | `loop` bench, ten cycles on transistors |
 | Unity-gain frequency | 1.05 to 1.95 MHz | 1.392 | 1.371 | 1.451 | `model` bench: linear model on Kvco, Icp and R1, C1, C2 measured at the corner |
 | Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
-Bold figures miss their limit. The loop bench's figures at tt come from its settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves instead. The settling run is made at every corner, and the ten-cycle transistor run at tt only so far (the bench's `--transistor-corners` option), which leaves lock_count at slow and fast open.
+Bold figures miss their limit. The lock row comes from a whole `signoff run` on a clean clone. The other loop figures at tt, the plot and the run times below come from the bench's settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt; that settling run gave 10.2 ps. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves instead. The settling run is made at every corner, and the ten-cycle transistor run at tt only so far (the bench's `--transistor-corners` option), which leaves lock_count at slow and fast open.
 
 ## Plots
 
