@@ -62,6 +62,12 @@ Divider period counted one VCO edge long
    edge, found from the mean lag of the divider edges on a circle. The same
    run then shows no count error.
 
+Ten-cycle transistor run at fast
+   Not fixed. In a whole signoff run on a clean clone, the transistor run's
+   19 ns probe at fast saw no edge at the PFD inputs after the pump release,
+   while tt and slow ran on. The cause is not found yet. The ten-cycle run is
+   therefore made at tt only, and lock_count stays open.
+
 Operating point of the loop decks
    Decks with the divider spent minutes in gmin and source stepping, and the
    whole transistor loop failed its operating point outright, transient
