@@ -35,7 +35,7 @@ Figures come from `signoff sim` runs of this revision's benches on the schematic
 | Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
-Bold figures miss their limit. The lock row comes from a whole `signoff run` on a clean clone. The other loop figures at tt, the plot and the run times below come from the bench's settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt; that settling run gave 10.2 ps. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves instead. The settling run is made at every corner, and the ten-cycle transistor run at tt only so far (the bench's `--transistor-corners` option), which leaves lock_count at slow and fast open.
+Bold figures miss their limit. The lock row comes from a whole `signoff run` on a clean clone. The other loop figures at tt, the plot and the run times below come from the bench's settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt; that settling run gave 10.2 ps. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves instead. The settling run is made at every corner, and the ten-cycle transistor run at tt only so far (the bench's `--transistor-corners` option), which leaves lock_count at slow and fast open. A whole CI run on a clean clone took 62 minutes on 8 cores and ended SIGNOFF OPEN.
 
 ## Plots
 
