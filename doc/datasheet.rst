@@ -104,12 +104,14 @@ Divider style
    a Vaucher chain of a CML 2/3 cell and three TSPC 2/3 cells counts rising
    edges only, so the DTC pair must cover the full 2 VCO periods (635 ps at
    3.15 GHz). The chain is not retimed, and its delay moves about 32 ps with
-   the ratio sequence at slow, which a retiming flip-flop would remove.
+   the ratio sequence at slow (a hand run of the divider deck at 3.4 GHz,
+   schematic), which a retiming flip-flop would remove.
 
 Phase detector
    The source ran a sampling phase detector in lock, with a PFD and pump for
    acquisition only. Here a tri-state PFD and a charge pump run throughout,
-   because the pump's V/R current keeps Icp·R1 within ±7 % over corners,
+   because the pump's V/R current keeps Icp·R1 within -5.3 to +4.9 % over
+   corners and -40 to 125 °C (pump bench, schematic),
    and a sense-amplifier sign sampler serves the gain calibration.
 
 Spread
