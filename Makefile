@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist venv pytest test loop signoff cosim-smoke clean
+.PHONY: all netlist venv pytest test loop signoff crossings cosim-smoke clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -59,6 +59,14 @@ build/logic/cosim_smoke.vvp: $(wildcard rtl/*.sv) benches/logic/spreadclock_cosi
 loop: venv netlist
 	signoff sim signoff/baispreadclock.toml loop --corner tt
 	$(PY) benches/lock_plot.py build/signoff/baispreadclock.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_CORNERS := slow_cold,fast_hot,typical_wcs,typical_bcs
+CROSSING_BENCHES := bias vco divider dtc pfd pump pfdcp bbpd outpath
+crossings: venv netlist
+	signoff sim crossings/baispreadclock_crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
 
 # what CI runs
 test: pytest signoff

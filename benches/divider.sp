@@ -1,36 +1,63 @@
-** Divider chain at rising input frequency, ratios 24 to 27
+** Divider chain on the VCO core, ratios 24 to 27
 
-.param fin=3.4e9
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param lscale=1 vtune_set=0.6 band=0 band_later=0 tband=1
+.include $ROOT/spice/coil.spice
 .include $ROOT/spice/mmd.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, the divider on its own source for power
 vdd vdd 0 {vdd}
 vmmd vdd_mmd 0 {vdd}
 vss vss 0 0
 
-* bias sinks
-ibuf ib_buf 0 50u
-idiv ib_div 0 50u
+* bias block, enabled through a kit buffer
+vpd pd_in 0 0
+xpd pd pd_in vdd vss sg13g2_buf_1
+xbias vdd vss pd ib_vco ib_div ib_bufd ib_bufo bias
 
-* tank swing, 1 V differential peak, through the tank's source resistance
-vsrc_p src_p 0 SIN(0.6 0.5 {fin})
-vsrc_n src_n 0 SIN(0.6 -0.5 {fin})
-rsrc_p src_p tank_p 100
-rsrc_n src_n tank_n 100
-ctank_p tank_p 0 20f
-ctank_n tank_n 0 20f
+* band bits through kit buffers, changed from band to band_later at tband
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
+vs4 s4 0 PWL(0 {bit(band, 4)*vdd} {tband} {bit(band, 4)*vdd} {tband + 50p} {bit(band_later, 4)*vdd})
+vs3 s3 0 PWL(0 {bit(band, 3)*vdd} {tband} {bit(band, 3)*vdd} {tband + 50p} {bit(band_later, 3)*vdd})
+vs2 s2 0 PWL(0 {bit(band, 2)*vdd} {tband} {bit(band, 2)*vdd} {tband + 50p} {bit(band_later, 2)*vdd})
+vs1 s1 0 PWL(0 {bit(band, 1)*vdd} {tband} {bit(band, 1)*vdd} {tband + 50p} {bit(band_later, 1)*vdd})
+vs0 s0 0 PWL(0 {bit(band, 0)*vdd} {tband} {bit(band, 0)*vdd} {tband + 50p} {bit(band_later, 0)*vdd})
+xb4 band4 s4 vdd vss sg13g2_buf_1
+xb3 band3 s3 vdd vss sg13g2_buf_1
+xb2 band2 s2 vdd vss sg13g2_buf_1
+xb1 band1 s1 vdd vss sg13g2_buf_1
+xb0 band0 s0 vdd vss sg13g2_buf_1
 
-* divider-path buffer and divider
-xbuf vdd vss tank_p tank_n ib_buf cml_p cml_n cml_buf
-xcp_p cml_p vss cparasitic C=8f
-xcp_n cml_n vss cparasitic C=8f
-xmmd vdd_mmd vss cml_p cml_n p3 p2 p1 p0 ib_div div_out mmd
+* tuning voltage, held as the pump holds it
+vvt vtune 0 {vtune_set}
+xw_vtune vtune vss cparasitic C=20f
 
-* loads on div_out: DTC pair input and the clock of the logic
-xdtc_load dtc_in div_out vdd vss sg13g2_inv_2
-xclk_load clk_div_n div_out vdd vss sg13g2_inv_1
-xcp_load div_out vss cparasitic C=15f
+* oscillator, coil and tank routes
+* The coil's inductance is scaled only at frequencies that no band reaches.
+xvco vdd vss vtune band4 band3 band2 band1 band0 ib_vco tank_p tank_n vco
+xcoil tank_p tank_n tank_ct vss coil ltot={2n*lscale}
+xw_tank_p tank_p vss cparasitic C=10f
+xw_tank_n tank_n vss cparasitic C=10f
+
+* divider path
+xbufd vdd vss tank_p tank_n ib_bufd div_p div_n cml_buf
+xw_div_p div_p vss cparasitic C=8f
+xw_div_n div_n vss cparasitic C=8f
+xmmd vdd_mmd vss div_p div_n p3 p2 p1 p0 ib_div div_out mmd
+
+* output path input on the same tank
+xbufo vdd vss tank_p tank_n ib_bufo out_p out_n cml_buf
+xconvo vdd vss out_p out_n clk_out cml2cmos
+
+* div_out loads: divider side of the DTC pair and the logic's clock buffer
+vcode_hi code_hi 0 {vdd}
+vcode_lo code_lo 0 0
+xcode_hi code_h code_hi vdd vss sg13g2_buf_1
+xcode_lo code_l code_lo vdd vss sg13g2_buf_1
+xdtc vdd vss div_out dtc_out code_l code_h code_h code_h code_h code_h code_h code_h dtc
+xw_dtc dtc_out vss cparasitic C=10f
+xclk_load clk_div_buf div_out vdd vss sg13g2_buf_2
+xw_div_out div_out vss cparasitic C=20f
 
 * ratio sequence on the falling edge of div_out, 12 periods:
 * 24 24 25 25 26 26 27 27, then 24 25 26 27 changing every period
@@ -80,38 +107,121 @@ xdrv1 p1 sel1 vdd vss sg13g2_buf_1
 xdrv2 p2 vss vdd vss sg13g2_buf_1
 xdrv3 p3 high vdd vss sg13g2_buf_1
 
+* start the tank from a small kick at its running common mode
+.ic v(tank_p)={0.42*vdd+0.05} v(tank_n)={0.42*vdd-0.05}
+.csparam vsup={vdd}
+
+* The TSPC nodes float at DC, so every node gets a shunt for the operating point.
+.option rshunt=1e8
+
+* Keep the truncation tolerance for the XSPICE sequencer, which would set it to 1.
+.option xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+let vmid = vsup/2
+let vtop = vsup - 0.3
+let kvco = 85e6
+
+* measure the lowest band, then the highest, at mid-rail in one run
+alterparam band=0
+alterparam band_later=31
+alterparam tband=4n
+alterparam vtune_set=$&vmid
+reset
+tran 5p 9.5n 0 5p
+let tank = v(tank_p) - v(tank_n)
+let ta = -1
+let tb = -1
+let t3 = -1
+let t4 = -1
+meas tran ta when tank=0 rise=1 td=2.5n
+meas tran tb when tank=0 rise=5 td=2.5n
+meas tran t3 when tank=0 rise=1 td=7.5n
+meas tran t4 when tank=0 rise=5 td=7.5n
+if ta < 0 or tb <= ta or t3 < 0 or t4 <= t3
+  echo "divider: the VCO does not oscillate"
+  quit 1
+end
+let flow = 4/(tb - ta)
+let fhigh = 4/(t4 - t3)
+set sflow = "$&flow"
+set sfhigh = "$&fhigh"
+destroy all
+let flow = $sflow
+let fhigh = $sfhigh
+echo divider: bands 0 and 31 run at $sflow and $sfhigh Hz at mid-rail
+
+* sweep from 3.0 GHz to 3.4 GHz in 0.1 GHz steps
 let run = 0
-foreach f 3.4e9 3.8e9 4.2e9
-  alterparam fin=$f
+foreach f 3.0e9 3.1e9 3.2e9 3.3e9 3.4e9
+  let ft = $f
+
+  * pick band and vtune, or scale the coil outside the bands' reach
+  let ls = 1
+  let vt = vmid
+  if ft > fhigh
+    let band = 31
+    let ls = (fhigh/ft)^2
+  else
+    if ft < flow
+      let band = 0
+      let ls = (flow/ft)^2
+    else
+      let band = floor(31*(ft - flow)/(fhigh - flow) + 0.5)
+      let fguess = flow + band*(fhigh - flow)/31
+      let vt = vmid + (ft - fguess)/kvco
+    end
+  end
+  if vt > vtop
+    let vt = vtop
+  end
+  if vt < 0.3
+    let vt = 0.3
+  end
+  alterparam band=$&band
+  alterparam band_later=$&band
+  alterparam tband=1
+  alterparam vtune_set=$&vt
+  alterparam lscale=$&ls
   reset
-  let tin = 1/$f
-  let tstop = 20n + 345*tin
+  echo divider: step $f Hz on band $&band, vtune $&vt V, coil scaled by $&ls
+
+  let tin = 1/ft
+  let tstop = 10n + 345*tin
   let tmax = tin/50
-  save v(div_out) v(src_p) v(src_n) i(vmmd) v(p3) v(p2) v(p1) v(p0)
+  save v(div_out) v(div_p) v(div_n) i(vmmd) v(p3) v(p2) v(p1) v(p0) v(xmmd.last) v(xmmd.clk2) v(xmmd.clk1) v(xmmd.xret.qa) v(xmmd.xret.qb) v(xmmd.xret.qb_n) v(xmmd.cml_p) v(xmmd.cml_n) v(xmmd.xret.cs_p) v(xmmd.xret.cs_n)
+  tran $&tmax $&tstop 0 $&tmax
 
-  * Start from zero without an operating point, because the operating point does not
-  * converge with the XSPICE bridges in this deck. The first edges after 6 ns are used.
-  tran $&tmax $&tstop 0 $&tmax uic
-
-  * stop the sweep once 12 periods no longer add up to 306 input cycles
+  * measure the span of 12 periods in input cycles
   let edge_first = 0
   let edge_last = 0
-  meas tran edge_first when v(div_out)=0.6 rise=1 td=6n
-  meas tran edge_last when v(div_out)=0.6 rise=13 td=6n
-  let cycles = (edge_last - edge_first)*$f
-  let fin = time*0 + $f
-  wrdata divider_run_$&run v(div_out) v(src_p) v(src_n) i(vmmd) v(p3) v(p2) v(p1) v(p0) fin
-  echo divider: input $f Hz, 12 periods span $&cycles input cycles
+  let tank_first = 0
+  let tank_last = 0
+  meas tran edge_first when v(div_out)=$&vmid rise=1 td=10n
+  meas tran edge_last when v(div_out)=$&vmid rise=13 td=10n
+  let buffered = v(div_p) - v(div_n)
+  meas tran tank_first when buffered=0 rise=1 td=10n
+  meas tran tank_last when buffered=0 rise=101 td=10n
+  let fin = 100/(tank_last - tank_first)
+  let cycles = (edge_last - edge_first)*fin
+  let step = time*0 + ft
+  wrdata divider_run_$&run v(div_out) v(div_p) v(div_n) i(vmmd) v(p3) v(p2) v(p1) v(p0) v(xmmd.last) v(xmmd.clk2) v(xmmd.clk1) v(xmmd.xret.qa) v(xmmd.xret.qb) v(xmmd.xret.qb_n) v(xmmd.cml_p) v(xmmd.cml_n) v(xmmd.xret.cs_p) v(xmmd.xret.cs_n) step
+  echo divider: step $f Hz runs at $&fin Hz, 12 periods span $&cycles input cycles
+
+  * stop at the first step whose 12 periods miss the 306 input cycles, since
+  * fmax ends there and the later steps would only cost time
+  set scycles = "$&cycles"
+  destroy all
   let run = run + 1
+  let cycles = $scycles
   if abs(cycles - 306) > 0.5
     echo divider: stopping the sweep at $f Hz
     break
   end
-  destroy all
 end
 .endc
 .end

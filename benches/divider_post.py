@@ -9,7 +9,24 @@ import numpy as np
 
 # Ratios of one pass of the bench's p sequence, in the order the counter gives them
 SEQUENCE = (24, 24, 25, 25, 26, 26, 27, 27, 24, 25, 26, 27)
-SETTLE = 6e-9
+SETTLE = 10e-9
+FREQUENCY_TOLERANCE = 0.01
+LOOP_RANGE = (2.95e9, 3.45e9)
+REPORT_STEP = 3.2e9
+
+BITS = ("v(p3)", "v(p2)", "v(p1)", "v(p0)")
+CLOCK_P, CLOCK_N = "v(div_p)", "v(div_n)"
+
+# Retiming flip-flops: data and sampling clock, single-ended or as a differential pair
+FLOPS = (
+    ("cell 2 clock", "v(xmmd.last)", "v(xmmd.clk2)"),
+    ("cell 1 clock", "v(xmmd.xret.qa)", "v(xmmd.clk1)"),
+    ("cell 1 CML clock", ("v(xmmd.xret.qb)", "v(xmmd.xret.qb_n)"), ("v(xmmd.cml_n)", "v(xmmd.cml_p)")),
+    ("VCO clock", ("v(xmmd.xret.cs_p)", "v(xmmd.xret.cs_n)"), (CLOCK_P, CLOCK_N)),
+)
+PROBES = tuple(dict.fromkeys(name for _, data, clock in FLOPS for group in (data, clock)
+                             for name in (group if isinstance(group, tuple) else (group,))))
+COLUMNS = tuple(dict.fromkeys(("time", "v(div_out)", CLOCK_P, CLOCK_N, "i(vmmd)", "step", *BITS, *PROBES)))
 
 
 def edge_times(time, value, threshold, rising=True):
@@ -24,7 +41,9 @@ def edge_times(time, value, threshold, rising=True):
         raise ValueError("time must increase strictly")
 
     above = value >= threshold
-    if rising:
+    if rising is None:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    elif rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
@@ -76,35 +95,104 @@ def ratios_set(time, bits, edges, vdd):
     return ratio
 
 
+def edge_delays(outputs, clock_edges, period):
+    """Delay of each output edge from the latest clock edge, folded about the median."""
+    outputs = np.asarray(outputs, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    index = np.searchsorted(clock_edges, outputs, side="right") - 1
+    if outputs.size == 0 or np.any(index < 0):
+        raise ValueError("an output edge comes before the first clock edge")
+    delays = outputs - clock_edges[index]
+    centre = np.median(delays)
+    return centre + (delays - centre + period / 2) % period - period / 2
+
+
+def sampling_margins(data_edges, clock_edges):
+    """Worst setup (edge after minus data) and hold (data minus edge before) of a flip-flop."""
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    inside = (data_edges > clock_edges[0]) & (data_edges < clock_edges[-1]) if clock_edges.size else []
+    data_edges = data_edges[inside]
+    if data_edges.size == 0:
+        raise ValueError("no data edge between two clock edges")
+    after = np.searchsorted(clock_edges, data_edges, side="left")
+    setup = clock_edges[after] - data_edges
+    hold = data_edges - clock_edges[after - 1]
+    return float(setup.min()), float(hold.min())
+
+
+def flop_edges(columns, data, clock, vdd, window):
+    """Data crossings (either way) and sampling clock edges of one flip-flop, inside the window."""
+    time = columns["time"]
+    if isinstance(data, tuple):
+        data_edges = edge_times(time, columns[data[0]] - columns[data[1]], 0.0, rising=None)
+    else:
+        data_edges = edge_times(time, columns[data], vdd / 2, rising=None)
+    if isinstance(clock, tuple):
+        clock_edges = edge_times(time, columns[clock[0]] - columns[clock[1]], 0.0)
+    else:
+        clock_edges = edge_times(time, columns[clock], vdd / 2)
+    start, stop = window
+    data_edges = data_edges[(data_edges >= start) & (data_edges <= stop)]
+    clock_edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+    return data_edges, clock_edges
+
+
 def check_run(columns, vdd, sequence=SEQUENCE, settle=SETTLE):
-    """Judge one input frequency: counts, high times and divider power."""
-    bit_names = ("v(p3)", "v(p2)", "v(p1)", "v(p0)")
-    for name in ("time", "v(div_out)", "v(src_p)", "v(src_n)", "i(vmmd)", "fin", *bit_names):
+    """Judge one step: counts, frequency, delay, high time, margins and power."""
+    for name in COLUMNS:
         if name not in columns:
             raise ValueError(f"run has no column {name}")
     time = columns["time"]
-    frequency = float(columns["fin"][0])
-    if not np.all(columns["fin"] == frequency):
-        raise ValueError("run mixes input frequencies")
+    step = float(columns["step"][0])
+    if not np.all(columns["step"] == step):
+        raise ValueError("run mixes frequency steps")
 
+    # count input periods between output edges
     half = vdd / 2
     outputs = edge_times(time, columns["v(div_out)"], half)
     outputs = outputs[outputs >= settle]
-    inputs = edge_times(time, columns["v(src_p)"] - columns["v(src_n)"], 0.0)
+    inputs = edge_times(time, columns[CLOCK_P] - columns[CLOCK_N], 0.0)
     checked = outputs[: len(sequence) + 1]
     counts = cycle_counts(checked, inputs)
+    result = {"step": step, "counts": counts, "passed": False, "frequency": float("nan")}
+    if checked.size < len(sequence) + 1:
+        result["reason"] = f"only {checked.size} output edges after {settle * 1e9:.0f} ns"
+        return result
 
     # The ratio written on the falling edge inside a period sets that period, so
     # the bits still hold it at the rising edge that ends the period.
-    expected = ratios_set(time, [columns[name] for name in bit_names], checked[1:], vdd)
-    passed = matches_sequence(counts, sequence) and np.array_equal(counts, expected)
+    expected = ratios_set(time, [columns[name] for name in BITS], checked[1:], vdd)
+    window = (checked[0], checked[-1])
+    used = inputs[(inputs >= window[0]) & (inputs <= window[1])]
+    frequency = (used.size - 1) / (used[-1] - used[0])
+    result["frequency"] = frequency
+    if not (matches_sequence(counts, sequence) and np.array_equal(counts, expected)):
+        result["reason"] = "counts differ from the ratio sequence"
+        return result
+    if abs(frequency / step - 1) > FREQUENCY_TOLERANCE:
+        result["reason"] = f"the VCO runs at {frequency / 1e9:.3f} GHz, off the step"
+        return result
+    result["passed"] = True
 
-    result = {"frequency": frequency, "counts": counts, "passed": passed}
-    if checked.size >= 2:
-        window = (time >= checked[0]) & (time <= checked[-1])
-        result["power_w"] = -float(np.mean(columns["i(vmmd)"][window])) * vdd
-        highs = high_times(time[window], columns["v(div_out)"][window], half)
-        result["high_s"] = highs
+    # delay from the buffered VCO, high time and power over the checked periods
+    period = 1 / frequency
+    delays = edge_delays(checked, inputs, period)
+    result["delay_s"] = float(np.median(delays))
+    result["delay_pp_s"] = float(delays.max() - delays.min())
+    inside = (time >= window[0]) & (time <= window[1])
+    highs = high_times(time[inside], columns["v(div_out)"][inside], half)
+    if highs.size == 0:
+        raise ValueError("div_out has no complete high phase")
+    result["high_periods"] = highs * frequency
+    result["power_w"] = -float(np.mean(columns["i(vmmd)"][inside])) * vdd
+
+    # setup and hold of each retiming flip-flop
+    margins = {}
+    for name, data, clock in FLOPS:
+        data_edges, clock_edges = flop_edges(columns, data, clock, vdd, window)
+        margins[name] = sampling_margins(data_edges, clock_edges)
+    result["margins"] = margins
     return result
 
 
@@ -119,13 +207,34 @@ def read_run(path):
 
 
 def highest_frequency(results):
-    """Highest frequency that passed with every lower tested frequency, else 0."""
+    """Highest step that passed with every lower step, else 0."""
     fmax = 0.0
-    for result in sorted(results, key=lambda r: r["frequency"]):
+    for result in sorted(results, key=lambda r: r["step"]):
         if not result["passed"]:
             break
-        fmax = result["frequency"]
+        fmax = result["step"]
     return fmax
+
+
+def summarise(results, loop_range=LOOP_RANGE, report_step=REPORT_STEP):
+    """Figures of the sweep. Delay, high time and margins need every step of the loop's range."""
+    figures = {"fmax_ghz": highest_frequency(results) / 1e9}
+    in_range = [r for r in results if loop_range[0] <= r["step"] <= loop_range[1]]
+    steps = {round(r["step"] / 1e8) for r in in_range}
+    wanted = set(range(round(loop_range[0] / 1e8 + 0.5), round(loop_range[1] / 1e8 - 0.5) + 1))
+    if steps != wanted or not all(r["passed"] for r in in_range):
+        return figures
+    figures["delay_pp_ps"] = max(r["delay_pp_s"] for r in in_range) * 1e12
+    setup = min(min(s for s, _ in r["margins"].values()) for r in in_range)
+    hold = min(min(h for _, h in r["margins"].values()) for r in in_range)
+    figures["retime_setup_ps"] = setup * 1e12
+    figures["retime_hold_ps"] = hold * 1e12
+    figures["retime_margin_ps"] = min(setup, hold) * 1e12
+    reference = min(in_range, key=lambda r: abs(r["step"] - report_step))
+    figures["delay_ps"] = reference["delay_s"] * 1e12
+    figures["high_periods"] = float(np.median(reference["high_periods"]))
+    figures["power_mw"] = reference["power_w"] * 1e3
+    return figures
 
 
 def main():
@@ -135,25 +244,28 @@ def main():
     if not paths:
         sys.exit(f"divider_post: no runs in {folder}")
 
-    # judge each frequency
+    # judge each step
     results = []
     for path in paths:
         result = check_run(read_run(path), vdd)
-        verdict = "divides" if result["passed"] else "fails"
         counts = " ".join(str(c) for c in result["counts"])
-        print(f"divider_post: {result['frequency'] / 1e9:.2f} GHz {verdict}, counts {counts}")
+        verdict = "divides" if result["passed"] else f"fails ({result['reason']})"
+        print(f"divider_post: step {result['step'] / 1e9:.2f} GHz at "
+              f"{result['frequency'] / 1e9:.4f} GHz {verdict}, counts {counts}", flush=True)
+        if result["passed"]:
+            margins = ", ".join(f"{name} setup {s * 1e12:.1f} ps hold {h * 1e12:.1f} ps"
+                                for name, (s, h) in result["margins"].items())
+            print(f"divider_post:   delay {result['delay_s'] * 1e12:.1f} ps, "
+                  f"p-p {result['delay_pp_s'] * 1e12:.2f} ps, {margins}", flush=True)
         results.append(result)
 
-    # report the sweep, then power and high time at the lowest frequency
-    print(f"fmax_ghz = {highest_frequency(results) / 1e9:.3f}")
-    lowest = min(results, key=lambda r: r["frequency"])
-    if lowest["passed"]:
-        print(f"divider_post: power and high time at {lowest['frequency'] / 1e9:.2f} GHz")
-        print(f"power_mw = {lowest['power_w'] * 1e3:.3f}")
-        print(f"div_high_ns = {lowest['high_s'].min() * 1e9:.3f}")
-        print(f"div_high_max_ns = {lowest['high_s'].max() * 1e9:.3f}")
-    else:
-        print("divider_post: the lowest frequency does not divide, so no power or high time")
+    # report the figures
+    figures = summarise(results)
+    if "delay_pp_ps" not in figures:
+        print("divider_post: a step from 3.0 to 3.4 GHz is missing or fails, "
+              "so no delay, margin or power")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

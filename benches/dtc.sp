@@ -1,4 +1,4 @@
-* DTC pair code sweep
+* DTC pair code sweep and code steps
 
 .include $ROOT/spice/dtc_pair.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -7,6 +7,8 @@
 .param start=5n
 .param edge=50p
 .param update=4.5n
+.param late=2.5n
+.param steps={start+256*period+late}
 
 * Supplies, the pair on its own
 vpair vpair 0 {vdd}
@@ -17,18 +19,37 @@ vclock clock 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 xbuf_ref ref_in clock vdrive 0 sg13g2_buf_1
 xbuf_div div_in clock vdrive 0 sg13g2_buf_1
 
-* Count the code up once a period.
-* The code moves 0.5 ns after the falling input edge, while both ramps are low,
-* because a code change under a high ramp makes a false output edge.
-* The sources are inverted because kit inverters drive the code lines.
-vbit7 bit7 0 pulse({vdd} 0 {start-period+update+128*period} {edge} {edge} {128*period-edge} {256*period})
-vbit6 bit6 0 pulse({vdd} 0 {start-period+update+64*period} {edge} {edge} {64*period-edge} {128*period})
-vbit5 bit5 0 pulse({vdd} 0 {start-period+update+32*period} {edge} {edge} {32*period-edge} {64*period})
-vbit4 bit4 0 pulse({vdd} 0 {start-period+update+16*period} {edge} {edge} {16*period-edge} {32*period})
-vbit3 bit3 0 pulse({vdd} 0 {start-period+update+8*period} {edge} {edge} {8*period-edge} {16*period})
-vbit2 bit2 0 pulse({vdd} 0 {start-period+update+4*period} {edge} {edge} {4*period-edge} {8*period})
-vbit1 bit1 0 pulse({vdd} 0 {start-period+update+2*period} {edge} {edge} {2*period-edge} {4*period})
-vbit0 bit0 0 pulse({vdd} 0 {start-period+update+period} {edge} {edge} {period-edge} {2*period})
+* Count the code up once a period, then hold code 0.
+* The count moves 0.5 ns after the falling input edge, so the sweep sees
+* settled codes. The sources are inverted because kit inverters drive the code lines.
+vbit7 bit7 high_step pulse({vdd} 0 {start-period+update+128*period} {edge} {edge} {128*period-edge} {256*period} 1)
+vbit6 bit6 low_step pulse({vdd} 0 {start-period+update+64*period} {edge} {edge} {64*period-edge} {128*period} 2)
+vbit5 bit5 low_step pulse({vdd} 0 {start-period+update+32*period} {edge} {edge} {32*period-edge} {64*period} 4)
+vbit4 bit4 low_step pulse({vdd} 0 {start-period+update+16*period} {edge} {edge} {16*period-edge} {32*period} 8)
+vbit3 bit3 low_step pulse({vdd} 0 {start-period+update+8*period} {edge} {edge} {8*period-edge} {16*period} 16)
+vbit2 bit2 low_step pulse({vdd} 0 {start-period+update+4*period} {edge} {edge} {4*period-edge} {8*period} 32)
+vbit1 bit1 low_step pulse({vdd} 0 {start-period+update+2*period} {edge} {edge} {2*period-edge} {4*period} 64)
+vbit0 bit0 low_step pulse({vdd} 0 {start-period+update+period} {edge} {edge} {period-edge} {2*period} 128)
+
+* Step the code 2.5 ns after the rising inputs, as the loop's logic does.
+* From code 0 the steps run to 255, 0, 127, 128, 127, 255, 128 and 0,
+* so bit 7 and bits 6 to 0 each follow one waveform.
+vstep_high high_step 0 pwl(0 0
++ {steps} 0 {steps+edge} {-vdd}
++ {steps+period} {-vdd} {steps+period+edge} 0
++ {steps+3*period} 0 {steps+3*period+edge} {-vdd}
++ {steps+4*period} {-vdd} {steps+4*period+edge} 0
++ {steps+5*period} 0 {steps+5*period+edge} {-vdd}
++ {steps+7*period} {-vdd} {steps+7*period+edge} 0)
+vstep_low low_step 0 pwl(0 0
++ {steps} 0 {steps+edge} {-vdd}
++ {steps+period} {-vdd} {steps+period+edge} 0
++ {steps+2*period} 0 {steps+2*period+edge} {-vdd}
++ {steps+3*period} {-vdd} {steps+3*period+edge} 0
++ {steps+4*period} 0 {steps+4*period+edge} {-vdd}
++ {steps+6*period} {-vdd} {steps+6*period+edge} 0)
+
+* Drive the code lines through kit inverters
 xdrive7 code7 bit7 vdrive 0 sg13g2_inv_1
 xdrive6 code6 bit6 vdrive 0 sg13g2_inv_1
 xdrive5 code5 bit5 vdrive 0 sg13g2_inv_1
@@ -49,7 +70,7 @@ xload_div div_load div_out div_out vdrive 0 sg13g2_nand2_1
 * A 50 ps step limit with trtol=1 keeps the edge times within about 0.3 ps rms
 * of a 5 ps run, at a third of its CPU time.
 .options trtol=1
-.tran 50p {start+256*period}
+.tran 50p {start+265*period}
 
 .control
 set wr_singlescale

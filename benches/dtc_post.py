@@ -14,9 +14,9 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Find the edges of the sweep
+    # Find the edges of the sweep and the steps
     print(f"dtc_post: reading {run / 'dtc_wave.txt'}", flush=True)
-    table = dtc_table.from_wrdata(run / "dtc_wave.txt", vdd)
+    table, steps = dtc_table.read_run(run / "dtc_wave.txt", vdd)
     dtc_table.write_csv(table, run / "dtc_table.csv")
     print(f"dtc_post: wrote {run / 'dtc_table.csv'}", flush=True)
 
@@ -28,6 +28,12 @@ def main():
     print(f"inl_peak_ps = {result['inl_peak_ps']:.4f}")
     print(f"cubic_peak_ps = {result['cubic_peak_ps']:.4f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+
+    # Count the edges of the code steps
+    stepped = dtc_table.step_figures(table, steps)
+    print(f"dtc_post: step delays within {stepped['step_error_ps']:.3f} ps of the sweep, "
+          f"worst in period {stepped['step_worst_period']}", flush=True)
+    print(f"extra_edges = {stepped['extra_edges']}")
 
     # Sweep the fractional word for the worst spur
     words = dtc_table.spur_words(result["gain"])

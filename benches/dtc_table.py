@@ -16,6 +16,10 @@ WORD_MAX = 25.6
 # An edge later than this after its input belongs to no code.
 LONGEST_DELAY_S = 4e-9
 
+# Codes of the step periods after the sweep, each set 2.5 ns into the period before
+STEP_CODES = (0, 255, 0, 127, 128, 127, 255, 128, 0)
+PERIODS = CODES + len(STEP_CODES)
+
 
 @dataclass(frozen=True)
 class DelayTable:
@@ -28,6 +32,15 @@ class DelayTable:
     @property
     def differential_s(self):
         return self.delay_ref_s - self.delay_div_s
+
+
+@dataclass(frozen=True)
+class StepCase:
+    """Differential delay of each step period, and extra edges of every period on each path."""
+
+    differential_s: np.ndarray
+    extra_ref: np.ndarray
+    extra_div: np.ndarray
 
 
 def read_sweep(path):
@@ -68,37 +81,87 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def path_delays(time, source, output, level, name):
-    """Return one delay per input edge, raising unless every edge came out once."""
+def edges_per_period(starts, ends, stop):
+    """Return the output edges that follow each input edge, one list an input period.
+
+    A period runs from its input edge to the next one, and the last one to stop.
+    """
+    bounds = np.append(starts, stop)
+    return [ends[(ends >= bounds[i]) & (ends < bounds[i + 1])] for i in range(starts.size)]
+
+
+def path_edges(time, source, output, level, name):
+    """Return the first output edge's delay and the extra edges of every input period.
+
+    Raises unless the sweep and the steps gave exactly their input edges and
+    every input edge came out, in time.
+    """
     starts = rising_crossings(time, source, level)
-    ends = rising_crossings(time, output, level)
-    if starts.size != CODES:
-        raise ValueError(f"{name}: {starts.size} input edges, expected {CODES}")
-    if ends.size != CODES:
-        raise ValueError(f"{name}: {ends.size} output edges, expected {CODES}")
-    delays = ends - starts
-    if not np.all((delays > 0) & (delays < LONGEST_DELAY_S)):
-        worst = int(np.argmax(np.abs(delays - np.median(delays))))
+    if starts.size != PERIODS:
+        raise ValueError(f"{name}: {starts.size} input edges, expected {PERIODS}")
+    periods = edges_per_period(starts, rising_crossings(time, output, level), time[-1])
+    lost = [i for i, edges in enumerate(periods) if edges.size == 0]
+    if lost:
+        raise ValueError(f"{name}: no output edge in {len(lost)} periods, first at period {lost[0]}")
+    delays = np.array([edges[0] for edges in periods]) - starts
+    if not np.all(delays < LONGEST_DELAY_S):
+        worst = int(np.argmax(delays))
         raise ValueError(f"{name}: delay {delays[worst]:.3e} s at edge {worst} is out of range")
-    return delays
+    extra = np.array([edges.size - 1 for edges in periods])
+    return starts, delays, extra
 
 
-def from_wrdata(path, vdd):
-    """Build the delay table from the sweep's wrdata file."""
+def read_run(path, vdd):
+    """Return the delay table and the step case of the bench's wrdata file."""
     if not vdd > 0:
         raise ValueError(f"supply {vdd} is not positive")
     time, wave = read_sweep(path)
     level = vdd / 2
-    delay_ref = path_delays(time, wave["v(ref_in)"], wave["v(ref_out)"], level, "reference path")
-    delay_div = path_delays(time, wave["v(div_in)"], wave["v(div_out)"], level, "divider path")
+    starts, delay_ref, extra_ref = path_edges(
+        time, wave["v(ref_in)"], wave["v(ref_out)"], level, "reference path")
+    _, delay_div, extra_div = path_edges(
+        time, wave["v(div_in)"], wave["v(div_out)"], level, "divider path")
 
     # Average the supply current over the sweep, trapezoid by trapezoid
-    current = -wave["i(vpair)"]
-    span = time[-1] - time[0]
-    power = vdd * np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)) / span
+    sweep = time <= starts[CODES]
+    current = -wave["i(vpair)"][sweep]
+    span = time[sweep][-1] - time[0]
+    power = vdd * np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time[sweep])) / span
     if not (math.isfinite(power) and power > 0):
         raise ValueError(f"supply power {power} W is not positive")
-    return DelayTable(delay_ref, delay_div, float(power))
+    table = DelayTable(delay_ref[:CODES], delay_div[:CODES], float(power))
+
+    steps = StepCase(delay_ref[CODES:] - delay_div[CODES:], extra_ref, extra_div)
+    return table, steps
+
+
+def from_wrdata(path, vdd):
+    """Build the delay table from the bench's wrdata file."""
+    return read_run(path, vdd)[0]
+
+
+def step_figures(table, steps):
+    """Return the extra output edges and the worst delay error of the step case.
+
+    Each step period's differential delay is compared with the sweep's at the
+    same code, which shows that the latched code reached both paths.
+    """
+    expected = table.differential_s[list(STEP_CODES)]
+    error = steps.differential_s - expected
+    if not np.all(np.isfinite(error)):
+        raise ValueError("step case delays hold NaN")
+
+    # Fail a step period that took another code, which is off by at least a step
+    step = (table.differential_s[-1] - table.differential_s[0]) / (CODES - 1)
+    worst = int(np.argmax(np.abs(error)))
+    if not abs(error[worst]) < step / 2:
+        raise ValueError(f"step period {CODES + worst} is {error[worst] * 1e12:.2f} ps off the sweep "
+                         f"at code {STEP_CODES[worst]}, more than half a {step * 1e12:.2f} ps step")
+    return {
+        "extra_edges": int(np.sum(steps.extra_ref) + np.sum(steps.extra_div)),
+        "step_error_ps": float(abs(error[worst]) * 1e12),
+        "step_worst_period": CODES + worst,
+    }
 
 
 def write_csv(table, path):

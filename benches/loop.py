@@ -2,32 +2,42 @@
 """Closed-loop bench"""
 
 import argparse
+import json
 import subprocess
+import time
+from pathlib import Path
 
 import numpy as np
 
-from looplib import SOLVER, ROOT, bits, buffered, corner_from_environment, deck_head, measured, run_ngspice
+from looplib import (PROCESSES, SOLVER, ROOT, bits, buffered, corner_from_environment, deck_head,
+                     measured, run_ngspice, run_together)
 from spreadclock import counting, edges, pfd, waveform
 
 F_REF = 125e6
 T_REF = 1 / F_REF
 WORD = 25.6
-FRACTION = round((WORD - 25) * (1 << 24))
+CENTRE_WORD = 25.536
 P_INTEGER = 9
 RATIO_LEAD = 0
-# The behavioural divider's edge follows its VCO edge by the transistor
-# divider's delay at tt (divider bench); it is a constant offset that the loop
-# absorbs, so it is not fitted at each corner.
-DIVIDER_DELAY = 120e-12
 LOCK_WINDOW = 16
-TARGET_ERROR = 600e-12
-SETTLING_CYCLES = 100
+LOCK_LIMIT = 30e-12
+TREND_LIMIT = 5e-12
+# The co-simulated detector times edges through bridges that add up to a
+# time step of jitter, so it stops the run at 25 ps and the bench judges the
+# analog waveforms against 30 ps.
+STOP_LIMIT = 25e-12
+MINIMUM_START = 300e-12
+SETTLING_CAP = 170
 TRANSISTOR_CYCLES = 10
-RELEASE = 12 * T_REF
 FAST_START = 8e-9
 FAST_PERIOD = 0.5e-9
+RELEASE = FAST_START + 2 * T_REF
 TRANSISTOR_RELEASE = FAST_START + T_REF
+DIVIDER_STOP = TRANSISTOR_RELEASE + 2.2 * T_REF
+NOMINAL_REFERENCE = 1e-9
 BEHAVIOURAL = []
+
+SETTLING_CASE = {"start_error_ps": 450.0, "word": 25.6, "step_word": 25.472}
 
 LOGIC_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SETTLING_SOURCES = LOGIC_SOURCES + [ROOT / "benches/behavioural/settling_top.v",
@@ -44,6 +54,14 @@ LOGIC_OUTPUTS = ([f"prdata{index}" for index in range(15, -1, -1)]
 CODE = [f"code{index}" for index in range(7, -1, -1)]
 RATIO = [f"p{index}" for index in range(3, -1, -1)]
 BAND = [f"band{index}" for index in range(4, -1, -1)]
+
+
+def fraction_of(word):
+    """Return the 24-bit fraction of a fractional word."""
+    return round((word - 25) * (1 << 24))
+
+
+FRACTION = fraction_of(WORD)
 
 
 # block characterisation at the corner
@@ -85,27 +103,71 @@ def vco_point(corner, band, vtune, name):
     return measured(run.log, "frequency")
 
 
-def characterise_vco(corner):
-    """Pick the band nearest the target at mid-rail and fit its tuning curve."""
-    target = WORD * F_REF
-    middle = corner.vdd / 2
-    low = vco_point(corner, 0, middle, "vco_band0")
-    high = vco_point(corner, 31, middle, "vco_band31")
-    band = int(np.clip(round(31 * (target - low) / (high - low)), 0, 31))
-    print(f"loop: bands 0 and 31 run at {low / 1e9:.4f} and {high / 1e9:.4f} GHz, "
-          f"band {band} chosen", flush=True)
+def choose_band(corner, extra=()):
+    """Pick the band nearest the spread's centre word at mid-rail.
 
-    voltages = [0.3, middle, corner.vdd - 0.3]
-    table = [vco_point(corner, band, voltage, f"vco_fit{index}")
-             for index, voltage in enumerate(voltages)]
+    The band search runs at the centre word, so both ends of the spread lie
+    within one band's tuning range. Bands 0 and 31 give a first guess, which
+    is measured at mid-rail together with its neighbour on the target's side,
+    as the search's refinement does. Extra jobs run alongside, and their
+    results are returned after the band and its mid-rail frequency.
+    """
+    target = CENTRE_WORD * F_REF
+    middle = corner.vdd / 2
+    low, high = run_together([lambda: vco_point(corner, 0, middle, "vco_band0"),
+                              lambda: vco_point(corner, 31, middle, "vco_band31")])
+    guess = int(np.clip(round(31 * (target - low) / (high - low)), 0, 31))
+
+    # Measure the guess, then its neighbour on the target's side
+    def refine():
+        middle_guess = vco_point(corner, guess, middle, "vco_fit1")
+        side = 1 if middle_guess < target else -1
+        neighbour = guess + side if 0 <= guess + side <= 31 else guess - side
+        return middle_guess, neighbour, vco_point(corner, neighbour, middle, "vco_neighbour")
+
+    (middle_guess, neighbour, middle_neighbour), *results = run_together([refine] + list(extra))
+    candidates = {guess: middle_guess, neighbour: middle_neighbour}
+    band = min(candidates, key=lambda key: abs(candidates[key] - target))
+    print(f"loop: bands 0 and 31 run at {low / 1e9:.4f} and {high / 1e9:.4f} GHz; bands "
+          + " and ".join(f"{key} at {value / 1e9:.4f}" for key, value in sorted(candidates.items()))
+          + f" GHz at mid-rail; band {band} chosen", flush=True)
+    return band, candidates[band], results
+
+
+def fit_band(corner, band, table):
+    """Return the tuning fit of a band from its three measured points."""
+    target = WORD * F_REF
+    voltages = [0.3, corner.vdd / 2, corner.vdd - 0.3]
     kvco = (table[2] - table[0]) / (voltages[2] - voltages[0])
-    vlock = middle + (target - table[1]) / kvco
+    vlock = voltages[1] + (target - table[1]) / kvco
     print(f"loop: band {band} tunes {table[0] / 1e9:.4f} to {table[2] / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e6:.1f} MHz/V, lock at {vlock:.3f} V", flush=True)
     if not 0.3 <= vlock <= corner.vdd - 0.3:
         raise SystemExit(f"band {band} does not reach {target / 1e9:.4f} GHz within the pump's range")
-    return {"band": band, "voltages": voltages, "frequencies": table, "kvco": kvco, "vlock": vlock,
-            "divider_delay": DIVIDER_DELAY}
+    return {"band": band, "voltages": voltages, "frequencies": list(table), "kvco": kvco, "vlock": vlock}
+
+
+def fit_ends(corner, band, middle, extra=()):
+    """Measure a band at the pump's range ends, with extra jobs alongside, and fit it."""
+    jobs = [lambda: vco_point(corner, band, 0.3, "vco_fit0"),
+            lambda: vco_point(corner, band, corner.vdd - 0.3, "vco_fit2")] + list(extra)
+    low, high, *results = run_together(jobs)
+    return fit_band(corner, band, [low, middle, high]), results
+
+
+def characterise_vco(corner):
+    """Pick the band for the spread's centre and fit its tuning curve."""
+    band, middle, _ = choose_band(corner)
+    return fit_ends(corner, band, middle)[0]
+
+
+def tuning_voltage(corner, fit, word):
+    """Return the tuning voltage that puts the fitted band at a fractional word."""
+    voltage = float(np.interp(word * F_REF, fit["frequencies"], fit["voltages"],
+                              left=np.nan, right=np.nan))
+    if not np.isfinite(voltage) or not 0.3 <= voltage <= corner.vdd - 0.3:
+        raise SystemExit(f"band {fit['band']} does not reach word {word} within the pump's range")
+    return voltage
 
 
 def characterise_dtc(corner):
@@ -141,7 +203,14 @@ def characterise_dtc(corner):
         raise SystemExit(f"the DTC pair's delay falls with the code ({slope * 1e12:.3f} ps a code)")
     print(f"loop: DTC pair {slope * 1e12:.3f} ps a code, skew at code 128 "
           f"{(offset + 128 * slope) * 1e12:.1f} ps", flush=True)
-    return {"step": slope, "skew": skews.tolist()}
+    return {"step": slope, "codes": codes, "skew": skews.tolist()}
+
+
+def characterise(corner):
+    """Measure the VCO band and the DTC pair, two decks at a time."""
+    band, middle, dtc = choose_band(corner, [lambda: characterise_dtc(corner)])
+    fit, _ = fit_ends(corner, band, middle)
+    return fit, dtc[0]
 
 
 # logic
@@ -160,10 +229,10 @@ def compile_logic(corner, top, sources, parameters):
     return target
 
 
-def logic_presets(gain, band):
+def logic_presets(gain, band, word=WORD):
     """Return the register presets of the loop benches."""
-    return {"RESET_FRAC": f"24'd{FRACTION}", "RESET_GAIN": f"16'd{gain}", "RESET_BAND": f"5'd{band}",
-            "RATIO_LEAD": str(RATIO_LEAD)}
+    return {"RESET_FRAC": f"24'd{fraction_of(word)}", "RESET_GAIN": f"16'd{gain}",
+            "RESET_BAND": f"5'd{band}", "RATIO_LEAD": str(RATIO_LEAD)}
 
 
 def bridges(corner):
@@ -231,6 +300,128 @@ def static_controls(corner, release):
             "cp_preset": f"pwl(0 {vdd} 0.2n {vdd} 0.25n 0)", "pfd_guard": "0"}
 
 
+def reference_source(corner, delay):
+    """Return the reference generator, through 50 Ohm with 50 ps edges."""
+    return [f"vref ref_src 0 pulse(0 {corner.vdd} {delay:.5e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF})",
+            "rref ref_src ref_in 50"]
+
+
+def place_reference(delay):
+    """Return a reference delay moved by whole periods into the pulse's first period."""
+    return 0.2e-9 + (delay - 0.2e-9) % T_REF
+
+
+# divider timing on transistors
+
+def divider_deck(corner, fit, vvp, stop):
+    """Return the oscillator and divider on transistors, started as the transistor run starts.
+
+    The tuning voltage is held at the lock point through the filter and the
+    logic sets the ratios. The DTC pair's inputs and the output path's gate
+    are stood in for by their first stages (the DTC's input inverter is the
+    size of sg13g2_inv_1, the output path starts with a converter), because
+    the DTC pair's switched banks would double the deck's cost.
+    """
+    vdd = corner.vdd
+    lines = deck_head(corner, "Divider timing on the oscillator", ["coil", "mmd"])
+    lines += [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}"]
+    lines += reference_source(corner, NOMINAL_REFERENCE)
+    static = {"bias_pd": "0"}
+    for net, level in zip(BAND, bits(fit["band"], 5)):
+        static[net] = f"{vdd * level}"
+    lines += transistor_logic(corner, vvp, stop) + static_sources(static)
+    controls = list(static) + RATIO
+    lines += buffered([net + "_l" for net in controls], [net + "_b" for net in controls],
+                      supply="vddd", prefix="xbl")
+    lines += ["xbias vdd 0 bias_pd_b ib_vco ib_div ib_bufd ib_bufo bias",
+              f"vset vset 0 {fit['vlock']:.4f}", "rset vset vtune 1k", "xlpf vtune 0 lpf",
+              "xw_vtune vtune 0 cparasitic C=20f",
+              "xvco vdd 0 vtune " + " ".join(net + "_b" for net in BAND) + " ib_vco tank_p tank_n vco",
+              "xcoil tank_p tank_n tank_ct 0 coil",
+              "xbufd vdd 0 tank_p tank_n ib_bufd div_p div_n cml_buf",
+              "xmmd vdd 0 div_p div_n " + " ".join(net + "_b" for net in RATIO) + " ib_div div_in mmd",
+              "xbufo vdd 0 tank_p tank_n ib_bufo out_p out_n cml_buf",
+              "xconv vdd 0 out_p out_n clk cml2cmos",
+              "xw_tank_p tank_p 0 cparasitic C=10f", "xw_tank_n tank_n 0 cparasitic C=10f",
+              "xw_div_p div_p 0 cparasitic C=8f", "xw_div_n div_n 0 cparasitic C=8f",
+              "xw_div_out div_in 0 cparasitic C=20f", "xldiv ldiv div_in vdd 0 sg13g2_inv_1",
+              "xrefbuf vdd 0 ref_in ref_b refbuf", "xw_ref_b ref_b 0 cparasitic C=8f",
+              "xlref lref ref_b vdd 0 sg13g2_inv_1",
+              f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f}"
+              f" v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
+              f".tran 6p {stop:.5e}", SOLVER,
+              ".control", "run", "rusage trantime tranpoints traniter",
+              "wrdata divider.txt v(ref_b) v(div_in) v(tank_p,tank_n) "
+              + " ".join(f"v({net}_l)" for net in RATIO + CODE),
+              ".endc", ".end"]
+    return lines
+
+
+def ratios_before(data, times, vdd, first):
+    """Return the ratio that the logic holds just before each time."""
+    levels = np.array([np.interp(times - 0.1e-9, data.time, data.values[first + index]) > vdd / 2
+                       for index in range(4)])
+    return 16 + levels[0] * 8 + levels[1] * 4 + levels[2] * 2 + levels[3] * 1
+
+
+def code_before(data, time_at, vdd, first):
+    """Return the DTC code that the logic holds just before a time."""
+    levels = [np.interp(time_at - 0.1e-9, data.time, data.values[first + index]) > vdd / 2
+              for index in range(8)]
+    return int(sum(int(level) << (7 - index) for index, level in enumerate(levels)))
+
+
+def reference_for(error, data, vdd, after, dtc, code_column):
+    """Return the reference delay that gives a PFD error at the first divider edge after a time.
+
+    The deck's reference buffer output (column 0) and divider output (column
+    1) are taken, and the DTC pair's skew at that cycle's code comes from its
+    characterisation.
+    """
+    ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
+    div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
+    div = div[div > after]
+    if div.size == 0:
+        raise SystemExit(f"the divider gave no edge after {after * 1e9:.1f} ns")
+    code = code_before(data, div[0], vdd, code_column)
+    skew = float(np.interp(code, dtc["codes"], dtc["skew"]))
+    ref_path = ref[0] - NOMINAL_REFERENCE
+    reference = place_reference(div[0] - skew - error - ref_path)
+    print(f"loop: divider edge at {div[0] * 1e9:.4f} ns with code {code}, DTC skew {skew * 1e12:.1f} ps, "
+          f"reference buffer {ref_path * 1e12:.1f} ps, so for {error * 1e12:.0f} ps the reference "
+          f"starts at {reference * 1e9:.4f} ns", flush=True)
+    return reference
+
+
+def divider_run(corner, fit, vvp, dtc):
+    """Time the transistor divider behind the VCO and place the transistor run's reference."""
+    vdd = corner.vdd
+    run = run_ngspice(corner, "divider", divider_deck(corner, fit, vvp, DIVIDER_STOP))
+    data = waveform.read_wrdata(run.folder / "divider.txt")
+    tank = edges.crossings(data.time, data.values[2], 0.0, rising=True)
+    rises = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
+    falls = edges.crossings(data.time, data.values[1], vdd / 2, rising=False)
+    rises = rises[rises > FAST_START + 0.5e-9]
+    if rises.size < 3:
+        raise SystemExit(f"the divider gave {rises.size} edges after {FAST_START * 1e9:.0f} ns")
+    ratios = ratios_before(data, rises[1:], vdd, 3)
+    timing = counting.divider_timing(tank, rises, falls, ratios)
+    frequency = edges.frequency(tank[tank > FAST_START])
+    delays = ", ".join(f"{ratio} {delay * 1e12:.1f} ps" for ratio, delay in timing["delays"].items())
+    print(f"loop: divider follows the VCO by {delays} (ratios {sorted(set(ratios.tolist()))} seen), "
+          f"high for {timing['high_cycles']} VCO periods ({timing['high_s'] * 1e12:.0f} ps), "
+          f"VCO at {frequency / 1e9:.5f} GHz", flush=True)
+    counts = counting.count_errors(tank, rises, ratios)
+    if counts:
+        raise SystemExit(f"the divider miscounted {counts} of {ratios.size} periods at the lock point")
+    reference = reference_for(0.0, data, vdd, TRANSISTOR_RELEASE, dtc, 7)
+    return {"delays": timing["delays"], "high_cycles": timing["high_cycles"],
+            "reference": reference, "frequency": frequency,
+            "divider_steps": run.steps, "divider_cpu_s": run.cpu_s}
+
+
+# settling run: transistor detector, behavioural oscillator and divider
+
 def oscillator_model(corner, fit):
     """Return the behavioural oscillator fitted at this corner, held to the pump's range ends."""
     voltages = [0.0] + fit["voltages"] + [corner.vdd]
@@ -245,77 +436,139 @@ def oscillator_model(corner, fit):
             "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)"]
 
 
-def settling_deck(corner, fit, vvp, ref_delay, stop):
-    """Return the settling run: transistor detector, behavioural oscillator and divider."""
+def divider_model(delays, period):
+    """Return one flip-flop a ratio, each with its fitted delay, and their OR as div_d.
+
+    A delay near a whole VCO period is kept on one side of it for every ratio,
+    because a flip-flop cannot take a negative delay.
+    """
+    values = np.array([delays[ratio] for ratio in range(24, 28)])
+    values = values % period
+    if np.ptp(values) > period / 2:
+        values = np.where(values < period / 2, values + period, values)
+    values = np.maximum(values, 1e-12)
+    lines = []
+    for index, value in enumerate(values):
+        lines += [f"aflop{index} next{index} vco_d zero zero div{index} div{index}_n flop{index}",
+                  f".model flop{index} d_dff(clk_delay={value:.4e} set_delay=1e-12 "
+                  "reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)"]
+    lines += ["aor [div0 div1 div2 div3] div_d any", ".model any d_or(rise_delay=1e-12 fall_delay=1e-12)"]
+    return lines
+
+
+def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, detector=True):
+    """Return the settling deck's sources, logic and behavioural blocks."""
     vdd = corner.vdd
-    lines = deck_head(corner, "Closed loop settling, behavioural oscillator and divider",
-                      ["dtc_pair", "pll_detector"], BEHAVIOURAL)
-    lines += [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}",
-              f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.5e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF})",
-              "rref ref_src ref_in 50"]
-    static = static_controls(corner, RELEASE)
-    lines += bridges(corner) + static_sources(static)
+    stop = RELEASE + (SETTLING_CAP + 1) * T_REF
+    lines = [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}"] + reference_source(corner, ref_delay)
+    lines += [line for line in bridges(corner) if not line.startswith("vclkl")]
     lines += oscillator_model(corner, fit)
-    lines += ["aadc [clk_logic rst_in en_in sign] [d_clk_ref d_rst_n d_en d_sign] to_logic",
-              "alogic [vco_d div_d d_clk_ref d_rst_n d_en d_sign] "
-              f"[div_next {' '.join('d_' + net for net in RATIO + CODE)}] logic",
-              f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-              "adivider div_next vco_d zero zero div_d div_dn divider",
-              f".model divider d_dff(clk_delay={fit['divider_delay']:.4e} set_delay=1e-12 "
-              "reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
-              f"adac [div_d {' '.join('d_' + net for net in RATIO + CODE)}] "
-              f"[div_a {' '.join(net + '_l' for net in RATIO + CODE)}] from_logic",
+    pfd_inputs = "xdet.ref_d xdet.div_d" if detector else "zero_a zero_a"
+    outputs = " ".join("d_" + net for net in RATIO + CODE)
+    lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop)}",
+              f"bclkdiv clk_div_logic 0 v = time < {FAST_START:.4e} ? v(clk_logic) : v(div_a)",
+              f"aadc [clk_div_logic clk_logic rst_in en_in sign {pfd_inputs}] "
+              "[d_clk_div d_clk_ref d_rst_n d_en d_sign d_ref_pfd d_div_pfd] to_logic",
+              "alogic [vco_d d_clk_div d_clk_ref d_rst_n d_en d_sign d_ref_pfd d_div_pfd] "
+              f"[next3 next2 next1 next0 {outputs} d_settled] logic",
+              f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
+    lines += divider_model(delays, 1 / (WORD * F_REF))
+    lines += [f"adac [div_d {outputs} d_settled] "
+              f"[div_a {' '.join(net + '_l' for net in RATIO + CODE)} settled] from_logic",
               "xbdiv div_in div_a vdd 0 sg13g2_buf_4",
               "xw_div div_in 0 cparasitic C=20f"]
+    if detector:
+        lines.append(f".ic v(vtune)={start_voltage:.4f}")
+    else:
+        lines += ["vzero zero_a 0 0", f"vtune vtune 0 {start_voltage:.4f}",
+                  "xrefbuf vdd 0 ref_in ref_b refbuf", "xw_ref_b ref_b 0 cparasitic C=8f",
+                  "xlref lref ref_b vdd 0 sg13g2_inv_1", "xldiv ldiv div_in vdd 0 sg13g2_inv_1"]
+    return lines
+
+
+def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
+    """Return the settling run, which stops once the co-simulated detector sees lock."""
+    lines = deck_head(corner, "Closed loop settling, behavioural oscillator and divider",
+                      ["dtc_pair", "pll_detector"], BEHAVIOURAL)
+    lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage)
+    static = static_controls(corner, RELEASE)
+    lines += static_sources(static)
     lines += buffered([net + "_l" for net in CODE + list(static)],
                       [net + "_b" for net in CODE + list(static)], supply="vddd", prefix="xbl")
     lines += ["xdet vdd 0 ref_in div_in " + " ".join(net + "_b" for net in CODE)
               + " cp_hold_b cp_preset_b pfd_guard_b vtune sign pll_detector"]
-    lines += [f".ic v(vtune)={fit['vlock']:.4f} v(xdet.xlpf.mid)={fit['vlock']:.4f}",
+    lines += [f".ic v(xdet.xlpf.mid)={start_voltage:.4f}",
               f".tran 100p {stop:.5e}", SOLVER,
-              ".control", "run", "rusage trantime tranpoints traniter",
-              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l)",
+              ".control", f"stop when v(settled) > {corner.vdd / 2}", "run",
+              "rusage trantime tranpoints traniter",
+              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l) "
+              + " ".join(f"v({net}_l)" for net in CODE),
               ".endc", ".end"]
     return lines
 
 
-def pfd_edges(corner, path, after):
-    """Return reference and divider edge times at the PFD inputs after a time."""
-    data = waveform.read_wrdata(path)
-    time_axis = data.time
-    ref = edges.crossings(time_axis, data.values[0], corner.vdd / 2, rising=True)
-    div = edges.crossings(time_axis, data.values[1], corner.vdd / 2, rising=True)
-    return ref[ref > after], div[div > after - T_REF / 2], data
+def timing_deck(corner, fit, vvp, delays, start_voltage, stop):
+    """Return the settling run's logic, divider and buffers alone, on a held tuning voltage."""
+    lines = deck_head(corner, "Divider edges of the settling run")
+    lines += settling_parts(corner, fit, vvp, NOMINAL_REFERENCE, delays, start_voltage, detector=False)
+    lines += [f".tran 100p {stop:.5e}", SOLVER, ".control", "run",
+              "wrdata timing.txt v(ref_b) v(div_in) " + " ".join(f"v({net}_l)" for net in CODE),
+              ".endc", ".end"]
+    return lines
 
 
-def settling_run(corner, fit, vvp):
-    """Settle from a preset phase error and return the figures of the last cycles."""
-    # find the phase at release with a short run, then shift the reference
-    probe_stop = RELEASE + 3 * T_REF
-    nominal = 1e-9
-    run_ngspice(corner, "settling_probe", settling_deck(corner, fit, vvp, nominal, probe_stop))
-    ref, div, _ = pfd_edges(corner, corner.workdir / "settling.txt", RELEASE)
-    first = pfd.time_error(ref[:2], div)[0]
-    shift = (first - TARGET_ERROR) % T_REF
-    ref_delay = nominal + (shift if shift < T_REF / 2 else shift - T_REF)
-    if ref_delay < 0.2e-9:
-        ref_delay += T_REF
-    print(f"loop: probe error {first * 1e12:.1f} ps, reference moved to {ref_delay * 1e9:.4f} ns",
-          flush=True)
+def settling_reference(corner, fit, vvp, delays, dtc, start_voltage, start_error):
+    """Place the reference for the wanted PFD error at the release.
 
-    stop = RELEASE + SETTLING_CYCLES * T_REF
-    run = run_ngspice(corner, "settling", settling_deck(corner, fit, vvp, ref_delay, stop))
-    ref, div, data = pfd_edges(corner, corner.workdir / "settling.txt", RELEASE)
-    errors = pfd.time_error(ref[:-1], div)
+    The behavioural oscillator and divider are deterministic, so their edges
+    before the release come from a deck without the detector.
+    """
+    run = run_ngspice(corner, "timing", timing_deck(corner, fit, vvp, delays, start_voltage,
+                                                    RELEASE + 1.5 * T_REF))
+    data = waveform.read_wrdata(run.folder / "timing.txt")
+    return reference_for(start_error, data, corner.vdd, RELEASE, dtc, 2)
+
+
+def settled(errors):
+    """Return the cycle count at which the last LOCK_WINDOW errors first held still."""
+    for count in range(LOCK_WINDOW, errors.size + 1):
+        if pfd.holds_still(errors[:count], LOCK_WINDOW, LOCK_LIMIT, TREND_LIMIT):
+            return count
+    return None
+
+
+def settling_run(corner, fit, vvp, reference, start_voltage):
+    """Settle from the preset phase error and word step, and return the figures."""
+    stop = RELEASE + (SETTLING_CAP + 0.5) * T_REF
+    run = run_ngspice(corner, "settling", settling_deck(corner, fit, vvp, reference,
+                                                      fit["delays"], start_voltage, stop))
+    if run.steps <= 0:
+        raise SystemExit("the settling run printed no time point count")
+    data = waveform.read_wrdata(run.folder / "settling.txt")
+    vdd = corner.vdd
+    ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
+    div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
+    ref = ref[ref > RELEASE]
+    ref = ref[ref < data.time[-1] - T_REF / 2]
+    errors = pfd.time_error(ref, div)
+    cycles = np.arange(errors.size)
+    np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([cycles, ref, errors]),
+               header="cycle time_s error_s", fmt=["%d", "%.6e", "%.6e"])
     worst = pfd.worst_abs_last(errors, LOCK_WINDOW)
-    settled = np.flatnonzero(np.abs(errors) > 30e-12)
-    settle_time = ref[settled[-1] + 1] - RELEASE if settled.size else 0.0
-    np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([ref[:-1], errors]))
-    vtune = np.interp(ref[-LOCK_WINDOW:], data.time, data.values[2])
+    trend = pfd.window_trend(errors, LOCK_WINDOW)
+    used = settled(errors)
+    print(f"loop: settling ran {errors.size} cycles after the release, "
+          f"{'holding from cycle ' + str(used) if used else 'not holding still'}, "
+          f"last {LOCK_WINDOW} within {worst * 1e12:.1f} ps, trend {trend * 1e12:.1f} ps", flush=True)
+    if abs(errors[0]) < MINIMUM_START:
+        raise SystemExit(f"the settling run started from {errors[0] * 1e12:.1f} ps, "
+                         f"under {MINIMUM_START * 1e12:.0f} ps")
     return {"phase_error_ps": worst * 1e12, "initial_error_ps": errors[0] * 1e12,
-            "settle_us": settle_time * 1e6, "vtune_locked": float(np.mean(vtune)),
-            "settling_steps": run.steps, "settling_cpu_s": run.cpu_s}
+            "settling_cycles": errors.size, "settling_trend_ps": trend * 1e12,
+            "settling_steps": run.steps, "settling_cpu_s": run.cpu_s, "settling_wall_s": run.wall_s}
 
+
+# transistor run: every analog block on transistors, from lock
 
 def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
     """Return the whole loop on transistors, started in lock."""
@@ -323,9 +576,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
     lines = deck_head(corner, "Closed loop on transistors",
                       ["coil", "dtc_pair", "mmd", "outpath", "pll_detector", "pll_oscillator", "pll_core",
                        "baispreadclock"])
-    lines += [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}",
-              f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.5e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF})",
-              "rref ref_src ref_in 50"]
+    lines += [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}"] + reference_source(corner, ref_delay)
     static = static_controls(corner, TRANSISTOR_RELEASE)
     static.update({"bias_pd": "0", "out_en": f"{vdd}"})
     for net, level in zip(BAND, bits(fit["band"], 5)):
@@ -347,89 +598,113 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
     return lines
 
 
-def transistor_run(corner, fit, vvp, vlock):
-    """Run ten reference cycles on transistors from lock and check count and correction."""
+def transistor_run(corner, fit, vvp, reference):
+    """Run ten reference cycles on transistors from lock; check count, correction and power."""
     vdd = corner.vdd
-    probe_stop = TRANSISTOR_RELEASE + 0.4 * T_REF
-    nominal = 1e-9
-    run_ngspice(corner, "transistor_probe", transistor_deck(corner, fit, vvp, nominal, probe_stop, vlock))
-    ref, div, _ = pfd_edges(corner, corner.workdir / "transistor.txt", TRANSISTOR_RELEASE)
-    if ref.size == 0 or div.size == 0:
-        raise SystemExit("the transistor probe gave no PFD edge after the release")
-    first = div[np.argmin(np.abs(div - ref[0]))] - ref[0]
-    shift = (first - 50e-12) % T_REF
-    ref_delay = nominal + (shift if shift < T_REF / 2 else shift - T_REF)
-    if ref_delay < 0.2e-9:
-        ref_delay += T_REF
-    print(f"loop: transistor probe error {first * 1e12:.1f} ps, reference moved to "
-          f"{ref_delay * 1e9:.4f} ns", flush=True)
-
     stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    run = run_ngspice(corner, "transistor", transistor_deck(corner, fit, vvp, ref_delay, stop, vlock))
-    ref, div, data = pfd_edges(corner, corner.workdir / "transistor.txt", TRANSISTOR_RELEASE)
+    run = run_ngspice(corner, "transistor", transistor_deck(corner, fit, vvp, reference, stop, fit["vlock"]))
+    if run.steps <= 0:
+        raise SystemExit("the transistor run printed no time point count")
+    data = waveform.read_wrdata(run.folder / "transistor.txt")
+    ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
+    div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
+    ref = ref[(ref > TRANSISTOR_RELEASE) & (ref < data.time[-1] - 1e-9)]
     errors = pfd.time_error(ref, div)
+    print("loop: transistor PFD errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps",
+          flush=True)
 
     # count VCO cycles in each divider period against the ratio held during it
     tank = edges.crossings(data.time, data.values[3], 0.0, rising=True)
     divider = edges.crossings(data.time, data.values[4], vdd / 2, rising=True)
     divider = divider[divider > TRANSISTOR_RELEASE - T_REF]
-    levels = np.array([np.interp(divider[1:] - 0.1e-9, data.time, data.values[5 + index]) > vdd / 2
-                       for index in range(4)])
-    ratios = 16 + levels[0] * 8 + levels[1] * 4 + levels[2] * 2 + levels[3] * 1
+    ratios = ratios_before(data, divider[1:], vdd, 5)
     count_errors = counting.count_errors(tank, divider, ratios)
     print(f"loop: counts {counting.edge_counts(tank, divider).tolist()} against ratios "
           f"{ratios.tolist()}", flush=True)
 
-    # the pump must move vtune against the error
-    vtune = np.interp(ref, data.time, data.values[2])
-    moved = vtune[-1] - vtune[0]
-    sign = np.sign(moved) * np.sign(np.mean(errors)) * np.sign(fit["kvco"])
+    # correlate each cycle's tuning step with its PFD error
+    before = np.minimum(ref, ref + errors) - 0.1e-9
+    after = np.maximum(ref, ref + errors) + 0.8e-9
+    steps = pfd.tuning_steps(data.time, data.values[2], before, after)
+    correlation = pfd.correction_correlation(steps, errors)
+    slope = np.polyfit(errors, steps, 1)[0]
+    print(f"loop: tuning step against PFD error: correlation {correlation:.3f}, "
+          f"{slope * 1e-9:.3f} mV a ps", flush=True)
+
     window = data.time > TRANSISTOR_RELEASE
     power = -np.trapezoid(data.values[9][window], data.time[window]) / np.ptp(data.time[window]) * vdd
-    return {"count_errors": count_errors, "correction_sign": float(sign),
+    return {"count_errors": count_errors, "correction_correlation": correlation,
+            "correction_mv_per_ps": slope * 1e-9,
             "transistor_error_ps": float(np.max(np.abs(errors))) * 1e12,
-            "power_mw": power * 1e3, "transistor_steps": run.steps, "transistor_cpu_s": run.cpu_s}
+            "transistor_start_ps": float(errors[0]) * 1e12,
+            "power_mw": power * 1e3, "transistor_steps": run.steps, "transistor_cpu_s": run.cpu_s,
+            "transistor_wall_s": run.wall_s}
+
+
+def read_case(path):
+    """Return a settling case from a JSON file, refusing unknown or missing keys."""
+    case = json.loads(Path(path).read_text())
+    if set(case) != set(SETTLING_CASE):
+        raise SystemExit(f"{path} must give exactly {', '.join(sorted(SETTLING_CASE))}")
+    if abs(case["start_error_ps"]) < MINIMUM_START * 1e12:
+        raise SystemExit(f"{path} starts under {MINIMUM_START * 1e12:.0f} ps")
+    return case
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=["settling", "loop"], default="loop")
-    parser.add_argument("--transistor-corners", default="tt",
-                        help="comma-separated corners that also run ten cycles on transistors")
+    parser.add_argument("--case", help="settling case (JSON); runs the settling run alone")
+    parser.add_argument("--stage", choices=["divider", "all"], default="all",
+                        help="stop after the divider timing, or run the loop")
+    parser.add_argument("--processes", type=int, default=2, choices=[1, 2],
+                        help="ngspice processes run at once")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated detector blocks taken from the behavioural models")
     args = parser.parse_args()
     BEHAVIOURAL.extend(name for name in args.behavioural.split(",") if name)
+    PROCESSES[0] = args.processes
+    case = read_case(args.case) if args.case else SETTLING_CASE
     corner = corner_from_environment()
-    print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    started = time.time()
+    print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C, settling from "
+          f"{case['start_error_ps']:+.0f} ps with the word stepping from {case['word']} to "
+          f"{case['step_word']}", flush=True)
 
     # characterise the blocks at this corner
-    fit = characterise_vco(corner)
-    dtc = characterise_dtc(corner)
+    fit, dtc = characterise(corner)
     period = 1 / (WORD * F_REF)
     gain = round(period / dtc["step"] * 256)
     print(f"loop: DTC gain {gain / 256:.2f} codes a VCO period", flush=True)
     presets = logic_presets(gain, fit["band"])
+    presets.update(RESET_MANUAL="1'b1", RELEASE_EDGES="1")
+    vvp = compile_logic(corner, "spreadclock_ctrl", LOGIC_SOURCES, presets)
+    fit.update(divider_run(corner, fit, vvp, dtc))
+    characterisation = {"fit": fit, "dtc": dtc, "gain": gain, "case": case}
+    (corner.workdir / "characterisation.json").write_text(json.dumps(characterisation, indent=1) + "\n")
+    if args.stage == "divider":
+        return
 
-    # settle with the behavioural oscillator and divider
-    settling_vvp = compile_logic(corner, "settling_top", SETTLING_SOURCES, presets)
-    settling = settling_run(corner, fit, settling_vvp)
-    figures = {"phase_error_ps": settling["phase_error_ps"],
-               "initial_error_ps": settling["initial_error_ps"],
-               "settle_us": settling["settle_us"],
-               "settling_steps": settling["settling_steps"],
-               "settling_cpu_s": settling["settling_cpu_s"]}
+    # place the settling run's reference and step
+    start_voltage = tuning_voltage(corner, fit, case["word"])
+    settling_presets = logic_presets(gain, fit["band"], case["word"])
+    settling_presets.update(HIGH_CYCLES=str(fit["high_cycles"]),
+                            STEP_FRAC=f"24'd{fraction_of(case['step_word'])}",
+                            STEP_AT=f"{RELEASE * 1e12:.1f}", T_REF=f"{T_REF * 1e12:.1f}",
+                            LOCK_AFTER=f"{RELEASE * 1e12:.1f}", WINDOW=str(LOCK_WINDOW),
+                            LIMIT=f"{STOP_LIMIT * 1e12:.1f}", TREND=f"{TREND_LIMIT * 1e12:.1f}")
+    settling_vvp = compile_logic(corner, "settling_top", SETTLING_SOURCES, settling_presets)
+    reference = settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,
+                                   case["start_error_ps"] * 1e-12)
 
-    # ten cycles on transistors from lock
-    transistor_corners = [name for name in args.transistor_corners.split(",") if name]
-    if args.stage == "loop" and corner.name not in transistor_corners:
-        print(f"loop: no ten-cycle transistor run at {corner.name}; it is made at "
-              f"{', '.join(transistor_corners)} only", flush=True)
-    if args.stage == "loop" and corner.name in transistor_corners:
-        presets.update(RESET_MANUAL="1'b1", RELEASE_EDGES="1")
-        vvp = compile_logic(corner, "spreadclock_ctrl", LOGIC_SOURCES, presets)
-        transistor = transistor_run(corner, fit, vvp, settling["vtune_locked"])
-        figures.update(transistor)
+    # settle and run ten cycles on transistors as two processes
+    jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage)]
+    if not args.case:
+        jobs.append(lambda: transistor_run(corner, fit, vvp, fit["reference"]))
+    figures = {}
+    for result in run_together(jobs):
+        figures.update(result)
+    figures.update(divider_steps=fit["divider_steps"], divider_cpu_s=fit["divider_cpu_s"],
+                   wall_s=time.time() - started)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

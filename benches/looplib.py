@@ -2,10 +2,11 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +21,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # A 100 MOhm shunt on every node lets the operating point of the whole loop
 # solve the divider's dynamic nodes, the latches and the held filter by source
 # stepping; it draws at most 13 nA a node, 0.3 ps of pump offset on vtune.
+# Keep ngspice's trtol of 1 for XSPICE decks: xtrtol=7 halves the time points
+# but collapsed vtune mid-settling at fast and detuned the VCO.
 SOLVER = ".options method=trap rshunt=1e8"
 
 
@@ -117,24 +120,36 @@ class Run:
     cpu_s: float
     steps: int
     reversals: int = 0
+    folder: Path = None
+    wall_s: float = 0.0
 
 
 def run_ngspice(corner, name, lines, limit_s=3600):
-    """Write and run one deck in the corner's folder; fail on any ngspice error."""
-    deck = corner.workdir / f"{name}.sp"
-    log = corner.workdir / f"{name}.log"
+    """Write and run one deck in its own folder under the corner's; fail on any ngspice error."""
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
     print(f"loop: running {name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Wait on this child alone, so that parallel runs each get their own CPU time
     start = time.time()
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                stdout=stream, stderr=subprocess.STDOUT, timeout=limit_s)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        timer = threading.Timer(limit_s, process.kill)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
     text = log.read_text(errors="replace")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
+    cpu = usage.ru_utime + usage.ru_stime
+    if returncode != 0:
+        raise SystemExit(f"ngspice failed on {name} (exit {returncode}); see {log}")
+
     # The co-simulation reports each step that ngspice takes back after Icarus
     # has moved on. Only signals with a VCO period of slack or more cross it,
     # so these lines are counted, not failed.
@@ -146,9 +161,20 @@ def run_ngspice(corner, name, lines, limit_s=3600):
         raise SystemExit(f"ngspice reported errors on {name}: {fatal[0]} (see {log})")
     match = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     steps = int(match.group(1)) if match else 0
-    print(f"loop: {name} took {cpu:.1f} s of CPU ({time.time() - start:.1f} s), "
+    wall = time.time() - start
+    print(f"loop: {name} took {cpu:.1f} s of CPU ({wall:.1f} s), "
           f"{steps} time points, {reversals} steps taken back under co-simulation", flush=True)
-    return Run(text, cpu, steps, reversals)
+    return Run(text, cpu, steps, reversals, folder, wall)
+
+
+PROCESSES = [2]
+
+
+def run_together(jobs):
+    """Run deck jobs as parallel ngspice processes and return their results in order."""
+    with ThreadPoolExecutor(max_workers=PROCESSES[0]) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def measured(log, name):

@@ -5,9 +5,10 @@ import numpy as np
 
 import loop as bench
 from looplib import SOLVER, buffered, corner_from_environment, deck_head, measured, run_ngspice
-from spreadclock.loop import Loop
+from spreadclock.loop import Loop, worst_case
 
-SPREAD = 0.005
+# The spread's bottom, centre and top, where the local tuning slopes are taken
+SPREAD_WORDS = (25.472, 25.536, 25.6)
 
 
 def pump_current(corner, vtune):
@@ -54,33 +55,65 @@ def filter_values(corner):
     return resistance, series, shunt
 
 
+def band_slopes(corner, fit):
+    """Return the local tuning slopes of every band that the search can choose.
+
+    The search ends on the band nearest the spread's centre at mid-rail, or on
+    its neighbour when the count cannot tell them apart, so the chosen band and
+    both neighbours are measured at the tuning voltages of the spread's bottom,
+    centre and top. A band that does not reach the whole spread within the
+    pump's output range cannot hold lock and is left out.
+    """
+    middle = corner.vdd / 2
+    targets = np.array(SPREAD_WORDS) * bench.F_REF
+    slopes = {}
+    for band in (fit["band"] - 1, fit["band"], fit["band"] + 1):
+        if not 0 <= band <= 31:
+            continue
+        if band == fit["band"]:
+            centre = fit["frequencies"][1]
+        else:
+            centre = bench.vco_point(corner, band, middle, f"vco_band{band}_middle")
+        voltages = middle + (targets - centre) / fit["kvco"]
+        if voltages.min() < 0.3 or voltages.max() > corner.vdd - 0.3:
+            print(f"model: band {band} needs {voltages.min():.3f} to {voltages.max():.3f} V "
+                  "for the spread, outside the pump's range; left out", flush=True)
+            continue
+        frequencies = np.array([bench.vco_point(corner, band, voltage, f"vco_band{band}_{index}")
+                                for index, voltage in enumerate(voltages)])
+        local = np.diff(frequencies) / np.diff(voltages)
+        print(f"model: band {band} at {', '.join(f'{v:.3f}' for v in voltages)} V runs "
+              f"{', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz, local Kvco "
+              f"{', '.join(f'{k / 1e6:.1f}' for k in local)} MHz/V", flush=True)
+        slopes[band] = local
+    if not slopes:
+        raise SystemExit("no band reaches the whole spread within the pump's range")
+    return slopes
+
+
 def main():
     corner = corner_from_environment()
     print(f"model: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
 
     # measure the blocks at this corner
     fit = bench.characterise_vco(corner)
-    voltages, frequencies = fit["voltages"], fit["frequencies"]
-    slopes = np.diff(frequencies) / np.diff(voltages)
-    spread_low = fit["vlock"] - SPREAD * bench.WORD * bench.F_REF / fit["kvco"]
-    print(f"model: local Kvco {slopes[0] / 1e6:.1f} and {slopes[1] / 1e6:.1f} MHz/V, "
-          f"spread tunes {spread_low:.3f} to {fit['vlock']:.3f} V", flush=True)
+    slopes = band_slopes(corner, fit)
     up, down = pump_current(corner, fit["vlock"])
     icp = (up + down) / 2
     print(f"model: pump up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA", flush=True)
     r1, c1, c2 = filter_values(corner)
     print(f"model: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF", flush=True)
 
-    # take the worst over the chosen band's local gains across the spread
+    # take the worst over the bands and the spread's tuning voltages
     loops = [Loop(icp=icp, kvco=slope, r1=r1, c1=c1, c2=c2, n=bench.WORD, f_ref=bench.F_REF)
-             for slope in slopes]
-    crossings = np.array([model.unity_gain_hz() for model in loops])
-    margins = np.array([model.phase_margin_deg() for model in loops])
-    worst = crossings[np.argmax(np.abs(np.log(crossings / 1.5e6)))]
-    print(f"model: unity gain {crossings.min() / 1e6:.3f} to {crossings.max() / 1e6:.3f} MHz, "
-          f"margin {margins.min():.1f} to {margins.max():.1f} deg", flush=True)
+             for band in sorted(slopes) for slope in slopes[band]]
+    crossings = [model.unity_gain_hz() for model in loops]
+    worst, margin = worst_case(loops)
+    print(f"model: {len(loops)} local gains over bands {sorted(slopes)}, unity gain "
+          f"{min(crossings) / 1e6:.3f} to {max(crossings) / 1e6:.3f} MHz", flush=True)
     print(f"bandwidth_mhz = {worst / 1e6:.4f}")
-    print(f"phase_margin_deg = {margins.min():.3f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"bands_measured = {len(slopes)}")
     print(f"icp_ua = {icp * 1e6:.2f}")
     print(f"kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
 

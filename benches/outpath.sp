@@ -1,41 +1,47 @@
-Output path: VCO start-up, enable sweep, steady clock and disable
+Output path: start-up, enable sweep, loss of reference and disable
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/outpath.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param band=20
 
-* Next stage of the divider buffer, a CML pair of the divider's input size
-.subckt cml_load vdd vss inp inn
-xm1 vdd inp src vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm2 vdd inn src vss sg13_lv_nmos w=4u l=0.13u ng=2
-xr1 src vss vss rppd w=1e-6 l=7e-6 b=0 m=1
-.ends cml_load
-
 * supplies
 vdd_out vdd_out 0 {vdd}
-vdd_vco vdd_vco 0 {vdd}
+vdd_core vdd_core 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
-* bias sinks, cut at 77 ns, 3 ns after the last disable
-iref 0 nref 50u
-xmr nref nref 0 0 sg13_lv_nmos w=2u l=1u
-vpd pd_src 0 pwl(0 0 77n 0 77.05n {vdd})
-xbuf_pd pd pd_src vdd_logic 0 sg13g2_buf_1
-xmpd nref pd 0 0 sg13_lv_nmos w=2u l=0.13u
-xmv ib_vco nref 0 0 sg13_lv_nmos w=2u l=1u
-xmd ib_div nref 0 0 sg13_lv_nmos w=2u l=1u
-xmo ib_out nref 0 0 sg13_lv_nmos w=2u l=1u
+* bias, powered down at the start and again 3 ns after the output enable falls
+vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 130n 0 130.05n {vdd})
+xbuf_pd bias_pd pd_src vdd_logic 0 sg13g2_buf_1
+xbias vdd_core 0 bias_pd ib_vco ib_div ib_bufd ib_bufo bias
 
-* The oscillator rests at its biased DC point until a short current kick, which stands in for noise, starts it at 0.5 ns.
-ikick 0 tank_p pwl(0 0 0.5n 0 0.52n 4m 0.62n 4m 0.64n 0)
+* The bias takes about 20 ns to start at tt and 60 ns at slow. The oscillator then rests at its DC point
+* until a short current kick, which stands in for noise, starts it at 70 ns.
+ikick 0 tank_p pwl(0 0 70n 0 70.02n 4m 70.12n 4m 70.14n 0)
 
-* tuning voltage at mid-rail through the filter's shunt capacitor
-vvt vts 0 {vdd/2}
-rvt vts vtune 100
-cvt vtune 0 3.2p
+* pump controls through kit cells
+* Preset holds vtune at mid-rail for the operating point and lets go at 0.2 ns. At 110 ns the reference edge
+* goes missing, so dn stays high until the watchdog raises hold_fast 1.1 ns later, and cp_hold follows one
+* divider period on.
+vpre pre_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+vup up_src 0 0
+vdn dn_src 0 pwl(0 0 110n 0 110.05n {vdd})
+vhf hold_fast_src 0 pwl(0 0 111.1n 0 111.15n {vdd})
+vhold hold_src 0 pwl(0 0 119n 0 119.05n {vdd})
+xbuf_pre cp_preset pre_src vdd_logic 0 sg13g2_buf_1
+xbuf_up up up_src vdd_logic 0 sg13g2_buf_1
+xinv_up upb up_src vdd_logic 0 sg13g2_inv_1
+xbuf_dn dn dn_src vdd_logic 0 sg13g2_buf_1
+xinv_dn dnb dn_src vdd_logic 0 sg13g2_inv_1
+xbuf_hf hold_fast hold_fast_src vdd_logic 0 sg13g2_buf_1
+xbuf_hold cp_hold hold_src vdd_logic 0 sg13g2_buf_1
 
-* band bits through kit buffers
+* pump and filter
+xcp vdd_core 0 up upb dn dnb cp_hold hold_fast cp_preset vtune cp
+xlpf vtune 0 lpf
+xw_vtune vtune 0 cparasitic C=20f
+
+* band and modulus bits through kit buffers
 vs4 s4 0 {vdd*floor(band/16)}
 vs3 s3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vs2 s2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -46,48 +52,60 @@ xb3 band3 s3 vdd_logic 0 sg13g2_buf_1
 xb2 band2 s2 vdd_logic 0 sg13g2_buf_1
 xb1 band1 s1 vdd_logic 0 sg13g2_buf_1
 xb0 band0 s0 vdd_logic 0 sg13g2_buf_1
+xmod mod_in 0 vdd_logic 0 sg13g2_buf_1
+xp0 p0 0 vdd_logic 0 sg13g2_buf_1
 
-* oscillator, coil and the divider's buffer
-xvco vdd_vco 0 vtune band4 band3 band2 band1 band0 ib_vco tank_p tank_n vco
+* oscillator core with its tank routes
+xvco vdd_core 0 vtune band4 band3 band2 band1 band0 ib_vco tank_p tank_n vco
 xcoil tank_p tank_n ct 0 coil
-xbuf_div vdd_vco 0 tank_p tank_n ib_div div_p div_n cml_buf
-xload_div vdd_logic 0 div_p div_n cml_load
+xw_tank_p tank_p 0 cparasitic C=10f
+xw_tank_n tank_n 0 cparasitic C=10f
 
-* reset and enable through kit buffers
-* The enable period is 16.125 nominal clock periods, so each rising and falling edge lands about 1/8 period later in the clock cycle than the one before.
-vrst rst_src 0 pwl(0 {vdd} 14n {vdd} 14.05n 0)
+* divider path on the same tank, its first cell and converter
+* The TSPC cells after the converter are left out to save run time, because they load neither the tank nor
+* the divider's buffer.
+xbufd vdd_core 0 tank_p tank_n ib_bufd div_p div_n cml_buf
+xw_div_p div_p 0 cparasitic C=8f
+xw_div_n div_n 0 cparasitic C=8f
+xcell vdd_core 0 div_p div_n mod_in p0 ib_div cell_p cell_n request div23_cml
+xconv_div vdd_core 0 cell_n cell_p div_clk cml2cmos
+xw_div_clk div_clk 0 cparasitic C=5f
+
+* output enable through a kit buffer
+* The enable period is 8.125 nominal clock periods, so each rising and falling edge lands about 1/8 period later in the clock cycle than the one before.
 ven en_src 0 pwl(0 0
-+ 18.0000n 0 18.0500n {vdd} 20.5195n {vdd} 20.5695n 0
-+ 23.0391n 0 23.0891n {vdd} 25.5586n {vdd} 25.6086n 0
-+ 28.0781n 0 28.1281n {vdd} 30.5977n {vdd} 30.6477n 0
-+ 33.1172n 0 33.1672n {vdd} 35.6367n {vdd} 35.6867n 0
-+ 38.1562n 0 38.2062n {vdd} 40.6758n {vdd} 40.7258n 0
-+ 43.1953n 0 43.2453n {vdd} 45.7148n {vdd} 45.7648n 0
-+ 48.2344n 0 48.2844n {vdd} 50.7539n {vdd} 50.8039n 0
-+ 53.2734n 0 53.3234n {vdd} 55.7930n {vdd} 55.8430n 0
-+ 60.0000n 0 60.0500n {vdd} 74.0000n {vdd} 74.0500n 0)
-xbuf_rst rst rst_src vdd_logic 0 sg13g2_buf_1
-xbuf_en en en_src vdd_logic 0 sg13g2_buf_1
++ 76.0000n 0 76.0500n {vdd} 77.2695n {vdd} 77.3195n 0
++ 78.5391n 0 78.5891n {vdd} 79.8086n {vdd} 79.8586n 0
++ 81.0781n 0 81.1281n {vdd} 82.3477n {vdd} 82.3977n 0
++ 83.6172n 0 83.6672n {vdd} 84.8867n {vdd} 84.9367n 0
++ 86.1562n 0 86.2062n {vdd} 87.4258n {vdd} 87.4758n 0
++ 88.6953n 0 88.7453n {vdd} 89.9648n {vdd} 90.0148n 0
++ 91.2344n 0 91.2844n {vdd} 92.5039n {vdd} 92.5539n 0
++ 93.7734n 0 93.8234n {vdd} 95.0430n {vdd} 95.0930n 0
++ 99.0000n 0 99.0500n {vdd} 127.0000n {vdd} 127.0500n 0)
+xbuf_en out_en en_src vdd_logic 0 sg13g2_buf_1
 
-* output path into its pad load
-xout vdd_out 0 tank_p tank_n ib_out en rst clk_out outpath
+* output path into its pad load; the gate is cleared by bias_pd as in the core
+xout vdd_out 0 tank_p tank_n ib_bufo out_en bias_pd clk_out outpath
 rload clk_out pad 50
 cload pad 0 400f
 
-* start with the gate holding an enabled state, so only the reset keeps start-up runts out
+* Start with the gate holding an enabled state, so only the reset keeps start-up runts out.
 .ic v(xout.xgate.master1)={vdd} v(xout.xgate.master1_b)=0 v(xout.xgate.slave1)=0 v(xout.xgate.q1)={vdd}
 .ic v(xout.xgate.master2)={vdd} v(xout.xgate.master2_b)=0 v(xout.xgate.slave2)=0 v(xout.xgate.q2)={vdd}
 .ic v(xout.xgate.latch)={vdd}
 
-.tran 2p 82n 0 5p
+.tran 2p 134n 0 5p
 
 .control
 set num_threads=1
-save v(clk_out) v(en) v(rst) v(vdd_out) i(vdd_out) v(xout.clk) v(xout.gclk) v(tank_p) v(tank_n)
+save v(clk_out) v(out_en) v(bias_pd) v(vdd_out) i(vdd_out) v(xout.clk) v(xout.gclk) v(tank_p) v(tank_n)
++ v(vtune) v(hold_fast) v(div_clk)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata outpath.dat v(clk_out) v(en) v(rst) v(vdd_out) i(vdd_out) v(xout.clk) v(xout.gclk) v(tank_p) v(tank_n)
+wrdata outpath.dat v(clk_out) v(out_en) v(bias_pd) v(vdd_out) i(vdd_out) v(xout.clk) v(xout.gclk)
++ v(tank_p) v(tank_n) v(vtune) v(hold_fast) v(div_clk)
 echo "outpath: transient done"
 .endc
 

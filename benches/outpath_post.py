@@ -69,6 +69,25 @@ def longest_high(t, v, level):
     return best
 
 
+def holdover_step(t, vtune, hold_fast, level):
+    """Drop of vtune from just before the pump's missing-reference pulse to its lowest point after hold_fast."""
+    edges, sense = crossings(t, hold_fast, level)
+    rising = edges[sense > 0]
+    if len(rising) != 1:
+        raise ValueError(f"expected one rising edge of hold_fast, found {len(rising)}")
+    before = t <= rising[0] - 1.5e-9
+    after = (t >= rising[0]) & (t <= rising[0] + 10e-9)
+    if not np.any(before) or not np.any(after):
+        raise ValueError("no vtune samples around the holdover step")
+    return float(vtune[before][-1] - np.min(vtune[after])), float(rising[0])
+
+
+def edges_between(t, v, level, start, stop):
+    """Number of crossings of level inside [start, stop]."""
+    times, _ = crossings(t, v, level)
+    return int(np.count_nonzero((times >= start) & (times <= stop)))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "outpath.dat")
@@ -83,21 +102,47 @@ def main():
     shortest = min_phase(t, clk_out, half)
     print(f"outpath_post: {len(crossings(t, clk_out, half)[0])} output edges")
     swing_edges, _ = crossings(t, data["v(tank_p)"] - data["v(tank_n)"], 0.2)
-    reset_edges, _ = crossings(t, data["v(rst)"], half)
-    if len(swing_edges) and len(reset_edges):
-        print(f"outpath_post: tank swing above 0.2 V from {swing_edges[0] * 1e9:.2f} ns, "
-              f"reset falls at {reset_edges[0] * 1e9:.2f} ns")
+    reset_edges, _ = crossings(t, data["v(bias_pd)"], half)
+    enable_edges, _ = crossings(t, data["v(out_en)"], half)
+    if not len(swing_edges) or not len(reset_edges) or not len(enable_edges):
+        raise ValueError("the tank, bias_pd or out_en never moves")
+    print(f"outpath_post: reset falls at {reset_edges[0] * 1e9:.2f} ns, tank swing above 0.2 V "
+          f"from {swing_edges[0] * 1e9:.2f} ns, first enable at {enable_edges[0] * 1e9:.2f} ns")
+    if swing_edges[0] > enable_edges[0]:
+        raise ValueError("the oscillator starts after the enable sweep has begun")
 
     # steady window inside the long enable, clear of the gate's own latency
-    enable_on, enable_off = longest_high(t, data["v(en)"], half)
+    enable_on, enable_off = longest_high(t, data["v(out_en)"], half)
     start, stop = enable_on + 3e-9, enable_off
     print(f"outpath_post: steady window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     ratio, first, last = duty(t, clk_out, half, start, stop)
     power = mean_power(t, data["i(vdd_out)"], data["v(vdd_out)"], first, last)
 
+    # holdover step and the clock through it
+    step, hold_time = holdover_step(t, data["v(vtune)"], data["v(hold_fast)"], half)
+    if not enable_on < hold_time - 1e-9 < hold_time + 10e-9 < enable_off:
+        raise ValueError("the holdover step is not inside the long enable")
+    periods = edges_between(t, clk_out, half, first, last) // 2
+    expected = 2 * 10e-9 * periods / (last - first)
+    through = edges_between(t, clk_out, half, hold_time - 1e-9, hold_time + 9e-9)
+    print(f"outpath_post: holdover step {step * 1e3:.1f} mV, {through} output edges in the 10 ns around it")
+    if through < 0.9 * expected:
+        raise ValueError(f"the output stopped through the holdover step ({through} edges, {expected:.0f} expected)")
+
+    # nothing leaves after the disable
+    disable_edges, disable_sense = crossings(t, data["v(bias_pd)"], half)
+    rise_pd = disable_edges[disable_sense > 0]
+    if len(rise_pd) == 0:
+        raise ValueError("bias_pd never rises again, so the disable is not in the run")
+    late = edges_between(t, clk_out, half, rise_pd[-1], t[-1])
+    print(f"outpath_post: {late} output edges after the bias power-down")
+    if late:
+        raise ValueError("the output toggles after the bias power-down")
+
     print(f"min_phase_ps = {shortest * 1e12:.2f}")
     print(f"duty_pct = {ratio * 100:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vtune_step_v = {step:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
-"""VCO tuning plot and fitted model.
-
-Generates doc/plots/vco_tuning.png from the tables that benches/vco.sp
-writes at the tt, slow and fast corners, and prints a fitted model
-f = f0(band) + Kvco(band) * (vtune - v0) for each corner.
-"""
+"""VCO tuning plot and fitted model"""
 
 import argparse
 import glob

@@ -182,3 +182,170 @@ Converter at slow
    Not fixed. cml2cmos gives no full-swing output at ss, 125 °C and
    3.2 GHz, so the outpath bench prints no figure at slow. A differential
    first stage is the likely fix.
+
+Corner repairs
+--------------
+
+False reference edge on a code change
+   The logic changes the DTC code 2.5 ns after the divider edge, while the
+   reference ramp is still high. Switching plates under the high ramp pulled
+   ``ref_out`` to 0 V at a 0 to 255 step (``dtc`` bench with the code step
+   case, tt, schematic of the first pair), and the PFD would take that as a
+   reference edge. Each bit of ``dtc`` now passes a latch that is open only
+   while that path's own input is low, clocked by two inverters from the
+   input. The pair then gives no extra edge at tt, slow and fast.
+
+Mismatch spur from the idle-plate ties
+   One mismatch sample gave -38.9 dBc. Its mid-code step was 1.25 and 1.05
+   LSB off in the two paths, while the kit's capacitor draws at that seed
+   explain only 0.02 to 0.08 LSB. The idle-plate tie devices load the ramp
+   with their gate channel, and the kit draws one width and length for an
+   m = N group, so the error grew with the unit count. A 4 nm wider bit-7
+   tie moved the step by 0.36 LSB, a 4 nm wider switch by only 0.04 LSB.
+   Each bit's tie is now a quarter of its units, and the five samples give
+   -48.6 to -53.5 dBc (``dtc`` bench, tt, 5 samples, schematic). Bits 0 and
+   1 cannot go below one tie device, which leaves about 0.2 LSB of
+   systematic error at each power-of-two code, so the nominal spur at tt
+   rose from -58.3 to -51.2 dBc and the cubic INL from 2.8 to 4.8 ps.
+
+Pump switch drivers cut short pulses
+   One nand2_1 and one nor2_1 drove 61 switch gates, so a 205 ps PFD pulse at
+   fast reached only 0.49 V on the up gate. Kit nand2_2 and nor2_2 first
+   stages then shortened the pulses by 53 ps (up) and 29 ps (dn) at tt,
+   because their stacked pull-up is three times slower than the pull-down.
+   Each switch group now has its own three- or two-stage driver from
+   transistors sized for equal edges, with the hold device three times wider
+   in the stack. The up switches are driven from up, not upb, because the
+   PFD's upb pulse is 2 to 5 ps narrower. The gates now swing fully at every
+   corner (``pfdcp`` bench).
+
+Weak dummy node in the pump
+   The replica amplifier gives only microamps, and with a 1 pF dummy
+   capacitor the dummy node swung up to 0.4 V at 1 ns of error. Charge
+   sharing then gave 1.55 % of gain error at fast and 5 to 7 ps of offset.
+   The dummy capacitor is now 10 pF, and the offset is -3.9 ps at tt and
+   fast and -5.45 ps at slow (``pfdcp`` bench, schematic).
+
+Pump offset and gate widths
+   Not fixed. The gate pulse widths drift 2 to 3 ps between corners, so the
+   worst difference from the PFD's widths is 1.69 ps at tt and 1.44 ps at
+   fast against 1 ps. The offset at slow is -5.45 ps against 5 ps. It grows
+   with the PFD's reset time, so a transient up and down current difference
+   of about 1.4 % during the overlap is the likely cause (0.05 % at DC),
+   perhaps the up source's gate bias disturbed by the switching. This was
+   not confirmed.
+
+VCO tail out of saturation at slow
+   The bias block gives 56.6 µA at slow, so the tail carried about 2.26 mA
+   and left 0.19 V across itself. The tail is now a 30:1 mirror of
+   8 µm/0.5 µm devices (1.5 mA at tt), the cross-coupled pairs are 1.5 times
+   wider, and the band capacitors were trimmed to keep the bands in place.
+   The tail keeps 0.275 V at slow and the amplitude is 0.67 V (``vco``
+   bench, real bias and loads, schematic).
+
+Supply pushing of the VCO
+   Not fixed. On the real bias block the VCO pushes -110 to -186 MHz/V
+   against 25 MHz/V (``vco`` bench, schematic). The earlier -61 MHz/V was
+   measured with ideal sinks. The bias currents rise about 65 %/V with vdd,
+   and the varactor segment biases are taps of vdd. Two attempts were
+   recorded. Segment biases from the VCO's reference current in an rppd
+   ladder spread from 0.80 to 1.04 V over corners, left the mirror in triode
+   at slow, and collapsed Kvco to 9 MHz/V at the top of the range at fast,
+   while the pushing improved only to -116 MHz/V at tt. A self-cascoded bias
+   core cut the bias block's supply sensitivity to 12 %/V, but lowered its
+   output to 41 to 46 µA, which would move every block's current. With both
+   changes the pushing reached -35 MHz/V at tt, with Kvco from 28 to
+   150 MHz/V across one band. A supply-independent bias and a segment
+   reference that stays saturated at 1.11 V are still needed.
+
+Chain divided by 8 hot at the low supply
+   At ff, 1.14 V and 125 °C the chain divided by 8. In the TSPC flip-flops
+   with a NAND input, the first-stage node floats low while the clock is
+   high and leaks up, so the second stage discharges and the last cell
+   passes its clock straight through. A weak clock-gated keeper now holds
+   each first-stage node, and the chain alone divides right at that
+   crossing and at ss, -40 °C.
+
+Ratio 25 counts 23 hot at the low supply
+   Not fixed. At ff, 1.14 V and 125 °C and 3.0 GHz, on the VCO core, ratio
+   25 counts 23. In the swallow cycle the first cell's forcing current adds
+   to its tracking current, so both outputs drop to 0.25 to 0.57 V, and the
+   converter's single-ended halves make a runt on the first TSPC clock.
+   Forcing that steers the tracking current instead of adding to it, or a
+   converter that rejects the common-mode dip, would fix it.
+
+No divider output cold at the low supply
+   Not fixed. At ss, 1.14 V and -40 °C and 3.4 GHz the tank swings
+   ±0.42 V but the divider buffer's output only ±0.2 V and the first
+   cell's ±0.12 V, so the first TSPC clock never toggles. The buffer's tail
+   appears to carry about 0.4 mA instead of 0.7 mA there, inferred from its
+   output common mode and not measured. A larger tail device and a higher
+   input bias gained only 15 mV and were taken out again.
+
+Retimer delay moved with the ratio
+   The first retimer's flip-flop on the first cell's clock had AC-coupled
+   clocked tails, which did not shut off with a 0.4 V clock, so both
+   latches stayed partly transparent and div_out moved 18.8 ps peak to
+   peak. A current-steered clock pair driven DC from the CML outputs now
+   clocks it. Sampling on the VCO's falling edge left 17 ps of setup, so the
+   last stage samples on the rising edge (67 to 202 ps of margin).
+
+Divider bench cost
+   On the VCO core with the retimer, about 480 MOS with the DTC's input
+   path, one 0.1 GHz step costs about 9 minutes of CPU. The sweep therefore
+   stops at 3.4 GHz, the row's limit, and at the first step that miscounts,
+   since fmax ends there.
+
+Transistor probe at fast saw no PFD edge
+   The 19.2 ns probe took divider edges only after 12 ns, a 7.2 ns window
+   against an 8 ns period. At fast the divider edges fell at 3.0 and 11.1 ns
+   and the next at about 19.3 ns, just past the probe's end, while the
+   bias, the VCO and the divider all ran. The probe is gone. The reference
+   is placed from the loop bench's divider deck, which runs 2.2 reference
+   periods past the release.
+
+Pump released before the modulator ran
+   The settling run released the pump at 96 ns, but the divider domain
+   left reset at about 105 ns. The logic's clocks now run fast until 8 ns
+   and the pump is released at 24 ns.
+
+Settling detector stopped early
+   Divider edges that reach Icarus after ngspice has taken a step back are
+   timed late, so the co-simulated detector saw the window still at cycle
+   118 while the waveforms showed a 10.2 ps trend. The window must now hold
+   for 6 cycles in a row, and the analog waveforms are judged afterwards.
+
+Truncation tolerance on the loop decks
+   ``xtrtol=7`` halves the time points of a divider deck (7,843 against
+   16,007), but it shifted the VCO by 0.06 %, pulled vtune from 0.81 to
+   0.19 V in one cycle at fast, and stalled the settling run at tt at
+   -300 ps. The loop decks keep the default truncation tolerance.
+
+Converter short of full swing at slow
+   The AC-coupled inverters with a replica bias gave 63 % duty or stopped
+   short of full swing at ss, depending on the replica's match. ``cml2cmos``
+   is now a resistor-loaded nMOS pair AC-coupled into inverters that a
+   40 kΩ resistor holds at their own trip points, then two inverters, with a
+   balance load on the other phase.
+
+Duty error grew through the gate and driver at slow
+   Near their bandwidth limit each stage widens the wider phase, so the
+   duty grew from 56 % at the converter to 66 % at the gate and 76 % at the
+   pad. The converter's output pMOS now centres its duty at ss, and the
+   driver tapers by about 2 with a p/n ratio of 2.95 in the last stage, which
+   gives 54.7 % at slow and 51.1 % at tt (``outpath`` bench, schematic).
+
+First output pulse after the gate opens at slow
+   Not fixed. At one enable phase the gate's first pulse is 141 ps instead
+   of 153 ps, and the driver, pushing into a discharged pad line, shortens it
+   to 95.8 ps at the pad. A stronger last pMOS raised it only from 89.5 to
+   95.8 ps, and a weaker last nMOS raised it to 112 ps but stretched the
+   steady duty to 64.6 %. The gate's latch or AND is late on its first cycle
+   when the enable lands near a sampling edge, so faster gate flip-flops are
+   the next step.
+
+Bias start-up in the output path bench
+   The bias block takes about 20 ns to start at tt and 60 ns at slow,
+   judged from the tank's common mode, so the tank kick now comes at 70 ns
+   and the post fails when the tank is not swinging before the first
+   enable.

@@ -145,3 +145,148 @@ Second review
      - The DTC pair layout gets its own analog configuration, and frac_spur
        takes its INL from the extracted netlist.
      - Pending with the layout and the model.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1. The code changes 2.5 ns after the divider edge while the
+       reference ramp is still high, and a 0 to 255 step pulls ``ref_out``
+       to 0 V, a false reference edge.
+     - High
+     - Each path of the pair takes every code bit through a latch that is
+       open only while that path's own input is low.
+     - ``dtc`` bench case stepping the code 2.5 ns after the inputs rise
+       (0, 255, 127, 128 among the steps), own row dtc_extra_edges (0) at
+       tt, slow and fast.
+   * - RV2. One nand2_1 and one nor2_1 drive 61 switch gates, so short PFD
+       pulses reach the gates as runts and the pump has -44 ps of offset at
+       fast.
+     - High
+     - A tapered driver from transistors for each switch group, sized for
+       equal edges.
+     - ``pfdcp`` bench (real PFD, pump and filter): own rows pump_offset
+       (±5 ps) and pump_gate_width (1 ps), and pfd_linearity from the
+       pump's charge. The gate width and the offset at slow are still
+       missed and stand in ``signoff/pending``.
+   * - RV3. The divider divides by 8 at ff, 1.14 V and 125 °C, and at the
+       VCO's own swing it miscounts at 3.4 GHz at slow.
+     - High
+     - Clock-gated keepers on the TSPC cells' first-stage nodes. The
+       ``divider`` bench now runs from the VCO core through ``cml_buf`` on
+       the bias block's currents, from 3.0 to 3.4 GHz in 0.1 GHz steps.
+     - ``divider`` bench at tt, slow and fast, and own rows
+       divider_fmax_fast_hot and divider_fmax_slow_cold at the two
+       crossings. Both crossings still fail (ratio 25 counts 23 at the hot
+       one, no output at 3.4 GHz at the cold one) and are pending.
+   * - RV4. The divider's delay moves 32 ps peak to peak with the ratio
+       sequence at slow.
+     - High
+     - ``div_retime`` inside ``mmd``.
+     - ``divider`` bench, own row divider_delay_pp (2 ps).
+   * - RV5. The settling run's divider is tt's at every corner, and the run
+       stops after a fixed 100 cycles before it has settled.
+     - High
+     - The loop bench fits the divider's delay and high time at each
+       corner from its own divider deck, starts with at least 300 ps of
+       error and a word step together, and runs until the last 16 cycles
+       hold, capped at 170 cycles.
+     - ``loop`` bench at tt, slow and fast; the cases with a start of each
+       sign and the upward word step are files in ``tests/cases`` for the
+       bench's ``--case`` option.
+   * - RV6. The VCO tail leaves saturation at slow, and the supply pushes the
+       frequency by -61 MHz/V.
+     - Medium
+     - Tail as a 30:1 mirror of 8 µm/0.5 µm devices with 0.275 V across it
+       at slow. The pushing is not fixed.
+     - ``vco`` bench on the bias block with its real loads: own rows
+       vco_tail_headroom, vco_amplitude and vco_pushing. Pushing reads
+       -110 to -186 MHz/V on the real bias and stands in
+       ``signoff/pending``.
+   * - RV7. The bandwidth and margin rows take two slopes of one band.
+     - Medium
+     - The model bench measures the chosen band and both neighbours at the
+       spread's bottom, centre and top, and takes the worst.
+     - ``model`` bench at every corner; ``tests/test_loop.py`` checks the
+       worst pick in both orders.
+   * - RV8. Block benches take ideal bias currents and stand-in loads.
+     - Medium
+     - The ``vco``, ``divider`` and ``outpath`` benches take their currents
+       from ``bias`` and load each block with its next stage and the tank
+       routes.
+     - Those benches at every corner.
+   * - RV9. The output-phase row never sees the pump's holdover step, and
+       ``rst`` is not raised on disable.
+     - Medium
+     - The ``outpath`` bench drives vtune through the real filter from the
+       real pump and raises ``rst`` with ``bias_pd`` on disable.
+     - ``outpath`` bench at every corner.
+   * - RV10. Doubling the DTC table's gain, dropping the rounding-point
+       words, releasing the divider domain after 8 edges and picking the
+       best bandwidth all pass the tests; the reset gain is 78 against 59
+       measured.
+     - Medium
+     - A test for each. The reset gain is 52.34 codes a VCO period, from
+       the pair's typical mid-code step.
+     - ``tests/test_dtc_table.py``, ``tests/test_spur_words.py``,
+       ``tests/test_release.py``, ``tests/test_loop.py`` and
+       ``tests/test_gain_default.py``.
+   * - RV11. The transistor loop costs 37 ms a point and CI took 63 minutes
+       with the transistor run at tt only.
+     - Medium
+     - No probe runs. The settling and transistor runs are two ngspice
+       processes at once inside the loop command, and the settling run is
+       capped by a cycle count.
+     - The loop bench prints steps and CPU seconds of each run, and the
+       README gives the whole CI time.
+   * - RV12. The crossings, the ratio-dependent delay and the DR6 comparison
+       at ff had no entry in the pending list.
+     - Low
+     - Each has its own entry until it is built.
+     - ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC1. One retiming flip-flop on the VCO can sit in its own setup and
+       hold window at some supply and temperature, and then the divider edge
+       moves by a whole VCO period with the modulator.
+     - High
+     - A cascade: the last cell's output is sampled on cell 2's clock, on
+       cell 1's clock before and after its converter, and last on the
+       buffered VCO, so each flip-flop sees data a few gate delays old.
+     - ``divider`` bench own row divider_retime_margin (30 ps) over ratios
+       24 to 27 and 3.0 to 3.4 GHz at each corner. The sweep over
+       temperature at each process corner is not run in CI, because one
+       divider run costs about 45 minutes of CPU, and stands in
+       ``signoff/pending``.
+   * - RC2. A separate word-step run does not fit CI's time.
+     - Medium
+     - The word step is applied with the phase error at the start of the
+       one settling run. The code latches are transistors, not kit cells.
+     - ``loop`` bench; its settling run writes the error sequence for the
+       model comparison.
+   * - RC3. A 2 % pump mismatch breaks the 5 ps offset row.
+     - Medium
+     - Mismatch at most 1 % over the output range.
+     - ``pump`` bench, own row pump_mismatch (1 %).
+   * - RC4. Switch-driver edges under 30 ps cannot be built at slow.
+     - Medium
+     - Pulse fidelity instead: full swing at the switch gates for the
+       shortest pulse, and gate widths within 1 ps of the PFD's.
+     - ``pfdcp`` bench, own row pump_gate_width.

@@ -201,8 +201,9 @@ codes without APB transfers (``iverilog -P``).
      - 24'h89374C
      - word 25.536, the centre of the spread
    * - ``RESET_GAIN``
-     - 16'h4E00
-     - g = 78.0, from the typical differential DTC step of about 4 ps
+     - 16'h3458
+     - g = 52.34 codes a VCO period, from the pair's mid-code step of
+       5.970 ps at tt (``dtc`` bench, schematic, with the code latches)
    * - ``RESET_BAND``
      - 5'd31
      - lowest-frequency band, taking a set band bit to switch its capacitor in

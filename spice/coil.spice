@@ -4,8 +4,8 @@
 * 3.2 GHz, so the tank's parallel loss is about 400 Ohm at q = 10. The
 * mutual coupling of the two halves is folded into each half's L, so the
 * model is valid for the differential mode only.
-.subckt coil a b ct sub q={coil_q}
-.param ltot=2n fq=3.2e9
+.subckt coil a b ct sub q={coil_q} ltot=2n
+.param fq=3.2e9
 .param rs={6.283185307*fq*ltot/q}
 
 * Series halves

@@ -1,8 +1,8 @@
 * DTC pair
 
 * The kit inverters come from sg13g2_stdcell.spice, which the including deck reads.
-* Change the code only while both inputs are low and their ramps have fallen,
-* because a code change under a high ramp makes a false output edge.
+* Each path holds its code in latches that open only while its own input is low,
+* so the logic may change the code while either ramp is high.
 
 .subckt dtc_pair vdd vss ref_in div_in code7 code6 code5 code4 code3 code2 code1 code0 ref_out div_out
 

@@ -14,11 +14,13 @@ xcell1 vdd vss clk1 mod2 p1 clk2 mod1 div23_tspc
 xcell2 vdd vss clk2 mod3 p2 clk3 mod2 div23_tspc
 xcell3 vdd vss clk3 vdd p3 last mod3 div23_tspc
 
+* retimer on cell 2's clock, on cell 1's before and after its converter, then on the buffered VCO
+* Its output is the complement of the last cell's state, so div_out is high
+* for the last cell's low phase.
+xret vdd vss last clk2 clk1 cml_p cml_n inp inn ib ret div_retime
+
 * output drive
-* The last cell's out is the complement of its state, so one inversion gives
-* div_out high for exactly 8 input periods.
-xinv last_n last vdd vss sg13g2_inv_1
-xbuf div_out last_n vdd vss sg13g2_buf_4
+xbuf div_out ret vdd vss sg13g2_buf_4
 xcp_div div_out vss cparasitic C=10f
 
 .ends mmd

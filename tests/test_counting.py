@@ -77,3 +77,52 @@ def test_garbled_input_raises(garble):
         vco[40] = np.nan
     with pytest.raises(ValueError):
         counting.count_errors(vco, div, ratios)
+
+
+def timed(ratios, delays, high=8):
+    """Return VCO edges and divider rising and falling edges with a delay for each ratio."""
+    vco, div = divided(ratios, delay=0.0)
+    closing = np.array([delays[ratio] for ratio in ratios])
+    rises = div + np.concatenate(([np.mean(list(delays.values()))], closing))
+    falls = vco[np.searchsorted(vco, div) + high] + np.concatenate(([0.1e-9], closing))
+    return vco, rises, falls
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_divider_timing_finds_each_ratio_delay(order):
+    ratios, _ = mash11(word_fraction(25.5371), 200)
+    delays = dict(zip(range(24, 28), (np.array([100, 104, 108, 112]) * 1e-12)[::order]))
+    vco, rises, falls = timed(ratios, delays)
+    timing = counting.divider_timing(vco, rises, falls, ratios)
+    print("delays " + " ".join(f"{ratio}: {delay * 1e12:.1f}" for ratio, delay in timing["delays"].items()))
+    for ratio in np.unique(ratios):
+        assert timing["delays"][ratio] == pytest.approx(delays[ratio], abs=1e-15)
+    assert timing["high_cycles"] == 8
+    assert timing["spread"] == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_divider_timing_keeps_delays_together_across_a_vco_edge():
+    ratios, _ = mash11(word_fraction(25.6), 60)
+    delays = {24: -2e-12, 25: 1e-12, 26: -1e-12, 27: 2e-12}
+    vco, rises, falls = timed(ratios, delays, high=12)
+    timing = counting.divider_timing(vco, rises, falls, ratios)
+    values = np.array(list(timing["delays"].values()))
+    print(f"delays span {np.ptp(values) * 1e12:.2f} ps")
+    assert np.ptp(values) < 5e-12
+    assert timing["high_cycles"] == 12
+
+
+@pytest.mark.parametrize("garble", ["ratios", "fraction", "early", "no_fall"])
+def test_divider_timing_rejects_garbled(garble):
+    ratios, _ = mash11(word_fraction(25.6), 20)
+    vco, rises, falls = timed(ratios, {24: 1e-10, 25: 1e-10, 26: 1e-10, 27: 1e-10})
+    if garble == "ratios":
+        ratios = ratios[:-1]
+    elif garble == "fraction":
+        ratios = ratios + 0.5
+    elif garble == "early":
+        vco = vco[vco > rises[0]]
+    else:
+        falls = np.array([rises[0] - 1e-9])
+    with pytest.raises(ValueError):
+        counting.divider_timing(vco, rises, falls, ratios)

@@ -118,3 +118,35 @@ def test_bad_times_raise():
         loop.word_step(1e-3, [1e-9, 1e-9])
     with pytest.raises(ValueError):
         loop.phase_step(1e-12, [])
+
+
+def test_worst_case_in_both_orders():
+    from spreadclock.loop import worst_case
+
+    slow, nominal, fast = Loop(kvco=60e6), Loop(kvco=85e6), Loop(kvco=130e6)
+    forward = worst_case([slow, nominal, fast])
+    backward = worst_case([fast, nominal, slow])
+    print(f"worst unity gain {forward[0] / 1e6:.3f} MHz, margin {forward[1]:.1f} deg")
+    assert forward == backward
+
+    # The fast loop lies furthest from 1.5 MHz, the slow one has the least margin
+    assert forward[0] == pytest.approx(fast.unity_gain_hz())
+    assert forward[1] == pytest.approx(min(loop.phase_margin_deg() for loop in (slow, nominal, fast)))
+    assert forward[0] != pytest.approx(nominal.unity_gain_hz(), rel=0.05)
+
+
+def test_worst_case_takes_the_low_side_too():
+    from spreadclock.loop import worst_case
+
+    low, high = Loop(kvco=40e6), Loop(kvco=100e6)
+    assert worst_case([low, high])[0] == pytest.approx(low.unity_gain_hz())
+    assert worst_case([high, low])[0] == pytest.approx(low.unity_gain_hz())
+
+
+def test_worst_case_refuses_an_empty_list():
+    from spreadclock.loop import worst_case
+
+    with pytest.raises(ValueError):
+        worst_case([])
+    with pytest.raises(ValueError):
+        worst_case([Loop()], bandwidth_hz=float("nan"))

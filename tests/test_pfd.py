@@ -87,3 +87,96 @@ def test_worst_abs_last_rejects_short_or_nan():
     errors[-1] = np.nan
     with pytest.raises(ValueError):
         pfd.worst_abs_last(errors, n=16)
+
+
+def test_window_trend_sign_and_size():
+    falling = np.linspace(40e-12, 10e-12, 16)
+    trend = pfd.window_trend(np.concatenate((np.full(10, 300e-12), falling)), n=16)
+    print(f"falling window: trend {trend * 1e12:.2f} ps")
+    assert trend == pytest.approx(np.mean(falling[8:]) - np.mean(falling[:8]))
+    assert trend < 0
+    assert pfd.window_trend(falling[::-1], n=16) == pytest.approx(-trend)
+
+
+def test_holds_still_needs_both_limit_and_trend():
+    flat = np.full(16, 20e-12)
+    assert pfd.holds_still(flat, 16, 30e-12, 5e-12)
+    ramp = np.linspace(0, 28e-12, 16)
+    print(f"ramp trend {pfd.window_trend(ramp, 16) * 1e12:.1f} ps")
+    assert not pfd.holds_still(ramp, 16, 30e-12, 5e-12)
+    assert not pfd.holds_still(np.append(flat, 31e-12), 16, 30e-12, 5e-12)
+    assert not pfd.holds_still(np.append(flat, -31e-12), 16, 30e-12, 5e-12)
+
+
+@pytest.mark.parametrize("garble", ["odd", "short", "nan"])
+def test_window_trend_rejects_garbled(garble):
+    errors = np.zeros(16)
+    n = 16
+    if garble == "odd":
+        n = 15
+    elif garble == "short":
+        errors = errors[:10]
+    else:
+        errors[-2] = np.nan
+    with pytest.raises(ValueError):
+        pfd.window_trend(errors, n)
+
+
+def pumped(errors, volts_per_second=95e6 / 1e-12 * 1e-12):
+    """Return a tuning trace that jumps by each error times the pump's gain at each edge."""
+    time_axis = np.linspace(0, 10 * T_REF, 20001)
+    edges_at = T_REF * (np.arange(errors.size) + 0.5)
+    vtune = 0.6 + np.sum([(time_axis > edge) * error * volts_per_second
+                          for edge, error in zip(edges_at, errors)], axis=0)
+    return time_axis, vtune, edges_at
+
+
+def test_tuning_steps_follow_the_error():
+    errors = np.array([20e-12, -10e-12, 5e-12, -30e-12, 15e-12])
+    time_axis, vtune, edges_at = pumped(errors)
+    steps = pfd.tuning_steps(time_axis, vtune, edges_at - 0.1e-9, edges_at + 0.6e-9)
+    print("steps " + " ".join(f"{step * 1e3:.3f}" for step in steps) + " mV")
+    assert steps == pytest.approx(errors * 95e6, rel=1e-6)
+
+
+def test_correlation_sign_follows_the_correction():
+    errors = np.array([20e-12, -10e-12, 5e-12, -30e-12, 15e-12, 2e-12])
+    noise = np.array([0.1, -0.2, 0.05, 0.1, -0.1, 0.0]) * 1e-3
+    right = pfd.correction_correlation(errors * 95e6 + noise, errors)
+    wrong = pfd.correction_correlation(-errors * 95e6 + noise, errors)
+    print(f"correlation {right:.3f} for a correcting pump, {wrong:.3f} for a reversed one")
+    assert right > 0.95
+    assert wrong < -0.95
+    assert pfd.correction_correlation(errors, errors * 95e6 + noise) == pytest.approx(right)
+
+
+@pytest.mark.parametrize("garble", ["short", "unequal", "nan", "flat"])
+def test_correlation_rejects_garbled(garble):
+    errors = np.array([20e-12, -10e-12, 5e-12, -30e-12])
+    steps = errors * 95e6
+    if garble == "short":
+        errors, steps = errors[:2], steps[:2]
+    elif garble == "unequal":
+        steps = steps[:-1]
+    elif garble == "nan":
+        steps = steps.copy()
+        steps[1] = np.nan
+    else:
+        steps = np.zeros(4)
+    with pytest.raises(ValueError):
+        pfd.correction_correlation(steps, errors)
+
+
+@pytest.mark.parametrize("garble", ["reversed", "outside", "unequal"])
+def test_tuning_steps_reject_garbled(garble):
+    errors = np.array([20e-12, -10e-12, 5e-12])
+    time_axis, vtune, edges_at = pumped(errors)
+    before, after = edges_at - 0.1e-9, edges_at + 0.6e-9
+    if garble == "reversed":
+        before, after = after, before
+    elif garble == "outside":
+        after = after + 20 * T_REF
+    else:
+        after = after[:-1]
+    with pytest.raises(ValueError):
+        pfd.tuning_steps(time_axis, vtune, before, after)

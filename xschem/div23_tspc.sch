@@ -270,3 +270,40 @@ C {sg13g2_pr/cap_cpara.sym} 320 1820 0 0 {name=C3 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 320 1790 0 0 {name=l169 lab=modout}
 C {lab_pin.sym} 320 1850 0 0 {name=l170 lab=vss}
 T {wire to the faster cell} 260 1880 0 0 0.2 0.2 {}
+T {Stage-1 keepers against leakage when hot} -40 2000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2110 0 0 {name=MAK1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2080 0 0 {name=l171 lab=a_eval}
+C {lab_pin.sym} -20 2110 0 0 {name=l172 lab=a_pre}
+C {lab_pin.sym} 20 2140 0 0 {name=l173 lab=a_keep}
+C {lab_pin.sym} 20 2110 0 0 {name=l174 lab=vss}
+T {keeper, holds a low stage-1 node while the clock is high; weak so the edge wins} -60 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2110 0 0 {name=MAK2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2080 0 0 {name=l175 lab=a_keep}
+C {lab_pin.sym} 300 2110 0 0 {name=l176 lab=clk}
+C {lab_pin.sym} 340 2140 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 340 2110 0 0 {name=l178 lab=vss}
+T {keeper clock switch, off while stage 1 evaluates} 260 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2110 0 0 {name=MBK1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2080 0 0 {name=l179 lab=b_eval}
+C {lab_pin.sym} 620 2110 0 0 {name=l180 lab=b_pre}
+C {lab_pin.sym} 660 2140 0 0 {name=l181 lab=b_keep}
+C {lab_pin.sym} 660 2110 0 0 {name=l182 lab=vss}
+T {keeper, holds a low stage-1 node while the clock is high; weak so the edge wins} 580 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2110 0 0 {name=MBK2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2080 0 0 {name=l183 lab=b_keep}
+C {lab_pin.sym} 940 2110 0 0 {name=l184 lab=clk}
+C {lab_pin.sym} 980 2140 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 980 2110 0 0 {name=l186 lab=vss}
+T {keeper clock switch, off while stage 1 evaluates} 900 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2110 0 0 {name=MMK1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2080 0 0 {name=l187 lab=m_eval}
+C {lab_pin.sym} 1260 2110 0 0 {name=l188 lab=m_pre}
+C {lab_pin.sym} 1300 2140 0 0 {name=l189 lab=m_keep}
+C {lab_pin.sym} 1300 2110 0 0 {name=l190 lab=vss}
+T {keeper, holds a low stage-1 node while the clock is high; weak so the edge wins} 1220 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2370 0 0 {name=MMK2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2340 0 0 {name=l191 lab=m_keep}
+C {lab_pin.sym} -20 2370 0 0 {name=l192 lab=clk}
+C {lab_pin.sym} 20 2400 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 20 2370 0 0 {name=l194 lab=vss}
+T {keeper clock switch, off while stage 1 evaluates} -60 2430 0 0 0.2 0.2 {}

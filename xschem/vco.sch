@@ -6,18 +6,18 @@ S {}
 E {}
 T {VCO core} 120 20 0 0 0.6 0.6 {}
 T {Bias mirror and tail} 120 90 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M1 l=0.25u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M1 l=0.5u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vdd}
 T {diode for the 50 uA sink, same unit as the tail} 245 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=M2 l=0.25u w=4u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=M2 l=0.5u w=8u ng=1 m=120 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 500 200 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 540 230 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 540 200 0 0 {name=l8 lab=vdd}
-T {80 units of M1 for about 2.0 mA} 565 235 0 0 0.15 0.15 {}
+T {30 times M1, about 1.5 mA; wide and 0.5u long, so it stays saturated with 0.25 V across it at slow} 565 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 840 230 0 0 {name=l10 lab=vss}
@@ -31,31 +31,31 @@ C {lab_pin.sym} 1480 170 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 1480 230 0 0 {name=l14 lab=vss}
 T {tail strap} 1525 235 0 0 0.15 0.15 {}
 T {Cross-coupled pairs} 120 310 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=M3 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=M3 l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 180 420 0 0 {name=l16 lab=tank_n}
 C {lab_pin.sym} 220 450 0 0 {name=l17 lab=tank_p}
 C {lab_pin.sym} 220 420 0 0 {name=l18 lab=tail}
 T {twice the nMOS width for similar gm, bulk on tail} 245 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 420 0 0 {name=M4 l=0.13u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 420 0 0 {name=M4 l=0.13u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 390 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 500 420 0 0 {name=l20 lab=tank_p}
 C {lab_pin.sym} 540 450 0 0 {name=l21 lab=tank_n}
 C {lab_pin.sym} 540 420 0 0 {name=l22 lab=tail}
 T {matches M3} 565 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=M5 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=M5 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 390 0 0 {name=l23 lab=tank_p}
 C {lab_pin.sym} 820 420 0 0 {name=l24 lab=tank_n}
 C {lab_pin.sym} 860 450 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 860 420 0 0 {name=l26 lab=vss}
-T {wide, so the stack fits 1.14 V at ss and 125 C} 885 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 420 0 0 {name=M6 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so the stack leaves the tail 0.25 V at ss, 1.14 V and 125 C} 885 455 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 420 0 0 {name=M6 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 390 0 0 {name=l27 lab=tank_n}
 C {lab_pin.sym} 1140 420 0 0 {name=l28 lab=tank_p}
 C {lab_pin.sym} 1180 450 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1180 420 0 0 {name=l30 lab=vss}
 T {matches M5} 1205 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1480 420 0 0 {name=C4 model=cap_cmim w=15.2e-6 l=15.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 420 0 0 {name=C4 model=cap_cmim w=13.7e-6 l=13.7e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1480 390 0 0 {name=l31 lab=tank_p}
 C {lab_pin.sym} 1480 450 0 0 {name=l32 lab=tank_n}
 T {fixed tank capacitance that centres the bands} 1525 455 0 0 0.15 0.15 {}

@@ -156,3 +156,23 @@ class Loop:
         The VCO frequency settles delta_word times f_ref higher.
         """
         return self._step([0.0, delta_word], t)
+
+
+def worst_case(loops, bandwidth_hz=1.5e6):
+    """Return (unity_gain_hz, margin_deg) of the worst among loops.
+
+    The unity gain taken is the one furthest from bandwidth_hz on a log
+    scale, and the margin the smallest; the two may come from different
+    loops.
+    """
+    loops = list(loops)
+    if not loops:
+        raise ValueError("no loop to take a worst case from")
+    if not (math.isfinite(bandwidth_hz) and bandwidth_hz > 0):
+        raise ValueError(f"bandwidth_hz = {bandwidth_hz} must be positive")
+    crossings = np.array([loop.unity_gain_hz() for loop in loops])
+    margins = np.array([loop.phase_margin_deg() for loop in loops])
+    if not (np.all(np.isfinite(crossings)) and np.all(np.isfinite(margins))):
+        raise ValueError("a loop gave no finite unity gain or margin")
+    worst = crossings[np.argmax(np.abs(np.log(crossings / bandwidth_hz)))]
+    return float(worst), float(margins.min())

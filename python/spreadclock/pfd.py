@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .edges import check_edges
+from .edges import check_edges, check_trace
 
 
 def time_error(ref_edges, div_edges):
@@ -47,3 +47,59 @@ def worst_abs_last(errors, n=16):
     if not np.all(np.isfinite(tail)):
         raise ValueError("time errors hold NaN or infinite values")
     return float(np.max(np.abs(tail)))
+
+
+def window_trend(errors, n=16):
+    """Return the mean of the later half of the last n errors minus that of the earlier half."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < n or n < 2 or n % 2:
+        raise ValueError(f"{errors.size} time errors given for an even window of {n}")
+    tail = errors[-n:]
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("time errors hold NaN or infinite values")
+    return float(np.mean(tail[n // 2:]) - np.mean(tail[:n // 2]))
+
+
+def holds_still(errors, n, limit, trend):
+    """Return whether the last n errors lie within limit and trend by at most trend."""
+    return worst_abs_last(errors, n) <= limit and abs(window_trend(errors, n)) <= trend
+
+
+def tuning_steps(t, vtune, before, after):
+    """Return the tuning voltage change across each cycle's pump pulse.
+
+    before and after are the times just ahead of each cycle's first PFD edge
+    and just past the end of its pump pulse.
+    """
+    t, vtune = check_trace(t, vtune)
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.ndim != 1 or before.shape != after.shape or before.size == 0:
+        raise ValueError("before and after must be equal, non-empty lists of times")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise ValueError("step times hold NaN or infinite values")
+    if np.any(after <= before):
+        raise ValueError("a step ends before it starts")
+    if before.min() < t[0] or after.max() > t[-1]:
+        raise ValueError("step times fall outside the trace")
+    return np.interp(after, t, vtune) - np.interp(before, t, vtune)
+
+
+def correction_correlation(steps, errors):
+    """Return the correlation of each cycle's tuning step with its PFD error.
+
+    The error is divider minus reference time, so a late divider gives a
+    positive error, and a loop with positive VCO gain corrects it by raising
+    the tuning voltage: the right sign is then a positive correlation.
+    """
+    steps = np.asarray(steps, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if steps.ndim != 1 or steps.shape != errors.shape:
+        raise ValueError(f"{steps.size} steps given for {errors.size} errors")
+    if steps.size < 3:
+        raise ValueError(f"{steps.size} cycles given, at least 3 needed")
+    if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(errors))):
+        raise ValueError("steps or errors hold NaN or infinite values")
+    if np.ptp(steps) == 0 or np.ptp(errors) == 0:
+        raise ValueError("steps or errors do not vary, so they have no correlation")
+    return float(np.corrcoef(steps, errors)[0, 1])

@@ -1,0 +1,79 @@
+"""Loop bench helper tests"""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+CASES = sorted((ROOT / "tests/cases").glob("loop_*.json"))
+
+
+def test_fraction_of_the_words():
+    print(f"25.6 gives {loop.fraction_of(25.6):#x}, 25.472 gives {loop.fraction_of(25.472):#x}")
+    assert loop.fraction_of(25.6) == 0x99999A
+    assert loop.fraction_of(25.472) == 0x78D4FE
+
+
+@pytest.mark.parametrize("delay", [-8.1e-9, -1e-9, 0.0, 0.1e-9, 0.3e-9, 7.9e-9, 17e-9])
+def test_reference_lands_in_the_first_period(delay):
+    placed = loop.place_reference(delay)
+    print(f"{delay * 1e9:.2f} ns placed at {placed * 1e9:.4f} ns")
+    assert 0.2e-9 <= placed < 0.2e-9 + loop.T_REF
+    shift = (placed - delay) / loop.T_REF
+    assert shift == pytest.approx(round(shift), abs=1e-9)
+
+
+def flop_delays(lines):
+    return [float(value) for value in re.findall(r"clk_delay=([-+0-9.e]+)", " ".join(lines))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_divider_model_keeps_ratios_together_across_a_vco_edge(order):
+    period = 1 / 3.2e9
+    delays = dict(zip(range(24, 28), [-2e-12, 1e-12, -1e-12, 2e-12][::order]))
+    values = flop_delays(loop.divider_model(delays, period))
+    print("flop delays " + " ".join(f"{value * 1e12:.1f}" for value in values) + " ps")
+    assert len(values) == 4
+    assert np.ptp(values) == pytest.approx(4e-12, abs=1e-15)
+    assert min(values) > 0
+
+
+def test_divider_model_keeps_each_ratio_delay():
+    delays = {24: 80e-12, 25: 84e-12, 26: 81e-12, 27: 90e-12}
+    values = flop_delays(loop.divider_model(delays, 1 / 3.2e9))
+    assert values == pytest.approx([80e-12, 84e-12, 81e-12, 90e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_project_cases_read(path):
+    case = loop.read_case(path)
+    print(f"{path.name}: {case}")
+    assert abs(case["start_error_ps"]) >= 300
+
+
+def test_cases_cover_both_signs_and_both_words():
+    cases = [loop.read_case(path) for path in CASES] + [loop.SETTLING_CASE]
+    assert {np.sign(case["start_error_ps"]) for case in cases} == {-1, 1}
+    assert {case["word"] for case in cases} == {25.6, 25.472}
+
+
+@pytest.mark.parametrize("garble", ["missing", "extra", "small"])
+def test_garbled_case_fails(tmp_path, garble):
+    case = dict(loop.SETTLING_CASE)
+    if garble == "missing":
+        del case["step_word"]
+    elif garble == "extra":
+        case["cycles"] = 100
+    else:
+        case["start_error_ps"] = 250.0
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(case))
+    with pytest.raises(SystemExit):
+        loop.read_case(path)
