@@ -158,25 +158,14 @@ def test_whole_run_known_answer(tmp_path, monkeypatch, capsys):
     assert found["vtune_step_v"] == pytest.approx(0.095, abs=0.001)
 
 
-def test_late_oscillator_fails(tmp_path, monkeypatch):
-    print("an oscillator that starts after the sweep must fail")
-    bench_run(tmp_path, tank_start=40e-9)
+@pytest.mark.parametrize("fault, match", [
+    ({"tank_start": 40e-9}, "starts after"),
+    ({"late_edge": True}, "after the bias"),
+    ({"stall": True}, "stopped"),
+], ids=["late_oscillator", "edge_after_power_down", "stall_through_holdover"])
+def test_bad_run_fails(tmp_path, monkeypatch, fault, match):
+    print(f"a run with {fault} must fail with '{match}'")
+    bench_run(tmp_path, **fault)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="starts after"):
-        post.main()
-
-
-def test_edge_after_power_down_fails(tmp_path, monkeypatch):
-    print("an output pulse after the bias power-down must fail")
-    bench_run(tmp_path, late_edge=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="after the bias"):
-        post.main()
-
-
-def test_stall_through_holdover_fails(tmp_path, monkeypatch):
-    print("an output that stops through the holdover step must fail")
-    bench_run(tmp_path, stall=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="stopped"):
+    with pytest.raises(ValueError, match=match):
         post.main()

@@ -59,8 +59,8 @@ async def apb_read(dut, address):
     return data
 
 
-async def start(dut):
-    """Start the clocks and hold the logic in reset with en low."""
+def hold_idle(dut):
+    """Hold the logic in reset with en low and the register port idle."""
     dut.rst_n.value = 0
     dut.en.value = 0
     dut.sign.value = 0
@@ -70,13 +70,23 @@ async def start(dut):
     dut.paddr.value = 0
     dut.pwdata.value = 0
 
-    # Give clk_div a 25 % duty cycle, as the divider does
+
+async def start_reference(dut):
+    """Start the reference and register clocks, then release the reset."""
     cocotb.start_soon(Clock(dut.clk_ref, 8000, unit="ps").start())
     cocotb.start_soon(Clock(dut.pclk, 10000, unit="ps").start())
-    cocotb.start_soon(divider_clock(dut))
     await Timer(30, unit="ns")
     dut.rst_n.value = 1
     await Timer(50, unit="ns")
+
+
+async def start(dut):
+    """Start the clocks and hold the logic in reset with en low."""
+    hold_idle(dut)
+
+    # Give clk_div a 25 % duty cycle, as the divider does
+    cocotb.start_soon(divider_clock(dut))
+    await start_reference(dut)
 
 
 async def divider_clock(dut):

@@ -4,6 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from mash_bench import hold_idle, start_reference
+
 # Two synchroniser stages, then sixteen counted edges, then the registered release
 RELEASE_EDGES = 16
 SYNC_EDGES = 2
@@ -13,20 +15,9 @@ EXPECTED_EDGES = SYNC_EDGES + RELEASE_EDGES + 1
 @cocotb.test()
 async def divider_domain_waits_for_sixteen_edges(dut):
     """Count clk_div falling edges from the sequencer's run to the domain's release."""
-    dut.rst_n.value = 0
-    dut.en.value = 0
-    dut.sign.value = 0
-    dut.psel.value = 0
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-    dut.paddr.value = 0
-    dut.pwdata.value = 0
+    hold_idle(dut)
     dut.clk_div.value = 0
-    cocotb.start_soon(Clock(dut.clk_ref, 8000, unit="ps").start())
-    cocotb.start_soon(Clock(dut.pclk, 10000, unit="ps").start())
-    await Timer(30, unit="ns")
-    dut.rst_n.value = 1
-    await Timer(50, unit="ns")
+    await start_reference(dut)
 
     # Enable with no divider clock, as while the bias is down
     dut.en.value = 1
