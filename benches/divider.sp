@@ -50,12 +50,16 @@ xbufo vdd vss tank_p tank_n ib_bufo out_p out_n cml_buf
 xconvo vdd vss out_p out_n clk_out cml2cmos
 
 * div_out loads: divider side of the DTC pair and the logic's clock buffer
-vcode_hi code_hi 0 {vdd}
-vcode_lo code_lo 0 0
-xcode_hi code_h code_hi vdd vss sg13g2_buf_1
-xcode_lo code_l code_lo vdd vss sg13g2_buf_1
-xdtc vdd vss div_out dtc_out code_l code_h code_h code_h code_h code_h code_h code_h dtc
-xw_dtc dtc_out vss cparasitic C=10f
+* The divider path of the DTC pair presents only its first chain inverter and
+* its latch clock inverter to div_out, so those two devices of dtc stand in for
+* the pair here, with the gates they drive as wire loads. The whole pair would
+* add about 350 devices and triple the bench's time.
+xdtc_edge_p dtc_edge div_out vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+xdtc_edge_n dtc_edge div_out vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+xdtc_open_p dtc_open div_out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xdtc_open_n dtc_open div_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xw_dtc_edge dtc_edge vss cparasitic C=8f
+xw_dtc_open dtc_open vss cparasitic C=10f
 xclk_load clk_div_buf div_out vdd vss sg13g2_buf_2
 xw_div_out div_out vss cparasitic C=20f
 

@@ -92,20 +92,24 @@ DTC step
    The source used a variable-slope DTC segmented into coarse and fine
    6-bit thermometer stages, with separate paths into a sampling phase
    detector. Here each DTC is an inverter chain whose ramp node carries a
-   255-unit binary bank of cap_cmim units, 8 bits in one segment. The pair's
-   differential step is 3.2 ps at fast, 5.3 ps at tt and 8.5 ps at slow (dtc
-   bench), so the range stays above 700 ps at fast. The coarser step is met
-   by first-order error-feedback rounding of the code, which moves the
-   rounding error above the loop bandwidth.
+   255-unit binary bank of cap_cmim units, 8 bits in one segment, and each
+   code bit passes a latch that is open only while that path's input is
+   low, so the code never changes under a high ramp. The pair's mid-code
+   differential step is 3.63 ps at fast, 5.97 ps at tt and 9.33 ps at slow
+   (``dtc`` bench, schematic), so the range stays above 700 ps at fast. The
+   coarser step is met by first-order error-feedback rounding of the code,
+   which moves the rounding error above the loop bandwidth.
 
 Divider style
    The source retimed its divider with synchronizing flip-flops and clocked
    it on both VCO edges, which halves the MASH error to one VCO period. Here
    a Vaucher chain of a CML 2/3 cell and three TSPC 2/3 cells counts rising
    edges only, so the DTC pair must cover the full 2 VCO periods (635 ps at
-   3.15 GHz). The chain is not retimed, and its delay moves about 32 ps with
-   the ratio sequence at slow (a hand run of the divider deck at 3.4 GHz,
-   schematic), which a retiming flip-flop would remove.
+   3.15 GHz). The chain's own delay moves about 32 ps with the ratio
+   sequence at slow, so its output is retimed by a cascade that samples the
+   last cell on each earlier cell's clock and last on the buffered VCO. The
+   retimed delay moves 0.65 ps at tt and 0.68 ps at slow (``divider`` bench,
+   schematic).
 
 Phase detector
    The source ran a sampling phase detector in lock, with a PFD and pump for
