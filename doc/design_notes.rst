@@ -291,10 +291,13 @@ Retimer delay moved with the ratio
    last stage samples on the rising edge (67 to 202 ps of margin).
 
 Divider bench cost
-   On the VCO core with the retimer, about 480 MOS with the DTC's input
-   path, one 0.1 GHz step costs about 9 minutes of CPU. The sweep therefore
-   stops at 3.4 GHz, the row's limit, and at the first step that miscounts,
-   since fmax ends there.
+   On the VCO core with the retimer and the whole DTC pair as div_out's
+   load, about 480 MOS, one 0.1 GHz step cost about 9 minutes of CPU, so the
+   bench took 54 minutes a corner. The DTC's divider path now stands in as
+   the two devices that div_out drives, its first chain inverter and its
+   latch clock inverter, with their loads as wire capacitors. The sweep stops
+   at 3.4 GHz, the row's limit, and at the first step that miscounts, since
+   fmax ends there.
 
 Transistor probe at fast saw no PFD edge
    The 19.2 ns probe took divider edges only after 12 ns, a 7.2 ns window

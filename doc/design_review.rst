@@ -182,10 +182,10 @@ Review of the first loop
      - Clock-gated keepers on the TSPC cells' first-stage nodes. The
        ``divider`` bench now runs from the VCO core through ``cml_buf`` on
        the bias block's currents, from 3.0 to 3.4 GHz in 0.1 GHz steps.
-     - ``divider`` bench at tt, slow and fast, and own rows
-       divider_fmax_fast_hot and divider_fmax_slow_cold at the two
-       crossings. Both crossings still fail (ratio 25 counts 23 at the hot
-       one, no output at 3.4 GHz at the cold one) and are pending.
+     - ``divider`` bench at tt, slow and fast, and ``make crossings`` at the
+       two crossings, which are not CI rows because one divider run costs
+       about 40 minutes of CPU. Both crossings still fail (ratio 25 counts 23
+       at the hot one, no output at 3.4 GHz at the cold one) and are pending.
    * - RV4. The divider's delay moves 32 ps peak to peak with the ratio
        sequence at slow.
      - High
@@ -273,7 +273,7 @@ Review of the changed plan
      - ``divider`` bench own row divider_retime_margin (30 ps) over ratios
        24 to 27 and 3.0 to 3.4 GHz at each corner. The sweep over
        temperature at each process corner is not run in CI, because one
-       divider run costs about 45 minutes of CPU, and stands in
+       divider run costs about 40 minutes of CPU, and stands in
        ``signoff/pending``.
    * - RC2. A separate word-step run does not fit CI's time.
      - Medium

@@ -9,7 +9,7 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
    ^                                                           |
    |                                  bias --> all blocks      v
   MMD <-- cml_buf <------------------ VCO (coil pi model, 5-bit band bank)
- (CML 2/3, TSPC 2/3 x3)                     |
+ (CML 2/3, TSPC 2/3 x3, retimer)            |
    ^  p[3:0]                                +--> cml_buf -> cml2cmos -> clkgate -> outdrv -> clk_out
  logic: MASH1-1, DTC code, registers, sequencer
 ```
@@ -56,6 +56,8 @@ make loop    # closed loop at typical; writes doc/plots/lock_transient.png
 make test    # what CI runs: unit tests, then signoff run on every configuration
 ```
 
+`make crossings` runs each block's short bench at the crossings of the operating ranges (slow transistors cold, fast transistors hot at 1.14 V, typical transistors with slow and with fast passives). It is not part of CI, and its last table is in `doc/crossings.rst`.
+
 `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints after each run, with the reason for each open item.
 
 ## Layout of the project
@@ -69,4 +71,5 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | `python/spreadclock/` | measurement code, the spur model and the linear loop model |
 | `tests/` | pytest and cocotb tests, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
+| `crossings/` | the configuration that adds the crossing corners for `make crossings`, outside CI |
 | `doc/` | design review, design notes, logic description and plots |
