@@ -16,32 +16,59 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-Figures come from `signoff sim` runs of this revision's benches on the schematic, one bench at a time, unless the row says otherwise. CI's `signoff run` makes the authoritative table (`build/signoff/baispreadclock/spec/table.md`) on every landing.
+Each figure comes from a `signoff sim` run of its bench at this revision, on the schematic, one bench at a time. The `vco`, `dtc`, `pfdcp`, `pump` and `outpath` figures come from the runs made while their blocks were designed, with the netlists of this revision. The `divider`, `loop` and `model` figures come from one run of those three benches at tt, slow and fast (`signoff sim signoff/baispreadclock.toml loop model divider --corner tt,slow,fast -j 9`). No whole `signoff run` of this revision was completed here. CI's `signoff run` makes the authoritative table (`build/signoff/baispreadclock/spec/table.md`) on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO lowest frequency | at most 3.15 GHz | 2.977 | 2.879 | 3.048 | `vco` bench, schematic |
-| VCO highest frequency | at least 3.23 GHz | 3.374 | 3.293 | 3.426 | `vco` bench, schematic |
-| Band overlap | at least 16 MHz | 32.4 | 28.1 | 37.3 | `vco` bench, schematic |
-| Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 4.2 | 3.4 | 3.8 | `divider` bench, schematic |
-| DTC pair range | at least 700 ps | 1360 | 2159 | 806 | `dtc` bench, schematic |
-| Fractional spur from DTC INL, mismatch | at most -40 dBc | **-55.1 to -38.9** | | | `dtc` bench, 5 mismatch samples at tt, schematic and spur model |
-| Shortest output phase | at least 125 ps | 147.7 | **93.8** | 145.3 | `outpath` bench, schematic |
-| Duty cycle under mismatch (stretch) | 47 to 53 % | **43.8 to 58.7** | | | `outpath` bench, 10 samples at tt, schematic |
-| Lock, PFD error over the last 16 cycles | at most 30 ps | 13.4 | 12.3 | 27.9 | `loop` bench, settling run: transistor detector, behavioural oscillator and divider fitted at the corner; `signoff run` on a clean clone |
-| Divider counts against the modulator | 0 | 0 | | | `loop` bench, ten cycles on transistors from lock |
-| Analog power, output loaded | at most 35 mW | 12.4 | | | `loop` bench, ten cycles on transistors |
-| Unity-gain frequency | 1.05 to 1.95 MHz | 1.392 | 1.371 | 1.451 | `model` bench: linear model on Kvco, Icp and R1, C1, C2 measured at the corner |
-| Phase margin | at least 50° | 58.7 | 58.4 | 57.9 | `model` bench, as above |
+| VCO lowest frequency | at most 3.15 GHz | 2.986 | 2.905 | 3.038 | `vco` bench |
+| VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.408 | `vco` bench |
+| Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.2 | `vco` bench |
+| Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
+| DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
+| Fractional spur from DTC INL, mismatch | at most -40 dBc | -48.6 to -53.5 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
+| Shortest output phase | at least 125 ps | 150.6 | **95.8** | 148.1 | `outpath` bench |
+| Duty cycle under mismatch (stretch) | 47 to 53 % | 47.3 to 51.0 | | | `outpath` bench, 4 of 10 samples at tt (the run was stopped) |
+| Lock at tt, PFD error over the last 16 cycles | at most 30 ps | 28.5 | | | `loop` bench, settling run |
+| Lock | at most 30 ps | 28.5 | **53.8** | 9.2 | `loop` bench, settling run |
+| Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
+| Analog power, output loaded | at most 35 mW | 12.8 | | | `loop` bench, transistor run |
+| Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.349 | 1.336 | 1.666 | `model` bench, linear model |
+| Phase margin, worst over bands | at least 50° | 58.6 | 58.1 | 57.6 | `model` bench, linear model |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
-Bold figures miss their limit. The lock row comes from a whole `signoff run` on a clean clone. The other loop figures at tt, the plot and the run times below come from the bench's settling and ten-cycle functions, run by hand with the band (18) and DTC gain (58.9 codes a VCO period) that the bench's own characterisation found at tt; that settling run gave 10.2 ps. Every unmet row, and every part not built yet, stands in `signoff/pending` with its reason. The settling run at tt started from 413 ps of phase error, settled within 30 ps after 0.38 µs, and took 40,247 time points and 804 s of CPU. The ten-cycle transistor run at tt started 50 ps from lock and moved vtune against the error; its waveform, read again with the corrected period count of the design notes, shows every divider period counted right. It took 35,145 time points and 1,288 s of CPU (plus a 19 ns probe of 292 s that places the reference). A whole transistor loop settling from 300 ps would need about 45 ms of CPU a time point over more than 150,000 points, far beyond 30 minutes, so the specification's two-run split serves instead. The settling run is made at every corner, and the ten-cycle transistor run at tt only so far (the bench's `--transistor-corners` option), which leaves lock_count at slow and fast open. A whole CI run on a clean clone took 62 minutes on 8 cores and ended SIGNOFF OPEN.
+Rows of the project's own, from the architecture's budgets and the design review:
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.408 | `vco` bench |
+| VCO tank amplitude | at least 0.5 V | 0.788 | 0.669 | 0.860 | `vco` bench |
+| VCO supply pushing | within ±25 MHz/V | **-144** | **-110** | **-186** | `vco` bench |
+| DTC extra edges on a code change | 0 | 0 | 0 | 0 | `dtc` bench |
+| Pump offset through the PFD | within ±5 ps | -3.91 | **-5.45** | -3.88 | `pfdcp` bench |
+| Switch gate width against the PFD's | at most 1 ps | **1.69** | 0.51 | **1.44** | `pfdcp` bench |
+| PFD and pump linearity | at most 1 % | 0.35 | 0.45 | 0.45 | `pfdcp` bench |
+| Pump mismatch | at most 1 % | 0.053 | 0.087 | 0.045 | `pump` bench |
+| Divider delay change over the ratios | at most 2 ps | 0.65 | 0.68 | **6.86** | `divider` bench |
+| Retimer setup and hold margin | at least 30 ps | 73.5 | 66.7 | **2.3** | `divider` bench |
+
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The crossings are in `doc/crossings.rst`.
+
+The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 450 ps from lock with the fractional word stepping from 25.6 to 25.472, and runs until the last 16 cycles hold or 170 cycles have passed. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| Settling: cycles, time points, CPU | 170, 81,149, 2,104 s | 170 (cap), 73,094, 1,873 s | 143, 69,752, 1,777 s |
+| Transistor: time points, CPU | 31,987, 1,543 s | 24,178, 1,076 s | 40,032, 1,868 s |
+| Tuning step against PFD error, correlation | 0.69 | 0.77 | 0.92 |
+| Whole bench, wall | 45 min | 40 min | 42 min |
+
+The correlation is positive when the pump corrects the error, because Kvco is positive. At about 26 to 48 ms of CPU a time point, a whole transistor loop settling from 450 ps would take hours a corner, so the specification's two-run split serves instead. The whole bench ran with three corners and the divider bench sharing 8 cores, so its wall times are longer than on a quiet machine.
 
 ## Plots
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient comes from the same settling run at tt (transistor detector, behavioural oscillator and divider) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
+The lock transient comes from the same settling run at tt (transistor detector, behavioural oscillator and divider fitted at tt, start 450 ps from lock with the word step) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
