@@ -352,3 +352,29 @@ Bias start-up in the output path bench
    judged from the tank's common mode, so the tank kick now comes at 70 ns
    and the post fails when the tank is not swinging before the first
    enable.
+
+Retimer hold at fast
+   Not fixed. At fast (ff, 1.26 V, -40 °C) the VCO-clocked stage of the
+   retimer samples its data 2.3 ps after the data edge, inside its hold
+   window, so div_out still moves 6.86 ps with the ratio sequence
+   (``divider`` bench, schematic; 73.5 ps of margin at tt and 66.7 ps at
+   slow). The stage before it is fast enough at ff and -40 °C to land its
+   edge just after the VCO edge, the case the cascade was meant to avoid.
+   A deliberate delay that tracks the VCO period, or sampling that stage on
+   the other VCO phase at fast, is the next step.
+
+Settling at slow within the cycle cap
+   Not fixed. With the start 450 ps from lock and the word stepping from
+   25.6 to 25.472 at the release, the settling run at slow reaches the
+   170-cycle cap with the last 16 cycles within 53.8 ps and still trending
+   5 ps (``loop`` bench, settling run). At tt it holds from cycle 164 at
+   28.5 ps, and at fast from cycle 128 at 9.2 ps.
+
+Transistor run drifts from its start
+   The ten-cycle transistor run starts within 5 to 12 ps of lock, but its
+   PFD error then moves 9 to 19 ps a cycle (to -90 ps at tt and -191 ps at
+   fast after ten cycles), because the characterised tuning voltage does not
+   put the whole transistor loop exactly on frequency. The counts are right
+   and the tuning steps correlate with the error at every corner, which is
+   what the run shows. Fitting the start voltage from the divider deck's VCO
+   frequency would keep it closer to lock.
