@@ -24,7 +24,7 @@ def integrate(time, current, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside],
                         [np.interp(stop, time, current)]))
-    return float(np.sum((t[1:] - t[:-1]) * (i[1:] + i[:-1]) / 2))
+    return float(np.trapezoid(i, t))
 
 
 def cycle_windows(ref_edges, time):
@@ -76,13 +76,10 @@ def width_error(source_widths, gate_widths):
 def fit_line(x, y):
     """Return slope and intercept of the least-squares line."""
     x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    mean_x, mean_y = np.mean(x), np.mean(y)
-    spread = np.sum((x - mean_x) ** 2)
-    if spread <= 0:
+    if np.ptp(x) <= 0:
         raise ValueError("the time errors do not spread")
-    slope = np.sum((x - mean_x) * (y - mean_y)) / spread
-    return float(slope), float(mean_y - slope * mean_x)
+    slope, intercept = np.polyfit(x, np.asarray(y, dtype=float), 1)
+    return float(slope), float(intercept)
 
 
 def transfer(errors, charges):

@@ -371,10 +371,13 @@ Settling at slow within the cycle cap
    28.5 ps, and at fast from cycle 128 at 9.2 ps.
 
 Transistor run drifts from its start
-   The ten-cycle transistor run starts within 5 to 12 ps of lock, but its
-   PFD error then moves 9 to 19 ps a cycle (to -90 ps at tt and -191 ps at
-   fast after ten cycles), because the characterised tuning voltage does not
-   put the whole transistor loop exactly on frequency. The counts are right
-   and the tuning steps correlate with the error at every corner, which is
-   what the run shows. Fitting the start voltage from the divider deck's VCO
-   frequency would keep it closer to lock.
+   Not fixed. The ten-cycle transistor run starts within 5 to 12 ps of lock,
+   but its PFD error then moves 9 ps a cycle at tt and 19 ps at fast. The
+   loop bench's divider deck, held at the same tuning voltage, runs the VCO
+   at 3.2021 GHz at tt and 3.2056 GHz at fast, 0.07 % and 0.18 % above the
+   target, which moves the divider edge 5 and 14 ps a cycle. Most of the
+   drift is therefore the start voltage, which the bench takes from the
+   secant of the band's ends (0.3 V to vdd - 0.3 V) instead of the local
+   slope. The settling run already interpolates between the measured points.
+   The counts are right and the tuning steps correlate with the error at
+   every corner, which is what the run must show.
