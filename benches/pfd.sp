@@ -1,4 +1,4 @@
-PFD transfer, reset pulse and watchdog
+PFD reset pulse and watchdog
 
 * stimulus parameters
 .param ref_at=1.5n period=8n
@@ -50,53 +50,22 @@ let tback = t2 + 2 * period - 0.5e-9
 let tlast = t2 + 2 * period
 let figures = 0 * vector(10)
 
-* list the input time errors, in ps above -1 ns
-compose shifted values 0 300 600 800 900 970 995 1000 1005 1030 1100 1200 1400 1700 2000
-let errors = (shifted - 1000) * 1e-12
-let npts = length(errors)
-let widths = 0 * vector(npts)
-
-* sweep the input time error and measure the second cycle
-* The step limits stay off the 50 ps grid of the source corners, because ngspice stalls
-* when a run of equal steps lands a rounding error short of a breakpoint.
-let k = 0
-while k < npts
-  let e = errors[k]
-  alterparam error = $&e
-  reset
-  if abs(e) < 1e-15
-    tran 1p 16.5n 0 2.1p
-  else
-    tran 1p 12.5n 0 2.1p
-  end
-  let supply_v = v(vdd_pfd)
-  let half = supply_v[0] / 2
-  let diff = (v(up) - v(dn)) / supply_v[0]
-  meas tran area integ diff from=$&tfrom to=$&tto
-  let widths[k] = area
-  echo "pfd sweep: error $&e s, up minus dn $&area s"
-  if abs(e) < 1e-15
-    meas tran up_rise when v(up)=$&half rise=1 from=$&tedge
-    meas tran up_fall when v(up)=$&half fall=1 from=$&tedge
-    meas tran dn_rise when v(dn)=$&half rise=1 from=$&tedge
-    meas tran dn_fall when v(dn)=$&half fall=1 from=$&tedge
-    meas tran upb_fall when v(upb)=$&half fall=1 from=$&tedge
-    meas tran supply avg i(vdut) from=$&tcycle to=$&tcycle_end
-    let figures[0] = ((up_fall - up_rise) + (dn_fall - dn_rise)) / 2
-    let figures[1] = upb_fall - up_rise
-    let figures[2] = -supply * supply_v[0]
-  end
-  let k = k + 1
-end
-
-* fit a line and take the worst deviation over the full scale
-let mx = mean(errors)
-let my = mean(widths)
-let slope = mean((errors - mx) * (widths - my)) / mean((errors - mx) * (errors - mx))
-let residual = widths - (my + slope * (errors - mx))
-let figures[3] = slope
-let figures[4] = 100 * vecmax(abs(residual)) / (slope * 1e-9)
-let figures[5] = 100 * ((widths[8] - widths[6]) / (errors[8] - errors[6]) / slope - 1)
+* run one cycle at zero error for the reset pulse and the supply
+* The transfer and its linearity are measured through the pump by the pfdcp bench.
+alterparam error = 0
+reset
+tran 1p 16.5n 0 2.1p
+let supply_v = v(vdd_pfd)
+let half = supply_v[0] / 2
+meas tran up_rise when v(up)=$&half rise=1 from=$&tedge
+meas tran up_fall when v(up)=$&half fall=1 from=$&tedge
+meas tran dn_rise when v(dn)=$&half rise=1 from=$&tedge
+meas tran dn_fall when v(dn)=$&half fall=1 from=$&tedge
+meas tran upb_fall when v(upb)=$&half fall=1 from=$&tedge
+meas tran supply avg i(vdut) from=$&tcycle to=$&tcycle_end
+let figures[0] = ((up_fall - up_rise) + (dn_fall - dn_rise)) / 2
+let figures[1] = upb_fall - up_rise
+let figures[2] = -supply * supply_v[0]
 
 * miss the reference with guard high
 alterparam error = 0
@@ -144,18 +113,12 @@ echo "pfd watchdog quiet: hold_fast peaks at $&quiet_peak V"
 let reset_ps = figures[0] * 1e12
 let skew_ps = figures[1] * 1e12
 let power_mw = figures[2] * 1e3
-let pfd_gain = figures[3]
-let gain_error_pct = figures[4]
-let zero_gain_pct = figures[5]
 let watchdog_ns = figures[6] * 1e9
 let release_ns = figures[7] * 1e9
 let watchdog_off = figures[8]
 let watchdog_quiet = figures[9]
 echo "reset_ps = $&reset_ps"
 echo "skew_ps = $&skew_ps"
-echo "pfd_gain = $&pfd_gain"
-echo "gain_error_pct = $&gain_error_pct"
-echo "zero_gain_pct = $&zero_gain_pct"
 echo "watchdog_ns = $&watchdog_ns"
 echo "release_ns = $&release_ns"
 echo "watchdog_off = $&watchdog_off"

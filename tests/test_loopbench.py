@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -77,3 +78,22 @@ def test_garbled_case_fails(tmp_path, garble):
     path.write_text(json.dumps(case))
     with pytest.raises(SystemExit):
         loop.read_case(path)
+
+
+def test_lock_voltage_interpolates_the_measured_points():
+    corner = types.SimpleNamespace(vdd=1.2)
+    upper = loop.fit_band(corner, 12, [3.16e9, 3.19e9, 3.25e9])
+    lower = loop.fit_band(corner, 12, [3.17e9, 3.21e9, 3.25e9])
+    print(f"lock at {upper['vlock']:.4f} V and {lower['vlock']:.4f} V")
+
+    # 3.2 GHz on the upper segment, then on the lower one
+    assert upper["vlock"] == pytest.approx(0.6 + 0.3 * 0.01 / 0.06, abs=1e-9)
+    assert lower["vlock"] == pytest.approx(0.3 + 0.3 * 0.03 / 0.04, abs=1e-9)
+    assert upper["kvco"] == pytest.approx(0.09e9 / 0.6)
+
+
+@pytest.mark.parametrize("table", [[3.25e9, 3.2e9, 3.15e9], [3.1e9, 3.15e9, 3.19e9], [3.21e9, 3.22e9, 3.3e9]],
+                         ids=["falling", "below", "above"])
+def test_lock_voltage_refuses_a_band_that_misses(table):
+    with pytest.raises(SystemExit):
+        loop.fit_band(types.SimpleNamespace(vdd=1.2), 12, table)
