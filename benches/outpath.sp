@@ -11,7 +11,7 @@ vdd_core vdd_core 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
 * bias, powered down at the start and again 3 ns after the output enable falls
-vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 130n 0 130.05n {vdd})
+vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 105.5n 0 105.55n {vdd})
 xbuf_pd bias_pd pd_src vdd_logic 0 sg13g2_buf_1
 xbias vdd_core 0 bias_pd ib_vco ib_div ib_bufd ib_bufo bias
 
@@ -19,15 +19,22 @@ xbias vdd_core 0 bias_pd ib_vco ib_div ib_bufd ib_bufo bias
 * until a short current kick, which stands in for noise, starts it at 70 ns.
 ikick 0 tank_p pwl(0 0 70n 0 70.02n 4m 70.12n 4m 70.14n 0)
 
+* time step pacer
+* ngspice keeps one tmax for a whole run, so a lossless 30 GHz LC, struck at 69.9 ns, holds the step
+* between 4.3 and 4.9 ps from then on, and the bias start before it is taken in long steps.
+istrike 0 pace pwl(0 0 69.9n 0 69.91n 1 69.92n 0)
+lpace pace 0 28.1p
+cpace pace 0 1p
+
 * pump controls through kit cells
-* Preset holds vtune at mid-rail for the operating point and lets go at 0.2 ns. At 110 ns the reference edge
+* Preset holds vtune at mid-rail for the operating point and lets go at 0.2 ns. At 91 ns the reference edge
 * goes missing, so dn stays high until the watchdog raises hold_fast 1.1 ns later, and cp_hold follows one
 * divider period on.
 vpre pre_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 vup up_src 0 0
-vdn dn_src 0 pwl(0 0 110n 0 110.05n {vdd})
-vhf hold_fast_src 0 pwl(0 0 111.1n 0 111.15n {vdd})
-vhold hold_src 0 pwl(0 0 119n 0 119.05n {vdd})
+vdn dn_src 0 pwl(0 0 91n 0 91.05n {vdd})
+vhf hold_fast_src 0 pwl(0 0 92.1n 0 92.15n {vdd})
+vhold hold_src 0 pwl(0 0 100.1n 0 100.15n {vdd})
 xbuf_pre cp_preset pre_src vdd_logic 0 sg13g2_buf_1
 xbuf_up up up_src vdd_logic 0 sg13g2_buf_1
 xinv_up upb up_src vdd_logic 0 sg13g2_inv_1
@@ -72,17 +79,18 @@ xconv_div vdd_core 0 cell_n cell_p div_clk cml2cmos
 xw_div_clk div_clk 0 cparasitic C=5f
 
 * output enable through a kit buffer
-* The enable period is 8.125 nominal clock periods, so each rising and falling edge lands about 1/8 period later in the clock cycle than the one before.
+* The enable period is 5.125 nominal clock periods, so each rising and falling edge lands 1/8 period later in
+* the clock cycle than the one before. Each burst is two or three output cycles long.
 ven en_src 0 pwl(0 0
-+ 76.0000n 0 76.0500n {vdd} 77.2695n {vdd} 77.3195n 0
-+ 78.5391n 0 78.5891n {vdd} 79.8086n {vdd} 79.8586n 0
-+ 81.0781n 0 81.1281n {vdd} 82.3477n {vdd} 82.3977n 0
-+ 83.6172n 0 83.6672n {vdd} 84.8867n {vdd} 84.9367n 0
-+ 86.1562n 0 86.2062n {vdd} 87.4258n {vdd} 87.4758n 0
-+ 88.6953n 0 88.7453n {vdd} 89.9648n {vdd} 90.0148n 0
-+ 91.2344n 0 91.2844n {vdd} 92.5039n {vdd} 92.5539n 0
-+ 93.7734n 0 93.8234n {vdd} 95.0430n {vdd} 95.0930n 0
-+ 99.0000n 0 99.0500n {vdd} 127.0000n {vdd} 127.0500n 0)
++ 76.0000n 0 76.0500n {vdd} 76.8008n {vdd} 76.8508n 0
++ 77.6016n 0 77.6516n {vdd} 78.4023n {vdd} 78.4523n 0
++ 79.2031n 0 79.2531n {vdd} 80.0039n {vdd} 80.0539n 0
++ 80.8047n 0 80.8547n {vdd} 81.6055n {vdd} 81.6555n 0
++ 82.4062n 0 82.4562n {vdd} 83.2070n {vdd} 83.2570n 0
++ 84.0078n 0 84.0578n {vdd} 84.8086n {vdd} 84.8586n 0
++ 85.6094n 0 85.6594n {vdd} 86.4102n {vdd} 86.4602n 0
++ 87.2109n 0 87.2609n {vdd} 88.0117n {vdd} 88.0617n 0
++ 89.5000n 0 89.5500n {vdd} 102.5000n {vdd} 102.5500n 0)
 xbuf_en out_en en_src vdd_logic 0 sg13g2_buf_1
 
 * output path into its pad load; the gate is cleared by bias_pd as in the core
@@ -95,7 +103,7 @@ cload pad 0 400f
 .ic v(xout.xgate.master2)={vdd} v(xout.xgate.master2_b)=0 v(xout.xgate.slave2)=0 v(xout.xgate.q2)={vdd}
 .ic v(xout.xgate.latch)={vdd}
 
-.tran 2p 134n 0 5p
+.tran 5p 108n 0 1n
 
 .control
 set num_threads=1
