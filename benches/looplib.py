@@ -18,12 +18,14 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# A 100 MOhm shunt on every node lets the operating point of the whole loop
+# A 100 GOhm shunt on every node lets the operating point of the whole loop
 # solve the divider's dynamic nodes, the latches and the held filter by source
-# stepping; it draws at most 13 nA a node, 0.3 ps of pump offset on vtune.
+# stepping; the divider deck crashes ngspice without one. A 100 MOhm shunt
+# moved the pump's zero-charge error from -5 to -22 ps at slow, so the shunt
+# stays a thousand times weaker.
 # Keep ngspice's trtol of 1 for XSPICE decks: xtrtol=7 halves the time points
 # but collapsed vtune mid-settling at fast and detuned the VCO.
-SOLVER = ".options method=trap rshunt=1e8"
+SOLVER = ".options method=trap rshunt=1e11"
 
 
 @dataclass

@@ -339,13 +339,38 @@ Duty error grew through the gate and driver at slow
    gives 54.7 % at slow and 51.1 % at tt (``outpath`` bench, schematic).
 
 First output pulse after the gate opens at slow
-   Not fixed. At one enable phase the gate's first pulse is 141 ps instead
-   of 153 ps, and the driver, pushing into a discharged pad line, shortens it
-   to 95.8 ps at the pad. A stronger last pMOS raised it only from 89.5 to
-   95.8 ps, and a weaker last nMOS raised it to 112 ps but stretched the
-   steady duty to 64.6 %. The gate's latch or AND is late on its first cycle
-   when the enable lands near a sampling edge, so faster gate flip-flops are
-   the next step.
+   The first gated pulse at one enable phase was 95.8 ps at the pad at
+   slow. The enable reached the first master through a minimum inverter and
+   1 µm pass gates, and the 0.3 µm keepers regenerated slowly, so at ss and
+   125 °C the master node reached only about 0.75 V in the half period and
+   settled late. A stronger last driver pMOS had raised the pulse only to
+   95.8 ps, and a weaker last nMOS stretched the steady duty to 64.6 %. The
+   gate's enable buffer, pass gates, keepers and clears are now about twice
+   as wide, so each node settles within half a period, and the first pulse
+   is 136.6 ps at slow (``outpath`` bench, schematic). Driving the AND from
+   a clock delayed by two inverters was tried and dropped, because the latch
+   then opened before the AND closed and cut the last pulse of each burst.
+
+Output path bench cost
+   ngspice keeps one step limit for the whole run, so the deck's 5 ps limit
+   held through the 70 ns of bias start-up before the oscillator is kicked,
+   and one run cost about 7 minutes of CPU at tt and 14 minutes under load.
+   A lossless 30 GHz LC struck at 69.9 ns now holds the steps under 5 ps
+   only while the oscillator runs, and the enable sweep uses a period of
+   5.125 clock periods instead of 8.125. A run costs about 3 minutes, and at
+   tt the new deck gives 151.33 ps and 51.069 % against 150.46 ps and
+   51.061 % from the old one. Starting the sweep 4 ns after the kick
+   instead of 6 gave 116.6 ps at slow, because the converter's duty had not
+   settled, so the sweep stays 6 ns after the kick.
+
+Duty under mismatch
+   Not fixed. Of the ten mismatch samples at tt, sample 9 gives 53.63 %
+   (47.17 to 53.63 % over the ten), and the gate before its resizing gave
+   53.56 % on the same sample. The converter's output is at 50.05 %, the
+   gate adds 1.2 points and the driver 2.4 points. Doubling the driver's
+   first stage moved sample 9 to 53.30 % but sample 4 to 46.40 %, and
+   larger gate clock buffers gave 53.41 % for 0.24 mW, so the mismatch of
+   the gate's clock path and of the driver must come down.
 
 Bias start-up in the output path bench
    The bias block takes about 20 ns to start at tt and 60 ns at slow,
@@ -363,12 +388,21 @@ Retimer hold at fast
    A deliberate delay that tracks the VCO period, or sampling that stage on
    the other VCO phase at fast, is the next step.
 
-Settling at slow within the cycle cap
-   Not fixed. With the start 450 ps from lock and the word stepping from
-   25.6 to 25.472 at the release, the settling run at slow reaches the
-   170-cycle cap with the last 16 cycles within 53.8 ps and still trending
-   5 ps (``loop`` bench, settling run). At tt it holds from cycle 164 at
-   28.5 ps, and at fast from cycle 128 at 9.2 ps.
+Static phase error in the settling run
+   With the start 450 ps from lock and the word stepping from 25.6 to
+   25.472 at the release, the settling run at slow reached its 170-cycle
+   cap with the last 16 cycles within 53.8 ps. A start 320 ps from lock
+   with a word step of 0.016 gave 39.6 ps with no trend left, and a fit of
+   the tail of both runs settled at -27 ps at slow, -14 ps at tt and
+   +3.5 ps at fast, although the pfdcp bench gives -5.45 ps at slow. The
+   PFD and pump behind the DTC pair, run at slow for 30 cycles, gave
+   -5.0 ps with no shunt on the nodes and -21.9 ps with the loop decks'
+   100 MΩ shunt (``rshunt``) on every node. The mechanism inside the pump
+   was not traced. The loop decks now take a 100 GΩ shunt, which still
+   lets the divider deck's operating point converge, while the divider
+   deck crashes ngspice with none. The full-depth word step is kept as the
+   project case ``tests/cases/loop_full_step.json``, because its settling
+   tail alone outlasts the cycle cap at slow.
 
 Transistor run drifts from its start
    Not fixed. The ten-cycle transistor run starts within 5 to 12 ps of lock,
