@@ -227,13 +227,28 @@ Weak dummy node in the pump
    fast and -5.45 ps at slow (``pfdcp`` bench, schematic).
 
 Pump offset and gate widths
-   Not fixed. The gate pulse widths drift 2 to 3 ps between corners, so the
-   worst difference from the PFD's widths is 1.69 ps at tt and 1.44 ps at
-   fast against 1 ps. The offset at slow is -5.45 ps against 5 ps. It grows
-   with the PFD's reset time, so a transient up and down current difference
-   of about 1.4 % during the overlap is the likely cause (0.05 % at DC),
-   perhaps the up source's gate bias disturbed by the switching. This was
-   not confirmed.
+   The offset was -5.45 ps at slow against 5 ps. Where the steering pairs
+   cross near mid-supply neither switch of a pair conducts for about 30 ps,
+   and the bare dn source node fell by 0.2 V there, so the pump gave about
+   1.2 fC more up than dn charge at zero error at every corner. A 0.2 pF
+   MIM capacitor on each source node holds it, and the offset is now
+   -1.90 ps at slow, -2.59 ps at tt and -3.60 ps at fast (``pfdcp`` bench,
+   schematic). The held nodes must follow vtune during long pulses, so the
+   full-scale gain drops and pfd_linearity rose from 0.45 % to 0.91 % at
+   fast. The gain near zero error is unchanged.
+
+Switch gate widths between corners
+   Not fixed, in two attempts. The gate pulse widths drift 2 to 3 ps
+   between corners, 1.69 ps at tt and 1.44 ps at fast against 1 ps before
+   the offset repair, 1.42 ps and 1.39 ps after it (0.30 ps at slow). The
+   first driver stage, the NAND on the PFD's up or dn output, loses 1.3 to
+   1.9 ps of width at both slow and fast against tt, for every first-stage
+   sizing tried: the NAND at 0.75 to 1.2 µm, a plain inverter, a 10 µm hold
+   device, a matching stack in the next stage and larger PFD output drivers.
+   The later stages scale with delay, so one trim cannot centre all three
+   corners. A receiver whose switching point holds between corners, or
+   sharper PFD output edges, is the next step. A stronger PFD output stage
+   gave no PFD pulse in the zero-error cycle at fast and was dropped.
 
 VCO tail out of saturation at slow
    The bias block gives 56.6 µA at slow, so the tail carried about 2.26 mA
