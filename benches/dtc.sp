@@ -72,6 +72,9 @@ xload_div div_load div_out div_out vdrive 0 sg13g2_nand2_1
 .options trtol=1
 .tran 50p {start+265*period}
 
+* Keep only the written vectors
+.save v(ref_in) v(ref_out) v(div_in) v(div_out) i(vpair)
+
 .control
 set wr_singlescale
 set wr_vecnames
