@@ -270,8 +270,23 @@ Supply pushing of the VCO
    core cut the bias block's supply sensitivity to 12 %/V, but lowered its
    output to 41 to 46 µA, which would move every block's current. With both
    changes the pushing reached -35 MHz/V at tt, with Kvco from 28 to
-   150 MHz/V across one band. A supply-independent bias and a segment
-   reference that stays saturated at 1.11 V are still needed.
+   150 MHz/V across one band.
+
+   A third attempt kept the bias block and changed the VCO cell alone. At tt
+   the vdd taps gave -77.5 MHz/V, the bias current -49.8 MHz/V and the
+   cell's own supply -19 MHz/V. The segment biases were hung from a
+   multiplied gate-voltage reference (vb3 about 0.92 V, flat with vdd), and
+   the tail copied vb3 across 13.5 kΩ from a reference unit whose drain an
+   amplifier held near the tail's voltage, with a 50 pF MOS capacitor on the
+   tail gates. The vco bench then gave +13.0, +24.7 and -7 MHz/V at tt, slow
+   and fast, with every other vco row met. It was not taken into the
+   design, because the top segment biased at 0.92 V instead of vdd spread
+   the local Kvco to 31 to 119 MHz/V, and the model bench then gave a
+   unity-gain frequency of 0.69 to 0.86 MHz against 1.05 to 1.95 MHz and a
+   phase margin of 47° at fast. The tail also took about 100 ns to reach its
+   current at slow, and 0.33 MHz/V of margin at slow came from gates still
+   settling within the bench's window. A segment reference that tracks the
+   tank's common mode, so that Kvco keeps its shape, is the next step.
 
 Chain divided by 8 hot at the low supply
    At ff, 1.14 V and 125 °C the chain divided by 8. In the TSPC flip-flops
