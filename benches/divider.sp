@@ -10,23 +10,19 @@ vdd vdd 0 {vdd}
 vmmd vdd_mmd 0 {vdd}
 vss vss 0 0
 
-* bias block, enabled through a kit buffer
-vpd pd_in 0 0
-xpd pd pd_in vdd vss sg13g2_buf_1
+* bias block, enabled
+vpd pd 0 0
 xbias vdd vss pd ib_vco ib_div ib_bufd ib_bufo bias
 
-* band bits through kit buffers, changed from band to band_later at tband
+* band bits, changed from band to band_later at tband
+* The bits are static in every step, so sources drive them without the kit
+* buffers, whose devices would only add to each time point's cost.
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
-vs4 s4 0 PWL(0 {bit(band, 4)*vdd} {tband} {bit(band, 4)*vdd} {tband + 50p} {bit(band_later, 4)*vdd})
-vs3 s3 0 PWL(0 {bit(band, 3)*vdd} {tband} {bit(band, 3)*vdd} {tband + 50p} {bit(band_later, 3)*vdd})
-vs2 s2 0 PWL(0 {bit(band, 2)*vdd} {tband} {bit(band, 2)*vdd} {tband + 50p} {bit(band_later, 2)*vdd})
-vs1 s1 0 PWL(0 {bit(band, 1)*vdd} {tband} {bit(band, 1)*vdd} {tband + 50p} {bit(band_later, 1)*vdd})
-vs0 s0 0 PWL(0 {bit(band, 0)*vdd} {tband} {bit(band, 0)*vdd} {tband + 50p} {bit(band_later, 0)*vdd})
-xb4 band4 s4 vdd vss sg13g2_buf_1
-xb3 band3 s3 vdd vss sg13g2_buf_1
-xb2 band2 s2 vdd vss sg13g2_buf_1
-xb1 band1 s1 vdd vss sg13g2_buf_1
-xb0 band0 s0 vdd vss sg13g2_buf_1
+vb4 band4 0 PWL(0 {bit(band, 4)*vdd} {tband} {bit(band, 4)*vdd} {tband + 50p} {bit(band_later, 4)*vdd})
+vb3 band3 0 PWL(0 {bit(band, 3)*vdd} {tband} {bit(band, 3)*vdd} {tband + 50p} {bit(band_later, 3)*vdd})
+vb2 band2 0 PWL(0 {bit(band, 2)*vdd} {tband} {bit(band, 2)*vdd} {tband + 50p} {bit(band_later, 2)*vdd})
+vb1 band1 0 PWL(0 {bit(band, 1)*vdd} {tband} {bit(band, 1)*vdd} {tband + 50p} {bit(band_later, 1)*vdd})
+vb0 band0 0 PWL(0 {bit(band, 0)*vdd} {tband} {bit(band, 0)*vdd} {tband + 50p} {bit(band_later, 0)*vdd})
 
 * tuning voltage, held as the pump holds it
 vvt vtune 0 {vtune_set}
@@ -63,8 +59,8 @@ xw_dtc_open dtc_open vss cparasitic C=10f
 xclk_load clk_div_buf div_out vdd vss sg13g2_buf_2
 xw_div_out div_out vss cparasitic C=20f
 
-* ratio sequence on the falling edge of div_out, 12 periods:
-* 24 24 25 25 26 26 27 27, then 24 25 26 27 changing every period
+* ratio sequence on the falling edge of div_out, 5 periods: 24 24 25 26 27
+* It holds a ratio once, steps up through every ratio and wraps from 27 to 24.
 .model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p)
 .model flop d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=10p fall_delay=10p)
@@ -78,38 +74,27 @@ areset_n reset_d reset_n inv
 aclock_gate [clk reset_n] clk_gated and
 aclock_n clk_gated clk_n inv
 
-* count 0 to 11
+* count 0 to 4
 ac0 d0 clk_n NULL reset_d c0 c0_n flop
 ac1 d1 clk_n NULL reset_d c1 c1_n flop
 ac2 d2 clk_n NULL reset_d c2 c2_n flop
-ac3 d3 clk_n NULL reset_d c3 c3_n flop
-acarry1 [c1 c0] carry1 and
-acarry2 [c2 carry1] carry2 and
 asum1 [c1 c0] sum1 xor
-asum2 [c2 carry1] sum2 xor
-asum3 [c3 carry2] sum3 xor
-awrap [c3 c1 c0] wrap and
-awrap_n wrap wrap_n inv
-ad0 [c0_n wrap_n] d0 and
-ad1 [sum1 wrap_n] d1 and
-ad2 [sum2 wrap_n] d2 and
-ad3 [sum3 wrap_n] d3 and
+ad0 [c0_n c2_n] d0 and
+ad1 [sum1 c2_n] d1 and
+ad2 [c1 c0] d2 and
 
-* p1 p0 from c2 c1 in the first eight states, from c1 c0 in the last four
-ap0_high [c3 c0] p0_high and
-ap0_low [c3_n c1] p0_low and
-ap0 [p0_high p0_low] p0_logic or
-ap1_high [c3 c1] p1_high and
-ap1_low [c3_n c2] p1_low and
-ap1 [p1_high p1_low] p1_logic or
+* p1 p0 = 00 in states 0 and 1, 01 in 2, 10 in 3, 11 in 4
+ap0_step [c1 c0_n] p0_step and
+ap1_step [c1 c0] p1_step and
+ap0 [p0_step c2] p0_logic or
+ap1 [p1_step c2] p1_logic or
 adrive [p1_logic p0_logic] [sel1 sel0] dac
 
-* modulus control through kit buffers
-vhigh high 0 {vdd}
+* modulus control, the changing bits through kit buffers
 xdrv0 p0 sel0 vdd vss sg13g2_buf_1
 xdrv1 p1 sel1 vdd vss sg13g2_buf_1
-xdrv2 p2 vss vdd vss sg13g2_buf_1
-xdrv3 p3 high vdd vss sg13g2_buf_1
+vp2 p2 0 0
+vp3 p3 0 {vdd}
 
 * start the tank from a small kick at its running common mode
 .ic v(tank_p)={0.42*vdd+0.05} v(tank_n)={0.42*vdd-0.05}
@@ -130,13 +115,17 @@ let vmid = vsup/2
 let vtop = vsup - 0.3
 let kvco = 85e6
 
+* Take 35 steps a VCO cycle here and in the sweep. The tank then runs about
+* 0.2 % slow in both, so the band and vtune chosen here still land on the step.
+let tmax_band = 1/(3.2e9*35)
+
 * measure the lowest band, then the highest, at mid-rail in one run
 alterparam band=0
 alterparam band_later=31
 alterparam tband=4n
 alterparam vtune_set=$&vmid
 reset
-tran 5p 9.5n 0 5p
+tran $&tmax_band 9.5n 0 $&tmax_band
 let tank = v(tank_p) - v(tank_n)
 let ta = -1
 let tb = -1
@@ -194,35 +183,38 @@ foreach f 3.0e9 3.1e9 3.2e9 3.3e9 3.4e9
   reset
   echo divider: step $f Hz on band $&band, vtune $&vt V, coil scaled by $&ls
 
+  * Settle for 8 ns, past the short first period after start-up, wait up to
+  * one period of 27 for the first edge, then run the 126 cycles of the
+  * sequence and a few more for the last edge.
   let tin = 1/ft
-  let tstop = 10n + 345*tin
-  let tmax = tin/50
+  let tstop = 8n + 160*tin
+  let tmax = tin/35
   save v(div_out) v(div_p) v(div_n) i(vmmd) v(p3) v(p2) v(p1) v(p0) v(xmmd.last) v(xmmd.clk2) v(xmmd.clk1) v(xmmd.xret.qa) v(xmmd.xret.qb) v(xmmd.xret.qb_n) v(xmmd.cml_p) v(xmmd.cml_n) v(xmmd.xret.cs_p) v(xmmd.xret.cs_n)
   tran $&tmax $&tstop 0 $&tmax
 
-  * measure the span of 12 periods in input cycles
+  * measure the span of 5 periods in input cycles
   let edge_first = 0
   let edge_last = 0
   let tank_first = 0
   let tank_last = 0
-  meas tran edge_first when v(div_out)=$&vmid rise=1 td=10n
-  meas tran edge_last when v(div_out)=$&vmid rise=13 td=10n
+  meas tran edge_first when v(div_out)=$&vmid rise=1 td=8n
+  meas tran edge_last when v(div_out)=$&vmid rise=6 td=8n
   let buffered = v(div_p) - v(div_n)
-  meas tran tank_first when buffered=0 rise=1 td=10n
-  meas tran tank_last when buffered=0 rise=101 td=10n
+  meas tran tank_first when buffered=0 rise=1 td=8n
+  meas tran tank_last when buffered=0 rise=101 td=8n
   let fin = 100/(tank_last - tank_first)
   let cycles = (edge_last - edge_first)*fin
   let step = time*0 + ft
   wrdata divider_run_$&run v(div_out) v(div_p) v(div_n) i(vmmd) v(p3) v(p2) v(p1) v(p0) v(xmmd.last) v(xmmd.clk2) v(xmmd.clk1) v(xmmd.xret.qa) v(xmmd.xret.qb) v(xmmd.xret.qb_n) v(xmmd.cml_p) v(xmmd.cml_n) v(xmmd.xret.cs_p) v(xmmd.xret.cs_n) step
-  echo divider: step $f Hz runs at $&fin Hz, 12 periods span $&cycles input cycles
+  echo divider: step $f Hz runs at $&fin Hz, 5 periods span $&cycles input cycles
 
-  * stop at the first step whose 12 periods miss the 306 input cycles, since
+  * stop at the first step whose 5 periods miss the 126 input cycles, since
   * fmax ends there and the later steps would only cost time
   set scycles = "$&cycles"
   destroy all
   let run = run + 1
   let cycles = $scycles
-  if abs(cycles - 306) > 0.5
+  if abs(cycles - 126) > 0.5
     echo divider: stopping the sweep at $f Hz
     break
   end

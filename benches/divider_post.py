@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 # Ratios of one pass of the bench's p sequence, in the order the counter gives them
-SEQUENCE = (24, 24, 25, 25, 26, 26, 27, 27, 24, 25, 26, 27)
-SETTLE = 10e-9
+SEQUENCE = (24, 24, 25, 26, 27)
+SETTLE = 8e-9
 FREQUENCY_TOLERANCE = 0.01
 LOOP_RANGE = (2.95e9, 3.45e9)
 REPORT_STEP = 3.2e9

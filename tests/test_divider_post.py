@@ -102,16 +102,16 @@ def rotated(sequence, offset):
     return list(sequence[offset:]) + list(sequence[:offset])
 
 
-def passing(offset=5, **options):
+def passing(offset=3, **options):
     ratios = rotated(post.SEQUENCE, offset) + [post.SEQUENCE[offset]]
     return post.check_run(synthetic_run(ratios, **options), VDD, settle=0)
 
 
 def test_counts_known_sequence():
     print("divider post: counts, delay, high time and power of a known run")
-    ratios = rotated(post.SEQUENCE, 5) + [post.SEQUENCE[5]]
+    ratios = rotated(post.SEQUENCE, 3) + [post.SEQUENCE[3]]
     result = post.check_run(synthetic_run(ratios), VDD, settle=0)
-    assert list(result["counts"]) == ratios[:12]
+    assert list(result["counts"]) == ratios[:len(post.SEQUENCE)]
     assert result["passed"]
     assert result["frequency"] == pytest.approx(FIN, rel=1e-4)
     assert result["power_w"] == pytest.approx(1.8e-3)
@@ -148,7 +148,7 @@ def test_sampling_margins_without_data_fail():
 
 def test_ratio_dependent_delay_is_seen():
     print("divider post: a delay that follows the ratio shows in the peak-to-peak figure")
-    ratios = rotated(post.SEQUENCE, 5) + [post.SEQUENCE[5]]
+    ratios = rotated(post.SEQUENCE, 3) + [post.SEQUENCE[3]]
     shifts = [3e-12 if r == 27 else 0.0 for r in [ratios[-1]] + ratios]
     result = post.check_run(synthetic_run(ratios, shifts=shifts), VDD, settle=0)
     assert result["passed"]
@@ -170,7 +170,7 @@ def test_late_ratio_fails():
 
 def test_one_wrong_count_fails():
     ratios = rotated(post.SEQUENCE, 2) + [post.SEQUENCE[2]]
-    ratios[6] += 1
+    ratios[4] += 1
     assert not post.check_run(synthetic_run(ratios), VDD, settle=0)["passed"]
 
 
@@ -184,7 +184,7 @@ def test_fixed_ratio_is_not_the_sequence():
 
 
 def test_too_few_periods_fail():
-    ratios = list(post.SEQUENCE[:6])
+    ratios = list(post.SEQUENCE[:4])
     result = post.check_run(synthetic_run(ratios), VDD, settle=0)
     assert not result["passed"]
 
