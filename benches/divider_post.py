@@ -22,7 +22,7 @@ FLOPS = (
     ("cell 2 clock", "v(xmmd.last)", "v(xmmd.clk2)"),
     ("cell 1 clock", "v(xmmd.xret.qa)", "v(xmmd.clk1)"),
     ("cell 1 CML clock", ("v(xmmd.xret.qb)", "v(xmmd.xret.qb_n)"), ("v(xmmd.cml_n)", "v(xmmd.cml_p)")),
-    ("VCO clock", ("v(xmmd.xret.cs_p)", "v(xmmd.xret.cs_n)"), (CLOCK_P, CLOCK_N)),
+    ("VCO clock", ("v(xmmd.xret.cs_p)", "v(xmmd.xret.cs_n)"), (CLOCK_N, CLOCK_P)),
 )
 PROBES = tuple(dict.fromkeys(name for _, data, clock in FLOPS for group in (data, clock)
                              for name in (group if isinstance(group, tuple) else (group,))))

@@ -42,7 +42,7 @@ def synthetic_run(ratios, high_periods=8, delay=0.37 * TIN, lag=0, shifts=None, 
     The p bits are written 0.5 ns after each falling edge. With lag, they show the
     ratio of a later period. shifts moves each output edge by its own time.
     Flip-flop data change at known offsets from their clocks: 0.8 periods after
-    clk2, 0.3 after clk1, 0.9 after cell 1's CML clock and 0.6 after the VCO edge.
+    clk2, 0.3 after clk1, 0.9 after cell 1's CML clock and 0.3 after the VCO's falling edge.
     """
     period = 1 / frequency
     start = 2 * period
@@ -71,7 +71,7 @@ def synthetic_run(ratios, high_periods=8, delay=0.37 * TIN, lag=0, shifts=None, 
     cml = square(time, cml_rises, period) / VDD - 0.5
     qb = toggles(time, cml_rises[2::5] + 0.9 * period)
     vco_edges = np.arange(0, stop / period) * period
-    cell_slave = toggles(time, vco_edges[3::13] + 0.6 * period)
+    cell_slave = toggles(time, vco_edges[3::13] + 0.8 * period)
 
     phase = 2 * np.pi * frequency * time
     return {
@@ -126,7 +126,7 @@ def test_margins_of_each_flop():
     assert margins["cell 2 clock"] == pytest.approx((3.2 * TIN, 0.8 * TIN), abs=0.5e-12)
     assert margins["cell 1 clock"] == pytest.approx((1.7 * TIN, 0.3 * TIN), abs=0.5e-12)
     assert margins["cell 1 CML clock"] == pytest.approx((1.1 * TIN, 0.9 * TIN), abs=0.5e-12)
-    assert margins["VCO clock"] == pytest.approx((0.4 * TIN, 0.6 * TIN), abs=0.5e-12)
+    assert margins["VCO clock"] == pytest.approx((0.7 * TIN, 0.3 * TIN), abs=0.5e-12)
 
 
 def test_sampling_margins_known_and_worst():

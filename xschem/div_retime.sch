@@ -195,12 +195,40 @@ C {sg13g2_pr/rppd.sym} 320 2800 0 0 {name=RC4 w=0.5u l=19u model=rppd body=vss s
 C {lab_pin.sym} 320 2770 0 0 {name=l113 lab=ck_n}
 C {lab_pin.sym} 320 2830 0 0 {name=l114 lab=vbias}
 T {10 kOhm, matches RC3} 260 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2800 0 0 {name=RC6 w=0.5u l=13.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 2770 0 0 {name=l291 lab=cml_p}
+C {lab_pin.sym} 640 2830 0 0 {name=l292 lab=cc_p}
+T {level shift, 7 kOhm drops 0.18 V at 25 uA and keeps the tails out of triode at slow} 580 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 2800 0 0 {name=RC7 w=0.5u l=13.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 2770 0 0 {name=l293 lab=cml_n}
+C {lab_pin.sym} 960 2830 0 0 {name=l294 lab=cc_n}
+T {level shift, matches RC6} 900 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 2800 0 0 {name=CC6 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 2770 0 0 {name=l295 lab=cml_p}
+C {lab_pin.sym} 1280 2830 0 0 {name=l296 lab=cc_p}
+T {bypasses RC6 for the edges, large against the clock pair gates so the duty barely moves the level} 1220 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3060 0 0 {name=CC7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3030 0 0 {name=l297 lab=cml_n}
+C {lab_pin.sym} 0 3090 0 0 {name=l298 lab=cc_n}
+T {bypass, matches CC6} -60 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3060 0 0 {name=MCC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 3030 0 0 {name=l299 lab=cc_p}
+C {lab_pin.sym} 300 3060 0 0 {name=l300 lab=vbias}
+C {lab_pin.sym} 340 3090 0 0 {name=l301 lab=vss}
+C {lab_pin.sym} 340 3060 0 0 {name=l302 lab=vss}
+T {level shift sink, 25 uA from the bias diode} 260 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3060 0 0 {name=MCC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3030 0 0 {name=l303 lab=cc_n}
+C {lab_pin.sym} 620 3060 0 0 {name=l304 lab=vbias}
+C {lab_pin.sym} 660 3090 0 0 {name=l305 lab=vss}
+C {lab_pin.sym} 660 3060 0 0 {name=l306 lab=vss}
+T {level shift sink, matches MCC1} 580 3120 0 0 0.2 0.2 {}
 T {cell 1 clock, master closes as cml_p falls} -40 3210 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 3320 0 0 {name=RCM1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3320 0 0 {name=RCM1 w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3290 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 0 3350 0 0 {name=l116 lab=cm_p}
-T {load, 4 kOhm for 0.3 V at 75 uA} -60 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 3320 0 0 {name=RCM2 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3 kOhm for 0.3 V at 100 uA} -60 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3320 0 0 {name=RCM2 w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 3290 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 320 3350 0 0 {name=l118 lab=cm_n}
 T {load, matches the other side} 260 3380 0 0 0.2 0.2 {}
@@ -216,42 +244,42 @@ C {lab_pin.sym} 940 3320 0 0 {name=l124 lab=qb_n}
 C {lab_pin.sym} 980 3350 0 0 {name=l125 lab=cell_master_track}
 C {lab_pin.sym} 980 3320 0 0 {name=l126 lab=vss}
 T {tracking pair} 900 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3320 0 0 {name=MCM3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3320 0 0 {name=MCM3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 3290 0 0 {name=l127 lab=cm_p}
 C {lab_pin.sym} 1260 3320 0 0 {name=l128 lab=cm_n}
 C {lab_pin.sym} 1300 3350 0 0 {name=l129 lab=cell_master_hold}
 C {lab_pin.sym} 1300 3320 0 0 {name=l130 lab=vss}
-T {hold pair, regenerates the sampled level} 1220 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3580 0 0 {name=MCM4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pair, twice the tracking pair so the held level stays full} 1220 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3580 0 0 {name=MCM4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3550 0 0 {name=l131 lab=cm_n}
 C {lab_pin.sym} -20 3580 0 0 {name=l132 lab=cm_p}
 C {lab_pin.sym} 20 3610 0 0 {name=l133 lab=cell_master_hold}
 C {lab_pin.sym} 20 3580 0 0 {name=l134 lab=vss}
 T {hold pair} -60 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3580 0 0 {name=MCM5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3580 0 0 {name=MCM5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3550 0 0 {name=l135 lab=cell_master_track}
-C {lab_pin.sym} 300 3580 0 0 {name=l136 lab=cml_p}
+C {lab_pin.sym} 300 3580 0 0 {name=l136 lab=cc_p}
 C {lab_pin.sym} 340 3610 0 0 {name=l137 lab=cell_master_tail}
 C {lab_pin.sym} 340 3580 0 0 {name=l138 lab=vss}
-T {clock pair, steers the tail to tracking} 260 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3580 0 0 {name=MCM6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, wide so 0.3 V steers the whole tail} 260 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3580 0 0 {name=MCM6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3550 0 0 {name=l139 lab=cell_master_hold}
-C {lab_pin.sym} 620 3580 0 0 {name=l140 lab=cml_n}
+C {lab_pin.sym} 620 3580 0 0 {name=l140 lab=cc_n}
 C {lab_pin.sym} 660 3610 0 0 {name=l141 lab=cell_master_tail}
 C {lab_pin.sym} 660 3580 0 0 {name=l142 lab=vss}
 T {clock pair, steers the tail to hold} 580 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3580 0 0 {name=MCM7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3580 0 0 {name=MCM7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3550 0 0 {name=l143 lab=cell_master_tail}
 C {lab_pin.sym} 940 3580 0 0 {name=l144 lab=vbias}
 C {lab_pin.sym} 980 3610 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 980 3580 0 0 {name=l146 lab=vss}
-T {tail, 75 uA from the bias diode} 900 3640 0 0 0.2 0.2 {}
+T {tail, 100 uA from the bias diode} 900 3640 0 0 0.2 0.2 {}
 T {cell 1 clock, slave} -40 3990 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 4100 0 0 {name=RCS1 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4100 0 0 {name=RCS1 w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4070 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 0 4130 0 0 {name=l148 lab=cs_p}
-T {load, 4 kOhm for 0.3 V at 75 uA} -60 4160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 4100 0 0 {name=RCS2 w=0.5u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3 kOhm for 0.3 V at 100 uA} -60 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 4100 0 0 {name=RCS2 w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 4070 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 320 4130 0 0 {name=l150 lab=cs_n}
 T {load, matches the other side} 260 4160 0 0 0.2 0.2 {}
@@ -267,37 +295,37 @@ C {lab_pin.sym} 940 4100 0 0 {name=l156 lab=cm_n}
 C {lab_pin.sym} 980 4130 0 0 {name=l157 lab=cell_slave_track}
 C {lab_pin.sym} 980 4100 0 0 {name=l158 lab=vss}
 T {tracking pair} 900 4160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4100 0 0 {name=MCS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4100 0 0 {name=MCS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 4070 0 0 {name=l159 lab=cs_p}
 C {lab_pin.sym} 1260 4100 0 0 {name=l160 lab=cs_n}
 C {lab_pin.sym} 1300 4130 0 0 {name=l161 lab=cell_slave_hold}
 C {lab_pin.sym} 1300 4100 0 0 {name=l162 lab=vss}
-T {hold pair, regenerates the sampled level} 1220 4160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4360 0 0 {name=MCS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pair, twice the tracking pair so the held level stays full} 1220 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4360 0 0 {name=MCS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4330 0 0 {name=l163 lab=cs_n}
 C {lab_pin.sym} -20 4360 0 0 {name=l164 lab=cs_p}
 C {lab_pin.sym} 20 4390 0 0 {name=l165 lab=cell_slave_hold}
 C {lab_pin.sym} 20 4360 0 0 {name=l166 lab=vss}
 T {hold pair} -60 4420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 4360 0 0 {name=MCS5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4360 0 0 {name=MCS5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 4330 0 0 {name=l167 lab=cell_slave_track}
-C {lab_pin.sym} 300 4360 0 0 {name=l168 lab=cml_n}
+C {lab_pin.sym} 300 4360 0 0 {name=l168 lab=cc_n}
 C {lab_pin.sym} 340 4390 0 0 {name=l169 lab=cell_slave_tail}
 C {lab_pin.sym} 340 4360 0 0 {name=l170 lab=vss}
-T {clock pair, steers the tail to tracking} 260 4420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 4360 0 0 {name=MCS6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, wide so 0.3 V steers the whole tail} 260 4420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4360 0 0 {name=MCS6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 4330 0 0 {name=l171 lab=cell_slave_hold}
-C {lab_pin.sym} 620 4360 0 0 {name=l172 lab=cml_p}
+C {lab_pin.sym} 620 4360 0 0 {name=l172 lab=cc_p}
 C {lab_pin.sym} 660 4390 0 0 {name=l173 lab=cell_slave_tail}
 C {lab_pin.sym} 660 4360 0 0 {name=l174 lab=vss}
 T {clock pair, steers the tail to hold} 580 4420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 4360 0 0 {name=MCS7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 4360 0 0 {name=MCS7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 4330 0 0 {name=l175 lab=cell_slave_tail}
 C {lab_pin.sym} 940 4360 0 0 {name=l176 lab=vbias}
 C {lab_pin.sym} 980 4390 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 980 4360 0 0 {name=l178 lab=vss}
-T {tail, 75 uA from the bias diode} 900 4420 0 0 0.2 0.2 {}
-T {VCO clock, master closes on the rising edge} -40 4770 0 0 0.4 0.4 {}
+T {tail, 100 uA from the bias diode} 900 4420 0 0 0.2 0.2 {}
+T {VCO clock, master closes on the falling edge} -40 4770 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 4880 0 0 {name=RM1 w=0.5u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4850 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 0 4910 0 0 {name=l180 lab=mp}
@@ -332,13 +360,13 @@ C {lab_pin.sym} 20 5140 0 0 {name=l198 lab=vss}
 T {hold pair} -60 5200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 5140 0 0 {name=MM5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 5110 0 0 {name=l199 lab=master_track}
-C {lab_pin.sym} 300 5140 0 0 {name=l200 lab=ck_n}
+C {lab_pin.sym} 300 5140 0 0 {name=l200 lab=ck_p}
 C {lab_pin.sym} 340 5170 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 340 5140 0 0 {name=l202 lab=vss}
 T {clocked tail of the tracking side} 260 5200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5140 0 0 {name=MM6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 5110 0 0 {name=l203 lab=master_hold}
-C {lab_pin.sym} 620 5140 0 0 {name=l204 lab=ck_p}
+C {lab_pin.sym} 620 5140 0 0 {name=l204 lab=ck_n}
 C {lab_pin.sym} 660 5170 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 660 5140 0 0 {name=l206 lab=vss}
 T {clocked tail of the hold side} 580 5200 0 0 0.2 0.2 {}
@@ -377,13 +405,13 @@ C {lab_pin.sym} 20 5920 0 0 {name=l226 lab=vss}
 T {hold pair} -60 5980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 5920 0 0 {name=MS5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 5890 0 0 {name=l227 lab=slave_track}
-C {lab_pin.sym} 300 5920 0 0 {name=l228 lab=ck_p}
+C {lab_pin.sym} 300 5920 0 0 {name=l228 lab=ck_n}
 C {lab_pin.sym} 340 5950 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 340 5920 0 0 {name=l230 lab=vss}
 T {clocked tail of the tracking side} 260 5980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5920 0 0 {name=MS6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 5890 0 0 {name=l231 lab=slave_hold}
-C {lab_pin.sym} 620 5920 0 0 {name=l232 lab=ck_n}
+C {lab_pin.sym} 620 5920 0 0 {name=l232 lab=ck_p}
 C {lab_pin.sym} 660 5950 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 660 5920 0 0 {name=l234 lab=vss}
 T {clocked tail of the hold side} 580 5980 0 0 0.2 0.2 {}
