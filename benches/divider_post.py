@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 # Ratios of one pass of the bench's p sequence, in the order the counter gives them
-SEQUENCE = (24, 24, 25, 25, 26, 26, 27, 27, 24, 25, 26, 27)
-SETTLE = 10e-9
+SEQUENCE = (24, 24, 25, 26, 27)
+SETTLE = 8e-9
 FREQUENCY_TOLERANCE = 0.01
 LOOP_RANGE = (2.95e9, 3.45e9)
 REPORT_STEP = 3.2e9
@@ -22,7 +22,7 @@ FLOPS = (
     ("cell 2 clock", "v(xmmd.last)", "v(xmmd.clk2)"),
     ("cell 1 clock", "v(xmmd.xret.qa)", "v(xmmd.clk1)"),
     ("cell 1 CML clock", ("v(xmmd.xret.qb)", "v(xmmd.xret.qb_n)"), ("v(xmmd.cml_n)", "v(xmmd.cml_p)")),
-    ("VCO clock", ("v(xmmd.xret.cs_p)", "v(xmmd.xret.cs_n)"), (CLOCK_P, CLOCK_N)),
+    ("VCO clock", ("v(xmmd.xret.cs_p)", "v(xmmd.xret.cs_n)"), (CLOCK_N, CLOCK_P)),
 )
 PROBES = tuple(dict.fromkeys(name for _, data, clock in FLOPS for group in (data, clock)
                              for name in (group if isinstance(group, tuple) else (group,))))
