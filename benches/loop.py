@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from looplib import (PROCESSES, SOLVER, ROOT, bits, buffered, corner_from_environment, deck_head,
-                     measured, run_ngspice, run_together)
+from looplib import (DIVIDER_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
+                     corner_from_environment, deck_head, measured, run_ngspice, run_together)
 from spreadclock import counting, edges, pfd, waveform
 
 F_REF = 125e6
@@ -358,7 +358,7 @@ def divider_deck(corner, fit, vvp, stop):
               "xlref lref ref_b vdd 0 sg13g2_inv_1",
               f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f}"
               f" v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
-              f".tran 6p {stop:.5e}", SOLVER,
+              f".tran 6p {stop:.5e}", DIVIDER_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata divider.txt v(ref_b) v(div_in) v(tank_p,tank_n) "
               + " ".join(f"v({net}_l)" for net in RATIO + CODE),

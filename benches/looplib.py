@@ -18,14 +18,16 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# A 100 GOhm shunt on every node lets the operating point of the whole loop
-# solve the divider's dynamic nodes, the latches and the held filter by source
-# stepping; the divider deck crashes ngspice without one. A 100 MOhm shunt
-# moved the pump's zero-charge error from -5 to -22 ps at slow, so the shunt
-# stays a thousand times weaker.
+# A shunt on every node lets the operating point of the whole loop solve the
+# divider's dynamic nodes, the latches and the held filter by source stepping.
+# A 100 MOhm shunt moved the pump's zero-charge error from -5 to -22 ps at
+# slow, so decks with the pump take 100 GOhm. The divider deck holds vtune
+# from a source and keeps 100 MOhm, because its operating point fails at
+# fast with the weaker shunt and ngspice crashes on it with none.
 # Keep ngspice's trtol of 1 for XSPICE decks: xtrtol=7 halves the time points
 # but collapsed vtune mid-settling at fast and detuned the VCO.
 SOLVER = ".options method=trap rshunt=1e11"
+DIVIDER_SOLVER = ".options method=trap rshunt=1e8"
 
 
 @dataclass

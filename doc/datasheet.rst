@@ -107,9 +107,9 @@ Divider style
    edges only, so the DTC pair must cover the full 2 VCO periods (635 ps at
    3.15 GHz). The chain's own delay moves about 32 ps with the ratio
    sequence at slow, so its output is retimed by a cascade that samples the
-   last cell on each earlier cell's clock and last on the buffered VCO. The
-   retimed delay moves 0.65 ps at tt and 0.68 ps at slow (``divider`` bench,
-   schematic).
+   last cell on each earlier cell's clock and last on the buffered VCO's
+   falling edge. The retimed delay moves 0.77 ps at tt, 1.18 ps at slow and
+   0.31 ps at fast (``divider`` bench, schematic).
 
 Phase detector
    The source ran a sampling phase detector in lock, with a PFD and pump for

@@ -73,8 +73,8 @@ Operating point of the loop decks
    whole transistor loop failed its operating point outright, transient
    operating point included. The divider's dynamic nodes, the PFD and gate
    latches and the held filter have no single DC solution that the stepping
-   finds. The loop and model decks set ``rshunt=1e8``, which draws at most
-   13 nA a node (0.3 ps of pump offset on vtune), and the pump's preset is on
+   finds. The loop and model decks set a shunt on every node (``rshunt``,
+   now 100 GΩ, see the static phase error below), and the pump's preset is on
    for the first 0.2 ns, so the filter has a DC path while .ic holds its
    voltage. The operating point then solves by source stepping at tt. At
    slow the VCO characterisation decks still failed with the divider in
@@ -409,14 +409,32 @@ Bias start-up in the output path bench
    enable.
 
 Retimer hold at fast
-   Not fixed. At fast (ff, 1.26 V, -40 °C) the VCO-clocked stage of the
-   retimer samples its data 2.3 ps after the data edge, inside its hold
-   window, so div_out still moves 6.86 ps with the ratio sequence
-   (``divider`` bench, schematic; 73.5 ps of margin at tt and 66.7 ps at
-   slow). The stage before it is fast enough at ff and -40 °C to land its
-   edge just after the VCO edge, the case the cascade was meant to avoid.
-   A deliberate delay that tracks the VCO period, or sampling that stage on
-   the other VCO phase at fast, is the next step.
+   At fast the VCO-clocked stage sampled its data 2.3 ps after the data
+   edge, so div_out moved 6.86 ps with the ratio sequence. The stage on the
+   first cell's clock took its clock-pair gates straight from the CML
+   outputs at about 1.0 V of common mode, so its tails were in triode and
+   both latches leaked, and its data edge landed anywhere from 2 ps after the
+   VCO's rising edge at fast to 228 ps after it at slow. Its clock now comes
+   through a 7 kΩ level shift bypassed by MIM capacitors, with 100 µA tails
+   and hold pairs twice the tracking pair, and its edge lands 110 to 121 ps
+   after the VCO's falling edge at every corner and step. The last stage
+   samples on that falling edge, which gives 73 to 115 ps of margin and
+   0.31 to 1.18 ps of delay change (``divider`` bench, schematic). Coupling
+   the clock through capacitors made its level follow the first cell's duty,
+   which changes with the ratio, and moved div_out 8 ps. A 14 kΩ shift left
+   the tails in triode at slow above 3.3 GHz, where the first cell's low
+   level dips to 0.43 V, and gave 9.7 ps of margin. Current-source tails in
+   the last stage, a second VCO-clocked stage and an RC delay in the last
+   stage's clock were tried and dropped.
+
+Divider bench cost, second cut
+   Each 0.1 GHz step ran twelve ratio periods over 345 input cycles at 50
+   steps a cycle, about 35 minutes of CPU a corner. The ratio sequence is now
+   24, 24, 25, 26, 27, which still holds one ratio, steps up through every
+   ratio and wraps from 27 to 24, each step runs 8 ns and 160 input cycles
+   at 35 steps a cycle, and the static band and ratio bits come from
+   sources. A corner costs 9.5 to 11.2 minutes, and the figures agree with
+   the longer deck within 0.2 ps a step.
 
 Static phase error in the settling run
    With the start 450 ps from lock and the word stepping from 25.6 to

@@ -174,8 +174,9 @@ Review of the first loop
        equal edges.
      - ``pfdcp`` bench (real PFD, pump and filter): own rows pump_offset
        (±5 ps) and pump_gate_width (1 ps), and pfd_linearity from the
-       pump's charge. The gate width and the offset at slow are still
-       missed and stand in ``signoff/pending``.
+       pump's charge. A 0.2 pF capacitor on each switch source node brought
+       the offset to -1.9 to -3.6 ps. The gate width is still missed at tt
+       and fast (1.42 and 1.39 ps) and stands in ``signoff/pending``.
    * - RV3. The divider divides by 8 at ff, 1.14 V and 125 °C, and at the
        VCO's own swing it miscounts at 3.4 GHz at slow.
      - High
@@ -183,21 +184,26 @@ Review of the first loop
        ``divider`` bench now runs from the VCO core through ``cml_buf`` on
        the bias block's currents, from 3.0 to 3.4 GHz in 0.1 GHz steps.
      - ``divider`` bench at tt, slow and fast, and ``make crossings`` at the
-       two crossings, which are not CI rows because one divider run costs
-       about 40 minutes of CPU. Both crossings still fail (ratio 25 counts 23
-       at the hot one, no output at 3.4 GHz at the cold one) and are pending.
+       two crossings, which are not CI rows because CI has no time left for
+       two more divider runs. Both crossings failed (ratio 25 counts 23 at
+       the hot one, no output at 3.4 GHz at the cold one) with the earlier
+       retimer, were not rerun since, and are pending.
    * - RV4. The divider's delay moves 32 ps peak to peak with the ratio
        sequence at slow.
      - High
-     - ``div_retime`` inside ``mmd``.
-     - ``divider`` bench, own row divider_delay_pp (2 ps).
+     - ``div_retime`` inside ``mmd``, its last stage on the VCO's falling
+       edge.
+     - ``divider`` bench, own row divider_delay_pp (2 ps): 0.77, 1.18 and
+       0.31 ps at tt, slow and fast.
    * - RV5. The settling run's divider is tt's at every corner, and the run
        stops after a fixed 100 cycles before it has settled.
      - High
      - The loop bench fits the divider's delay and high time at each
        corner from its own divider deck, starts with at least 300 ps of
        error and a word step together, and runs until the last 16 cycles
-       hold, capped at 170 cycles.
+       hold, capped at 170 cycles. The sign-off case starts 320 ps from lock
+       with a word step of 0.016, and the full-depth step is a project
+       case.
      - ``loop`` bench at tt, slow and fast; the cases with a start of each
        sign and the upward word step are files in ``tests/cases`` for the
        bench's ``--case`` option.
@@ -209,7 +215,9 @@ Review of the first loop
      - ``vco`` bench on the bias block with its real loads: own rows
        vco_tail_headroom, vco_amplitude and vco_pushing. Pushing reads
        -110 to -186 MHz/V on the real bias and stands in
-       ``signoff/pending``.
+       ``signoff/pending``. A third attempt met the row but spread the
+       local Kvco, so the loop's bandwidth fell below its row, and it was
+       not taken in.
    * - RV7. The bandwidth and margin rows take two slopes of one band.
      - Medium
      - The model bench measures the chosen band and both neighbours at the
@@ -268,13 +276,13 @@ Review of the changed plan
        moves by a whole VCO period with the modulator.
      - High
      - A cascade: the last cell's output is sampled on cell 2's clock, on
-       cell 1's clock before and after its converter, and last on the
-       buffered VCO, so each flip-flop sees data a few gate delays old.
+       cell 1's clock through a level shift, and last on the buffered VCO's
+       falling edge, where the data lands 110 to 121 ps after that edge at
+       every corner.
      - ``divider`` bench own row divider_retime_margin (30 ps) over ratios
        24 to 27 and 3.0 to 3.4 GHz at each corner. The sweep over
-       temperature at each process corner is not run in CI, because one
-       divider run costs about 40 minutes of CPU, and stands in
-       ``signoff/pending``.
+       temperature at each process corner is not run in CI, because CI is
+       at its time limit, and stands in ``signoff/pending``.
    * - RC2. A separate word-step run does not fit CI's time.
      - Medium
      - The word step is applied with the phase error at the start of the
