@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from looplib import (DIVIDER_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
+from looplib import (TRANSISTOR_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
                      corner_from_environment, deck_head, measured, run_ngspice, run_together)
 from spreadclock import counting, edges, pfd, waveform
 
@@ -358,7 +358,7 @@ def divider_deck(corner, fit, vvp, stop):
               "xlref lref ref_b vdd 0 sg13g2_inv_1",
               f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f}"
               f" v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
-              f".tran 6p {stop:.5e}", DIVIDER_SOLVER,
+              f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata divider.txt v(ref_b) v(div_in) v(tank_p,tank_n) "
               + " ".join(f"v({net}_l)" for net in RATIO + CODE),
@@ -598,7 +598,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
               f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f}"
               f" v(xtop.xcore.xosc.tank_p)={0.42 * vdd + 0.05:.3f}"
               f" v(xtop.xcore.xosc.tank_n)={0.42 * vdd - 0.05:.3f}",
-              f".tran 6p {stop:.5e}", SOLVER,
+              f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata transistor.txt v(xtop.xcore.xdet.ref_d) v(xtop.xcore.xdet.div_d) v(vtune) "
               "v(xtop.xcore.xosc.tank_p,xtop.xcore.xosc.tank_n) v(div_in) "

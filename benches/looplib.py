@@ -21,13 +21,14 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # A shunt on every node lets the operating point of the whole loop solve the
 # divider's dynamic nodes, the latches and the held filter by source stepping.
 # A 100 MOhm shunt moved the pump's zero-charge error from -5 to -22 ps at
-# slow, so decks with the pump take 100 GOhm. The divider deck holds vtune
-# from a source and keeps 100 MOhm, because its operating point fails at
-# fast with the weaker shunt and ngspice crashes on it with none.
+# slow, so the settling deck, which sets the lock figure, takes 100 GOhm. The
+# decks with the transistor VCO and divider keep 100 MOhm, because their
+# operating point fails at fast with the weaker shunt; their counts, tuning
+# steps and power do not rest on the pump's offset.
 # Keep ngspice's trtol of 1 for XSPICE decks: xtrtol=7 halves the time points
 # but collapsed vtune mid-settling at fast and detuned the VCO.
 SOLVER = ".options method=trap rshunt=1e11"
-DIVIDER_SOLVER = ".options method=trap rshunt=1e8"
+TRANSISTOR_SOLVER = ".options method=trap rshunt=1e8"
 
 
 @dataclass

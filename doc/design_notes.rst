@@ -446,9 +446,15 @@ Static phase error in the settling run
    PFD and pump behind the DTC pair, run at slow for 30 cycles, gave
    -5.0 ps with no shunt on the nodes and -21.9 ps with the loop decks'
    100 MΩ shunt (``rshunt``) on every node. The mechanism inside the pump
-   was not traced. The loop decks now take a 100 GΩ shunt, which still
-   lets the divider deck's operating point converge, while the divider
-   deck crashes ngspice with none. The full-depth word step is kept as the
+   was not traced. The settling deck now takes a 100 GΩ shunt. The decks
+   with the transistor VCO and divider keep 100 MΩ, because with 100 GΩ
+   their operating point failed at fast in the whole signoff run, and their
+   counts, tuning steps and power do not rest on the pump's offset. With
+   the weaker shunt and the pump's offset repair the settling run at slow
+   still holds a static error near -20 ps (31.6 ps over the last 16 cycles),
+   while the PFD and pump before that repair, behind the DTC pair, gave
+   -3.4 ps with the code toggling between 127 and 128 every cycle and -5 ps
+   with it held, in 30-cycle runs at slow. The rest is not traced yet. The full-depth word step is kept as the
    project case ``tests/cases/loop_full_step.json``, because its settling
    tail alone outlasts the cycle cap at slow.
 
