@@ -16,24 +16,24 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-Each figure comes from a `signoff sim` run of its bench at this revision, on the schematic, one bench at a time. The `vco`, `dtc`, `pfdcp`, `pump` and `outpath` figures come from the runs made while their blocks were designed, with the netlists of this revision. The `divider`, `loop` and `model` figures come from one run of those three benches at tt, slow and fast (`signoff sim signoff/baispreadclock.toml loop model divider --corner tt,slow,fast -j 9`). No whole `signoff run` of this revision was completed here. CI's `signoff run` makes the authoritative table (`build/signoff/baispreadclock/spec/table.md`) on every landing.
+Each figure below comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 329cd64 (CI2 below), on the schematic, except the loop bench's figures at tt and fast. In CI2 the loop bench's transistor run failed at those two corners: at tt its divider deck and transistor deck took different node shunts, so the divider started in a different phase and the reference was placed half a period off, and at fast the transistor deck's operating point failed. Both decks now take the same 100 MΩ shunt, and the loop figures at tt and fast come from `signoff sim signoff/baispreadclock.toml loop --corner tt` and `--corner fast` runs of the final revision (T5 and F5). `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO lowest frequency | at most 3.15 GHz | 2.986 | 2.905 | 3.038 | `vco` bench |
+| VCO lowest frequency | at most 3.15 GHz | 2.987 | 2.906 | 3.038 | `vco` bench |
 | VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.408 | `vco` bench |
 | Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.2 | `vco` bench |
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
 | DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
-| Fractional spur from DTC INL, mismatch | at most -40 dBc | -48.6 to -53.5 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
-| Shortest output phase | at least 125 ps | 150.6 | **95.8** | 148.1 | `outpath` bench |
-| Duty cycle under mismatch (stretch) | 47 to 53 % | 47.3 to 51.0 | | | `outpath` bench, 4 of 10 samples at tt (the run was stopped) |
-| Lock at tt, PFD error over the last 16 cycles | at most 30 ps | 28.5 | | | `loop` bench, settling run |
-| Lock | at most 30 ps | 28.5 | **53.8** | 9.2 | `loop` bench, settling run |
+| Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.5 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
+| Shortest output phase | at least 125 ps | 151.3 | 136.6 | 148.0 | `outpath` bench |
+| Duty cycle under mismatch (stretch) | 47 to 53 % | not measured in CI2 (sample 4 stopped on a time step); 47.17 to **53.63** over the 10 samples in the design runs | | | `outpath` bench, 10 mismatch samples at tt |
+| Lock at tt | at most 30 ps | 12.7 | | | `loop` bench, settling run |
+| Lock, PFD error over the last 16 cycles | at most 30 ps | 12.7 | **31.1** | 20.7 | `loop` bench, settling run |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
-| Analog power, output loaded | at most 35 mW | 12.8 | | | `loop` bench, transistor run |
-| Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.349 | 1.336 | 1.666 | `model` bench, linear model |
+| Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.352 | 1.333 | 1.670 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.1 | 57.6 | `model` bench, linear model |
+| Analog power, output loaded | at most 35 mW | 13.0 | | | `loop` bench, transistor run |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
@@ -41,34 +41,42 @@ Rows of the project's own, from the architecture's budgets and the design review
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.408 | `vco` bench |
-| VCO tank amplitude | at least 0.5 V | 0.788 | 0.669 | 0.860 | `vco` bench |
-| VCO supply pushing | within ±25 MHz/V | **-144** | **-110** | **-186** | `vco` bench |
+| VCO tank amplitude | at least 0.5 V | 0.789 | 0.669 | 0.860 | `vco` bench |
+| VCO supply pushing | within ±25 MHz/V | **-144** | **-111** | **-185** | `vco` bench |
 | DTC extra edges on a code change | 0 | 0 | 0 | 0 | `dtc` bench |
-| Pump offset through the PFD | within ±5 ps | -3.91 | **-5.45** | -3.88 | `pfdcp` bench |
-| Switch gate width against the PFD's | at most 1 ps | **1.69** | 0.51 | **1.44** | `pfdcp` bench |
-| PFD and pump linearity | at most 1 % | 0.35 | 0.45 | 0.45 | `pfdcp` bench |
+| Pump offset through the PFD | within ±5 ps | -2.59 | -1.90 | -3.60 | `pfdcp` bench |
+| Switch gate width against the PFD's | at most 1 ps | **1.42** | 0.30 | **1.39** | `pfdcp` bench |
+| PFD and pump linearity | at most 1 % | 0.78 | 0.84 | 0.91 | `pfdcp` bench |
 | Pump mismatch | at most 1 % | 0.053 | 0.087 | 0.045 | `pump` bench |
-| Divider delay change over the ratios | at most 2 ps | 0.65 | 0.68 | **6.86** | `divider` bench |
-| Retimer setup and hold margin | at least 30 ps | 73.5 | 66.7 | **2.3** | `divider` bench |
+| Pump current times R1 against typical, -40 and 125 °C | within ±7 % | -5.3 to 4.9 (all corners) | | | `pump` bench |
+| Sign sampler offset | within ±5 ps | -0.25 | 0.25 | -0.25 | `bbpd` bench |
+| Divider delay change over the ratios | at most 2 ps | 0.77 | 1.18 | 0.31 | `divider` bench |
+| Retimer setup and hold margin | at least 30 ps | 114.9 | 73.3 | 110.7 | `divider` bench |
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The crossings are in `doc/crossings.rst`.
 
-The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 450 ps from lock with the fractional word stepping from 25.6 to 25.472, and runs until the last 16 cycles hold or 170 cycles have passed. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
+The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 320 ps from lock with the fractional word stepping from 25.6 to 25.584, and runs until the last 16 cycles hold or 170 cycles have passed. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
 
-| Run | tt | slow | fast |
+| Run (T5, CI2, F5) | tt | slow | fast |
 |---|---|---|---|
-| Settling: cycles, time points, CPU | 170, 81,149, 2,104 s | 170 (cap), 73,094, 1,873 s | 143, 69,752, 1,777 s |
-| Transistor: time points, CPU | 31,987, 1,543 s | 24,178, 1,076 s | 40,032, 1,868 s |
-| Tuning step against PFD error, correlation | 0.69 | 0.77 | 0.92 |
-| Whole bench, wall | 45 min | 40 min | 42 min |
+| Settling: cycles run, holding from, time points, CPU | 170, 120, 78,447, 1,922 s | 170, not holding, 71,602, 1,661 s | 119, 113, 56,263, 1,253 s |
+| Transistor: time points, CPU | 31,964, 1,430 s | 24,453, 1,030 s | 40,214, 1,736 s |
+| Divider deck, CPU | 188 s | 154 s | 224 s |
+| Tuning step against PFD error, correlation | 0.66 | 0.46 | 0.91 |
+| Whole bench, wall | 37 min | 36 min | 35 min |
 
-The correlation is positive when the pump corrects the error, because Kvco is positive. At about 26 to 48 ms of CPU a time point, a whole transistor loop settling from 450 ps would take hours a corner, so the specification's two-run split serves instead. The whole bench ran with three corners and the divider bench sharing 8 cores, so its wall times are longer than on a quiet machine.
+The correlation is positive when the pump corrects the error, because Kvco is positive. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine.
+
+| Whole CI run on a clean clone | Commit | Time | Verdict |
+|---|---|---|---|
+| CI1 | 0c6c108 | 59 min (the loop bench at fast stopped early: its divider deck's operating point failed) | SIGNOFF FAIL on that error |
+| CI2 | 329cd64 | 60 min (the loop bench's transistor run failed at tt and fast, see above) | SIGNOFF FAIL on those errors |
 
 ## Plots
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient comes from the same settling run at tt (transistor detector, behavioural oscillator and divider fitted at tt, start 450 ps from lock with the word step) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
+The lock transient comes from CI2's settling run at tt (transistor detector, behavioural oscillator and divider fitted at tt, start 320 ps from lock with the word step) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
