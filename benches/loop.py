@@ -142,18 +142,16 @@ def fit_band(corner, band, table):
     target = WORD * F_REF
     voltages = [0.3, corner.vdd / 2, corner.vdd - 0.3]
     kvco = (table[2] - table[0]) / (voltages[2] - voltages[0])
-
-    # Interpolate on the measured points, since the secant alone put the
-    # transistor run 0.07 to 0.18 % off frequency
     if not table[0] < table[1] < table[2]:
         raise SystemExit(f"band {band} does not tune upwards with vtune: "
                          + ", ".join(f"{value / 1e9:.4f}" for value in table) + " GHz")
-    vlock = float(np.interp(target, table, voltages, left=np.nan, right=np.nan))
+    fit = {"band": band, "voltages": voltages, "frequencies": list(table), "kvco": kvco}
+
+    # Lock where the settling run starts, on the measured points
+    fit["vlock"] = tuning_voltage(corner, fit, WORD)
     print(f"loop: band {band} tunes {table[0] / 1e9:.4f} to {table[2] / 1e9:.4f} GHz, "
-          f"Kvco {kvco / 1e6:.1f} MHz/V, lock at {vlock:.3f} V", flush=True)
-    if not np.isfinite(vlock):
-        raise SystemExit(f"band {band} does not reach {target / 1e9:.4f} GHz within the pump's range")
-    return {"band": band, "voltages": voltages, "frequencies": list(table), "kvco": kvco, "vlock": vlock}
+          f"Kvco {kvco / 1e6:.1f} MHz/V, lock at {fit['vlock']:.3f} V", flush=True)
+    return fit
 
 
 def fit_ends(corner, band, middle, extra=()):

@@ -52,8 +52,6 @@ let figures = 0 * vector(10)
 
 * run one cycle at zero error for the reset pulse and the supply
 * The transfer and its linearity are measured through the pump by the pfdcp bench.
-alterparam error = 0
-reset
 tran 1p 16.5n 0 2.1p
 let supply_v = v(vdd_pfd)
 let half = supply_v[0] / 2

@@ -109,7 +109,8 @@ Divider style
    sequence at slow, so its output is retimed by a cascade that samples the
    last cell on each earlier cell's clock and last on the buffered VCO's
    falling edge. The retimed delay moves 0.77 ps at tt, 1.18 ps at slow and
-   0.31 ps at fast (``divider`` bench, schematic).
+   0.31 ps at fast (``divider`` bench, schematic, whole CI run CI2 of
+   commit 329cd64).
 
 Phase detector
    The source ran a sampling phase detector in lock, with a PFD and pump for

@@ -233,7 +233,7 @@ Pump offset and gate widths
    1.2 fC more up than dn charge at zero error at every corner. A 0.2 pF
    MIM capacitor on each source node holds it, and the offset is now
    -1.90 ps at slow, -2.59 ps at tt and -3.60 ps at fast (``pfdcp`` bench,
-   schematic). The held nodes must follow vtune during long pulses, so the
+   schematic, whole CI run CI2 of commit 329cd64). The held nodes must follow vtune during long pulses, so the
    full-scale gain drops and pfd_linearity rose from 0.45 % to 0.91 % at
    fast. The gain near zero error is unchanged.
 
@@ -279,10 +279,12 @@ Supply pushing of the VCO
    the tail copied vb3 across 13.5 kΩ from a reference unit whose drain an
    amplifier held near the tail's voltage, with a 50 pF MOS capacitor on the
    tail gates. The vco bench then gave +13.0, +24.7 and -7 MHz/V at tt, slow
-   and fast, with every other vco row met. It was not taken into the
+   and fast (``signoff sim`` runs of the vco bench on the attempt's
+   branch, schematic), with every other vco row met. It was not taken into the
    design, because the top segment biased at 0.92 V instead of vdd spread
    the local Kvco to 31 to 119 MHz/V, and the model bench then gave a
-   unity-gain frequency of 0.69 to 0.86 MHz against 1.05 to 1.95 MHz and a
+   unity-gain frequency of 0.69 to 0.86 MHz (``signoff sim`` run of the
+   model bench on that branch) against 1.05 to 1.95 MHz and a
    phase margin of 47° at fast. The tail also took about 100 ns to reach its
    current at slow, and 0.33 MHz/V of margin at slow came from gates still
    settling within the bench's window. A segment reference that tracks the
@@ -377,7 +379,7 @@ First output pulse after the gate opens at slow
    95.8 ps, and a weaker last nMOS stretched the steady duty to 64.6 %. The
    gate's enable buffer, pass gates, keepers and clears are now about twice
    as wide, so each node settles within half a period, and the first pulse
-   is 136.6 ps at slow (``outpath`` bench, schematic). Driving the AND from
+   is 136.6 ps at slow (``outpath`` bench, schematic, CI2). Driving the AND from
    a clock delayed by two inverters was tried and dropped, because the latch
    then opened before the AND closed and cut the last pulse of each burst.
 
@@ -389,13 +391,15 @@ Output path bench cost
    only while the oscillator runs, and the enable sweep uses a period of
    5.125 clock periods instead of 8.125. A run costs about 3 minutes, and at
    tt the new deck gives 151.33 ps and 51.069 % against 150.46 ps and
-   51.061 % from the old one. Starting the sweep 4 ns after the kick
+   51.061 % from the old one (``signoff sim`` runs of both decks with the
+   new gate, schematic). Starting the sweep 4 ns after the kick
    instead of 6 gave 116.6 ps at slow, because the converter's duty had not
    settled, so the sweep stays 6 ns after the kick.
 
 Duty under mismatch
    Not fixed. Of the ten mismatch samples at tt, sample 9 gives 53.63 %
-   (47.17 to 53.63 % over the ten), and the gate before its resizing gave
+   (47.17 to 53.63 % over the ten, a ``signoff sim`` run of the outpath
+   bench at tt, schematic; in CI2 sample 4 stopped on a time step), and the gate before its resizing gave
    53.56 % on the same sample. The converter's output is at 50.05 %, the
    gate adds 1.2 points and the driver 2.4 points. Doubling the driver's
    first stage moved sample 9 to 53.30 % but sample 4 to 46.40 %, and
@@ -419,7 +423,7 @@ Retimer hold at fast
    and hold pairs twice the tracking pair, and its edge lands 110 to 121 ps
    after the VCO's falling edge at every corner and step. The last stage
    samples on that falling edge, which gives 73 to 115 ps of margin and
-   0.31 to 1.18 ps of delay change (``divider`` bench, schematic). Coupling
+   0.31 to 1.18 ps of delay change (``divider`` bench, schematic, CI2). Coupling
    the clock through capacitors made its level follow the first cell's duty,
    which changes with the ratio, and moved div_out 8 ps. A 14 kΩ shift left
    the tails in triode at slow above 3.3 GHz, where the first cell's low
@@ -434,16 +438,19 @@ Divider bench cost, second cut
    ratio and wraps from 27 to 24, each step runs 8 ns and 160 input cycles
    at 35 steps a cycle, and the static band and ratio bits come from
    sources. A corner costs 9.5 to 11.2 minutes, and the figures agree with
-   the longer deck within 0.2 ps a step.
+   the longer deck within 0.2 ps a step (``signoff sim`` runs of both
+   decks at tt and fast, schematic).
 
 Static phase error in the settling run
    With the start 450 ps from lock and the word stepping from 25.6 to
    25.472 at the release, the settling run at slow reached its 170-cycle
    cap with the last 16 cycles within 53.8 ps. A start 320 ps from lock
-   with a word step of 0.016 gave 39.6 ps with no trend left, and a fit of
+   with a word step of 0.016 gave 39.6 ps with no trend left (``signoff
+   sim`` runs of the loop bench at slow, schematic), and a fit of
    the tail of both runs settled at -27 ps at slow, -14 ps at tt and
    +3.5 ps at fast, although the pfdcp bench gives -5.45 ps at slow. The
-   PFD and pump behind the DTC pair, run at slow for 30 cycles, gave
+   PFD and pump behind the DTC pair, in hand-run 30-cycle decks at slow
+   that are not committed, gave
    -5.0 ps with no shunt on the nodes and -21.9 ps with the loop decks'
    100 MΩ shunt (``rshunt``) on every node. The mechanism inside the pump
    was not traced. The settling deck now takes a 100 GΩ shunt. The decks
@@ -451,7 +458,8 @@ Static phase error in the settling run
    their operating point failed at fast in the whole signoff run, and their
    counts, tuning steps and power do not rest on the pump's offset. With
    the weaker shunt and the pump's offset repair the settling run at slow
-   still holds a static error near -20 ps (31.6 ps over the last 16 cycles),
+   still holds a static error near -20 ps (31.1 ps over the last 16 cycles
+   in CI2, settling run, schematic),
    while the PFD and pump before that repair, behind the DTC pair, gave
    -3.4 ps with the code toggling between 127 and 128 every cycle and -5 ps
    with it held, in 30-cycle runs at slow. The rest is not traced yet. The full-depth word step is kept as the

@@ -176,7 +176,7 @@ Review of the first loop
        (±5 ps) and pump_gate_width (1 ps), and pfd_linearity from the
        pump's charge. A 0.2 pF capacitor on each switch source node brought
        the offset to -1.9 to -3.6 ps. The gate width is still missed at tt
-       and fast (1.42 and 1.39 ps) and stands in ``signoff/pending``.
+       and fast (1.42 and 1.39 ps, CI2, schematic) and stands in ``signoff/pending``.
    * - RV3. The divider divides by 8 at ff, 1.14 V and 125 °C, and at the
        VCO's own swing it miscounts at 3.4 GHz at slow.
      - High
@@ -194,7 +194,7 @@ Review of the first loop
      - ``div_retime`` inside ``mmd``, its last stage on the VCO's falling
        edge.
      - ``divider`` bench, own row divider_delay_pp (2 ps): 0.77, 1.18 and
-       0.31 ps at tt, slow and fast.
+       0.31 ps at tt, slow and fast (CI2, schematic).
    * - RV5. The settling run's divider is tt's at every corner, and the run
        stops after a fixed 100 cycles before it has settled.
      - High

@@ -76,7 +76,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient comes from CI2's settling run at tt (transistor detector, behavioural oscillator and divider fitted at tt, start 320 ps from lock with the word step) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
+The lock transient comes from the T5 run's settling run at tt (transistor detector, behavioural oscillator and divider fitted at tt, start 320 ps from lock with the word step) and is drawn by `benches/lock_plot.py`, which `make loop` runs.
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
