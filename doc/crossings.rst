@@ -44,13 +44,191 @@ outside CI.
 Results
 -------
 
-The figures below come from ``signoff sim
+Every block bench has now run at the four crossings, on the schematic. Bold
+figures miss their limit, and "none" marks a run whose bench printed no figure
+for the row, which counts as a miss.
+
+Block benches
+~~~~~~~~~~~~~
+
+The figures below come from two runs on the schematic at commit 9e1a69f:
+
+.. code-block:: sh
+
+   signoff sim crossings/baispreadclock_crossings.toml vco divider dtc bbpd outpath \
+     --corner slow_cold,fast_hot,typical_wcs,typical_bcs --samples 0 -j 2
+   signoff sim crossings/baispreadclock_crossings.toml pfdcp \
+     --corner slow_cold,fast_hot,typical_wcs,typical_bcs --samples 0 -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot
+     - typical_wcs
+     - typical_bcs
+   * - vco_low (GHz)
+     - at most 3.15
+     - 2.932
+     - 3.021
+     - 2.900
+     - 3.077
+   * - vco_high (GHz)
+     - at least 3.23
+     - 3.352
+     - 3.379
+     - 3.308
+     - 3.458
+   * - vco_overlap (MHz)
+     - at least 16
+     - 27.8
+     - 31.3
+     - 30.7
+     - 34.8
+   * - vco_tail_headroom (V)
+     - at least 0.25
+     - 0.272
+     - 0.327
+     - 0.373
+     - 0.314
+   * - vco_amplitude (V)
+     - at least 0.5
+     - 0.759
+     - 0.761
+     - 0.730
+     - 0.848
+   * - vco_pushing (MHz/V)
+     - ±25
+     - **-113.0**
+     - **-172.3**
+     - **-133.8**
+     - **-157.7**
+   * - divider_fmax (GHz)
+     - at least 3.4
+     - **0**
+     - 3.4
+     - 3.4
+     - 3.4
+   * - divider_delay_pp (ps)
+     - at most 2
+     - **none**
+     - 0.50
+     - 1.33
+     - 0.41
+   * - divider_retime_margin (ps)
+     - at least 30
+     - **none**
+     - 101.5
+     - 122.2
+     - 105.7
+   * - dtc_range (ps)
+     - at least 700
+     - 2559
+     - 1110
+     - 1703
+     - 1394
+   * - dtc_extra_edges
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampler_offset (ps)
+     - ±5
+     - 0.25
+     - 0.25
+     - -0.25
+     - -0.25
+   * - output_phase (ps)
+     - at least 125
+     - **none**
+     - 143.0
+     - 154.1
+     - 147.5
+   * - pfd_linearity (%)
+     - at most 1
+     - 0.48
+     - **1.24**
+     - 0.87
+     - 0.70
+   * - pump_offset (ps)
+     - ±5
+     - -1.86
+     - -3.97
+     - -2.08
+     - -3.18
+   * - pump_gate_width (ps)
+     - at most 1
+     - **1.57**
+     - **4.27**
+     - **1.15**
+     - **1.73**
+
+The sampler's offset is resolved to half of the bench's 0.5 ps step.
+
+Misses
+~~~~~~
+
+The divider fails at slow_cold from the first step of its sweep. At 3.0 GHz
+its five periods span 135 input cycles instead of 126 (counts 26, 32, 26, 28
+and 23 against 24, 24, 25, 26 and 27). The bias gives 61 % of its typical
+current there, and the divider buffer's differential peak falls to 0.24 V
+(0.36 V at typical_wcs). The first CML cell then puts out only 0.24 V peak
+(0.63 V at typical_wcs), and the converter behind it (``clk1``) falls only to
+0.25 to 0.34 V in most cycles, so it drops 3 of its 80 edges in the run. The
+delay and retimer rows have no figure at slow_cold because the bench reports
+them only when every step divides. At fast_hot the divider divides from 3.0 to
+3.4 GHz, so the miss that the earlier retimer had there (ratio 25 counting 23
+at 3.0 GHz) is gone.
+
+The output path gives no output at slow_cold. The tank oscillates at 0.94 V
+peak and the divider's converter in the same deck swings fully, but the output
+converter (``xout.clk``) stays between 0.60 and 1.08 V, so the gate and driver
+never switch and the post finds fewer than three output crossings. The output
+buffer is the same ``cml_buf`` on an equal bias current as the divider
+buffer, whose swing in the ``vco`` bench is 0.26 to 0.28 V at slow_cold
+against 0.39 to 0.41 V at typical_wcs. Both slow_cold misses come from the
+low bias current at slow transistors and wcs resistors in the cold.
+
+The pushing row misses at every crossing, as it does at the corners of CI,
+because the varactor segments' supply taps and the bias current follow the
+supply.
+
+At fast_hot each pump pulse starts with about 400 µA in its first 100 ps and
+settles to 275 to 285 µA, so short pulses carry more charge per picosecond
+than long ones. The gain within ±60 ps is 11 % above the full-scale fit, and
+the worst residual is +12.4 ps at +50 ps (-10.1 ps at +1 ns), which gives the
+1.24 %. The same surge is smaller at the other crossings (3 to 7 % gain near
+zero). The charge held on the switch source nodes (``nu`` and ``nd``) is the
+likely source, but this was not confirmed by a separate run.
+
+The pump's gate pulses miss at every crossing. At fast_hot both gate drivers
+delay the leading edge about 4 ps more than the trailing edge (135.4 against
+131.7 ps for up, 102.9 against 98.9 ps for dn), and this loss is the same for
+every pulse width from 240 ps to 1.24 ns. At typical_wcs the gate pulse is
+0.8 ps longer than the PFD pulse instead.
+
+Figures without a row
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``dtc`` bench's spur without mismatch is -48.5, -49.6, -51.3 and
+-50.5 dBc at the four crossings. The ``outpath`` bench's duty cycle without
+mismatch is 53.26 % at fast_hot, already above the 53 % of the duty row
+before any mismatch, and 51.13 and 51.03 % at typical_wcs and typical_bcs.
+The DTC pair's step is 10.0 ps at slow_cold and 4.4 ps at fast_hot, so one
+VCO period at 3.2 GHz spans 31 codes at slow_cold and 72 codes at fast_hot.
+
+Bias, PFD and pump
+~~~~~~~~~~~~~~~~~~
+
+These figures come from an earlier run on the schematic, ``signoff sim
 crossings/baispreadclock_crossings.toml bias pfd bbpd pump --corner
-slow_cold,fast_hot,typical_wcs,typical_bcs --samples 0 -j 1``, on the
-schematic. The run was stopped while the ``bbpd`` bench was still running, to
-free the machine for the loop runs, so the sampler has no figure here. The pump
-rows with ``at`` ran at -40 and 125 °C at each crossing, and the table gives the
-worst of the two.
+slow_cold,fast_hot,typical_wcs,typical_bcs --samples 0 -j 1``. It was stopped
+while the ``bbpd`` bench was running, and the sampler's figures above come from
+the later run. The pump rows with ``at`` ran at -40 and 125 °C at each
+crossing, and the table gives the worst of the two.
 
 .. list-table::
    :header-rows: 1
@@ -98,16 +276,14 @@ worst of the two.
      - 0.111
      - 0.130
 
-Every row in the table is met. The bias current is 30.7 µA at slow_cold and
+Every row in this table is met. The bias current is 30.7 µA at slow_cold and
 79.3 µA at fast_hot, against 50 µA at tt, because a constant-gm reference
 follows 1/(µR²).
 
-The divider was checked at two crossings during its design, with one-step
-copies of the ``divider`` deck on the schematic. At fast_hot (ff, 1.14 V,
-125 °C) ratio 25 counts 23 at 3.0 GHz. At slow_cold (ss, 1.14 V, -40 °C) the
-chain gives no output at 3.4 GHz, because the divider buffer's swing is too
-small with the bias at 61 % of its typical current. Both stand in
-``signoff/pending``.
+Benches not run
+---------------
 
-Not run at the crossings: ``vco``, ``divider`` (the whole sweep), ``dtc``,
-``pfdcp``, ``bbpd`` and ``outpath``. They are listed in ``signoff/pending``.
+The ``loop`` and ``model`` benches are whole-loop benches, not block benches,
+and were not run at the crossings. The ``reset`` bench has no corners. The
+mismatch rows dtc_spur_mismatch and duty do not run with ``--samples 0`` and
+were not run at the crossings.
