@@ -184,13 +184,17 @@ them only when every step divides. At fast_hot the divider divides from 3.0 to
 at 3.0 GHz) is gone.
 
 The output path gives no output at slow_cold. The tank oscillates at 0.94 V
-peak and the divider's converter in the same deck swings fully, but the output
-converter (``xout.clk``) stays between 0.60 and 1.08 V, so the gate and driver
-never switch and the post finds fewer than three output crossings. The output
-buffer is the same ``cml_buf`` on an equal bias current as the divider
-buffer, whose swing in the ``vco`` bench is 0.26 to 0.28 V at slow_cold
-against 0.39 to 0.41 V at typical_wcs. Both slow_cold misses come from the
-low bias current at slow transistors and wcs resistors in the cold.
+peak and the output buffer gives 0.41 V differential peak (0.55 V at
+typical_wcs), but the output converter (``xout.clk``) moves only between 0.60
+and 1.05 V at 3.2 GHz, so the gate and driver never switch and the post finds
+fewer than three output crossings. The buffer and converter figures come from
+a copy of the ``outpath`` deck that adds only measures of the buffer output and
+the converter output, run at slow_cold and typical_wcs. The converter's input
+pair has a resistor tail, so its current falls with the slow thresholds in the
+cold and the wcs resistors, which is the likely cause but was not probed
+further. The same converter sits behind the divider's first cell, where it
+falls only to 0.25 to 0.34 V at slow_cold, so it is weak in both paths at slow
+transistors, -40 °C and 1.14 V.
 
 The pushing row misses at every crossing, as it does at the corners of CI,
 because the varactor segments' supply taps and the bias current follow the
