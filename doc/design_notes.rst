@@ -238,17 +238,33 @@ Pump offset and gate widths
    fast. The gain near zero error is unchanged.
 
 Switch gate widths between corners
-   Not fixed, in two attempts. The gate pulse widths drift 2 to 3 ps
-   between corners, 1.69 ps at tt and 1.44 ps at fast against 1 ps before
-   the offset repair, 1.42 ps and 1.39 ps after it (0.30 ps at slow). The
-   first driver stage, the NAND on the PFD's up or dn output, loses 1.3 to
-   1.9 ps of width at both slow and fast against tt, for every first-stage
-   sizing tried: the NAND at 0.75 to 1.2 µm, a plain inverter, a 10 µm hold
-   device, a matching stack in the next stage and larger PFD output drivers.
-   The later stages scale with delay, so one trim cannot centre all three
-   corners. A receiver whose switching point holds between corners, or
-   sharper PFD output edges, is the next step. A stronger PFD output stage
-   gave no PFD pulse in the zero-error cycle at fast and was dropped.
+   Fixed in the third attempt. Before it the gate pulse widths drifted 2 to
+   3 ps between corners, and the row read 1.42 ps at tt, 0.30 ps at slow and
+   1.39 ps at fast against 1 ps. Two attempts had resized the pump's first
+   stage, the NAND on the PFD's up or dn output. The NAND at 0.75 to 1.2 µm,
+   a plain inverter, a 10 µm hold device, a matching stack in the next stage
+   and larger PFD output drivers each left the pulses 1.3 to 1.9 ps narrower
+   at slow and fast than at tt. A change of a stage's pMOS to nMOS ratio
+   moves the error by about 1.4 times its tt shift at slow and 0.7 times at
+   fast, so it cannot remove an error that peaks at tt. Scaling a whole
+   stage moves it in another pattern, but the middle stages had to shrink
+   so far that their nodes no longer settled within the shortest pulse, and
+   the error then grew with the pulse width by up to 3.6 ps.
+
+   The third attempt looked for a knob with another corner pattern, in a
+   side deck of the PFD and the switch drivers alone. The PFD's output edge
+   is one. Kit inv_4 output inverters moved the error by +1.3 to +1.5 ps at
+   tt and slow but by only +0.1 to +0.2 ps at fast, so a softer edge pulls
+   tt and slow down against fast. The PFD's up, upb, dn and dnb outputs are now kit inv_1,
+   and the first stage's signal nMOS was trimmed to 0.94 µm on up and
+   0.95 µm on dn, with the hold devices kept at three times that. The row
+   now reads 0.82 ps at tt, 0.63 ps at slow and 0.90 ps at fast, with full
+   gate swing. The offset is -2.27, -1.63 and -3.48 ps and pfd_linearity
+   0.77, 0.83 and 0.88 % (``pfdcp`` bench, schematic, one run a corner on
+   this change). The margin is thin at fast, where every up gate pulse is
+   0.8 to 0.9 ps short except the longest, which gain 0.5 ps. A stronger
+   PFD output path, a kit nand2_2 on up_s with a pass gate twice as wide,
+   gave no PFD output pulse at all at fast in the side deck and was dropped.
 
 VCO tail out of saturation at slow
    The bias block gives 56.6 µA at slow, so the tail carried about 2.26 mA

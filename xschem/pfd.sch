@@ -142,18 +142,18 @@ C {lab_pin.sym} 2980 600 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 570 0 0 {name=l80 sig_type=std_logic lab=upp}
 C {lab_pin.sym} 3020 600 0 0 {name=l81 sig_type=std_logic lab=vdd}
 T {pass gate, pMOS half} 2940 650 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3450 300 0 0 {name=xup2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3450 300 0 0 {name=xup2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3490 300 0 0 {name=l82 sig_type=std_logic lab=up}
 C {lab_pin.sym} 3410 300 0 0 {name=l83 sig_type=std_logic lab=upp}
-T {drives about 4 um of pump switch gate plus route} 3390 350 0 0 0.15 0.15 {}
+T {kit inv_1 into the pump's 2.2 um first stage and route, whose softer edge keeps the pump's gate width error alike at tt, slow and fast} 3390 350 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 900 0 0 {name=xup1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3040 900 0 0 {name=l84 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 2960 900 0 0 {name=l85 sig_type=std_logic lab=up_s}
 T {first stage of the complement} 2940 950 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3450 900 0 0 {name=xup3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3450 900 0 0 {name=xup3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3490 900 0 0 {name=l86 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 3410 900 0 0 {name=l87 sig_type=std_logic lab=upn}
-T {same drive as the true output} 3390 950 0 0 0.15 0.15 {}
+T {same drive as the true output, inv_1} 3390 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4050 300 0 0 {name=cw_up model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 4050 270 0 0 {name=l88 sig_type=std_logic lab=up}
 C {lab_pin.sym} 4050 330 0 0 {name=l89 sig_type=std_logic lab=vss}
@@ -174,18 +174,18 @@ C {lab_pin.sym} 2980 1500 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 1470 0 0 {name=l98 sig_type=std_logic lab=dnp}
 C {lab_pin.sym} 3020 1500 0 0 {name=l99 sig_type=std_logic lab=vdd}
 T {pass gate, pMOS half} 2940 1550 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3450 1200 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3450 1200 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3490 1200 0 0 {name=l100 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3410 1200 0 0 {name=l101 sig_type=std_logic lab=dnp}
-T {drives about 4 um of pump switch gate plus route} 3390 1250 0 0 0.15 0.15 {}
+T {kit inv_1 into the pump's 2.2 um first stage and route, whose softer edge keeps the pump's gate width error alike at tt, slow and fast} 3390 1250 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3000 1800 0 0 {name=xdn1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3040 1800 0 0 {name=l102 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 2960 1800 0 0 {name=l103 sig_type=std_logic lab=dn_s}
 T {first stage of the complement} 2940 1850 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 3450 1800 0 0 {name=xdn3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3450 1800 0 0 {name=xdn3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 3490 1800 0 0 {name=l104 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3410 1800 0 0 {name=l105 sig_type=std_logic lab=dnn}
-T {same drive as the true output} 3390 1850 0 0 0.15 0.15 {}
+T {same drive as the true output, inv_1} 3390 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4050 1200 0 0 {name=cw_dn model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 4050 1170 0 0 {name=l106 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 4050 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
