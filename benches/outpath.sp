@@ -15,13 +15,15 @@ vpd pd_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 105.5n 0 105.55n {vdd})
 xbuf_pd bias_pd pd_src vdd_logic 0 sg13g2_buf_1
 xbias vdd_core 0 bias_pd ib_vco ib_div ib_bufd ib_bufo bias
 
-* The bias takes about 20 ns to start at tt and 60 ns at slow. The oscillator then rests at its DC point
-* until a short current kick, which stands in for noise, starts it at 70 ns.
+* The bias takes about 20 ns to start at tt and 60 ns at slow. A short current kick, which stands in for
+* noise, starts the oscillator at 70 ns unless it has started on its own before.
 ikick 0 tank_p pwl(0 0 70n 0 70.02n 4m 70.12n 4m 70.14n 0)
 
 * time step pacer
 * ngspice keeps one tmax for a whole run, so a lossless 30 GHz LC, struck at 69.9 ns, holds the step
-* between 4.3 and 4.9 ps from then on, and the bias start before it is taken in long steps.
+* between 4.3 and 4.9 ps from then on, and the 200 ps limit holds before it. The divider's first cell
+* oscillates on its own once biased while the tank is still, and steps near 1 ns across its converter's
+* edges stopped a mismatch run on a time step.
 istrike 0 pace pwl(0 0 69.9n 0 69.91n 1 69.92n 0)
 lpace pace 0 28.1p
 cpace pace 0 1p
@@ -103,7 +105,7 @@ cload pad 0 400f
 .ic v(xout.xgate.master2)={vdd} v(xout.xgate.master2_b)=0 v(xout.xgate.slave2)=0 v(xout.xgate.q2)={vdd}
 .ic v(xout.xgate.latch)={vdd}
 
-.tran 5p 108n 0 1n
+.tran 5p 108n 0 200p
 
 .control
 set num_threads=1

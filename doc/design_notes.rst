@@ -412,6 +412,22 @@ Output path bench cost
    instead of 6 gave 116.6 ps at slow, because the converter's duty had not
    settled, so the sweep stays 6 ns after the kick.
 
+Time step stop in the output path bench
+   Mismatch sample 4 at tt stopped with ngspice's "timestep too small" at
+   30.4 ns, inside the bias start-up. Once biased, the divider's first cell
+   oscillates on its own while the tank is still, and its converter's
+   inverters crossed their trip points inside single steps of about 0.6 ns,
+   with trapezoidal ringing on the small nodes, until Newton failed at every
+   step size. The step limit before the pacer is now 200 ps, so the start-up
+   and that oscillation are resolved. All ten samples at tt and the corner
+   runs finish, with 151.08, 136.49 and 148.05 ps of shortest phase at tt,
+   slow and fast against 151.33, 136.6 and 148.0 ps before, and duty within
+   0.02 points of the old deck on every sample that ran on both. With the
+   shorter steps the tank starts on its own before the kick at tt (60 to
+   66 ns) and at fast (36.6 ns), which the long steps had damped. A run at
+   tt takes about 9 % more time points (9,733 against 8,964), and one at
+   fast 12,238.
+
 Duty under mismatch
    Not fixed. Of the ten mismatch samples at tt, sample 9 gives 53.63 %
    (47.17 to 53.63 % over the ten, a ``signoff sim`` run of the outpath
