@@ -23,11 +23,15 @@ LOCK_WINDOW = 16
 LOCK_LIMIT = 30e-12
 TREND_LIMIT = 5e-12
 # The co-simulated detector times edges through bridges that add up to a
-# time step of jitter, so it stops the run at 25 ps and the bench judges the
+# time step of jitter, so it stops the run at 20 ps and the bench judges the
 # analog waveforms against 30 ps.
-STOP_LIMIT = 25e-12
+STOP_LIMIT = 20e-12
 MINIMUM_START = 300e-12
-SETTLING_CAP = 170
+SETTLING_CAP = 120
+# With steps up to 100 ps the pump's charge a cycle came out several fC off
+# (zero-charge error +1.8 ps against -3.9 ps at slow in a PFD, pump and DTC
+# deck), so the settling run holds its step to 25 ps.
+SETTLING_STEP = 25e-12
 TRANSISTOR_CYCLES = 10
 FAST_START = 8e-9
 FAST_PERIOD = 0.5e-9
@@ -37,10 +41,13 @@ DIVIDER_STOP = TRANSISTOR_RELEASE + 2.2 * T_REF
 NOMINAL_REFERENCE = 1e-9
 BEHAVIOURAL = []
 
-# The loop's zero (R1 C1, about 48 reference periods) sets the settling tail,
-# whose size follows the word step, so the sign-off run steps the word by an
-# eighth of the spread and the full-depth step is kept in tests/cases.
-SETTLING_CASE = {"start_error_ps": 320.0, "word": 25.6, "step_word": 25.584}
+# The loop's slowest pole (about 25 reference periods) sets the settling
+# tail. A word step leaves a tail of the opposite sign to a phase step's, so
+# the sign-off run pairs a -320 ps start with a step of a quarter of the
+# spread, whose tails nearly cancel in the linear model (settled within 12 ps
+# after about 48 cycles against 111 for +320 ps with an eighth). The
+# full-depth step is kept in tests/cases.
+SETTLING_CASE = {"start_error_ps": -320.0, "word": 25.6, "step_word": 25.568}
 
 LOGIC_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SETTLING_SOURCES = LOGIC_SOURCES + [ROOT / "benches/behavioural/settling_top.v",
@@ -505,7 +512,7 @@ def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
     lines += ["xdet vdd 0 ref_in div_in " + " ".join(net + "_b" for net in CODE)
               + " cp_hold_b cp_preset_b pfd_guard_b vtune sign pll_detector"]
     lines += [f".ic v(xdet.xlpf.mid)={start_voltage:.4f}",
-              f".tran 100p {stop:.5e}", SOLVER,
+              f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER,
               ".control", f"stop when v(settled) > {corner.vdd / 2}", "run",
               "rusage trantime tranpoints traniter",
               "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l) "

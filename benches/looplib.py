@@ -25,10 +25,12 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # decks with the transistor VCO and divider keep 100 MOhm, because their
 # operating point fails at fast with the weaker shunt; their counts, tuning
 # steps and power do not rest on the pump's offset.
-# Keep ngspice's trtol of 1 for XSPICE decks: xtrtol=7 halves the time points
-# but collapsed vtune mid-settling at fast and detuned the VCO.
+# ngspice takes trtol=1 for decks with XSPICE models. xtrtol=7 collapsed vtune
+# mid-settling at fast when the settling deck took 100 ps steps, so that deck
+# keeps trtol=1. The transistor decks hold their step to 6 ps, where trtol=7
+# gave the same counts and power at tt with half the time points.
 SOLVER = ".options method=trap rshunt=1e11"
-TRANSISTOR_SOLVER = ".options method=trap rshunt=1e8"
+TRANSISTOR_SOLVER = ".options method=trap rshunt=1e8 xtrtol=7"
 
 
 @dataclass

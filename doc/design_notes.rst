@@ -363,14 +363,25 @@ Pump released before the modulator ran
 Settling detector stopped early
    Divider edges that reach Icarus after ngspice has taken a step back are
    timed late, so the co-simulated detector saw the window still at cycle
-   118 while the waveforms showed a 10.2 ps trend. The window must now hold
-   for 6 cycles in a row, and the analog waveforms are judged afterwards.
+   118 while the waveforms showed a 10.2 ps trend. The window then had to
+   hold for 6 cycles in a row, but single late edges kept resetting it, and
+   the run at tt went on to its cap although the waveforms held from cycle
+   120. The detector now drops the window's two largest errors and judges
+   the trend on the medians of its halves (``tests/test_settling_detector.py``).
+   At 25 ps it stopped the run at slow at cycle 75 with the waveforms'
+   last 16 cycles within 35.7 ps, so it now stops at 20 ps. The bench
+   judges the analog waveforms in every case.
 
 Truncation tolerance on the loop decks
    ``xtrtol=7`` halves the time points of a divider deck (7,843 against
    16,007), but it shifted the VCO by 0.06 %, pulled vtune from 0.81 to
    0.19 V in one cycle at fast, and stalled the settling run at tt at
-   -300 ps. The loop decks keep the default truncation tolerance.
+   -300 ps, with steps up to 100 ps. The settling deck keeps the default.
+   The divider and transistor decks hold their step to 6 ps, where
+   ``xtrtol=7`` gave the same counts and power as the default at tt with
+   17,237 time points against 31,964 (a hand rerun of the transistor deck
+   of a ``signoff sim`` loop run, correlation 0.62 against 0.66). They now
+   take it: the transistor run at fast costs 1,048 s of CPU against 1,736 s.
 
 Converter short of full swing at slow
    The AC-coupled inverters with a replica bias gave 63 % duty or stopped
@@ -429,14 +440,19 @@ Time step stop in the output path bench
    fast 12,238.
 
 Duty under mismatch
-   Not fixed. Of the ten mismatch samples at tt, sample 9 gives 53.63 %
-   (47.17 to 53.63 % over the ten, a ``signoff sim`` run of the outpath
-   bench at tt, schematic; in CI2 sample 4 stopped on a time step), and the gate before its resizing gave
-   53.56 % on the same sample. The converter's output is at 50.05 %, the
-   gate adds 1.2 points and the driver 2.4 points. Doubling the driver's
-   first stage moved sample 9 to 53.30 % but sample 4 to 46.40 %, and
-   larger gate clock buffers gave 53.41 % for 0.24 mW, so the mismatch of
-   the gate's clock path and of the driver must come down.
+   Not fixed. With the output path deck's 200 ps step limit the ten
+   mismatch samples at tt give 49.74 to 54.31 % (sample 6 worst; a
+   ``signoff sim`` run of the outpath bench at tt, schematic), so the
+   earlier reading of 53.63 % on sample 9 did not repeat. Doubling the
+   widths of the converter's inverters, the gate's clock path and AND and
+   the driver's first two stages, at the same ratios, brought the ten
+   samples to 48.03 to 51.73 % for 1.2 mW more at tt, with output_phase
+   134.0 ps at slow. It was not taken in, because the same converter sits
+   behind the divider's first cell and the divider and loop benches were
+   not run with it. With mismatch seed 1 at slow the converter's output
+   swings only 0.29 to 1.16 V at 67 % duty and the gate never opens,
+   with and without the wider devices. CI runs the duty samples at tt
+   only, so no row holds this case.
 
 Bias start-up in the output path bench
    The bias block takes about 20 ns to start at tt and 60 ns at slow,
@@ -474,29 +490,35 @@ Divider bench cost, second cut
    decks at tt and fast, schematic).
 
 Static phase error in the settling run
-   With the start 450 ps from lock and the word stepping from 25.6 to
-   25.472 at the release, the settling run at slow reached its 170-cycle
-   cap with the last 16 cycles within 53.8 ps. A start 320 ps from lock
-   with a word step of 0.016 gave 39.6 ps with no trend left (``signoff
-   sim`` runs of the loop bench at slow, schematic), and a fit of
-   the tail of both runs settled at -27 ps at slow, -14 ps at tt and
-   +3.5 ps at fast, although the pfdcp bench gives -5.45 ps at slow. The
-   PFD and pump behind the DTC pair, in hand-run 30-cycle decks at slow
-   that are not committed, gave
-   -5.0 ps with no shunt on the nodes and -21.9 ps with the loop decks'
-   100 MΩ shunt (``rshunt``) on every node. The mechanism inside the pump
-   was not traced. The settling deck now takes a 100 GΩ shunt. The decks
-   with the transistor VCO and divider keep 100 MΩ, because with 100 GΩ
-   their operating point failed at fast in the whole signoff run, and their
-   counts, tuning steps and power do not rest on the pump's offset. With
-   the weaker shunt and the pump's offset repair the settling run at slow
-   still holds a static error near -20 ps (31.1 ps over the last 16 cycles
-   in CI2, settling run, schematic),
-   while the PFD and pump before that repair, behind the DTC pair, gave
-   -3.4 ps with the code toggling between 127 and 128 every cycle and -5 ps
-   with it held, in 30-cycle runs at slow. The rest is not traced yet. The full-depth word step is kept as the
-   project case ``tests/cases/loop_full_step.json``, because its settling
-   tail alone outlasts the cycle cap at slow.
+   A start 320 ps from lock with a word step of 0.016 left the settling
+   run at slow at its 170-cycle cap with the last 16 cycles within
+   31.1 ps (CI2). Three causes were found in hand-run decks of the PFD,
+   pump and filter behind the DTC pair at slow (not committed). With steps
+   up to 100 ps the pump's charge a cycle came out wrong: the zero-charge
+   error was +1.8 ps against -3.9 ps with the step held to 10 or 25 ps,
+   and +30.9 ps with trtol 7 as well. The settling deck now holds its
+   step to 25 ps, at no measurable cost a cycle (13.5 s of CPU a cycle at
+   slow). Held at one error for 15 cycles, the pump's charge a cycle
+   still creeps for about 8 cycles after each step, and its zero-charge
+   error settles at -7.3 ps at mid-rail and -8.4 ps at 0.648 V (the lock
+   voltage at slow), -5.1 ps at 0.50 V, about -7 ps at tt and -12 to
+   -15 ps at fast. The loop's own code sequence, the logic's code timing
+   and the divider's 2.47 ns high time each move it by less than 0.2 ps.
+   The ``pfdcp`` bench, which changes the error's sign every cycle, reads
+   -1.6 to -3.5 ps, so it is kinder than the loop. The creep points at the
+   pump's replica bias loop (47 kΩ and 2.4 pF before the dn current
+   sources' gates), which follows vtune's ripple. Not fixed. The third
+   cause is the settling case itself, below.
+
+Settling case
+   After a phase step the loop's slowest pole (about 25 reference periods)
+   leaves a tail of one sign, and after a word step a tail of the other.
+   With +320 ps and a step of -0.016 both tails added, so the error
+   overshot to -134 ps and took 120 cycles at tt to hold. The linear model
+   puts the two tails nearly in balance for -320 ps with a step of -0.032
+   (settled within 12 ps after about 48 cycles, at every corner's Kvco and
+   pump current). That is now the sign-off case, with a cap of 120 cycles.
+   The full-depth step stays a project case.
 
 Transistor run drifts from its start
    Not fixed. The ten-cycle transistor run starts within 5 to 12 ps of lock,

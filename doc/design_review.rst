@@ -184,10 +184,11 @@ Review of the first loop
        ``divider`` bench now runs from the VCO core through ``cml_buf`` on
        the bias block's currents, from 3.0 to 3.4 GHz in 0.1 GHz steps.
      - ``divider`` bench at tt, slow and fast, and ``make crossings`` at the
-       two crossings, which are not CI rows because CI has no time left for
-       two more divider runs. Both crossings failed (ratio 25 counts 23 at
-       the hot one, no output at 3.4 GHz at the cold one) with the earlier
-       retimer, were not rerun since, and are pending.
+       crossings, which are not CI rows because CI has no time left for
+       more divider runs. With the present retimer the divider meets its
+       rows at fast_hot, typical_wcs and typical_bcs, and miscounts from
+       3.0 GHz at slow_cold, where the bias gives 61 % of its typical
+       current. That crossing is pending.
    * - RV4. The divider's delay moves 32 ps peak to peak with the ratio
        sequence at slow.
      - High

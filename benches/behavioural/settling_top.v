@@ -68,11 +68,12 @@ module settling_top #(
   // Time each PFD input error and flag the window that holds still
   // This only decides when the run may stop; the bench measures the errors
   // again from the analog waveforms. An edge that reaches the co-simulation
-  // after ngspice has taken a step back is timed late, so the window must
-  // hold for HOLD cycles in a row.
-  real ref_time, div_time, errors [0:WINDOW-1];
-  real first, second, largest;
-  integer cycles, index, still;
+  // after ngspice has taken a step back is timed up to a step late, so the
+  // window is judged without its two largest errors, the trend on the
+  // medians of its halves, and it must hold for HOLD cycles in a row.
+  real ref_time, div_time, errors [0:WINDOW-1], sorted [0:WINDOW-1];
+  real first, second, largest, swap;
+  integer cycles, index, other, still;
   reg ref_waiting;
 
   initial begin
@@ -84,25 +85,37 @@ module settling_top #(
     div_time = -1.0e9;
   end
 
+  // sort sorted[low..high] in place, rising
+  task automatic sort_range(input integer low, input integer high);
+    for (index = low + 1; index <= high; index = index + 1)
+      for (other = index; other > low && sorted[other - 1] > sorted[other]; other = other - 1) begin
+        swap = sorted[other];
+        sorted[other] = sorted[other - 1];
+        sorted[other - 1] = swap;
+      end
+  endtask
+
   task automatic record(input real error);
     for (index = WINDOW - 1; index > 0; index = index - 1)
       errors[index] = errors[index - 1];
     errors[0] = error;
     cycles = cycles + 1;
     if (cycles >= WINDOW) begin
-      first = 0.0; second = 0.0; largest = 0.0;
-      for (index = 0; index < WINDOW; index = index + 1) begin
-        if (index < WINDOW / 2)
-          second = second + errors[index];
-        else
-          first = first + errors[index];
-        if (errors[index] > largest)
-          largest = errors[index];
-        if (-errors[index] > largest)
-          largest = -errors[index];
-      end
-      first = first / (WINDOW / 2);
-      second = second / (WINDOW / 2);
+
+      // third largest magnitude
+      for (index = 0; index < WINDOW; index = index + 1)
+        sorted[index] = errors[index] < 0.0 ? -errors[index] : errors[index];
+      sort_range(0, WINDOW - 1);
+      largest = sorted[WINDOW - 3];
+
+      // medians of the older and newer halves
+      for (index = 0; index < WINDOW; index = index + 1)
+        sorted[index] = errors[index];
+      sort_range(0, WINDOW / 2 - 1);
+      sort_range(WINDOW / 2, WINDOW - 1);
+      second = (sorted[WINDOW / 4 - 1] + sorted[WINDOW / 4]) / 2.0;
+      first = (sorted[3 * WINDOW / 4 - 1] + sorted[3 * WINDOW / 4]) / 2.0;
+
       if (largest <= LIMIT && (second - first <= TREND) && (first - second <= TREND))
         still = still + 1;
       else
