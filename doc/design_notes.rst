@@ -518,16 +518,16 @@ Settling case
    puts the two tails nearly in balance for -320 ps with a step of -0.032
    (settled within 12 ps after about 48 cycles, at every corner's Kvco and
    pump current). That is now the sign-off case, with a cap of 120 cycles.
-   The full-depth step stays a project case.
+   In CI3 the last 16 cycles held within 12.2, 21.4 and 9.1 ps at tt, slow
+   and fast after 77, 120 and 68 cycles (settling run, schematic), against
+   12.7, 31.1 and 20.7 ps before. The full-depth step stays a project case.
 
 Transistor run drifts from its start
-   Not fixed. The ten-cycle transistor run starts within 5 to 12 ps of lock,
-   but its PFD error then moves 9 ps a cycle at tt and 19 ps at fast. The
+   Not fixed. The ten-cycle transistor run starts within 1 to 11 ps of
+   lock, but its PFD error then moves 7.5 ps a cycle at tt, 4.6 ps at slow
+   and 16.6 ps at fast (CI3). With the transistor decks at ``xtrtol=7`` the
    loop bench's divider deck, held at the same tuning voltage, runs the VCO
-   at 3.2021 GHz at tt and 3.2056 GHz at fast, 0.07 % and 0.18 % above the
-   target, which moves the divider edge 5 and 14 ps a cycle. Most of the
-   drift is therefore the start voltage, which the bench takes from the
-   secant of the band's ends (0.3 V to vdd - 0.3 V) instead of the local
-   slope. The settling run already interpolates between the measured points.
-   The counts are right and the tuning steps correlate with the error at
-   every corner, which is what the run must show.
+   at 3.2004 GHz at tt and 3.2030 GHz at fast, 0.01 % and 0.09 % above the
+   target, which accounts for about 1 and 7 ps a cycle. The rest is not
+   traced. The counts are right and the tuning steps correlate with the
+   error at every corner (0.56 to 0.85), which is what the run must show.

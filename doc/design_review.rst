@@ -175,8 +175,13 @@ Review of the first loop
      - ``pfdcp`` bench (real PFD, pump and filter): own rows pump_offset
        (±5 ps) and pump_gate_width (1 ps), and pfd_linearity from the
        pump's charge. A 0.2 pF capacitor on each switch source node brought
-       the offset to -1.9 to -3.6 ps. The gate width is still missed at tt
-       and fast (1.42 and 1.39 ps, CI2, schematic) and stands in ``signoff/pending``.
+       the offset to -1.6 to -3.5 ps. The PFD's output inverters went to
+       inv_1 and the pump's first-stage nMOS was trimmed, which brought the
+       gate widths to within 0.82, 0.63 and 0.90 ps at tt, slow and fast
+       (``signoff sim`` runs, schematic). Held at one error for many
+       cycles, the pump's zero-charge error settles at -7 to -8 ps at tt
+       and slow in hand-run decks, so the bench's alternating errors are
+       kinder than the loop. That stands in ``signoff/pending``.
    * - RV3. The divider divides by 8 at ff, 1.14 V and 125 °C, and at the
        VCO's own swing it miscounts at 3.4 GHz at slow.
      - High
@@ -202,8 +207,9 @@ Review of the first loop
      - The loop bench fits the divider's delay and high time at each
        corner from its own divider deck, starts with at least 300 ps of
        error and a word step together, and runs until the last 16 cycles
-       hold, capped at 170 cycles. The sign-off case starts 320 ps from lock
-       with a word step of 0.016, and the full-depth step is a project
+       hold, capped at 120 cycles. The sign-off case starts 320 ps before
+       lock with a word step of -0.032, whose tail nearly cancels the phase
+       step's in the linear model, and the full-depth step is a project
        case.
      - ``loop`` bench at tt, slow and fast; the cases with a start of each
        sign and the upward word step are files in ``tests/cases`` for the
@@ -251,8 +257,9 @@ Review of the first loop
        with the transistor run at tt only.
      - Medium
      - No probe runs. The settling and transistor runs are two ngspice
-       processes at once inside the loop command, and the settling run is
-       capped by a cycle count.
+       processes at once inside the loop command, the settling run stops
+       once its window holds and is capped by a cycle count, and the
+       transistor decks take ``xtrtol=7`` at their 6 ps step limit.
      - The loop bench prints steps and CPU seconds of each run, and the
        README gives the whole CI time.
    * - RV12. The crossings, the ratio-dependent delay and the DR6 comparison
