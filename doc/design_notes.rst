@@ -260,8 +260,9 @@ Switch gate widths between corners
    0.95 µm on dn, with the hold devices kept at three times that. The row
    now reads 0.82 ps at tt, 0.63 ps at slow and 0.90 ps at fast, with full
    gate swing. The offset is -2.27, -1.63 and -3.48 ps and pfd_linearity
-   0.77, 0.83 and 0.88 % (``pfdcp`` bench, schematic, one run a corner on
-   this change). The margin is thin at fast, where every up gate pulse is
+   0.77, 0.83 and 0.88 % (``signoff sim`` runs of the ``pfdcp`` bench,
+   schematic, one a corner, and within 0.01 ps in CI3, the whole CI run of
+   commit 575989b). The margin is thin at fast, where every up gate pulse is
    0.8 to 0.9 ps short except the longest, which gain 0.5 ps. A stronger
    PFD output path, a kit nand2_2 on up_s with a pass gate twice as wide,
    gave no PFD output pulse at all at fast in the side deck and was dropped.
@@ -366,10 +367,11 @@ Settling detector stopped early
    118 while the waveforms showed a 10.2 ps trend. The window then had to
    hold for 6 cycles in a row, but single late edges kept resetting it, and
    the run at tt went on to its cap although the waveforms held from cycle
-   120. The detector now drops the window's two largest errors and judges
+   120 (T5, a ``signoff sim`` run of the loop bench at tt). The detector now drops the window's two largest errors and judges
    the trend on the medians of its halves (``tests/test_settling_detector.py``).
    At 25 ps it stopped the run at slow at cycle 75 with the waveforms'
-   last 16 cycles within 35.7 ps, so it now stops at 20 ps. The bench
+   last 16 cycles within 35.7 ps (a ``signoff sim`` run of the loop bench
+   at slow), so it now stops at 20 ps. The bench
    judges the analog waveforms in every case.
 
 Truncation tolerance on the loop decks
@@ -381,7 +383,8 @@ Truncation tolerance on the loop decks
    ``xtrtol=7`` gave the same counts and power as the default at tt with
    17,237 time points against 31,964 (a hand rerun of the transistor deck
    of a ``signoff sim`` loop run, correlation 0.62 against 0.66). They now
-   take it: the transistor run at fast costs 1,048 s of CPU against 1,736 s.
+   take it: the transistor run at fast cost 952 s of CPU in CI3 against
+   1,736 s in F5, a ``signoff sim`` run of the loop bench before the change.
 
 Converter short of full swing at slow
    The AC-coupled inverters with a replica bias gave 63 % duty or stopped
@@ -432,7 +435,8 @@ Time step stop in the output path bench
    step size. The step limit before the pacer is now 200 ps, so the start-up
    and that oscillation are resolved. All ten samples at tt and the corner
    runs finish, with 151.08, 136.49 and 148.05 ps of shortest phase at tt,
-   slow and fast against 151.33, 136.6 and 148.0 ps before, and duty within
+   slow and fast against 151.33, 136.6 and 148.0 ps before (``signoff sim``
+   runs of the outpath bench, schematic), and duty within
    0.02 points of the old deck on every sample that ran on both. With the
    shorter steps the tank starts on its own before the kick at tt (60 to
    66 ns) and at fast (36.6 ns), which the long steps had damped. A run at
@@ -447,7 +451,8 @@ Duty under mismatch
    widths of the converter's inverters, the gate's clock path and AND and
    the driver's first two stages, at the same ratios, brought the ten
    samples to 48.03 to 51.73 % for 1.2 mW more at tt, with output_phase
-   134.0 ps at slow. It was not taken in, because the same converter sits
+   134.0 ps at slow (``signoff sim`` runs of the outpath bench on a branch
+   that was not merged, schematic). It was not taken in, because the same converter sits
    behind the divider's first cell and the divider and loop benches were
    not run with it. With mismatch seed 1 at slow the converter's output
    swings only 0.29 to 1.16 V at 67 % duty and the gate never opens,
@@ -497,8 +502,10 @@ Static phase error in the settling run
    up to 100 ps the pump's charge a cycle came out wrong: the zero-charge
    error was +1.8 ps against -3.9 ps with the step held to 10 or 25 ps,
    and +30.9 ps with trtol 7 as well. The settling deck now holds its
-   step to 25 ps, at no measurable cost a cycle (13.5 s of CPU a cycle at
-   slow). Held at one error for 15 cycles, the pump's charge a cycle
+   step to 25 ps. A ``signoff sim`` run of the loop bench at slow with it
+   took 13.5 s of CPU a cycle, and one at tt with 100 ps steps 13.4 s, so
+   the shorter step costs little, though the two runs differ in corner as
+   well. Held at one error for 15 cycles, the pump's charge a cycle
    still creeps for about 8 cycles after each step, and its zero-charge
    error settles at -7.3 ps at mid-rail and -8.4 ps at 0.648 V (the lock
    voltage at slow), -5.1 ps at 0.50 V, about -7 ps at tt and -12 to
@@ -514,7 +521,7 @@ Settling case
    After a phase step the loop's slowest pole (about 25 reference periods)
    leaves a tail of one sign, and after a word step a tail of the other.
    With +320 ps and a step of -0.016 both tails added, so the error
-   overshot to -134 ps and took 120 cycles at tt to hold. The linear model
+   overshot to -134 ps and took 120 cycles at tt to hold (T5). The linear model
    puts the two tails nearly in balance for -320 ps with a step of -0.032
    (settled within 12 ps after about 48 cycles, at every corner's Kvco and
    pump current). That is now the sign-off case, with a cap of 120 cycles.

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
 
+from icarus import run_icarus  # noqa: E402
 from mash_reference import (  # noqa: E402
     MODULUS,
     dtc_codes,
@@ -82,24 +83,12 @@ def test_error_feedback_keeps_the_mean():
 
 @pytest.mark.parametrize("lead, release", [(1, 16), (0, 16), (1, 0)])
 def test_rtl_against_closed_form(lead, release):
-    from cocotb_tools.runner import get_runner
+    names = run_icarus("spreadclock_ctrl", "mash_bench", f"lead{lead}_release{release}",
+                       parameters={"RATIO_LEAD": lead, "RELEASE_EDGES": release},
+                       extra_env={"RATIO_LEAD": str(lead)})
 
-    build_dir = ROOT / "build" / "cocotb" / f"lead{lead}_release{release}"
-    runner = get_runner("icarus")
-    runner.build(
-        sources=sorted((ROOT / "rtl").glob("*.sv")),
-        hdl_toplevel="spreadclock_ctrl",
-        parameters={"RATIO_LEAD": lead, "RELEASE_EDGES": release},
-        build_dir=build_dir,
-        timescale=("1ns", "1ps"),
-        always=True,
-    )
-    runner.test(
-        hdl_toplevel="spreadclock_ctrl",
-        test_module="mash_bench",
-        build_dir=build_dir,
-        extra_env={"RATIO_LEAD": str(lead)},
-    )
+    # Refuse a run that executed no test
+    assert names == ["word_25_5", "random_words", "clipped_and_disabled"], names
 
 
 def test_cosim_smoke_against_closed_form():
