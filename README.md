@@ -72,6 +72,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI1 | 0c6c108 | 59 min (the loop bench at fast stopped early: its divider deck's operating point failed) | SIGNOFF FAIL on that error |
 | CI2 | 329cd64 | 60 min (the loop bench's transistor run failed at tt and fast: its divider deck and transistor deck took different node shunts, and the fast operating point failed) | SIGNOFF FAIL on those errors |
 | CI3 | 575989b | 59 min (58 min 34 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
+| CI4 | 92e4ce1 | 59 min (58 min 56 s), the same figures as CI3 | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 
 ## Plots
 
