@@ -104,10 +104,10 @@ C {lab_pin.sym} 1280 560 0 0 {name=l56 lab=vss}
 T {series switch, 10 mV drop; the stack cuts power-down leakage of the sink by about ten} 1320 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 820 0 0 {name=M12 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 790 0 0 {name=l57 lab=s_ib_div}
-C {lab_pin.sym} 1240 820 0 0 {name=l58 lab=n1}
+C {lab_pin.sym} 1240 820 0 0 {name=l58 lab=nvr}
 C {lab_pin.sym} 1280 850 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1280 820 0 0 {name=l60 lab=vss}
-T {five units of M1 for 50 uA} 1320 770 0 0 0.2 0.2 {}
+T {five units of the V/R diode for 50 uA} 1320 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1080 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 0 {name=l61 lab=ib_div}
 C {lab_pin.sym} 1240 1080 0 0 {name=l62 lab=pd_b}
@@ -116,10 +116,10 @@ C {lab_pin.sym} 1280 1080 0 0 {name=l64 lab=vss}
 T {series switch, 10 mV drop; the stack cuts power-down leakage of the sink by about ten} 1320 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1340 0 0 {name=M13 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1310 0 0 {name=l65 lab=s_ib_bufd}
-C {lab_pin.sym} 1240 1340 0 0 {name=l66 lab=n1}
+C {lab_pin.sym} 1240 1340 0 0 {name=l66 lab=nvr}
 C {lab_pin.sym} 1280 1370 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1280 1340 0 0 {name=l68 lab=vss}
-T {five units of M1 for 50 uA} 1320 1290 0 0 0.2 0.2 {}
+T {five units of the V/R diode for 50 uA} 1320 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1600 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 0 {name=l69 lab=ib_bufd}
 C {lab_pin.sym} 1240 1600 0 0 {name=l70 lab=pd_b}
@@ -128,10 +128,10 @@ C {lab_pin.sym} 1280 1600 0 0 {name=l72 lab=vss}
 T {series switch, 10 mV drop; the stack cuts power-down leakage of the sink by about ten} 1320 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1860 0 0 {name=M14 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1830 0 0 {name=l73 lab=s_ib_bufo}
-C {lab_pin.sym} 1240 1860 0 0 {name=l74 lab=n1}
+C {lab_pin.sym} 1240 1860 0 0 {name=l74 lab=nvr}
 C {lab_pin.sym} 1280 1890 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 1860 0 0 {name=l76 lab=vss}
-T {five units of M1 for 50 uA} 1320 1810 0 0 0.2 0.2 {}
+T {five units of the V/R diode for 50 uA} 1320 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2120 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2090 0 0 {name=l77 lab=ib_bufo}
 C {lab_pin.sym} 1240 2120 0 0 {name=l78 lab=pd_b}
@@ -163,3 +163,94 @@ C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=C6 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1680 1570 0 0 {name=l91 lab=pd}
 C {lab_pin.sym} 1680 1630 0 0 {name=l92 lab=vss}
 T {estimated wire, from the logic} 1740 1550 0 0 0.2 0.2 {}
+T {V/R current} 2020 150 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2060 300 0 0 {name=R2 w=0.5e-6 l=304e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 270 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 2060 330 0 0 {name=l94 lab=vref}
+T {divider top, 160 kOhm, sets vref to vdd/5} 2000 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2060 560 0 0 {name=R3 w=0.5e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 530 0 0 {name=l95 lab=vref}
+C {lab_pin.sym} 2060 590 0 0 {name=l96 lab=vref_sw}
+T {divider bottom, 40 kOhm} 2000 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 820 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 790 0 0 {name=l97 lab=vref_sw}
+C {lab_pin.sym} 2040 820 0 0 {name=l98 lab=pd_b}
+C {lab_pin.sym} 2080 850 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 2080 820 0 0 {name=l100 lab=vss}
+T {cuts the divider current in power-down} 2000 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1080 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1050 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 2040 1080 0 0 {name=l102 lab=p}
+C {lab_pin.sym} 2080 1110 0 0 {name=l103 lab=ota_tail}
+C {lab_pin.sym} 2080 1080 0 0 {name=l104 lab=vdd}
+T {amplifier tail, 10 uA copied from the core} 2000 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1340 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1310 0 0 {name=l105 lab=ota_tail}
+C {lab_pin.sym} 2040 1340 0 0 {name=l106 lab=vref}
+C {lab_pin.sym} 2080 1370 0 0 {name=l107 lab=vr_gate}
+C {lab_pin.sym} 2080 1340 0 0 {name=l108 lab=vdd}
+T {amplifier input; pMOS because vref is only 0.23 V at 1.14 V} 2000 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1600 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1570 0 0 {name=l109 lab=ota_tail}
+C {lab_pin.sym} 2040 1600 0 0 {name=l110 lab=vr}
+C {lab_pin.sym} 2080 1630 0 0 {name=l111 lab=ota_fb}
+C {lab_pin.sym} 2080 1600 0 0 {name=l112 lab=vdd}
+T {amplifier input, matches M22} 2000 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 300 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 270 0 0 {name=l113 lab=ota_fb}
+C {lab_pin.sym} 2460 300 0 0 {name=l114 lab=ota_fb}
+C {lab_pin.sym} 2500 330 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 2500 300 0 0 {name=l116 lab=vss}
+T {amplifier load diode} 2420 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 560 0 0 {name=M25 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 530 0 0 {name=l117 lab=vr_gate}
+C {lab_pin.sym} 2460 560 0 0 {name=l118 lab=ota_fb}
+C {lab_pin.sym} 2500 590 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 2500 560 0 0 {name=l120 lab=vss}
+T {amplifier load, matches M24} 2420 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 820 0 0 {name=C7 w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2480 790 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 2480 850 0 0 {name=l122 lab=vr_gate}
+T {compensation, 2.4 pF keeps the pole at vr well above the loop's crossover} 2420 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 1080 0 0 {name=M26 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2500 1050 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 2460 1080 0 0 {name=l124 lab=vr_gate}
+C {lab_pin.sym} 2500 1110 0 0 {name=l125 lab=vr}
+C {lab_pin.sym} 2500 1080 0 0 {name=l126 lab=vdd}
+T {drives vref across R4; long so M27 copies it at another drain voltage} 2420 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2480 1340 0 0 {name=R4 w=1e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2480 1310 0 0 {name=l127 lab=vr}
+C {lab_pin.sym} 2480 1370 0 0 {name=l128 lab=vss}
+T {26 kOhm, 10 uA at tt; 1 um wide like the CML loads so the ratio holds} 2420 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 1600 0 0 {name=M27 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2500 1570 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 2460 1600 0 0 {name=l130 lab=vr_gate}
+C {lab_pin.sym} 2500 1630 0 0 {name=l131 lab=nvr}
+C {lab_pin.sym} 2500 1600 0 0 {name=l132 lab=vdd}
+T {copy of M26} 2420 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 0 {name=l133 lab=nvr}
+C {lab_pin.sym} 2880 300 0 0 {name=l134 lab=nvr}
+C {lab_pin.sym} 2920 330 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2920 300 0 0 {name=l136 lab=vss}
+T {V/R diode, same unit as M1 and the CML sinks} 2840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 560 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 530 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 2880 560 0 0 {name=l138 lab=pd_b}
+C {lab_pin.sym} 2920 590 0 0 {name=l139 lab=vr_gate}
+C {lab_pin.sym} 2920 560 0 0 {name=l140 lab=vdd}
+T {holds the V/R source off in power-down} 2840 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 820 0 0 {name=M30 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 790 0 0 {name=l141 lab=nvr}
+C {lab_pin.sym} 2880 820 0 0 {name=l142 lab=pd}
+C {lab_pin.sym} 2920 850 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 2920 820 0 0 {name=l144 lab=vss}
+T {holds the CML sinks off in power-down} 2840 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 1080 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 1050 0 0 {name=l145 lab=nvr}
+C {lab_pin.sym} 2900 1110 0 0 {name=l146 lab=vss}
+T {estimated wire, gate line along the CML sinks} 2840 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 1340 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2900 1310 0 0 {name=l147 lab=vr_gate}
+C {lab_pin.sym} 2900 1370 0 0 {name=l148 lab=vss}
+T {estimated wire} 2840 1400 0 0 0.2 0.2 {}
