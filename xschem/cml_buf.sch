@@ -11,7 +11,7 @@ C {lab_pin.sym} 220 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vdd}
-T {diode for the 50 uA sink} 245 235 0 0 0.15 0.15 {}
+T {diode for the 50 uA V/R sink} 245 235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=M2 l=0.5u w=8u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 500 200 0 0 {name=l6 lab=ib}
@@ -51,14 +51,14 @@ C {sg13g2_pr/rppd.sym} 1160 420 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=vs
 C {lab_pin.sym} 1160 390 0 0 {name=l25 lab=gn}
 C {lab_pin.sym} 1160 450 0 0 {name=l26 lab=vcm}
 T {20 kOhm, corner far below 3 GHz} 1205 455 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1480 420 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 420 0 0 {name=R3 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 390 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1480 450 0 0 {name=l28 lab=vcm}
-T {upper leg, input bias at 2/3 vdd} 1525 455 0 0 0.15 0.15 {}
+T {upper leg; input bias at 0.8 vdd keeps the tail saturated at ss, 1.14 V, -40 C} 1525 455 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 420 0 0 {name=R4 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 390 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} 1800 450 0 0 {name=l30 lab=vss}
-T {lower leg, input bias at 2/3 vdd} 1845 455 0 0 0.15 0.15 {}
+T {lower leg, input bias at 0.8 vdd} 1845 455 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2120 420 0 0 {name=C4 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 390 0 0 {name=l31 lab=vcm}
 C {lab_pin.sym} 2120 450 0 0 {name=l32 lab=vss}
