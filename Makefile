@@ -61,7 +61,7 @@ loop: venv netlist
 	$(PY) benches/lock_plot.py build/signoff/baispreadclock.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_CORNERS := slow_cold,fast_hot,typical_wcs,typical_bcs
+CROSSING_CORNERS := slow_cold,slow_cold_high,slow_hot,slow_hot_high,fast_cold_low,fast_cold,fast_hot,fast_hot_high,typical_wcs,typical_bcs
 CROSSING_BENCHES := bias vco divider dtc pfd pump pfdcp bbpd outpath
 crossings: venv netlist
 	signoff sim crossings/baispreadclock_crossings.toml $(CROSSING_BENCHES) \

@@ -82,6 +82,21 @@ def holdover_step(t, vtune, hold_fast, level):
     return float(vtune[before][-1] - np.min(vtune[after])), float(rising[0])
 
 
+def converter_swing(t, v, tank, start, stop):
+    """Smallest high-to-low span of v within one tank period, over the whole tank periods in [start, stop]."""
+    times, sense = crossings(t, tank, 0.0)
+    rising = times[(sense > 0) & (times >= start) & (times <= stop)]
+    if len(rising) < 11:
+        raise ValueError(f"only {len(rising)} tank periods start in the swing window")
+    spans = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = (t >= begin) & (t <= end)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError("too few samples in a tank period")
+        spans.append(np.max(v[inside]) - np.min(v[inside]))
+    return float(min(spans))
+
+
 def edges_between(t, v, level, start, stop):
     """Number of crossings of level inside [start, stop]."""
     times, _ = crossings(t, v, level)
@@ -116,6 +131,8 @@ def main():
     start, stop = enable_on + 3e-9, enable_off
     print(f"outpath_post: steady window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     ratio, first, last = duty(t, clk_out, half, start, stop)
+    swing = converter_swing(t, data["v(xout.clk)"], data["v(tank_p)"] - data["v(tank_n)"], start, stop)
+    print(f"outpath_post: converter output spans at least {swing:.3f} V in every tank period")
     power = mean_power(t, data["i(vdd_out)"], data["v(vdd_out)"], first, last)
 
     # holdover step and the clock through it
@@ -141,6 +158,7 @@ def main():
 
     print(f"min_phase_ps = {shortest * 1e12:.2f}")
     print(f"duty_pct = {ratio * 100:.3f}")
+    print(f"converter_swing_v = {swing:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_step_v = {step:.4f}")
 

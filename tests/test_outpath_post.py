@@ -169,3 +169,39 @@ def test_bad_run_fails(tmp_path, monkeypatch, fault, match):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match=match):
         post.main()
+
+
+def tank_and_clock(low, high, cycles=20, period=312.5e-12, step=1e-12):
+    t = np.arange(0, cycles * period, step)
+    tank = np.sin(2 * np.pi * t / period)
+    clock = np.where(tank > 0, high, low)
+    return t, tank, clock
+
+
+def test_converter_swing_of_known_levels():
+    print("converter swing of a 0.1 to 1.1 V clock")
+    t, tank, clock = tank_and_clock(0.1, 1.1)
+    assert post.converter_swing(t, clock, tank, 0, t[-1]) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_converter_swing_finds_weak_period_in_either_order():
+    print("converter swing with one weak period early and late")
+    period = 312.5e-12
+    for where in (2, 16):
+        t, tank, clock = tank_and_clock(0.0, 1.2)
+        weak = (t > (where - 0.02) * period) & (t < (where + 1.02) * period)
+        clock[weak] = np.where(tank[weak] > 0, 0.9, 0.4)
+        assert post.converter_swing(t, clock, tank, 0, t[-1]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_converter_swing_of_stuck_output_is_zero():
+    print("a stuck converter output gives no swing")
+    t, tank, _ = tank_and_clock(0.0, 1.2)
+    assert post.converter_swing(t, np.full_like(t, 1.14), tank, 0, t[-1]) == pytest.approx(0.0)
+
+
+def test_converter_swing_without_tank_fails():
+    print("a still tank must fail")
+    t, _, clock = tank_and_clock(0.0, 1.2)
+    with pytest.raises(ValueError):
+        post.converter_swing(t, clock, np.zeros_like(t), 0, t[-1])
