@@ -178,12 +178,12 @@ C {lab_pin.sym} 2040 820 0 0 {name=l98 lab=pd_b}
 C {lab_pin.sym} 2080 850 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2080 820 0 0 {name=l100 lab=vss}
 T {cuts the divider current in power-down} 2000 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1080 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1080 0 0 {name=M21 l=2u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 1050 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 2040 1080 0 0 {name=l102 lab=p}
 C {lab_pin.sym} 2080 1110 0 0 {name=l103 lab=ota_tail}
 C {lab_pin.sym} 2080 1080 0 0 {name=l104 lab=vdd}
-T {amplifier tail, 10 uA copied from the core} 2000 1140 0 0 0.2 0.2 {}
+T {amplifier tail, 20 uA copied from the core} 2000 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1340 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 1310 0 0 {name=l105 lab=ota_tail}
 C {lab_pin.sym} 2040 1340 0 0 {name=l106 lab=vref}
@@ -208,10 +208,10 @@ C {lab_pin.sym} 2460 560 0 0 {name=l118 lab=ota_fb}
 C {lab_pin.sym} 2500 590 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2500 560 0 0 {name=l120 lab=vss}
 T {amplifier load, matches M24} 2420 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2480 820 0 0 {name=C7 w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2480 820 0 0 {name=C7 w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2480 790 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2480 850 0 0 {name=l122 lab=vr_gate}
-T {compensation, 2.4 pF keeps the pole at vr well above the loop's crossover} 2420 880 0 0 0.2 0.2 {}
+T {compensation, 0.6 pF; small, so the amplifier slews it within the start-up budget} 2420 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 1080 0 0 {name=M26 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 1050 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2460 1080 0 0 {name=l124 lab=vr_gate}
