@@ -102,12 +102,12 @@ C {lab_pin.sym} 1240 560 0 0 {name=l54 lab=pd_b}
 C {lab_pin.sym} 1280 590 0 0 {name=l55 lab=s_ib_vco}
 C {lab_pin.sym} 1280 560 0 0 {name=l56 lab=vss}
 T {series switch, 10 mV drop; the stack cuts power-down leakage of the sink by about ten} 1320 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 820 0 0 {name=M12 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 820 0 0 {name=M12 l=2u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 790 0 0 {name=l57 lab=s_ib_div}
 C {lab_pin.sym} 1240 820 0 0 {name=l58 lab=nvr}
 C {lab_pin.sym} 1280 850 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1280 820 0 0 {name=l60 lab=vss}
-T {five units of the V/R diode for 50 uA} 1320 770 0 0 0.2 0.2 {}
+T {seven units of the V/R diode, 70 uA; the first divider cell needs the 57 uA that it had from the constant-gm core at slow} 1320 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1080 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 0 {name=l61 lab=ib_div}
 C {lab_pin.sym} 1240 1080 0 0 {name=l62 lab=pd_b}
