@@ -114,12 +114,12 @@ C {lab_pin.sym} 1240 1080 0 0 {name=l62 lab=pd_b}
 C {lab_pin.sym} 1280 1110 0 0 {name=l63 lab=s_ib_div}
 C {lab_pin.sym} 1280 1080 0 0 {name=l64 lab=vss}
 T {series switch, 10 mV drop; the stack cuts power-down leakage of the sink by about ten} 1320 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1340 0 0 {name=M13 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1340 0 0 {name=M13 l=2u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1310 0 0 {name=l65 lab=s_ib_bufd}
 C {lab_pin.sym} 1240 1340 0 0 {name=l66 lab=nvr}
 C {lab_pin.sym} 1280 1370 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1280 1340 0 0 {name=l68 lab=vss}
-T {five units of the V/R diode for 50 uA} 1320 1290 0 0 0.2 0.2 {}
+T {seven units, 70 uA; the divider buffer needs the 57 uA that it had from the constant-gm core at slow} 1320 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1600 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 0 {name=l69 lab=ib_bufd}
 C {lab_pin.sym} 1240 1600 0 0 {name=l70 lab=pd_b}
