@@ -107,8 +107,8 @@ C {lab_pin.sym} 20 1010 0 0 {name=l53 lab=second}
 C {lab_pin.sym} -20 1040 0 0 {name=l54 lab=first}
 C {lab_pin.sym} 20 1070 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l56 lab=vss}
-T {second inverter; its pMOS, weak for its load, stretches the high phase most at slow corners, where the gate and driver shorten it} -60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=M10 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter; its pMOS is small for its load, so the output holds half duty at slow, where the gate and driver magnify any error about four times} -60 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=M10 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 300 1040 0 0 {name=l58 lab=first}
 C {lab_pin.sym} 340 1070 0 0 {name=l59 lab=second}
