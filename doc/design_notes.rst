@@ -538,3 +538,91 @@ Transistor run drifts from its start
    target, which accounts for about 1 and 7 ps a cycle. The rest is not
    traced. The counts are right and the tuning steps correlate with the
    error at every corner (0.56 to 0.85), which is what the run must show.
+
+Converter and CML bias
+----------------------
+
+The CML stages (``cml_buf``, ``div23_cml``, ``div_retime``) take their tail
+currents from a V/R reference in ``bias``. An amplifier forces vdd/5 across a
+26 kΩ rppd resistor, 1 µm wide like the CML loads, and the resulting 10 µA is
+mirrored into the output sinks: seven units for the divider and the divider
+buffer (68 µA at tt) and five for the output buffer (50 µA at tt). Each CML
+swing I·R is then a ratio of two rppd resistors times vdd/5, so it holds over
+process and temperature and follows the supply. The VCO keeps its constant-gm
+current (ib_vco), and the ports of ``bias`` are unchanged.
+
+The converter ``cml2cmos`` AC-couples its CML input onto an nMOS pair whose
+gates sit 0.3 of the headroom above a reference diode, so the tail source
+stays saturated whatever the input's common mode. The pair steers its tail
+into a pMOS mirror, and the mirror's output swings from the tail node to near
+vdd. It drives a self-biased inverter well past its trip point, which holds
+the duty, and two inverters follow.
+
+CML currents followed 1/(µR²)
+   The constant-gm core gave 61 % of its typical current at ss, 1.14 V and
+   -40 °C, so the CML swings fell where the cold thresholds needed more. The
+   V/R sinks give 68.4, 55.5 and 86.4 µA (seven units) at tt, slow and fast,
+   55.1 µA at slow_cold and 75.1 µA at fast_hot (``signoff sim
+   crossings/baispreadclock_crossings.toml bias --corner
+   tt,slow,fast,slow_cold,fast_hot``, schematic). The wcs resistors are
+   about 17 % high, so the current falls by that much while the swing holds.
+   The bias bench's power rose from about 0.29 to 0.36 mW at tt, of which the
+   output currents are most.
+
+V/R loop started too slowly
+   With 2.4 pF of compensation slewed by 10 µA, the V/R outputs settled 110 ns
+   after power-down was released at tt and 173 ns at slow_cold. The
+   ``outpath`` bench kicks the oscillator 69 ns after the release, so at
+   slow_cold the output buffer still had no tail current and the path gave
+   no edge. The compensation is now 0.6 pF and the amplifier takes 20 µA;
+   bias_startup reads 69.3, 87.9 and 64.4 ns at tt, slow and fast, 81.6 ns
+   at slow_cold and 65.6 ns at fast_hot (same run). The constant-gm core
+   takes 50 to 60 ns of that at tt.
+
+Divider missed 3.4 GHz at slow on five V/R units
+   With five units the first cell and the divider buffer had 40.6 µA at slow
+   against the 56.6 µA that the constant-gm core gave there, and the chain
+   miscounted at 3.4 GHz (five periods spanned 130 input cycles, ``divider``
+   bench at slow, schematic). The wcs load resistors slow each CML stage by
+   their 17 %, and the current no longer rises to make up for it. The divider
+   and its buffer now take seven units.
+
+Tank buffer tail in triode
+   At an input bias of 2/3 vdd the ``cml_buf`` tail node sat at 88 to 135 mV
+   at slow_cold. The input bias is now 0.8 vdd, and a hand run (``cml_buf``
+   driven by a 0.3 V sine on each side at 3.4 GHz, schematic) puts the tail
+   node at 0.25 V at slow_cold and 0.28 to 0.34 V at tt, slow, fast and
+   fast_hot.
+
+Converter without gain at slow_cold
+   The self-biased inverter behind a resistor-tailed pair had no gain at ss,
+   1.14 V and -40 °C. Two current-mode first stages failed in hand runs
+   before the present one (``cml_buf`` and the first divider cell driven by a
+   0.3 V sine on each side at 3.4 GHz, the converters loaded by ``clkgate``
+   and ``div23_tspc``, schematic):
+
+   * pMOS diode loads mirrored into two push-pull phases. The diode nodes
+     turned off too slowly, so each phase moved only between 0.44 and 1.03 V
+     and the inverters never switched.
+   * A resistor-loaded pair on AC-coupled gates followed by self-biased
+     inverters. The pair gave 0.41 to 1.03 V, but the self-biased inverter
+     still moved only between 0.40 and 0.77 V.
+
+   The present converter swings from rail to rail at 3.4 GHz at tt, slow,
+   fast, slow_cold and fast_hot in the same hand run.
+
+Converter tail is not V/R
+   The converter has no current port, because the loop bench instantiates it
+   with five nodes. Its tail comes from its own reference, an rppd resistor
+   from vdd into a diode, so it follows (vdd - Vgs)/R and not vdd/R. The
+   first stage switches its whole tail, so its swing is set by the steering
+   and not by I·R, and the cost is speed at the slow corners only.
+
+Output duty at the slow corners
+   The clock gate and the driver magnify any duty error of the converter
+   about four times at slow and three times at slow_cold (3.2 GHz). With the
+   converter at 47.2 % at slow the pad had 38.5 % and output_phase read
+   99.4 ps; with 54.4 % it had 67.9 %. The old converter held its duty near
+   half at slow with skewed output stages. The present converter's second
+   inverter has a pMOS of 3.0 µm against 1.6 µm, which gives 49.9, 51.1 and
+   50.3 % at slow_cold, slow and tt in the hand run at 3.2 GHz.
