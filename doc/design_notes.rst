@@ -566,8 +566,7 @@ CML currents followed 1/(µR²)
    crossings/baispreadclock_crossings.toml bias --corner
    tt,slow,fast,slow_cold,fast_hot``, schematic). The wcs resistors are
    about 17 % high, so the current falls by that much while the swing holds.
-   The bias bench's power rose from about 0.29 to 0.36 mW at tt, of which the
-   output currents are most.
+   The bias bench reads 0.36 mW at tt, most of it the output currents.
 
 V/R loop started too slowly
    With 2.4 pF of compensation slewed by 10 µA, the V/R outputs settled 110 ns
@@ -626,3 +625,13 @@ Output duty at the slow corners
    half at slow with skewed output stages. The present converter's second
    inverter has a pMOS of 3.0 µm against 1.6 µm, which gives 49.9, 51.1 and
    50.3 % at slow_cold, slow and tt in the hand run at 3.2 GHz.
+
+Divider delay change at slow
+   Not fixed. With the V/R bias the delay from the buffered VCO to div_out
+   changes by 2.71 ps over the ratio sequence at slow and 2.33 ps at
+   slow_cold, both at the 3.0 GHz step (1.93 ps at 3.1 GHz, at most 1.31 ps
+   from 3.2 GHz up), against 1.18 ps at slow in CI3. It read 6.0 ps at slow
+   while the divider buffer had five units, so the buffered VCO's swing
+   bears on it, and the retimed edge lands late in the VCO period at
+   3.0 GHz. The cause is not traced further (``divider`` bench, schematic,
+   run named in ``doc/crossings.rst``).
