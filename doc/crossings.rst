@@ -146,21 +146,77 @@ six crossings and the ``divider`` bench at two:
      - at least 125
      - 149.6
      - 141.3
-     - FAST_PHASE
+     - 147.1
      - 139.1
      - 140.0
    * - converter_swing (V)
      - at least 1.0
      - 1.293
      - 1.177
-     - FAST_SWING
+     - 1.364
      - 1.224
      - 1.208
 
-The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, FAST_DUTY,
+The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, 51.8,
 49.1 and 54.5 % at tt, slow, fast, slow_cold and fast_hot.
 
-CROSSING_RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold_high
+     - slow_hot_high
+     - fast_cold_low
+     - fast_hot_high
+     - typical_wcs
+     - typical_bcs
+   * - output_phase (ps)
+     - at least 125
+     - 154.3
+     - 147.4
+     - 145.3
+     - 143.4
+     - 153.0
+     - 145.6
+   * - converter_swing (V)
+     - at least 1.0
+     - 1.379
+     - 1.338
+     - 1.243
+     - 1.335
+     - 1.293
+     - 1.294
+   * - divider_fmax (GHz)
+     - at least 3.4
+     - SCH_FMAX
+     - not run
+     - 3.4
+     - not run
+     - not run
+     - not run
+   * - divider_delay_pp (ps)
+     - at most 2
+     - SCH_PP
+     - not run
+     - 1.84
+     - not run
+     - not run
+     - not run
+   * - divider_retime_margin (ps)
+     - at least 30
+     - SCH_MARGIN
+     - not run
+     - 115.1
+     - not run
+     - not run
+     - not run
+
+The duty cycle without mismatch is 50.8, 53.4, 52.1, 53.8, 51.6 and 51.7 % in
+the same order. The divider's post at fast_cold_low was run by hand on the
+run's own folder (``SIGNOFF_VDD=1.14 SIGNOFF_DIR=... build/venv/bin/python
+benches/divider_post.py``), because the command had not yet run it when
+the next crossing started.
 
 The divider's delay change over the ratios misses at slow and slow_cold.
 Both misses come from the 3.0 GHz step (1.93 ps at 3.1 GHz and less above
@@ -171,8 +227,8 @@ Not run
 ~~~~~~~
 
 The ``divider`` bench was not run at slow_hot_high, fast_hot_high,
-typical_wcs and typical_bcs, for lack of time (about 11 minutes of CPU a
-run). slow_hot and fast_cold were not run under those names, because they
+typical_wcs and typical_bcs, for lack of time (12 to 15 minutes a run with
+three runs side by side). slow_hot and fast_cold were not run under those names, because they
 are the slow and fast corners above. The other block benches were not rerun
 at any crossing after this change, and their figures below come from the
 earlier commit.
