@@ -621,10 +621,14 @@ Output duty at the slow corners
    The clock gate and the driver magnify any duty error of the converter
    about four times at slow and three times at slow_cold (3.2 GHz). With the
    converter at 47.2 % at slow the pad had 38.5 % and output_phase read
-   99.4 ps; with 54.4 % it had 67.9 %. The old converter held its duty near
-   half at slow with skewed output stages. The present converter's second
-   inverter has a pMOS of 3.0 µm against 1.6 µm, which gives 49.9, 51.1 and
-   50.3 % at slow_cold, slow and tt in the hand run at 3.2 GHz.
+   99.4 ps (``outpath`` bench at slow, schematic). With 54.4 % it had 67.9 %
+   (the same deck run by hand with a smaller pMOS in the second inverter).
+   The old converter held its duty near half at slow with skewed output
+   stages. The present converter's second inverter has a pMOS of 3.0 µm
+   against 1.6 µm, which gives 49.9, 51.1 and 50.3 % at slow_cold, slow and
+   tt in the hand run at 3.2 GHz, and output_phase now reads 149.6, 141.3
+   and 147.1 ps at tt, slow and fast, and 139.1 and 140.0 ps at slow_cold
+   and fast_hot (runs in ``doc/crossings.rst``).
 
 Divider delay change at slow
    Not fixed. With the V/R bias the delay from the buffered VCO to div_out
