@@ -189,7 +189,7 @@ The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, 51.8,
      - 1.294
    * - divider_fmax (GHz)
      - at least 3.4
-     - SCH_FMAX
+     - 3.4
      - not run
      - 3.4
      - not run
@@ -197,7 +197,7 @@ The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, 51.8,
      - not run
    * - divider_delay_pp (ps)
      - at most 2
-     - SCH_PP
+     - 1.32
      - not run
      - 1.84
      - not run
@@ -205,7 +205,7 @@ The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, 51.8,
      - not run
    * - divider_retime_margin (ps)
      - at least 30
-     - SCH_MARGIN
+     - 130.8
      - not run
      - 115.1
      - not run
@@ -213,10 +213,8 @@ The ``outpath`` bench's duty cycle without mismatch is 51.6, 53.9, 51.8,
      - not run
 
 The duty cycle without mismatch is 50.8, 53.4, 52.1, 53.8, 51.6 and 51.7 % in
-the same order. The divider's post at fast_cold_low was run by hand on the
-run's own folder (``SIGNOFF_VDD=1.14 SIGNOFF_DIR=... build/venv/bin/python
-benches/divider_post.py``), because the command had not yet run it when
-the next crossing started.
+the same order. The divider's figures at both crossings come from the
+command's own post.
 
 The divider's delay change over the ratios misses at slow and slow_cold.
 Both misses come from the 3.0 GHz step (1.93 ps at 3.1 GHz and less above
