@@ -4,6 +4,7 @@
 import argparse
 import json
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import numpy as np
 
 from looplib import (TRANSISTOR_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
                      corner_from_environment, deck_head, measured, run_ngspice, run_together)
-from spreadclock import counting, edges, pfd, waveform
+from spreadclock import counting, edges, pfd, settling, waveform
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -40,6 +41,19 @@ TRANSISTOR_RELEASE = FAST_START + T_REF
 DIVIDER_STOP = TRANSISTOR_RELEASE + 2.2 * T_REF
 NOMINAL_REFERENCE = 1e-9
 BEHAVIOURAL = []
+
+# VCO runs start from the running common mode and tail of the nearest point
+# already settled. From rest the tail sits about 0.1 V above its running level
+# and the frequency settles with a time constant of about 8 ns.
+VCO_KICK = 0.01
+VCO_STEP = 5e-12
+VCO_START_UP = 2.5e-9
+VCO_EXTEND = 25e-9
+VCO_TRIES = 3
+VCO_REST_RUN = 75e-9
+VCO_STATES = {}
+VCO_LOCK = threading.Lock()
+VCO_REST_LOCK = threading.Lock()
 
 # The loop's slowest pole (about 25 reference periods) sets the settling
 # tail. A word step leaves a tail of the opposite sign to a phase step's, so
@@ -76,12 +90,13 @@ FRACTION = fraction_of(WORD)
 
 # block characterisation at the corner
 
-def vco_point(corner, band, vtune, name):
-    """Return the VCO frequency at one band and tuning voltage.
+def vco_deck(corner, band, vtune, start, stop):
+    """Return the VCO deck at one band and tuning voltage.
 
     The tank carries both buffers, each with a converter as its load; the
     divider, gate and driver behind them do not load the tank. The divider
     is left out because its dynamic nodes stop the operating point at slow.
+    Without a start the deck begins from its own operating point.
     """
     vdd = corner.vdd
     lines = deck_head(corner, f"VCO point band {band} vtune {vtune:.3f}", ["coil"])
@@ -98,19 +113,102 @@ def vco_point(corner, band, vtune, name):
               "xconvd vdd 0 div_p div_n clk_div cml2cmos",
               "xbufo vdd 0 tank_p tank_n ib_bufo out_p out_n cml_buf",
               "xconv vdd 0 out_p out_n clk cml2cmos",
-              "xw1 tank_p 0 cparasitic C=10f", "xw2 tank_n 0 cparasitic C=10f",
-              f".ic v(tank_p)={0.42 * vdd + 0.1:.3f} v(tank_n)={0.42 * vdd - 0.1:.3f}",
-              ".tran 5p 22n",
-              SOLVER,
-              ".control", "run",
-              "let tank = v(tank_p) - v(tank_n)",
-              "meas tran t1 when tank=0 rise=25",
-              "meas tran t2 when tank=0 rise=55",
-              "let frequency = 30/(t2-t1)",
-              "print frequency",
+              "xw1 tank_p 0 cparasitic C=10f", "xw2 tank_n 0 cparasitic C=10f"]
+    if start:
+        common, tail = start["common_mode"], vdd - start["tail_drop"]
+    else:
+        common, tail = 0.0, 0.0
+    lines += [f".param cm={common:.5f} tail={tail:.5f}",
+              f".ic v(tank_p)={{cm+{VCO_KICK}}} v(tank_n)={{cm-{VCO_KICK}}} v(xvco.tail)={{tail}}",
+              SOLVER, ".control"]
+
+    # Take the start from the operating point when none is given
+    if not start:
+        lines += ["op", "let rest = (v(tank_p) + v(tank_n))/2", "let still = v(xvco.tail)",
+                  'set srest = "$&rest"', 'set sstill = "$&still"', "alterparam cm = $srest",
+                  "alterparam tail = $sstill", "reset"]
+    lines += [f"tran {VCO_STEP:.3e} {stop:.4e}", "wrdata vco.txt v(tank_p) v(tank_n) v(xvco.tail)",
               ".endc", ".end"]
-    run = run_ngspice(corner, name, lines)
-    return measured(run.log, "frequency")
+    return lines
+
+
+def settled_state(data, vdd):
+    """Return the frequency, window change, common mode and tail drop of a VCO run."""
+    tank = data.values[0] - data.values[1]
+    rises = edges.crossings(data.time, tank, 0.0, rising=True)
+    frequency, change = settling.window_error(rises)
+
+    # Average over the last window
+    first, last = rises[-1 - settling.WINDOW_CYCLES], rises[-1]
+    inside = (data.time >= first) & (data.time <= last)
+    span = data.time[inside][-1] - data.time[inside][0]
+    common = np.trapezoid((data.values[0] + data.values[1])[inside] / 2, data.time[inside]) / span
+    tail = np.trapezoid(data.values[2][inside], data.time[inside]) / span
+    return {"frequency": frequency, "change": change, "common_mode": float(common),
+            "tail_drop": float(vdd - tail)}
+
+
+def vco_settle(corner, band, vtune, name, start=None):
+    """Run the VCO at one point until its last two 30-cycle windows agree; return its state.
+
+    The run starts from the running state of the nearest point measured so
+    far, or from the corner's first settled run.
+    """
+    if start is None:
+        start = nearest_state(corner, band, vtune)
+    stop = VCO_START_UP + 2.1 * settling.WINDOW_CYCLES / (0.9 * start["frequency"])
+    for attempt in range(VCO_TRIES):
+        run = run_ngspice(corner, name, vco_deck(corner, band, vtune, start, stop))
+        state = settled_state(waveform.read_wrdata(run.folder / "vco.txt"), corner.vdd)
+        if abs(state["change"]) <= settling.WINDOW_TOLERANCE:
+            break
+        print(f"loop: {name} windows differ by {state['change'] * 100:.4f} % after "
+              f"{stop * 1e9:.1f} ns, running longer", flush=True)
+        stop += VCO_EXTEND
+    else:
+        raise SystemExit(f"{name}: band {band} at {vtune:.3f} V did not settle within "
+                         f"{stop * 1e9:.0f} ns")
+    state.update(band=band, vtune=vtune)
+    with VCO_LOCK:
+        VCO_STATES.setdefault(corner.name, []).append(state)
+    print(f"loop: {name} band {band} at {vtune:.3f} V runs {state['frequency'] / 1e9:.5f} GHz, "
+          f"windows within {state['change'] * 100:+.4f} %, common mode "
+          f"{state['common_mode']:.4f} V", flush=True)
+    return state
+
+
+def nearest_state(corner, band, vtune):
+    """Return the measured state nearest a point, settling one from rest first if none exists."""
+    with VCO_REST_LOCK:
+        if corner.name not in VCO_STATES:
+            middle = corner.vdd / 2
+            run = run_ngspice(corner, "vco_rest", vco_deck(corner, 16, middle, None, VCO_REST_RUN))
+            state = settled_state(waveform.read_wrdata(run.folder / "vco.txt"), corner.vdd)
+            if abs(state["change"]) > settling.WINDOW_TOLERANCE:
+                raise SystemExit(f"the VCO run from rest did not settle in {VCO_REST_RUN * 1e9:.0f} ns "
+                                 f"({state['change'] * 100:+.4f} %)")
+            state.update(band=16, vtune=middle)
+            print(f"loop: VCO settled from rest at {state['frequency'] / 1e9:.5f} GHz, common mode "
+                  f"{state['common_mode']:.4f} V, tail drop {state['tail_drop']:.4f} V", flush=True)
+            with VCO_LOCK:
+                VCO_STATES[corner.name] = [state]
+    with VCO_LOCK:
+        states = list(VCO_STATES[corner.name])
+    return min(states, key=lambda state: (abs(state["band"] - band), abs(state["vtune"] - vtune)))
+
+
+def vco_point(corner, band, vtune, name):
+    """Return the settled VCO frequency at one band and tuning voltage."""
+    return vco_settle(corner, band, vtune, name)["frequency"]
+
+
+def window_error_pct(corner):
+    """Return the largest window change of the VCO points run at this corner, in percent."""
+    with VCO_LOCK:
+        changes = [state["change"] for state in VCO_STATES.get(corner.name, [])]
+    if not changes:
+        raise SystemExit("no VCO point was run")
+    return abs(settling.worst(changes)) * 100
 
 
 def choose_band(corner, extra=()):
@@ -162,11 +260,35 @@ def fit_band(corner, band, table):
 
 
 def fit_ends(corner, band, middle, extra=()):
-    """Measure a band at the pump's range ends, with extra jobs alongside, and fit it."""
+    """Measure a band at the pump's range ends, with extra jobs alongside, fit it and settle at lock."""
     jobs = [lambda: vco_point(corner, band, 0.3, "vco_fit0"),
             lambda: vco_point(corner, band, corner.vdd - 0.3, "vco_fit2")] + list(extra)
     low, high, *results = run_together(jobs)
-    return fit_band(corner, band, [low, middle, high]), results
+    fit = fit_band(corner, band, [low, middle, high])
+    fit.update(lock_voltage(corner, fit))
+    return fit, results
+
+
+def lock_voltage(corner, fit):
+    """Settle the VCO at the fitted lock voltage and correct it by the local slope.
+
+    The three-point fit is linear between its points, so its lock voltage
+    misses by the curvature of the band; the correction takes the slope of
+    the fit segment that holds the lock point.
+    """
+    target = WORD * F_REF
+    state = vco_settle(corner, fit["band"], fit["vlock"], "vco_lock")
+    segment = 0 if fit["vlock"] < fit["voltages"][1] else 1
+    slope = ((fit["frequencies"][segment + 1] - fit["frequencies"][segment])
+             / (fit["voltages"][segment + 1] - fit["voltages"][segment]))
+    vlock = fit["vlock"] - (state["frequency"] - target) / slope
+    if not 0.3 <= vlock <= corner.vdd - 0.3:
+        raise SystemExit(f"the lock voltage {vlock:.3f} V falls outside the pump's range")
+    print(f"loop: at {fit['vlock']:.4f} V the VCO runs {state['frequency'] / 1e9:.5f} GHz, "
+          f"{(state['frequency'] / target - 1) * 100:+.4f} % from the word, so lock is at "
+          f"{vlock:.4f} V", flush=True)
+    return {"vlock": vlock, "lock_state": {key: state[key] for key in
+                                           ("frequency", "common_mode", "tail_drop")}}
 
 
 def characterise_vco(corner):
@@ -327,6 +449,14 @@ def place_reference(delay):
 
 # divider timing on transistors
 
+def running_start(corner, fit, path):
+    """Return the initial conditions that start the VCO at its running state at lock."""
+    state = fit["lock_state"]
+    common, tail = state["common_mode"], corner.vdd - state["tail_drop"]
+    return (f"v({path}tank_p)={common + VCO_KICK:.4f} v({path}tank_n)={common - VCO_KICK:.4f} "
+            f"v({path}xvco.tail)={tail:.4f}")
+
+
 def divider_deck(corner, fit, vvp, stop):
     """Return the oscillator and divider on transistors, started as the transistor run starts.
 
@@ -361,8 +491,8 @@ def divider_deck(corner, fit, vvp, stop):
               "xw_div_out div_in 0 cparasitic C=20f", "xldiv ldiv div_in vdd 0 sg13g2_inv_1",
               "xrefbuf vdd 0 ref_in ref_b refbuf", "xw_ref_b ref_b 0 cparasitic C=8f",
               "xlref lref ref_b vdd 0 sg13g2_inv_1",
-              f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f}"
-              f" v(tank_p)={0.42 * vdd + 0.05:.3f} v(tank_n)={0.42 * vdd - 0.05:.3f}",
+              f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f} "
+              + running_start(corner, fit, ""),
               f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata divider.txt v(ref_b) v(div_in) v(tank_p,tank_n) "
@@ -600,9 +730,8 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
               "pfd_guard_l out_en_l " + " ".join(net + "_l" for net in BAND + RATIO + CODE)
               + " baispreadclock",
               "rload clk_out load 50", "cload load 0 400f",
-              f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f}"
-              f" v(xtop.xcore.xosc.tank_p)={0.42 * vdd + 0.05:.3f}"
-              f" v(xtop.xcore.xosc.tank_n)={0.42 * vdd - 0.05:.3f}",
+              f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f} "
+              + running_start(corner, fit, "xtop.xcore.xosc."),
               f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata transistor.txt v(xtop.xcore.xdet.ref_d) v(xtop.xcore.xdet.div_d) v(vtune) "
@@ -612,9 +741,36 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
     return lines
 
 
+def place_from_pair(corner, fit, vvp, reference):
+    """Return the reference delay that puts the transistor run's first PFD error at zero.
+
+    The first cycle after the release is run on the whole loop, so the DTC
+    pair is driven by the reference buffer and the retimed divider and loaded
+    by the PFD and the sampler. The pump is held until then, so that cycle's
+    error does not depend on the rest of the run.
+    """
+    stop = TRANSISTOR_RELEASE + T_REF + 1.5e-9
+    run = run_ngspice(corner, "transistor_start",
+                      transistor_deck(corner, fit, vvp, reference, stop, fit["vlock"]))
+    data = waveform.read_wrdata(run.folder / "transistor.txt")
+    ref = edges.crossings(data.time, data.values[0], corner.vdd / 2, rising=True)
+    div = edges.crossings(data.time, data.values[1], corner.vdd / 2, rising=True)
+    ref = ref[ref > TRANSISTOR_RELEASE]
+    if ref.size == 0:
+        raise SystemExit("the reference gave no edge at the PFD after the release")
+    first = float(div[np.argmin(np.abs(div - ref[0]))] - ref[0])
+    if abs(first) >= T_REF / 2:
+        raise SystemExit("no divider edge within half a period of the first reference edge")
+    placed = place_reference(reference + first)
+    print(f"loop: with the reference at {reference * 1e9:.4f} ns the first PFD error is "
+          f"{first * 1e12:.1f} ps, so it starts at {placed * 1e9:.4f} ns", flush=True)
+    return placed, run
+
+
 def transistor_run(corner, fit, vvp, reference):
-    """Run ten reference cycles on transistors from lock; check count, correction and power."""
+    """Run ten reference cycles on transistors from lock; check count, correction, drift and power."""
     vdd = corner.vdd
+    reference, start_run = place_from_pair(corner, fit, vvp, reference)
     stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
     run = run_ngspice(corner, "transistor", transistor_deck(corner, fit, vvp, reference, stop, fit["vlock"]))
     if run.steps <= 0:
@@ -624,8 +780,9 @@ def transistor_run(corner, fit, vvp, reference):
     div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
     ref = ref[(ref > TRANSISTOR_RELEASE) & (ref < data.time[-1] - 1e-9)]
     errors = pfd.time_error(ref, div)
-    print("loop: transistor PFD errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps",
-          flush=True)
+    drift = settling.drift(errors)
+    print("loop: transistor PFD errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps, "
+          f"drifting {drift * 1e12:+.2f} ps a cycle", flush=True)
 
     # count VCO cycles in each divider period against the ratio held during it
     tank = edges.crossings(data.time, data.values[3], 0.0, rising=True)
@@ -650,9 +807,11 @@ def transistor_run(corner, fit, vvp, reference):
     return {"count_errors": count_errors, "correction_correlation": correlation,
             "correction_mv_per_ps": slope * 1e-9,
             "transistor_error_ps": float(np.max(np.abs(errors))) * 1e12,
-            "transistor_start_ps": float(errors[0]) * 1e12,
+            "transistor_start_ps": float(errors[0]) * 1e12, "drift_ps_cycle": drift * 1e12,
+            "vco_window_error_pct": window_error_pct(corner),
             "power_mw": power * 1e3, "transistor_steps": run.steps, "transistor_cpu_s": run.cpu_s,
-            "transistor_wall_s": run.wall_s}
+            "transistor_wall_s": run.wall_s, "placement_steps": start_run.steps,
+            "placement_cpu_s": start_run.cpu_s}
 
 
 def read_case(path):

@@ -121,12 +121,15 @@ destroy $opplot
 let vsup = $svs
 let vspan = vsup - 0.6
 
-* Run the first point from rest for 75 ns, then start each point from the
-* running state of the point before, or of its band's first point
+* Run the first point from rest for 75 ns, then start each band end from the
+* running state of the same end of the band below, and each middle point from
+* its band's lower end
 let cmnext = $srest
 let dropnext = $sdrop
 let cmband = vector(nb)*0
 let dropband = vector(nb)*0
+let cmend = vector(np)*0
+let dropend = vector(np)*0
 let fprev = 0
 let tspan = 25n
 let tol = 1e-4
@@ -146,6 +149,10 @@ while j < nj
   let bit2 = vsup*(floor(b/4) - 2*floor(b/8))
   let bit1 = vsup*(floor(b/2) - 2*floor(b/4))
   let bit0 = vsup*(b - 2*floor(b/2))
+  if j < nends and b > 0
+    let cmnext = cmend[k]
+    let dropnext = dropend[k]
+  end
   if j >= nends
     let cmnext = cmband[b]
     let dropnext = dropband[b]
@@ -271,6 +278,10 @@ while j < nj
     let cmnext = $scmk
     let dropnext = $sdropk
     let fprev = $sfk
+    if j < nends
+      let cmend[k] = cmnext
+      let dropend[k] = dropnext
+    end
     if k = 0 and js[j] = 0
       let cmband[b] = cmnext
       let dropband[b] = dropnext
