@@ -73,6 +73,8 @@ xw_clk clk 0 cparasitic C=5f
 .control
 set num_threads=1
 option method=trap
+* Print edge times to 12 digits, because the window table needs 1e-6 of a window
+set numdgt=12
 save tank_p tank_n div_p div_n xvco.tail vddv vddv#branch vddb#branch
 
 * Queue both ends of vtune for every band
