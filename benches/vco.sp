@@ -73,8 +73,6 @@ xw_clk clk 0 cparasitic C=5f
 .control
 set num_threads=1
 option method=trap
-* Print edge times to 12 digits, because the window table needs 1e-6 of a window
-set numdgt=12
 save tank_p tank_n div_p div_n xvco.tail vddv vddv#branch vddb#branch
 
 * Queue both ends of vtune for every band
@@ -137,7 +135,7 @@ let tspan = 25n
 let tol = 1e-4
 let worstdw = 0
 let extended = 0
-echo "band vtune vdd first joint last" > vco_windows.txt
+echo "band vtune vdd earlier_ps later_ps" > vco_windows.txt
 
 * Run each queued point from a fresh start
 let j = 0
@@ -267,7 +265,10 @@ while j < nj
   set sdropk = "$&dropk"
   set sfk = "$&fk"
   echo "band $&b vtune $&vtk vdd $&vsk frequency $&fk amplitude $&am headroom $&hr buffer swing $&sw common mode $&cmk window change $sdw run $&tstop"
-  echo "$&b $&vtk $&vsk $sw0 $sw1 $sw2" >> vco_windows.txt
+  * Write the window lengths in ps, because echo keeps six digits
+  let lw0 = (w1 - w0)*1e12
+  let lw1 = (w2 - w1)*1e12
+  echo "$&b $&vtk $&vsk $&lw0 $&lw1" >> vco_windows.txt
 
   * Store the point in the constant plot
   setplot const

@@ -13,17 +13,17 @@ MINIMUM_POINTS = 66
 
 
 def read_windows(path):
-    """Read the deck's window table: band, vtune, vdd and three edge times a point."""
+    """Read the deck's window table: band, vtune, vdd and the two window lengths of each point."""
     lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split() != ["band", "vtune", "vdd", "first", "joint", "last"]:
+    if not lines or lines[0].split() != ["band", "vtune", "vdd", "earlier_ps", "later_ps"]:
         raise ValueError(f"{path}: no window table header")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 6:
-            raise ValueError(f"{path}:{number}: expected 6 columns, got {len(fields)}")
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 columns, got {len(fields)}")
         rows.append([float(field) for field in fields])
     if len(rows) < MINIMUM_POINTS:
         raise ValueError(f"{path}: {len(rows)} points, at least {MINIMUM_POINTS} expected")

@@ -55,18 +55,19 @@ def test_settling_sign_and_size():
 
 def test_window_table():
     print("window rows in both orders")
-    rows = [[0, 10e-9, 20e-9], [0, 10e-9, 19.99e-9]]
+    rows = [[10e3, 10e3], [10e3, 9.99e3]]
     changes = settling.window_table(rows)
     assert changes[0] == pytest.approx(0)
     assert changes[1] == pytest.approx(1 - 9.99 / 10, rel=1e-6)
+    assert settling.window_table([[9.99e3, 10e3]])[0] == pytest.approx(-(10 / 9.99 - 1), rel=1e-6)
     assert settling.worst(changes) == pytest.approx(changes[1])
     assert settling.worst(changes[::-1]) == pytest.approx(changes[1])
     assert settling.worst([-3e-4, 2e-4]) == pytest.approx(-3e-4)
     assert settling.worst([2e-4, -3e-4]) == pytest.approx(-3e-4)
 
 
-@pytest.mark.parametrize("rows", [[], [[0, 1e-9]], [[0, 1e-9, np.nan]], [[0, 2e-9, 1e-9]],
-                                  [[1e-9, 1e-9, 2e-9]]])
+@pytest.mark.parametrize("rows", [[], [[1e4]], [[1e4, np.nan]], [[1e4, -1e4]], [[0, 1e4]],
+                                  [[1e4, 1e4, 1e4]]])
 def test_garbled_window_rows_raise(rows):
     with pytest.raises(ValueError):
         settling.window_table(rows)

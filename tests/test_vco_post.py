@@ -25,7 +25,7 @@ def test_worst_window(tmp_path):
     assert value == pytest.approx(8e-3, rel=1e-3)
 
 
-@pytest.mark.parametrize("garble", ["missing", "header", "short", "column", "text", "backwards"])
+@pytest.mark.parametrize("garble", ["missing", "header", "short", "column", "text", "negative"])
 def test_garbled_table_fails(tmp_path, garble):
     lines = CASE.read_text().splitlines()
     if garble == "header":
@@ -33,12 +33,12 @@ def test_garbled_table_fails(tmp_path, garble):
     elif garble == "short":
         lines = lines[:40]
     elif garble == "column":
-        lines[5] = " ".join(lines[5].split()[:5])
+        lines[5] = " ".join(lines[5].split()[:4])
     elif garble == "text":
         lines[5] = lines[5].replace("1.2", "nan?")
-    elif garble == "backwards":
+    elif garble == "negative":
         fields = lines[5].split()
-        fields[4], fields[5] = fields[5], fields[4]
+        fields[4] = "-" + fields[4]
         lines[5] = " ".join(fields)
     if garble != "missing":
         (tmp_path / "vco_windows.txt").write_text("\n".join(lines) + "\n")

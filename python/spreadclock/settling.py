@@ -27,22 +27,16 @@ def window_error(rises, cycles=WINDOW_CYCLES):
     return float(last), float((last - earlier) / last)
 
 
-def window_table(rows, cycles=WINDOW_CYCLES):
-    """Return the relative change of the last two windows for rows of three edge times.
-
-    Each row holds the rising edges that open the earlier window, join the two
-    windows and close the later one, each window being cycles periods long.
-    """
+def window_table(rows):
+    """Return the relative change of frequency for rows of two window lengths, earlier first."""
     rows = np.asarray(rows, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] == 0:
-        raise ValueError(f"window rows must be three edge times each, got shape {rows.shape}")
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] == 0:
+        raise ValueError(f"window rows must be two window lengths each, got shape {rows.shape}")
     if not np.all(np.isfinite(rows)):
         raise ValueError("window rows hold NaN or infinite values")
-    earlier = rows[:, 1] - rows[:, 0]
-    later = rows[:, 2] - rows[:, 1]
-    if not (np.all(earlier > 0) and np.all(later > 0)):
-        raise ValueError("window edges do not increase")
-    return later_change(cycles / earlier, cycles / later)
+    if not np.all(rows > 0):
+        raise ValueError("a window length is not positive")
+    return later_change(1 / rows[:, 0], 1 / rows[:, 1])
 
 
 def later_change(earlier, later):
