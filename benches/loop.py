@@ -127,7 +127,8 @@ def vco_deck(corner, band, vtune, start, stop):
         lines += ["op", "let rest = (v(tank_p) + v(tank_n))/2", "let still = v(xvco.tail)",
                   'set srest = "$&rest"', 'set sstill = "$&still"', "alterparam cm = $srest",
                   "alterparam tail = $sstill", "reset"]
-    lines += [f"tran {VCO_STEP:.3e} {stop:.4e}", "wrdata vco.txt v(tank_p) v(tank_n) v(xvco.tail)",
+    lines += [f"tran {VCO_STEP:.3e} {stop:.4e}", "rusage tranpoints",
+              "wrdata vco.txt v(tank_p) v(tank_n) v(xvco.tail)",
               ".endc", ".end"]
     return lines
 
