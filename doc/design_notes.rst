@@ -538,3 +538,54 @@ Transistor run drifts from its start
    target, which accounts for about 1 and 7 ps a cycle. The rest is not
    traced. The counts are right and the tuning steps correlate with the
    error at every corner (0.56 to 0.85), which is what the run must show.
+
+Settled VCO figures
+-------------------
+
+Tail started at rest
+   Every VCO deck began from ``.ic`` at 0.42·vdd ±50 mV and read its
+   frequency within 4 ns, so every figure was taken while the oscillator
+   still settled. Moving the tank's start to its running common mode was not
+   enough. In hand-run probe decks at tt (band 31 at 0.3 V, schematic) a
+   start at the running 0.4067 V still rose from 3.3403 to 3.3422 GHz over
+   30 ns, with a time constant of about 8 ns. A survey of every coupled and
+   bias node found the cause in the tail: at the operating point it sits at
+   0.906 V, against 0.810 V running, and the tail source's drain-gate
+   capacitance drags the mirror gate (``ib_vco``) 5.5 mV low as the swing
+   builds, which it then recovers through the mirror diode. Started with the
+   tail at its running average as well, the first 30-cycle window from 4 ns
+   was within 1.3e-5 of the settled frequency and later windows within
+   1e-6. The varactor gates need no start of their own. No DC flows through
+   their coupling capacitors, so their running average is their DC bias
+   (0.6605 V running against 0.6607 V at the operating point for ``vgp1``),
+   and the operating point with the tank and tail held places them there.
+   Gate starts offset by their measured early deviation left the frequency
+   unchanged to five digits. This is a bench fix, and no schematic changed.
+
+   Every VCO deck now starts with the tank's common mode and the tail at
+   their running averages, and takes a frequency only when its last two
+   30-cycle windows agree within 0.01 %. Where they do not, the point is run
+   again 25 ns longer, at most twice.
+
+   The ``vco`` bench runs its first point from its own operating point for
+   75 ns. Each band end then starts from the running state of the same end
+   of the band below, and each middle point and supply point from its band's
+   lower end. A point runs 2.5 ns plus 63 cycles of the frequency it starts
+   from. The deck writes both window lengths of every point to
+   ``vco_windows.txt``, and ``benches/vco_post.py`` prints the worst change
+   as ``window_error_pct`` (row ``vco_window``).
+
+   The loop bench settles its first point from rest at band 16 and mid-rail
+   for 75 ns, and starts every later point from the nearest point settled so
+   far. After the band fit it settles at the fitted lock voltage and corrects
+   that voltage by the fit's local slope, because the three-point fit is
+   linear between its points. At tt the fitted 0.7438 V ran 3.20109 GHz,
+   0.034 % above the word (2.7 ps a reference cycle), and lock moved to
+   0.7312 V. The divider and transistor decks start from the lock point's
+   running state. The transistor run's reference comes from a run of its own
+   first cycle after the release, in which the reference buffer and the
+   retimed divider drive the DTC pair and the PFD and sampler load it. The
+   characterised pair, driven by kit buffers, gives only the first guess.
+   The run prints the least-squares slope of its PFD error over the ten
+   cycles as ``drift_ps_cycle`` (row ``loop_drift``) and the worst window
+   change of its VCO points (row ``loop_vco_window``).
