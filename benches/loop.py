@@ -51,6 +51,7 @@ VCO_START_UP = 2.5e-9
 VCO_EXTEND = 25e-9
 VCO_TRIES = 3
 VCO_REST_RUN = 75e-9
+TRANSISTOR_STEP = 6e-12
 VCO_STATES = {}
 VCO_LOCK = threading.Lock()
 VCO_REST_LOCK = threading.Lock()
@@ -90,14 +91,17 @@ FRACTION = fraction_of(WORD)
 
 # block characterisation at the corner
 
-def vco_deck(corner, band, vtune, start, stop):
+def vco_deck(corner, band, vtune, start, stop, numerics=None):
     """Return the VCO deck at one band and tuning voltage.
 
     The tank carries both buffers, each with a converter as its load; the
     divider, gate and driver behind them do not load the tank. The divider
     is left out because its dynamic nodes stop the operating point at slow.
-    Without a start the deck begins from its own operating point.
+    Without a start the deck begins from its own operating point. The
+    numerics are a solver line and a largest step, those of the
+    characterisation unless given.
     """
+    solver, step = numerics or (SOLVER, VCO_STEP)
     vdd = corner.vdd
     lines = deck_head(corner, f"VCO point band {band} vtune {vtune:.3f}", ["coil"])
     lines += [f"vdd vdd 0 {vdd}", f"vset vset 0 {vtune}", "rset vset vtune 1k",
@@ -120,14 +124,14 @@ def vco_deck(corner, band, vtune, start, stop):
         common, tail = 0.0, 0.0
     lines += [f".param cm={common:.5f} tail={tail:.5f}",
               f".ic v(tank_p)={{cm+{VCO_KICK}}} v(tank_n)={{cm-{VCO_KICK}}} v(xvco.tail)={{tail}}",
-              SOLVER, ".control"]
+              solver, ".control"]
 
     # Take the start from the operating point when none is given
     if not start:
         lines += ["op", "let rest = (v(tank_p) + v(tank_n))/2", "let still = v(xvco.tail)",
                   'set srest = "$&rest"', 'set sstill = "$&still"', "alterparam cm = $srest",
                   "alterparam tail = $sstill", "reset"]
-    lines += [f"tran {VCO_STEP:.3e} {stop:.4e}", "rusage tranpoints",
+    lines += [f"tran {step:.3e} {stop:.4e}", "rusage tranpoints",
               "wrdata vco.txt v(tank_p) v(tank_n) v(xvco.tail)",
               ".endc", ".end"]
     return lines
@@ -149,7 +153,7 @@ def settled_state(data, vdd):
             "tail_drop": float(vdd - tail)}
 
 
-def vco_settle(corner, band, vtune, name, start=None):
+def vco_settle(corner, band, vtune, name, start=None, numerics=None):
     """Run the VCO at one point until its last two 30-cycle windows agree; return its state.
 
     The run starts from the running state of the nearest point measured so
@@ -159,7 +163,7 @@ def vco_settle(corner, band, vtune, name, start=None):
         start = nearest_state(corner, band, vtune)
     stop = VCO_START_UP + 2.1 * settling.WINDOW_CYCLES / (0.9 * start["frequency"])
     for attempt in range(VCO_TRIES):
-        run = run_ngspice(corner, name, vco_deck(corner, band, vtune, start, stop))
+        run = run_ngspice(corner, name, vco_deck(corner, band, vtune, start, stop, numerics))
         state = settled_state(waveform.read_wrdata(run.folder / "vco.txt"), corner.vdd)
         if abs(state["change"]) <= settling.WINDOW_TOLERANCE:
             break
@@ -275,10 +279,13 @@ def lock_voltage(corner, fit):
 
     The three-point fit is linear between its points, so its lock voltage
     misses by the curvature of the band; the correction takes the slope of
-    the fit segment that holds the lock point.
+    the fit segment that holds the lock point. The run takes the transistor
+    decks' step and tolerances, which read 0.033 % lower than the
+    characterisation's at tt, so that the transistor run starts at lock.
     """
     target = WORD * F_REF
-    state = vco_settle(corner, fit["band"], fit["vlock"], "vco_lock")
+    state = vco_settle(corner, fit["band"], fit["vlock"], "vco_lock",
+                       numerics=(TRANSISTOR_SOLVER, TRANSISTOR_STEP))
     segment = 0 if fit["vlock"] < fit["voltages"][1] else 1
     slope = ((fit["frequencies"][segment + 1] - fit["frequencies"][segment])
              / (fit["voltages"][segment + 1] - fit["voltages"][segment]))
@@ -494,7 +501,7 @@ def divider_deck(corner, fit, vvp, stop):
               "xlref lref ref_b vdd 0 sg13g2_inv_1",
               f".ic v(vtune)={fit['vlock']:.4f} v(xlpf.mid)={fit['vlock']:.4f} "
               + running_start(corner, fit, ""),
-              f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
+              f".tran {TRANSISTOR_STEP:.0e} {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata divider.txt v(ref_b) v(div_in) v(tank_p,tank_n) "
               + " ".join(f"v({net}_l)" for net in RATIO + CODE),
@@ -733,7 +740,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
               "rload clk_out load 50", "cload load 0 400f",
               f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f} "
               + running_start(corner, fit, "xtop.xcore.xosc."),
-              f".tran 6p {stop:.5e}", TRANSISTOR_SOLVER,
+              f".tran {TRANSISTOR_STEP:.0e} {stop:.5e}", TRANSISTOR_SOLVER,
               ".control", "run", "rusage trantime tranpoints traniter",
               "wrdata transistor.txt v(xtop.xcore.xdet.ref_d) v(xtop.xcore.xdet.div_d) v(vtune) "
               "v(xtop.xcore.xosc.tank_p,xtop.xcore.xosc.tank_n) v(div_in) "
