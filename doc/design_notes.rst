@@ -581,8 +581,13 @@ Tail started at rest
    that voltage by the fit's local slope, because the three-point fit is
    linear between its points. At tt the fitted 0.7438 V ran 3.20109 GHz,
    0.034 % above the word (2.7 ps a reference cycle), and lock moved to
-   0.7312 V. The divider and transistor decks start from the lock point's
-   running state. The transistor run's reference comes from a run of its own
+   0.7312 V. The step and tolerances matter as much. At 0.7312 V the VCO
+   deck ran 3.19997 GHz with the characterisation's 5 ps step, and
+   3.19891 GHz with the transistor decks' 6 ps step, ``xtrtol=7`` and
+   ``rshunt=1e8`` (hand runs of the loop bench's VCO deck at tt,
+   schematic), 0.033 % lower. The lock run therefore takes the transistor
+   decks' numerics. The divider and transistor decks start from the lock
+   point's running state. The transistor run's reference comes from a run of its own
    first cycle after the release, in which the reference buffer and the
    retimed divider drive the DTC pair and the PFD and sampler load it. The
    characterised pair, driven by kit buffers, gives only the first guess.
