@@ -212,6 +212,12 @@ while j < nj
     set sw2 = "$&w2"
     set sdw = "$&dw"
 
+    * Keep the window lengths in ps, because echo and set keep six digits
+    let lw0 = (w1 - w0)*1e12
+    let lw1 = (w2 - w1)*1e12
+    set slw0 = "$&lw0"
+    set slw1 = "$&lw1"
+
     * Keep the run, or run the point again for one span more
     setplot const
     let dw = $sdw
@@ -265,10 +271,7 @@ while j < nj
   set sdropk = "$&dropk"
   set sfk = "$&fk"
   echo "band $&b vtune $&vtk vdd $&vsk frequency $&fk amplitude $&am headroom $&hr buffer swing $&sw common mode $&cmk window change $sdw run $&tstop"
-  * Write the window lengths in ps, because echo keeps six digits
-  let lw0 = (w1 - w0)*1e12
-  let lw1 = (w2 - w1)*1e12
-  echo "$&b $&vtk $&vsk $&lw0 $&lw1" >> vco_windows.txt
+  echo "$&b $&vtk $&vsk $slw0 $slw1" >> vco_windows.txt
 
   * Store the point in the constant plot
   setplot const
