@@ -594,3 +594,74 @@ Tail started at rest
    The run prints the least-squares slope of its PFD error over the ten
    cycles as ``drift_ps_cycle`` (row ``loop_drift``) and the worst window
    change of its VCO points (row ``loop_vco_window``).
+
+   The ``vco`` bench figures before and after the change, at tt and slow
+   (``signoff sim`` runs, schematic). The earlier figures are those of the
+   last CI run in the README. The fast corner was not run with the settled
+   bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt settled
+        - slow before
+        - slow settled
+      * - Lowest frequency (GHz)
+        - 2.987
+        - 2.9945
+        - 2.906
+        - 2.9062
+      * - Highest frequency (GHz)
+        - 3.383
+        - 3.4003
+        - 3.320
+        - 3.3282
+      * - Band overlap (MHz)
+        - 32.7
+        - 34.6
+        - 27.5
+        - 28.6
+      * - Tail headroom (V)
+        - 0.346
+        - 0.385
+        - 0.275
+        - 0.295
+      * - Tank amplitude (V)
+        - 0.789
+        - 0.697
+        - 0.669
+        - 0.584
+      * - Supply pushing (MHz/V)
+        - -144
+        - -138.5
+        - -111
+        - -120.7
+      * - Local Kvco (MHz/V)
+        -
+        - 73.3 to 97.7
+        -
+        - 78.7 to 99.9
+      * - Window change (%)
+        -
+        - 0.0075
+        -
+        - 0.0082
+
+   The amplitude fell because the old window caught the start-up overshoot.
+   The window changes are the deck's own, from the last two windows of every
+   point. The printed ``window_error_pct`` of these runs, 0.0083 % and
+   0.0082 %, came from edge times that ``echo`` had rounded to six digits,
+   so the table now holds the two window lengths in ps. One point at slow
+   and two at tt (the supply points, started 30 mV off their band's state)
+   ran 25 ns longer.
+
+Cost of the settled VCO bench
+   Not fixed. A settled point needs about 24 ns, 60 cycles and the start,
+   against 3.9 ns before. At tt the bench ran 99 points (64 band ends,
+   33 middle steps of 11 bands in use, two supply points), about 400,000
+   time points and 51 minutes of CPU; at slow 96 points and 45 minutes.
+   That is above the 20 minutes aimed at, and above the 30 minutes at which
+   the bands are to be split across processes. The middle steps are a third
+   of the cost. The bench carries ``minutes = 60``.
