@@ -665,3 +665,23 @@ Cost of the settled VCO bench
    That is above the 20 minutes aimed at, and above the 30 minutes at which
    the bands are to be split across processes. The middle steps are a third
    of the cost. The bench carries ``minutes = 60``.
+
+Transistor run from a settled lock point
+   In a ``signoff sim`` run of the loop bench at tt (schematic) band 16 was
+   chosen with Kvco 84.9 MHz/V. Under the transistor decks' numerics the
+   fitted 0.7438 V ran 3.20003 GHz, and lock moved to 0.7434 V. The
+   reference placed from the characterised pair gave a first error of
+   5.5 ps, which the run of the first cycle removed. The ten cycles started
+   0.03 ps from lock and drifted -1.42 ps a cycle (errors 0 to -15.6 ps),
+   against 7.1 ps a cycle before, and the worst window change of the VCO
+   points was 0.0067 %. The divider deck at the same voltage ran the VCO at
+   3.19955 GHz, 0.014 % low (1.1 ps a cycle), so most of the remaining
+   drift comes from the tank's loads, which differ between the VCO deck
+   (both buffers into converters) and the loop (divider and output path).
+   An earlier run that settled the lock point with the characterisation's
+   numerics ran the divider deck at 3.19845 GHz, 0.048 % low. The tuning
+   steps still correlate with the error (0.18), though less than in CI3
+   (0.56 to 0.85), because the error now moves one way in small steps. The
+   VCO runs of the characterisation cost about 5 minutes of CPU, the first
+   cycle's placement run 266 s and the transistor run 855 s, while the
+   settling run alongside took 1311 s.
