@@ -598,7 +598,9 @@ Tail started at rest
    The ``vco`` bench figures before and after the change, at tt and slow
    (``signoff sim`` runs, schematic). The earlier figures are those of the
    last CI run in the README. The fast corner was not run with the settled
-   bench.
+   bench. A copy of the deck cut to bands 0 and 1 (outside the repository)
+   ran at fast, with band 0 at 3.0593 GHz at 0.3 V and every window change
+   within 0.0085 %, and checked the window table's format.
 
    .. list-table::
       :header-rows: 1
