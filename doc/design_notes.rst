@@ -639,3 +639,151 @@ Divider delay change at slow
    bears on it, and the retimed edge lands late in the VCO period at
    3.0 GHz. The cause is not traced further (``divider`` bench, schematic,
    run named in ``doc/crossings.rst``).
+Settled VCO figures
+-------------------
+
+Tail started at rest
+   Every VCO deck began from ``.ic`` at 0.42·vdd ±50 mV and read its
+   frequency within 4 ns, so every figure was taken while the oscillator
+   still settled. Moving the tank's start to its running common mode was not
+   enough. In hand-run probe decks at tt (band 31 at 0.3 V, schematic) a
+   start at the running 0.4067 V still rose from 3.3403 to 3.3422 GHz over
+   30 ns, with a time constant of about 8 ns. A survey of every coupled and
+   bias node found the cause in the tail: at the operating point it sits at
+   0.906 V, against 0.810 V running, and the tail source's drain-gate
+   capacitance drags the mirror gate (``ib_vco``) 5.5 mV low as the swing
+   builds, which it then recovers through the mirror diode. Started with the
+   tail at its running average as well, the first 30-cycle window from 4 ns
+   was within 1.3e-5 of the settled frequency and later windows within
+   1e-6. The varactor gates need no start of their own. No DC flows through
+   their coupling capacitors, so their running average is their DC bias
+   (0.6605 V running against 0.6607 V at the operating point for ``vgp1``),
+   and the operating point with the tank and tail held places them there.
+   Gate starts offset by their measured early deviation left the frequency
+   unchanged to five digits. This is a bench fix, and no schematic changed.
+
+   Every VCO deck now starts with the tank's common mode and the tail at
+   their running averages, and takes a frequency only when its last two
+   30-cycle windows agree within 0.01 %. Where they do not, the point is run
+   again 25 ns longer, at most twice.
+
+   The ``vco`` bench runs its first point from its own operating point for
+   75 ns. Each band end then starts from the running state of the same end
+   of the band below, and each middle point and supply point from its band's
+   lower end. A point runs 2.5 ns plus 63 cycles of the frequency it starts
+   from. The deck writes both window lengths of every point to
+   ``vco_windows.txt``, and ``benches/vco_post.py`` prints the worst change
+   as ``window_error_pct`` (row ``vco_window``).
+
+   The loop bench settles its first point from rest at band 16 and mid-rail
+   for 75 ns, and starts every later point from the nearest point settled so
+   far. After the band fit it settles at the fitted lock voltage and corrects
+   that voltage by the fit's local slope, because the three-point fit is
+   linear between its points. At tt the fitted 0.7438 V ran 3.20109 GHz,
+   0.034 % above the word (2.7 ps a reference cycle), and lock moved to
+   0.7312 V. The step and tolerances matter as much. At 0.7312 V the VCO
+   deck ran 3.19997 GHz with the characterisation's 5 ps step, and
+   3.19891 GHz with the transistor decks' 6 ps step, ``xtrtol=7`` and
+   ``rshunt=1e8`` (hand runs of the loop bench's VCO deck at tt,
+   schematic), 0.033 % lower. The lock run therefore takes the transistor
+   decks' numerics. The divider and transistor decks start from the lock
+   point's running state. The transistor run's reference comes from a run of its own
+   first cycle after the release, in which the reference buffer and the
+   retimed divider drive the DTC pair and the PFD and sampler load it. The
+   characterised pair, driven by kit buffers, gives only the first guess.
+   The run prints the least-squares slope of its PFD error over the ten
+   cycles as ``drift_ps_cycle`` (row ``loop_drift``) and the worst window
+   change of its VCO points (row ``loop_vco_window``).
+
+   The ``vco`` bench figures before and after the change, at tt and slow
+   (``signoff sim`` runs, schematic). The earlier figures are those of the
+   last CI run in the README. The fast corner was not run with the settled
+   bench. A copy of the deck cut to bands 0 and 1 (outside the repository)
+   ran at fast, with band 0 at 3.0593 GHz at 0.3 V and every window change
+   within 0.0085 %, and checked the window table's format.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt settled
+        - slow before
+        - slow settled
+      * - Lowest frequency (GHz)
+        - 2.987
+        - 2.9945
+        - 2.906
+        - 2.9062
+      * - Highest frequency (GHz)
+        - 3.383
+        - 3.4003
+        - 3.320
+        - 3.3282
+      * - Band overlap (MHz)
+        - 32.7
+        - 34.6
+        - 27.5
+        - 28.6
+      * - Tail headroom (V)
+        - 0.346
+        - 0.385
+        - 0.275
+        - 0.295
+      * - Tank amplitude (V)
+        - 0.789
+        - 0.697
+        - 0.669
+        - 0.584
+      * - Supply pushing (MHz/V)
+        - -144
+        - -138.5
+        - -111
+        - -120.7
+      * - Local Kvco (MHz/V)
+        -
+        - 73.3 to 97.7
+        -
+        - 78.7 to 99.9
+      * - Window change (%)
+        -
+        - 0.0075
+        -
+        - 0.0082
+
+   The amplitude fell because the old window caught the start-up overshoot.
+   The window changes are the deck's own, from the last two windows of every
+   point. The printed ``window_error_pct`` of these runs, 0.0083 % and
+   0.0082 %, came from edge times that ``echo`` had rounded to six digits,
+   so the table now holds the two window lengths in ps. One point at slow
+   and two at tt (the supply points, started 30 mV off their band's state)
+   ran 25 ns longer.
+
+Cost of the settled VCO bench
+   Not fixed. A settled point needs about 24 ns, 60 cycles and the start,
+   against 3.9 ns before. At tt the bench ran 99 points (64 band ends,
+   33 middle steps of 11 bands in use, two supply points), about 400,000
+   time points and 51 minutes of CPU; at slow 96 points and 45 minutes.
+   That is above the 20 minutes aimed at, and above the 30 minutes at which
+   the bands are to be split across processes. The middle steps are a third
+   of the cost. The bench carries ``minutes = 60``.
+
+Transistor run from a settled lock point
+   In a ``signoff sim`` run of the loop bench at tt (schematic) band 16 was
+   chosen with Kvco 84.9 MHz/V. Under the transistor decks' numerics the
+   fitted 0.7438 V ran 3.20003 GHz, and lock moved to 0.7434 V. The
+   reference placed from the characterised pair gave a first error of
+   5.5 ps, which the run of the first cycle removed. The ten cycles started
+   0.03 ps from lock and drifted -1.42 ps a cycle (errors 0 to -15.6 ps),
+   against 7.1 ps a cycle before, and the worst window change of the VCO
+   points was 0.0067 %. The divider deck at the same voltage ran the VCO at
+   3.19955 GHz, 0.014 % low (1.1 ps a cycle), so most of the remaining
+   drift comes from the tank's loads, which differ between the VCO deck
+   (both buffers into converters) and the loop (divider and output path).
+   An earlier run that settled the lock point with the characterisation's
+   numerics ran the divider deck at 3.19845 GHz, 0.048 % low. The tuning
+   steps still correlate with the error (0.18), though less than in CI3
+   (0.56 to 0.85), because the error now moves one way in small steps. The
+   VCO runs of the characterisation cost about 5 minutes of CPU, the first
+   cycle's placement run 266 s and the transistor run 855 s, while the
+   settling run alongside took 1311 s.
