@@ -180,3 +180,79 @@ def test_tuning_steps_reject_garbled(garble):
         after = after[:-1]
     with pytest.raises(ValueError):
         pfd.tuning_steps(time_axis, vtune, before, after)
+
+
+ICP = 305e-6
+
+
+def test_held_zero_is_where_the_charge_line_crosses():
+    # Charges follow Icp (e - e0) with a zero at -3 ps
+    late, early = np.full(12, 20e-12), np.full(12, -20e-12)
+    zeros = pfd.held_zeros(late, ICP * (late + 3e-12), early, ICP * (early + 3e-12))
+    print(f"zero {zeros[0] * 1e12:.4f} ps")
+    assert zeros == pytest.approx(np.full(12, -3e-12), abs=1e-17)
+
+    # A lower gain in the held state moves neither zero
+    zeros = pfd.held_zeros(late, 0.8 * ICP * (late - 2e-12), early, 0.8 * ICP * (early - 2e-12))
+    assert zeros == pytest.approx(np.full(12, 2e-12), abs=1e-17)
+
+
+def test_held_zero_follows_one_side_alone():
+    # 4 ps of extra charge on the late side alone tilts the line through both runs
+    late, early = np.array([20e-12]), np.array([-20e-12])
+    zeros = pfd.held_zeros(late, ICP * late + ICP * 4e-12, early, ICP * early)
+    assert zeros[0] == pytest.approx(20e-12 - 24e-12 * 40 / 44, abs=1e-17)
+
+
+@pytest.mark.parametrize("garble", ["swapped", "same_sign", "short", "nan", "falling"])
+def test_held_zero_rejects_garbled(garble):
+    late, early = np.full(4, 20e-12), np.full(4, -20e-12)
+    q_late, q_early = ICP * late, ICP * early
+    if garble == "swapped":
+        late, early = early, late
+    elif garble == "same_sign":
+        early = np.full(4, 5e-12)
+    elif garble == "short":
+        q_early = q_early[:-1]
+    elif garble == "nan":
+        q_late = q_late.copy()
+        q_late[2] = np.nan
+    elif garble == "falling":
+        q_late, q_early = q_early, q_late
+    with pytest.raises(ValueError):
+        pfd.held_zeros(late, q_late, early, q_early)
+
+
+def test_settled_zero_takes_the_last_once_still():
+    zeros = -3e-12 - 2e-12 * np.exp(-np.arange(30) / 3.0)
+    value = pfd.settled_zero(zeros, span=8, limit=0.2e-12)
+    print(f"settled at {value * 1e12:.4f} ps")
+    assert value == pytest.approx(zeros[-1], abs=1e-18)
+
+
+@pytest.mark.parametrize("step", [0.25e-12, -0.25e-12])
+def test_settled_zero_fails_while_moving(step):
+    zeros = np.concatenate([np.zeros(10), np.full(5, step)])
+    with pytest.raises(ValueError):
+        pfd.settled_zero(zeros, span=8, limit=0.2e-12)
+
+    # The same move inside the limit passes
+    assert pfd.settled_zero(zeros * 0.6, span=8, limit=0.2e-12) == pytest.approx(0.6 * step)
+
+
+def test_settled_zero_needs_more_than_a_span():
+    with pytest.raises(ValueError):
+        pfd.settled_zero(np.zeros(8), span=8)
+    with pytest.raises(ValueError):
+        pfd.settled_zero(np.array([0.0] * 9 + [np.nan]), span=8)
+
+
+def test_worst_in_both_orders():
+    assert pfd.worst([-3.0, 2.0, 1.0]) == -3.0
+    assert pfd.worst([1.0, 2.0, -3.0]) == -3.0
+    assert pfd.worst([3.0, -2.0]) == 3.0
+    assert pfd.worst([-2.0, 3.0]) == 3.0
+    with pytest.raises(ValueError):
+        pfd.worst([])
+    with pytest.raises(ValueError):
+        pfd.worst([1.0, np.nan])

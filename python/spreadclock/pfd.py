@@ -103,3 +103,45 @@ def correction_correlation(steps, errors):
     if np.ptp(steps) == 0 or np.ptp(errors) == 0:
         raise ValueError("steps or errors do not vary, so they have no correlation")
     return float(np.corrcoef(steps, errors)[0, 1])
+
+
+def held_zeros(errors_late, charges_late, errors_early, charges_early):
+    """Return the zero-charge error of each cycle from two held errors.
+
+    The two runs hold the divider late (positive error) and early. Each
+    cycle's zero is where the line through the two runs' charges of that
+    cycle crosses zero.
+    """
+    arrays = [np.asarray(a, dtype=float) for a in
+              (errors_late, charges_late, errors_early, charges_early)]
+    if any(a.ndim != 1 or a.shape != arrays[0].shape for a in arrays) or arrays[0].size == 0:
+        raise ValueError("held errors and charges are not four equal, non-empty lists")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise ValueError("held errors or charges hold NaN or infinite values")
+    late, q_late, early, q_early = arrays
+    if np.any(late <= 0) or np.any(early >= 0):
+        raise ValueError("the held errors are not one late and one early")
+    if np.any(q_late <= q_early):
+        raise ValueError("the late run does not carry more charge than the early one")
+    return late - q_late * (late - early) / (q_late - q_early)
+
+
+def settled_zero(zeros, span=8, limit=0.2e-12):
+    """Return the last zero once it has moved less than limit over span cycles."""
+    zeros = np.asarray(zeros, dtype=float)
+    if zeros.ndim != 1 or zeros.size <= span:
+        raise ValueError(f"{zeros.size} cycles given, more than {span} needed")
+    if not np.all(np.isfinite(zeros)):
+        raise ValueError("zeros hold NaN or infinite values")
+    moved = abs(zeros[-1] - zeros[-1 - span])
+    if moved >= limit:
+        raise ValueError(f"the zero still moved {moved * 1e12:.3f} ps over the last {span} cycles")
+    return float(zeros[-1])
+
+
+def worst(values):
+    """Return the value with the largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to choose the worst from")
+    return float(values[np.argmax(np.abs(values))])
