@@ -13,6 +13,10 @@ from spreadclock import edges, pfd, waveform  # noqa: E402
 SETTLE_CYCLES = 2
 NEAR_ZERO_S = 60e-12
 FULL_SCALE_S = 1e-9
+LEVELS = ("lo", "mid", "hi")
+SIDES = (("late", 1), ("early", -1))
+HELD_SPAN = 8
+HELD_LIMIT = 0.2e-12
 
 
 def integrate(time, current, start, stop):
@@ -116,6 +120,35 @@ def transfer(errors, charges):
     }
 
 
+def held_cycles(wave, vdd, name):
+    """Return the time error and charge of each whole cycle of one held chain."""
+    time = wave.time
+    ref = edges.crossings(time, wave[f"v(x{name}.ref_d)"], vdd / 2)
+    div = edges.crossings(time, wave[f"v(x{name}.div_d)"], vdd / 2)
+    errors = pfd.time_error(ref, div)
+    half = np.median(np.diff(ref)) / 2
+    whole = [k for k in range(ref.size) if ref[k] - half >= time[0] and ref[k] + half <= time[-1]]
+    charges = [integrate(time, wave[f"i(v.x{name}.vmeter)"], ref[k] - half, ref[k] + half)
+               for k in whole]
+    return errors[whole], np.array(charges)
+
+
+def held(wave, vdd):
+    """Return the settled zero-charge error at each held voltage."""
+    zeros = {}
+    for level in LEVELS:
+        (late, q_late), (early, q_early) = [held_cycles(wave, vdd, f"{level}_{side}")
+                                            for side, _ in SIDES]
+        if late.size != early.size:
+            raise ValueError(f"the {level} chains hold {late.size} and {early.size} cycles")
+        cycles = pfd.held_zeros(late, q_late, early, q_early)
+        print(f"pfdcp_post: {level} held at {late.mean() * 1e12:+.1f} and {early.mean() * 1e12:+.1f} ps "
+              f"for {cycles.size} cycles, zero {cycles[0] * 1e12:+.2f} ps first, "
+              f"{cycles[-1] * 1e12:+.2f} ps last", flush=True)
+        zeros[level] = pfd.settled_zero(cycles, HELD_SPAN, HELD_LIMIT)
+    return zeros, cycles.size
+
+
 def measure(wave, vdd):
     """Return the figures of one run from its waveforms."""
     time = wave.time
@@ -154,23 +187,29 @@ def measure(wave, vdd):
     return result
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Read the waveforms
-    path = run / "pfdcp_wave.txt"
-    print(f"pfdcp_post: reading {path}", flush=True)
-    wave = waveform.read_wrdata(path)
-    result = measure(wave, vdd)
+def report(sweep_path, held_path, vdd):
+    """Measure the sweep and the held run and print the figures."""
+    print(f"pfdcp_post: reading {sweep_path}", flush=True)
+    result = measure(waveform.read_wrdata(sweep_path), vdd)
+    print(f"pfdcp_post: reading {held_path}", flush=True)
+    zeros, cycles = held(waveform.read_wrdata(held_path), vdd)
 
     # Report the figures
-    print(f"offset_ps = {result['offset_s'] * 1e12:.3f}")
+    print(f"offset_ps = {pfd.worst(list(zeros.values())) * 1e12:.3f}")
+    for level in LEVELS:
+        print(f"offset_{level}_ps = {zeros[level] * 1e12:.3f}")
+    print(f"held_cycles = {cycles}")
+    print(f"sweep_offset_ps = {result['offset_s'] * 1e12:.3f}")
     print(f"gain_ua = {result['gain_a'] * 1e6:.2f}")
     print(f"gain_error_pct = {result['gain_error_pct']:.4f}")
     print(f"zero_gain_pct = {result['zero_gain_pct']:.3f}")
     print(f"gate_width_error_ps = {result['gate_width_error_s'] * 1e12:.3f}")
     print(f"gate_swing_pct = {result['gate_swing'] * 100:.2f}")
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    report(run / "pfdcp_wave.txt", run / "held_wave.txt", float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":

@@ -181,11 +181,13 @@ def test_integrate_known_charge():
 def test_whole_post_prints_figures(tmp_path):
     write_wrdata(tmp_path / "pfdcp_wave.txt",
                  synthetic(step=5e-12, extra_charge=-ICP * 2e-12, up_error={9: 0.5e-12}))
+    write_wave(tmp_path / "held_wave.txt", synthetic_held(ZEROS, step=10e-12))
     done = run_post(tmp_path)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    assert result["offset_ps"] == pytest.approx(2.0, abs=0.01)
+    assert result["sweep_offset_ps"] == pytest.approx(2.0, abs=0.01)
+    assert result["offset_ps"] == pytest.approx(3.5, abs=0.02)
     assert result["gain_ua"] == pytest.approx(305.0, abs=0.5)
     assert result["gate_width_error_ps"] == pytest.approx(0.5, abs=0.01)
 
@@ -206,3 +208,100 @@ def test_garbled_or_missing_input_fails(tmp_path, case):
     print(done.stderr)
     assert done.returncode == 1
     assert "offset_ps" not in done.stdout
+
+
+HELD_ERROR = 20e-12
+
+
+def synthetic_held(zeros_ps, cycles=20, creep_ps=0.0, tau=2.0, step=5e-12):
+    """Held chains whose charge a cycle is Icp (e - zero), plus a creep that decays."""
+    names, traces = [], []
+    time = np.arange(0, FIRST + cycles * PERIOD - 1e-9, step)
+    for level in pfdcp_post.LEVELS:
+        for side, sign in pfdcp_post.SIDES:
+            error = sign * HELD_ERROR
+            ref_d, div_d, current = (np.zeros_like(time) for _ in range(3))
+            for k in range(cycles):
+                ref = FIRST + k * PERIOD
+                zero = (zeros_ps[level] + creep_ps * np.exp(-k / tau)) * 1e-12
+                charge = ICP * (error - zero)
+                ref_d += VDD * ramp_pulse(time, ref, ref + PERIOD / 2)
+                div_d += VDD * ramp_pulse(time, ref + error, ref + error + PERIOD / 2)
+                current += charge / 200e-12 * ramp_pulse(time, ref + 300e-12, ref + 500e-12)
+            name = f"{level}_{side}"
+            names += [f"v(x{name}.ref_d)", f"v(x{name}.div_d)", f"i(v.x{name}.vmeter)"]
+            traces += [ref_d, div_d, current]
+    return waveform.Waveform(time=time, values=np.array(traces), names=tuple(names))
+
+
+def write_wave(path, wave):
+    rows = [" ".join(["time", *wave.names])]
+    for j in range(len(wave.time)):
+        rows.append(" ".join(f"{x:.12e}" for x in [wave.time[j], *wave.values[:, j]]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+ZEROS = {"lo": -1.5, "mid": -2.5, "hi": 3.5}
+
+
+def test_held_zeros_at_each_voltage():
+    zeros, cycles = pfdcp_post.held(synthetic_held(ZEROS), VDD)
+    print({level: round(value * 1e12, 4) for level, value in zeros.items()}, cycles)
+    for level, expected in ZEROS.items():
+        assert zeros[level] == pytest.approx(expected * 1e-12, abs=0.02e-12)
+    assert cycles == 19
+
+
+@pytest.mark.parametrize("order", [("lo", "mid", "hi"), ("hi", "mid", "lo")])
+def test_offset_is_the_worst_voltage_in_both_orders(tmp_path, order):
+    zeros = dict(zip(order, [-4.2, 1.0, 3.1]))
+    write_wrdata(tmp_path / "pfdcp_wave.txt", synthetic(step=5e-12))
+    write_wave(tmp_path / "held_wave.txt", synthetic_held(zeros, step=10e-12))
+    done = run_post(tmp_path)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["offset_ps"] == pytest.approx(-4.2, abs=0.02)
+    assert result[f"offset_{order[0]}_ps"] == pytest.approx(-4.2, abs=0.02)
+    assert result["sweep_offset_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_settled_creep_is_read_at_its_end():
+    zeros, _ = pfdcp_post.held(synthetic_held(ZEROS, cycles=24, creep_ps=3.0, tau=2.0), VDD)
+    assert zeros["mid"] == pytest.approx(-2.5e-12, abs=0.02e-12)
+
+
+def test_held_run_still_creeping_fails():
+    with pytest.raises(ValueError, match="still moved"):
+        pfdcp_post.held(synthetic_held(ZEROS, cycles=14, creep_ps=3.0, tau=6.0), VDD)
+
+
+def test_held_errors_of_one_sign_fail():
+    wave = synthetic_held(ZEROS)
+    swapped = list(wave.names)
+    late = swapped.index("v(xmid_late.div_d)")
+    early = swapped.index("v(xmid_early.div_d)")
+    values = wave.values.copy()
+    values[early] = values[late]
+    with pytest.raises(ValueError):
+        pfdcp_post.held(waveform.Waveform(time=wave.time, values=values, names=wave.names), VDD)
+
+
+def test_missing_held_chain_fails(tmp_path):
+    wave = synthetic_held(ZEROS, step=10e-12)
+    keep = [k for k, name in enumerate(wave.names) if "hi_early" not in name]
+    write_wrdata(tmp_path / "pfdcp_wave.txt", synthetic(step=5e-12))
+    write_wave(tmp_path / "held_wave.txt", waveform.Waveform(
+        time=wave.time, values=wave.values[keep], names=tuple(wave.names[k] for k in keep)))
+    done = run_post(tmp_path)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "offset_ps" not in done.stdout
+
+
+def test_missing_held_file_fails(tmp_path):
+    write_wrdata(tmp_path / "pfdcp_wave.txt", synthetic(step=5e-12))
+    done = run_post(tmp_path)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "held_wave.txt" in done.stderr
