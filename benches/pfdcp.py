@@ -19,9 +19,10 @@ HELD_SPAN = 8
 # The deck stops on its nominal errors, the post judges on the measured
 # ones, so the deck stops a little inside the post's limit.
 STOP_LIMIT = 0.15e-12
-# With 25 ps steps the charge a cycle was 0.6 fC off against 2.1 ps steps on
-# one held chain at tt; 10 ps steps cost twice the time and still differed by
-# 0.2 fC.
+# On one held chain at tt the charge a cycle came out 0.57 fC low with 25 ps
+# steps and 0.17 fC high with 10 ps steps, against 2.1 ps steps. The zero moves
+# by that over the held gain (about 240 uA), so 10 ps steps, at twice the time
+# of 25 ps, leave about 0.7 ps.
 HELD_STEP = "10.3p"
 MARGIN = 1e-9
 RELEASE = T_FIRST + 4e-9
@@ -68,16 +69,17 @@ def held_deck(corner):
 
     # static code 128 and controls through kit buffers
     # The PFD's flip-flops start in any state, so the pump stays on hold through the
-    # first cycle; the preset acts only for the operating point.
+    # first cycle. The preset stays off, because its release put 35 fC on vtune and
+    # the replica loop then took 14 cycles to recover; the shunt lets the operating
+    # point solve without it.
     lines += [f"vdd vdd 0 {vdd}", f"vdd_drv vdd_drv 0 {vdd}",
               f"vhigh high_src 0 dc {vdd}", "vlow low_src 0 dc 0",
-              f"vpre pre_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)",
               f"vhold hold_src 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 50e-12:.4e} 0)",
               "xb_c7 c7 high_src vdd_drv 0 sg13g2_buf_1",
               "xb_c0 c0 low_src vdd_drv 0 sg13g2_buf_1",
               "xb_guard guard low_src vdd_drv 0 sg13g2_buf_1",
               "xb_hold hold hold_src vdd_drv 0 sg13g2_buf_1",
-              "xb_pre pre pre_src vdd_drv 0 sg13g2_buf_1"]
+              "xb_pre pre low_src vdd_drv 0 sg13g2_buf_1"]
 
     # one chain for each voltage and sign
     for name, volts, sign in chains:
