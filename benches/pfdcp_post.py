@@ -135,7 +135,7 @@ def held_cycles(wave, vdd, name):
 
 def held(wave, vdd):
     """Return the settled zero-charge error at each held voltage."""
-    zeros = {}
+    zeros, failures = {}, []
     for level in LEVELS:
         (late, q_late), (early, q_early) = [held_cycles(wave, vdd, f"{level}_{side}")
                                             for side, _ in SIDES]
@@ -143,9 +143,16 @@ def held(wave, vdd):
             raise ValueError(f"the {level} chains hold {late.size} and {early.size} cycles")
         cycles = pfd.held_zeros(late, q_late, early, q_early)
         print(f"pfdcp_post: {level} held at {late.mean() * 1e12:+.1f} and {early.mean() * 1e12:+.1f} ps "
-              f"for {cycles.size} cycles, zero {cycles[0] * 1e12:+.2f} ps first, "
-              f"{cycles[-1] * 1e12:+.2f} ps last", flush=True)
-        zeros[level] = pfd.settled_zero(cycles, HELD_SPAN, HELD_LIMIT)
+              f"for {cycles.size} cycles, zero " + " ".join(f"{z * 1e12:+.2f}" for z in cycles)
+              + " ps", flush=True)
+
+        # Judge every voltage before failing, so the log shows them all
+        try:
+            zeros[level] = pfd.settled_zero(cycles, HELD_SPAN, HELD_LIMIT)
+        except ValueError as error:
+            failures.append(f"{level}: {error}")
+    if failures:
+        raise ValueError("; ".join(failures))
     return zeros, cycles.size
 
 
