@@ -46,7 +46,7 @@ def held_deck(corner):
     """Return the deck that holds each error behind the DTC pair until its zero settles."""
     vdd = corner.vdd
     chains = held_chains(vdd)
-    lines = deck_head(corner, "PFD and pump held at one error behind the DTC pair", ["dtc_pair"])
+    lines = deck_head(corner, "PFD and pump with the divider held late or early behind the DTC pair", ["dtc_pair"])
     lines += [f".param vdd={vdd}", ".options rshunt=1e11"]
 
     # one detector as the loop builds it, with a meter between pump and filter
