@@ -538,3 +538,84 @@ Transistor run drifts from its start
    target, which accounts for about 1 and 7 ps a cycle. The rest is not
    traced. The counts are right and the tuning steps correlate with the
    error at every corner (0.56 to 0.85), which is what the run must show.
+
+Held pump offset
+----------------
+
+Pump offset read on alternating errors
+   The ``pfdcp`` sweep changes the error's sign every cycle, so the pump's
+   dummy node and its replica-biased dn gates never see the one-sided
+   charge of lock. The bench is now a command bench that runs two decks.
+   The sweep deck is unchanged and gives pfd_linearity and pump_gate_width.
+   The held deck drives six copies of the detector (reference buffer, DTC
+   pair at code 128, PFD, pump, filter and sign sampler, with the loop's
+   wire loads). Each copy starts at 0.3 V, mid-rail or vdd - 0.3 V and
+   holds the divider 20 ps late or early at the PFD. Every cycle the deck
+   reads each copy's charge, and the zero-charge error at each voltage is
+   where the line through the late and the early copy's charge of that
+   cycle crosses zero. Taking the gain from the two held copies, not from
+   the sweep, keeps the held state's lower gain (240 against 298 µA at tt)
+   out of the zero. The deck stops once every voltage's zero has moved less
+   than 0.15 ps over 8 cycles, or at 40 cycles, and the post fails the row
+   unless the measured zero moved less than 0.2 ps. pump_offset is the
+   worst of the three settled zeros.
+
+Start of the held copies
+   The preset's release put about 35 fC on vtune (10 mV on C2), and the
+   replica loop then pulled the dn gates for 14 cycles, so the zero swung
+   from -9 to -16 ps and back to -1.5 ps (hand-run deck, one pair at
+   mid-rail, tt). The held copies now start with the preset off, their
+   filter set by ``.ic`` and a 100 GΩ shunt on every node for the operating
+   point, and the pump on hold through the first cycle, whose PFD state is
+   arbitrary.
+
+Held charge and the time step
+   On one held copy at tt the charge a cycle was 0.57 fC low with 25 ps
+   steps and 0.17 fC high with 10 ps steps, against 2.1 ps steps. The zero
+   moves by the charge error over the held gain, so on a pair at mid-rail
+   25 ps steps read the zero 4.5 ps more negative than 10 ps steps. The held
+   deck takes 10.3 ps steps, which leave about 0.7 ps against 2.1 ps.
+
+Slow dn gate filter
+   R22 measures 99.4 kΩ at tt (rppd, 1 µm by 47.22 µm with 7 bends), and
+   with C3 (2.4 pF) and the 61 dn gates (about 0.27 pF) the filter was
+   265 ns, so a held copy took over 40 cycles to settle. A first cut to
+   25 kΩ and 0.4 pF (17 ns) let the steering kicks and the replica
+   amplifier's swing through: the sweep's zero-charge error went from
+   -2.27 to -7.95 ps and pfd_linearity from 0.77 to 1.08 % at tt, and with
+   the dummy buffer at its old current -8.41 ps and 0.98 %. C3 is back at
+   2.4 pF and R22 is 7.5 kΩ (1 µm by 28.9 µm), 20 ns at tt and about 24 ns
+   with wcs passives. The sweep then reads -6.47 ps, 0.826 % and a gate
+   width error of 0.80 ps at tt (hand-run sweep deck, schematic).
+
+Dummy buffer current
+   The dummy buffer A1 ran its pairs from 2.5 µA tails, so the dummy node
+   followed vtune with a time constant of about 40 ns and sat a few
+   millivolts off it while a held error drew a microamp from it; each
+   millivolt moves about 0.43 fC through the 216 fF on ``nu`` and ``nd`` at
+   every steering event. Both tails now take 10 µA (four units), which
+   adds 52 µA to the pump.
+
+Offset at the ends of the output range
+   Not fixed. Held behind the DTC pair at tt the zero settles at -5.03 ps at
+   0.3 V, -2.20 ps at mid-rail and +9.16 ps at 0.9 V, so pump_offset reads
+   +9.16 ps against 5 ps. The mid-rail zero stopped moving after about 12
+   cycles, the 0.3 V one after about 8, while the 0.9 V one still drifted
+   0.19 ps over the last 8 of 22 cycles. The same run's sweep gives
+   pfd_linearity 0.826 %, pump_gate_width 0.797 ps and a sweep zero of
+   -6.47 ps (``signoff sim`` of the ``pfdcp`` bench at tt, schematic; the
+   bench exited on the word "error" in the held deck's title, since renamed,
+   and the figures come from that run's waveforms through ``pfdcp_post``).
+   The zero grows with vtune by about 24 ps a volt, so the cause lies in a
+   part that changes with the output voltage. The dummy buffer is one
+   suspect, because near each end of the range only one of its input pairs
+   conducts. The slow and fast corners were not run.
+
+Held bench cost
+   The held deck costs about 17 s of CPU a copy and cycle (10.3 ps steps,
+   six copies), most of it in the DTC pairs' 510 unit capacitors. At tt it
+   ran 23 cycles in 1905 s, and with the 443 s sweep the bench took about
+   40 minutes, four times the 10 minutes it should take. Finer steps only
+   around each cycle's pulses, with 50 to 100 ps steps between them, would
+   keep the accuracy of 2.1 ps steps at about the present cost, and a zero
+   that settles sooner would need fewer cycles.
