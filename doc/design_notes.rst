@@ -554,11 +554,11 @@ Pump offset read on alternating errors
    reads each copy's charge, and the zero-charge error at each voltage is
    where the line through the late and the early copy's charge of that
    cycle crosses zero. Taking the gain from the two held copies, not from
-   the sweep, keeps the held state's lower gain (240 against 298 µA at tt)
-   out of the zero. The deck stops once every voltage's zero has moved less
-   than 0.15 ps over 8 cycles, or at 40 cycles, and the post fails the row
-   unless the measured zero moved less than 0.2 ps. pump_offset is the
-   worst of the three settled zeros.
+   the sweep, keeps the held state's lower gain out of the zero (194 to
+   226 µA at tt, against 298 µA near zero in the sweep). The deck stops
+   once every voltage's zero has moved less than 0.15 ps over 8 cycles, or
+   at 40 cycles, and the post fails the row unless the measured zero moved
+   less than 0.2 ps. pump_offset is the worst of the three settled zeros.
 
 Start of the held copies
    The preset's release put about 35 fC on vtune (10 mV on C2), and the
@@ -578,34 +578,39 @@ Held charge and the time step
 
 Slow dn gate filter
    R22 measures 99.4 kΩ at tt (rppd, 1 µm by 47.22 µm with 7 bends), and
-   with C3 (2.4 pF) and the 61 dn gates (about 0.27 pF) the filter was
-   265 ns, so a held copy took over 40 cycles to settle. A first cut to
+   with C3 (2.4 pF) and the 61 dn gates (about 0.27 pF, estimated) the
+   filter was about 265 ns, 33 reference cycles. A first cut to
    25 kΩ and 0.4 pF (17 ns) let the steering kicks and the replica
    amplifier's swing through: the sweep's zero-charge error went from
    -2.27 to -7.95 ps and pfd_linearity from 0.77 to 1.08 % at tt, and with
-   the dummy buffer at its old current -8.41 ps and 0.98 %. C3 is back at
+   the dummy buffer at its old current -8.41 ps and 0.98 % (hand-run sweep
+   deck). C3 is back at
    2.4 pF and R22 is 7.5 kΩ (1 µm by 28.9 µm), 20 ns at tt and about 24 ns
    with wcs passives. The sweep then reads -6.47 ps, 0.826 % and a gate
    width error of 0.80 ps at tt (hand-run sweep deck, schematic).
 
 Dummy buffer current
-   The dummy buffer A1 ran its pairs from 2.5 µA tails, so the dummy node
-   followed vtune with a time constant of about 40 ns and sat a few
-   millivolts off it while a held error drew a microamp from it; each
-   millivolt moves about 0.43 fC through the 216 fF on ``nu`` and ``nd`` at
-   every steering event. Both tails now take 10 µA (four units), which
-   adds 52 µA to the pump.
+   The dummy buffer A1 ran its pairs from 2.5 µA tails. By estimate its
+   transconductance was about 0.25 mS, so the 10 pF dummy node followed
+   vtune with a time constant of about 40 ns and sat millivolts off it
+   while a held error drew a microamp from it. Each millivolt between the
+   dummy and vtune moves about 0.43 fC (twice 216 fF) at every steering
+   event. Both tails now take 10 µA (four units), which adds 52 µA to the
+   pump. With this change alone the sweep read -8.41 ps against -7.95 ps
+   (above) and pfd_linearity 0.98 against 1.08 %; its effect on the held
+   zero was not run on its own.
 
 Offset at the ends of the output range
    Not fixed. Held behind the DTC pair at tt the zero settles at -5.03 ps at
    0.3 V, -2.20 ps at mid-rail and +9.16 ps at 0.9 V, so pump_offset reads
-   +9.16 ps against 5 ps. The mid-rail zero stopped moving after about 12
-   cycles, the 0.3 V one after about 8, while the 0.9 V one still drifted
-   0.19 ps over the last 8 of 22 cycles. The same run's sweep gives
-   pfd_linearity 0.826 %, pump_gate_width 0.797 ps and a sweep zero of
-   -6.47 ps (``signoff sim`` of the ``pfdcp`` bench at tt, schematic; the
-   bench exited on the word "error" in the held deck's title, since renamed,
-   and the figures come from that run's waveforms through ``pfdcp_post``).
+   +9.16 ps against 5 ps. The zeros at mid-rail and 0.3 V moved less than
+   0.2 ps over 8 cycles from the 9th and the 11th cycle on, while the one
+   at 0.9 V drifted about 0.02 ps a cycle and met the limit only at the
+   22nd. The same run's sweep gives pfd_linearity 0.826 %, pump_gate_width
+   0.797 ps and a sweep zero of -6.47 ps (``signoff sim`` of the ``pfdcp``
+   bench at tt, schematic). That run exited on the word "error" in the held
+   deck's title, since renamed, so the figures come from its waveforms
+   through ``pfdcp_post``.
    The zero grows with vtune by about 24 ps a volt, so the cause lies in a
    part that changes with the output voltage. The dummy buffer is one
    suspect, because near each end of the range only one of its input pairs
