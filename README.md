@@ -44,16 +44,16 @@ Rows of the project's own, from the architecture's budgets and the design review
 | VCO tank amplitude | at least 0.5 V | 0.789 | 0.669 | 0.860 | `vco` bench |
 | VCO supply pushing | within ±25 MHz/V | **-144** | **-111** | **-185** | `vco` bench |
 | DTC extra edges on a code change | 0 | 0 | 0 | 0 | `dtc` bench |
-| Pump offset through the PFD | within ±5 ps | -2.27 | -1.62 | -3.48 | `pfdcp` bench |
-| Switch gate width against the PFD's | at most 1 ps | 0.82 | 0.63 | 0.90 | `pfdcp` bench |
-| PFD and pump linearity | at most 1 % | 0.77 | 0.83 | 0.88 | `pfdcp` bench |
+| Pump offset through the PFD, held behind the DTC pair, worst of 0.3 V, mid-rail and vdd - 0.3 V | within ±5 ps | **9.16** | not run | not run | `pfdcp` bench |
+| Switch gate width against the PFD's | at most 1 ps | 0.80 | not run | not run | `pfdcp` bench |
+| PFD and pump linearity | at most 1 % | 0.83 | not run | not run | `pfdcp` bench |
 | Pump mismatch | at most 1 % | 0.053 | 0.087 | 0.045 | `pump` bench |
 | Pump current times R1 against typical, -40 and 125 °C | within ±7 % | -5.3 to 4.9 (all corners) | | | `pump` bench |
 | Sign sampler offset | within ±5 ps | -0.25 | 0.25 | -0.25 | `bbpd` bench |
 | Divider delay change over the ratios | at most 2 ps | 0.77 | 1.18 | 0.31 | `divider` bench |
 | Retimer setup and hold margin | at least 30 ps | 114.9 | 73.3 | 110.7 | `divider` bench |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench, which changes the error's sign every cycle. Held at one error for 15 cycles, hand-run decks of the PFD, pump and filter give -7 to -8 ps at tt and slow and -12 to -15 ps at fast (schematic, before the PFD's output inverters went to inv_1), so that row is met only on the kinder bench; it stands in `signoff/pending` as pump_offset_steady_state. The crossings are in `doc/crossings.rst`.
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench's held run, which holds the divider 20 ps late and 20 ps early behind the DTC pair at three tuning voltages until each zero-charge error settles. At tt it settles at -5.03, -2.20 and +9.16 ps at 0.3 V, mid-rail and 0.9 V; the slow and fast corners of the present pump were not run. The bench costs about 40 minutes of CPU a corner. The crossings are in `doc/crossings.rst`.
 
 The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 320 ps before lock with the fractional word stepping from 25.6 to 25.568 at the same moment, and runs until the last 16 cycles hold or 120 cycles have passed. The start and the step are chosen so that their slow tails nearly cancel in the linear loop model. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
 
