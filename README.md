@@ -53,7 +53,7 @@ Rows of the project's own, from the architecture's budgets and the design review
 | Divider delay change over the ratios | at most 2 ps | 0.77 | 1.18 | 0.31 | `divider` bench |
 | Retimer setup and hold margin | at least 30 ps | 114.9 | 73.3 | 110.7 | `divider` bench |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench's held run, which holds the divider 20 ps late and 20 ps early behind the DTC pair at three tuning voltages until each zero-charge error settles. At tt it settles at -5.03, -2.20 and +9.16 ps at 0.3 V, mid-rail and 0.9 V; the slow and fast corners of the present pump were not run. The bench costs about 40 minutes of CPU a corner. The crossings are in `doc/crossings.rst`.
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench's held run, which holds the divider 20 ps late and 20 ps early behind the DTC pair at three tuning voltages until each zero-charge error settles. At tt it settles at -5.03, -2.20 and +9.16 ps at 0.3 V, mid-rail and 0.9 V. The slow and fast corners of the present pump were not run. The bench costs about 40 minutes of CPU a corner. The crossings are in `doc/crossings.rst`.
 
 The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 320 ps before lock with the fractional word stepping from 25.6 to 25.568 at the same moment, and runs until the last 16 cycles hold or 120 cycles have passed. The start and the step are chosen so that their slow tails nearly cancel in the linear loop model. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
 
