@@ -64,6 +64,8 @@ LOGIC_OUTPUTS = ([f"prdata{index}" for index in range(15, -1, -1)]
 CODE = [f"code{index}" for index in range(7, -1, -1)]
 RATIO = [f"p{index}" for index in range(3, -1, -1)]
 BAND = [f"band{index}" for index in range(4, -1, -1)]
+TRIM = [f"trim{index}" for index in range(6, -1, -1)]
+TRIM_CENTRE = 64
 
 
 def fraction_of(word):
@@ -311,7 +313,8 @@ def static_controls(corner, release):
     """
     vdd = corner.vdd
     return {"cp_hold": f"pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
-            "cp_preset": f"pwl(0 {vdd} 0.2n {vdd} 0.25n 0)", "pfd_guard": "0"}
+            "cp_preset": f"pwl(0 {vdd} 0.2n {vdd} 0.25n 0)", "pfd_guard": "0",
+            **{net: f"{vdd * level}" for net, level in zip(TRIM, bits(TRIM_CENTRE, 7))}}
 
 
 def reference_source(corner, delay):
@@ -510,7 +513,8 @@ def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
     lines += buffered([net + "_l" for net in CODE + list(static)],
                       [net + "_b" for net in CODE + list(static)], supply="vddd", prefix="xbl")
     lines += ["xdet vdd 0 ref_in div_in " + " ".join(net + "_b" for net in CODE)
-              + " cp_hold_b cp_preset_b pfd_guard_b vtune sign pll_detector"]
+              + " cp_hold_b cp_preset_b pfd_guard_b " + " ".join(net + "_b" for net in TRIM)
+              + " vtune sign pll_detector"]
     lines += [f".ic v(xdet.xlpf.mid)={start_voltage:.4f}",
               f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER,
               ".control", f"stop when v(settled) > {corner.vdd / 2}", "run",
@@ -597,7 +601,7 @@ def transistor_deck(corner, fit, vvp, ref_delay, stop, vlock):
         static[net] = f"{vdd * level}"
     lines += transistor_logic(corner, vvp, stop) + static_sources(static)
     lines += ["xtop vdd vddd 0 ref_in clk_out div_in sign vtune bias_pd_l cp_hold_l cp_preset_l "
-              "pfd_guard_l out_en_l " + " ".join(net + "_l" for net in BAND + RATIO + CODE)
+              "pfd_guard_l out_en_l " + " ".join(net + "_l" for net in BAND + RATIO + CODE + TRIM)
               + " baispreadclock",
               "rload clk_out load 50", "cload load 0 400f",
               f".ic v(vtune)={vlock:.4f} v(xtop.xcore.xdet.xlpf.mid)={vlock:.4f}"

@@ -8,21 +8,28 @@ C {iopin.sym} -2100 -1200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -2100 -1110 0 0 {name=p2 lab=vss}
 C {ipin.sym} -2100 -1020 0 0 {name=p3 lab=ref}
 C {ipin.sym} -2100 -930 0 0 {name=p4 lab=div}
-C {opin.sym} -2100 -840 0 0 {name=p5 lab=sign}
+C {ipin.sym} -2100 -840 0 0 {name=p5 lab=trim6}
+C {ipin.sym} -2100 -780 0 0 {name=p6 lab=trim5}
+C {ipin.sym} -2100 -720 0 0 {name=p7 lab=trim4}
+C {ipin.sym} -2100 -660 0 0 {name=p8 lab=trim3}
+C {ipin.sym} -2100 -600 0 0 {name=p9 lab=trim2}
+C {ipin.sym} -2100 -540 0 0 {name=p10 lab=trim1}
+C {ipin.sym} -2100 -480 0 0 {name=p11 lab=trim0}
+C {opin.sym} -2100 -420 0 0 {name=p12 lab=sign}
 T {Sign sampler} -1500 -1680 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1200 -300 0 0 {name=xarbr VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -1140 -300 0 0 {name=l6 sig_type=std_logic lab=rfirst_n}
-C {lab_pin.sym} -1260 -320 0 0 {name=l7 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -1260 -320 0 0 {name=l7 sig_type=std_logic lab=ref_late}
 C {lab_pin.sym} -1260 -280 0 0 {name=l8 sig_type=std_logic lab=dfirst_n}
 T {arbiter, ref side, ref on pin A like div on the other side, so the race is symmetric} -1260 -250 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1200 300 0 0 {name=xarbd VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -1140 300 0 0 {name=l9 sig_type=std_logic lab=dfirst_n}
-C {lab_pin.sym} -1260 280 0 0 {name=l10 sig_type=std_logic lab=div}
+C {lab_pin.sym} -1260 280 0 0 {name=l10 sig_type=std_logic lab=div_late}
 C {lab_pin.sym} -1260 320 0 0 {name=l11 sig_type=std_logic lab=rfirst_n}
 T {arbiter, div side, same cell} -1260 350 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -2100 1200 0 0 {name=xbal1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -2060 1200 0 0 {name=l12 sig_type=std_logic lab=balance1}
-C {lab_pin.sym} -2140 1200 0 0 {name=l13 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -2140 1200 0 0 {name=l13 sig_type=std_logic lab=ref_late}
 T {same load on ref as xclk1 puts on div, else the arbiter leans 4 ps} -2160 1250 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1740 1200 0 0 {name=xbal2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -1700 1200 0 0 {name=l14 sig_type=std_logic lab=balance2}
@@ -30,7 +37,7 @@ C {lab_pin.sym} -1780 1200 0 0 {name=l15 sig_type=std_logic lab=balance1}
 T {loads balance1 like xclk2 loads clk1} -1800 1250 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -2100 1500 0 0 {name=xclk1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -2060 1500 0 0 {name=l16 sig_type=std_logic lab=clk1}
-C {lab_pin.sym} -2140 1500 0 0 {name=l17 sig_type=std_logic lab=div}
+C {lab_pin.sym} -2140 1500 0 0 {name=l17 sig_type=std_logic lab=div_late}
 T {delays the sample about 200 ps, until the arbiter has settled} -2160 1550 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1740 1500 0 0 {name=xclk2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -1700 1500 0 0 {name=l18 sig_type=std_logic lab=clk2}
@@ -140,3 +147,145 @@ C {sg13g2_pr/cap_cpara.sym} 3000 300 0 0 {name=cw_sign model=cparasitic C=10f sp
 C {lab_pin.sym} 3000 270 0 0 {name=l82 sig_type=std_logic lab=sign}
 C {lab_pin.sym} 3000 330 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {route to the logic, about 100 um} 2940 350 0 0 0.15 0.15 {}
+T {reference delay trim, 7 bits, a higher code delays the reference} -3700 -2800 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -3600 -2600 0 0 {name=xrefin VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -3560 -2600 0 0 {name=l100 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} -3640 -2600 0 0 {name=l101 sig_type=std_logic lab=ref}
+T {kit inv_1, a light load on the DTC output} -3660 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3300 -2700 0 0 {name=mrefrp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -3280 -2670 0 0 {name=l102 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -3280 -2730 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -3320 -2700 0 0 {name=l104 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} -3280 -2700 0 0 {name=l105 sig_type=std_logic lab=vdd}
+T {rising edge drives the trim load, so its strength sets the step} -3360 -2650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -3300 -2500 0 0 {name=mrefrn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -3280 -2530 0 0 {name=l106 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -3280 -2470 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -3320 -2500 0 0 {name=l108 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} -3280 -2500 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {falling edge is not sampled, small} -3360 -2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3000 -2600 0 0 {name=mrefc6 l=0.15u w=0.2u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2980 -2570 0 0 {name=l110 sig_type=std_logic lab=trim6}
+C {lab_pin.sym} -2980 -2630 0 0 {name=l111 sig_type=std_logic lab=trim6}
+C {lab_pin.sym} -3020 -2600 0 0 {name=l112 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -2980 -2600 0 0 {name=l113 sig_type=std_logic lab=vdd}
+T {64 units of 0.2 by 0.15 um, about 0.6 ps a unit at tt; a channel under the gate only while the plate is high} -3060 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2740 -2600 0 0 {name=mrefc5 l=0.15u w=0.2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2720 -2570 0 0 {name=l114 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} -2720 -2630 0 0 {name=l115 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} -2760 -2600 0 0 {name=l116 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -2720 -2600 0 0 {name=l117 sig_type=std_logic lab=vdd}
+T {32 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2800 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2480 -2600 0 0 {name=mrefc4 l=0.15u w=0.2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2460 -2570 0 0 {name=l118 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} -2460 -2630 0 0 {name=l119 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} -2500 -2600 0 0 {name=l120 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -2460 -2600 0 0 {name=l121 sig_type=std_logic lab=vdd}
+T {16 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2540 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2220 -2600 0 0 {name=mrefc3 l=0.15u w=0.2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2200 -2570 0 0 {name=l122 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} -2200 -2630 0 0 {name=l123 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} -2240 -2600 0 0 {name=l124 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -2200 -2600 0 0 {name=l125 sig_type=std_logic lab=vdd}
+T {8 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2280 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1960 -2600 0 0 {name=mrefc2 l=0.15u w=0.2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1940 -2570 0 0 {name=l126 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -1940 -2630 0 0 {name=l127 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -1980 -2600 0 0 {name=l128 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -1940 -2600 0 0 {name=l129 sig_type=std_logic lab=vdd}
+T {4 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2020 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -2600 0 0 {name=mrefc1 l=0.15u w=0.2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1680 -2570 0 0 {name=l130 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -1680 -2630 0 0 {name=l131 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -1720 -2600 0 0 {name=l132 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -1680 -2600 0 0 {name=l133 sig_type=std_logic lab=vdd}
+T {2 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -1760 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -2600 0 0 {name=mrefc0 l=0.15u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1420 -2570 0 0 {name=l134 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -1420 -2630 0 0 {name=l135 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} -1460 -2600 0 0 {name=l136 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -1420 -2600 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {1 unit of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -1500 -2550 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -1100 -2600 0 0 {name=cw_ref_slow model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -1100 -2630 0 0 {name=l138 sig_type=std_logic lab=ref_slow}
+C {lab_pin.sym} -1100 -2570 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {wire across the load bank} -1160 -2550 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -2600 0 0 {name=xrefsq VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -860 -2600 0 0 {name=l140 sig_type=std_logic lab=ref_slow_n}
+C {lab_pin.sym} -940 -2600 0 0 {name=l141 sig_type=std_logic lab=ref_slow}
+T {squares the slow edge} -960 -2550 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -2600 0 0 {name=xrefout VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -560 -2600 0 0 {name=l142 sig_type=std_logic lab=ref_late}
+C {lab_pin.sym} -640 -2600 0 0 {name=l143 sig_type=std_logic lab=ref_slow_n}
+T {restores the edge polarity} -660 -2550 0 0 0.15 0.15 {}
+T {fixed twin of the trim at code 64, so that the centre code adds no skew} -3700 -2200 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -3600 -2000 0 0 {name=xdivin VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -3560 -2000 0 0 {name=l144 sig_type=std_logic lab=div_n}
+C {lab_pin.sym} -3640 -2000 0 0 {name=l145 sig_type=std_logic lab=div}
+T {kit inv_1, a light load on the DTC output} -3660 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3300 -2100 0 0 {name=mdivrp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -3280 -2070 0 0 {name=l146 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -3280 -2130 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -3320 -2100 0 0 {name=l148 sig_type=std_logic lab=div_n}
+C {lab_pin.sym} -3280 -2100 0 0 {name=l149 sig_type=std_logic lab=vdd}
+T {rising edge drives the trim load, so its strength sets the step} -3360 -2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -3300 -1900 0 0 {name=mdivrn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -3280 -1930 0 0 {name=l150 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -3280 -1870 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -3320 -1900 0 0 {name=l152 sig_type=std_logic lab=div_n}
+C {lab_pin.sym} -3280 -1900 0 0 {name=l153 sig_type=std_logic lab=vss}
+T {falling edge is not sampled, small} -3360 -1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3000 -2000 0 0 {name=mdivc6 l=0.15u w=0.2u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2980 -1970 0 0 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2980 -2030 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -3020 -2000 0 0 {name=l156 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -2980 -2000 0 0 {name=l157 sig_type=std_logic lab=vdd}
+T {64 units of 0.2 by 0.15 um, about 0.6 ps a unit at tt; a channel under the gate only while the plate is high} -3060 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2740 -2000 0 0 {name=mdivc5 l=0.15u w=0.2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2720 -1970 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2720 -2030 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2760 -2000 0 0 {name=l160 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -2720 -2000 0 0 {name=l161 sig_type=std_logic lab=vdd}
+T {32 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2800 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2480 -2000 0 0 {name=mdivc4 l=0.15u w=0.2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2460 -1970 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2460 -2030 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2500 -2000 0 0 {name=l164 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -2460 -2000 0 0 {name=l165 sig_type=std_logic lab=vdd}
+T {16 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2540 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2220 -2000 0 0 {name=mdivc3 l=0.15u w=0.2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2200 -1970 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2200 -2030 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2240 -2000 0 0 {name=l168 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -2200 -2000 0 0 {name=l169 sig_type=std_logic lab=vdd}
+T {8 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2280 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1960 -2000 0 0 {name=mdivc2 l=0.15u w=0.2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1940 -1970 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1940 -2030 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1980 -2000 0 0 {name=l172 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -1940 -2000 0 0 {name=l173 sig_type=std_logic lab=vdd}
+T {4 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -2020 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -2000 0 0 {name=mdivc1 l=0.15u w=0.2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1680 -1970 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1680 -2030 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1720 -2000 0 0 {name=l176 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -1680 -2000 0 0 {name=l177 sig_type=std_logic lab=vdd}
+T {2 units of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -1760 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -2000 0 0 {name=mdivc0 l=0.15u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1420 -1970 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1420 -2030 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1460 -2000 0 0 {name=l180 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -1420 -2000 0 0 {name=l181 sig_type=std_logic lab=vdd}
+T {1 unit of 0.2 by 0.15 um, a channel under the gate only while the plate is high} -1500 -1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -1100 -2000 0 0 {name=cw_div_slow model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -1100 -2030 0 0 {name=l182 sig_type=std_logic lab=div_slow}
+C {lab_pin.sym} -1100 -1970 0 0 {name=l183 sig_type=std_logic lab=vss}
+T {wire across the load bank} -1160 -1950 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -2000 0 0 {name=xdivsq VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -860 -2000 0 0 {name=l184 sig_type=std_logic lab=div_slow_n}
+C {lab_pin.sym} -940 -2000 0 0 {name=l185 sig_type=std_logic lab=div_slow}
+T {squares the slow edge} -960 -1950 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 -2000 0 0 {name=xdivout VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -560 -2000 0 0 {name=l186 sig_type=std_logic lab=div_late}
+C {lab_pin.sym} -640 -2000 0 0 {name=l187 sig_type=std_logic lab=div_slow_n}
+T {restores the edge polarity} -660 -1950 0 0 0.15 0.15 {}

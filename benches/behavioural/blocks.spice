@@ -55,7 +55,8 @@ c2 vtune vss 3.2p
 .ends lpf
 
 * sign sampler
-.subckt bbpd vdd vss ref div sign
+* The delay trim is not modelled, so the trim bits are left open.
+.subckt bbpd vdd vss ref div trim6 trim5 trim4 trim3 trim2 trim1 trim0 sign
 aadc [ref div] [dref ddiv] bridge_in
 asample dref ddiv zero zero dsign nsign ff
 adac [dsign] [sign] bridge_out
