@@ -68,6 +68,9 @@ every control from the logic with a kit buffer on the logic's supply.
    * - band4..band0, p3..p0, code7..code0
      - in
      - VCO band, divider ratio bits (ratio 16 + p), DTC code
+   * - trim6..trim0
+     - in
+     - sign sampler's delay trim, centred at 64; a higher code delays the reference side
 
 The logic's ports and registers are in ``doc/logic.rst``. The measured
 figures, each with the run that made it, are in the README's results table.
