@@ -3,9 +3,12 @@ Sign sampler offset and delay trim
 * The deck runs twice. The first run (sweep=0) holds the trim at code 64 and
 * slides the divider edge past the reference to find the sampler's offset.
 * The second (sweep=1) steps the trim through every code and leaves the
-* waveforms for bbpd_post.py. Both run at a 2 ns period to keep them short.
+* waveforms for bbpd_post.py. The offset run keeps a 2 ns period to stay
+* short, because both inputs see the same history. The trim run needs 4 ns,
+* because at slow the load node takes about 1 ns after the falling edge to
+* recover and at 2 ns the delay would depend on the previous code.
 .param sweep=0
-.param period=2n
+.param period={sweep > 0.5 ? 4n : 2n}
 .param ref_at=2n step=0.5p start=-10p
 .param update=0.75n late=100p edge=50p
 .param slide={sweep > 0.5 ? 0 : step}
@@ -130,12 +133,12 @@ echo "power_uw = $&power_uw"
 destroy all
 alterparam sweep=1
 reset
-let trim_stop = 2e-9 + 130 * 2e-9
+let trim_stop = 2e-9 + 130 * 4e-9
 save v(ref) v(xdut.ref_late) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * A step limit of 20 ps holds the delays within about 0.03 ps of a 2 ps limit; 50 ps and
 * 100 ps steps let them wander by up to 3 ps.
 tran 20p $&trim_stop 0 20p
-echo "bbpd trim: 130 periods of 2 ns, code stepped 0.75 ns after each reference edge"
+echo "bbpd trim: 130 periods of 4 ns, code stepped 0.75 ns after each reference edge"
 set wr_vecnames
 set wr_singlescale
 wrdata bbpd_trim.txt v(ref) v(xdut.ref_late) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
