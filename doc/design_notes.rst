@@ -538,3 +538,105 @@ Transistor run drifts from its start
    target, which accounts for about 1 and 7 ps a cycle. The rest is not
    traced. The counts are right and the tuning steps correlate with the
    error at every corner (0.56 to 0.85), which is what the run must show.
+
+Sampler trim
+------------
+
+The sign sampler's reference input passes a 7-bit delay trim before the
+arbiter, and its divider input passes a fixed twin of the same stage held at
+code 64, so the centre code adds no skew. Each stage is an inverter whose
+falling output (nMOS 1 µm) is loaded by 127 binary-weighted nMOS capacitor
+units of 0.31 by 0.15 µm, followed by a kit inv_1. A unit adds load only
+while its plate is low, because a channel then forms under its gate, so a
+set bit pulls its plates low. A higher code delays the reference side, and
+the sampler's zero moves to a reference that leads by as much more. The
+logic's trim lines drive gates only: each plate has its own driver inside
+the block, one 0.15 µm transistor pair per load unit, on both sides.
+
+The step spreads 1.65 times between slow and fast, against the 2.4 times of
+the DTC's slope driver, so any unit size that gives a mean step at slow
+between about 0.63 and 0.95 ps meets both the step and the range at every
+corner. The unit was set near the middle of that window.
+
+.. list-table:: ``bbpd`` bench, schematic, ``signoff sim`` at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Offset at code 64 (ps)
+     - -0.25
+     - -0.25
+     - 0.25
+   * - Range about code 64, smaller side (ps)
+     - 34.74
+     - 45.76
+     - 27.72
+   * - Largest step (ps)
+     - 0.594
+     - 0.769
+     - 0.500
+   * - Mean step (ps)
+     - 0.557
+     - 0.734
+     - 0.446
+   * - Steps that add no delay
+     - 0
+     - 0
+     - 0
+   * - Delay of the reference side, code 0 to 127 (ps)
+     - 229 to 300
+     - 329 to 423
+     - 161 to 218
+
+The bench drives the sampler through the loop's reference buffer and two
+kit inv_1 cells on each input, which stand in for the DTC's last stages,
+with the DTC's 10 fF route and the PFD's input gates on the same nets. The
+trim bits come through kit buffers. A first run holds code 64 and slides the
+divider edge over ±10 ps in 0.5 ps steps for the offset. A second run counts
+the code through all 128 values at a 4 ns period, updating it 0.75 ns after
+each reference edge, and ``bbpd_post.py`` times each reference edge to the
+arbiter's input. A corner costs 6.0, 5.5 and 5.6 minutes of CPU at tt, slow
+and fast, of which the offset run takes about two thirds.
+
+The delay is a stand-in for the decision threshold, so the threshold was
+checked by hand at tt with the offset sweep at static codes and a 4 ns
+period (decks run outside the repository from the bench's tt deck). It sat
+at 0.0 ps at code 64, +36.5 ps at code 0, +18.4 ps at code 32 and -35.7 ps
+at code 127, against delay changes of -36.0, -17.9 and +34.7 ps from code
+64. The threshold therefore moves 1.4 to 2.9 % more than the delay, within
+one or two sweep steps of 0.5 ps, so the range row is conservative and the
+step is about 3 % larger than printed.
+
+The trim adds its own delay (161 to 423 ps) ahead of the decision, so the
+bench now reads sign 1.6 ns after each reference edge instead of 0.9 ns, and
+the logic should take it no earlier. The offset run's supply power rose from 60 to 174 µW at
+tt at its 500 MHz rate, about 28 µW more at the reference rate.
+
+Trim lines kicked by the load bank
+   The first trim put pMOS capacitor units on a rising node with their plates
+   on the trim lines themselves, and the twin's plates on the rails. The
+   channel charge of the 64-unit bit lifted its kit buffer's output to
+   1.35 V on each edge, so the reference side ran 11.7 ps early (hand-run
+   deck at tt), and the bbpd bench read +11.75 ps of offset at code 64
+   (``signoff sim`` at tt, schematic of commit 95319f1). Every plate now has
+   a local driver sized with its units, on both sides, so every unit sees
+   the same kick and the twin the same drive. The offset at code 64 is back
+   at -0.25 ps at tt. Schematic.
+
+Trim delay depended on the previous code
+   At a 2 ns period the load node at slow had not recovered from the falling
+   edge before the next rising one, and code 64 read 0.47 ps apart after
+   code 64 and after code 63 (``signoff sim`` at slow). The code sweep now
+   runs at a 4 ns period, where the repeats agree within 0.0001 ps at every
+   corner, and the post fails a run whose repeated codes differ by more than
+   a quarter of the mean step. In the same 2 ns run at tt, code 64, read on
+   the first edge after the operating point and again after code 63,
+   averaged 0.77 ps above the line of its neighbours, so the first edge is
+   now left out as well. Bench.
+
+Step limit of the code sweep
+   With steps up to 50 or 100 ps the delays of successive codes wandered by
+   up to 3 ps from a run held to 2 ps (hand-run decks at tt, 21 codes). Held
+   to 20 ps they agree within 0.03 ps, and the bench uses that. Bench.
