@@ -135,9 +135,10 @@ alterparam sweep=1
 reset
 let trim_stop = 2e-9 + 130 * 4e-9
 save v(ref) v(xdut.ref_late) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* A step limit of 20 ps holds the delays within about 0.03 ps of a 2 ps limit; 50 ps and
-* 100 ps steps let them wander by up to 3 ps.
-tran 20p $&trim_stop 0 20p
+* A step limit near 20 ps holds the delays within about 0.03 ps of a 2 ps limit; 50 ps
+* and 100 ps steps let them wander by up to 3 ps. It stays off the 50 ps grid of the
+* edges for the reason above.
+tran 20p $&trim_stop 0 19.7p
 echo "bbpd trim: 130 periods of 4 ns, code stepped 0.75 ns after each reference edge"
 set wr_vecnames
 set wr_singlescale

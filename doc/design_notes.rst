@@ -570,24 +570,24 @@ corner. The unit was set near the middle of that window.
      - -0.25
      - 0.25
    * - Range about code 64, smaller side (ps)
-     - 34.74
-     - 45.76
-     - 27.72
+     - 34.85
+     - 45.81
+     - 27.58
    * - Largest step (ps)
-     - 0.594
-     - 0.769
-     - 0.500
+     - 0.595
+     - 0.766
+     - 0.502
    * - Mean step (ps)
-     - 0.557
+     - 0.558
      - 0.734
-     - 0.446
+     - 0.445
    * - Steps that add no delay
      - 0
      - 0
      - 0
    * - Delay of the reference side, code 0 to 127 (ps)
      - 229 to 300
-     - 329 to 423
+     - 329 to 422
      - 161 to 218
 
 The bench drives the sampler through the loop's reference buffer and two
@@ -597,8 +597,9 @@ trim bits come through kit buffers. A first run holds code 64 and slides the
 divider edge over ±10 ps in 0.5 ps steps for the offset. A second run counts
 the code through all 128 values at a 4 ns period, updating it 0.75 ns after
 each reference edge, and ``bbpd_post.py`` times each reference edge to the
-arbiter's input. A corner costs 6.0, 5.5 and 5.6 minutes of CPU at tt, slow
-and fast, of which the offset run takes about two thirds.
+arbiter's input. A corner costs 7.2, 7.1 and 6.4 minutes of CPU at tt, slow
+and fast on a loaded machine, of which the offset run takes about two
+thirds.
 
 The delay is a stand-in for the decision threshold, so the threshold was
 checked by hand at tt with the offset sweep at static codes and a 4 ns
@@ -609,7 +610,7 @@ at code 127, against delay changes of -36.0, -17.9 and +34.7 ps from code
 one or two sweep steps of 0.5 ps, so the range row is conservative and the
 step is about 3 % larger than printed.
 
-The trim adds its own delay (161 to 423 ps) ahead of the decision, so the
+The trim adds its own delay (161 to 422 ps) ahead of the decision, so the
 bench now reads sign 1.6 ns after each reference edge instead of 0.9 ns, and
 the logic should take it no earlier. The offset run's supply power rose from 60 to 174 µW at
 tt at its 500 MHz rate, about 28 µW more at the reference rate.
@@ -639,4 +640,7 @@ Trim delay depended on the previous code
 Step limit of the code sweep
    With steps up to 50 or 100 ps the delays of successive codes wandered by
    up to 3 ps from a run held to 2 ps (hand-run decks at tt, 21 codes). Held
-   to 20 ps they agree within 0.03 ps, and the bench uses that. Bench.
+   to 20 ps they agree within 0.03 ps. The bench holds them to 19.7 ps, off
+   the 50 ps grid of the edges, because a limit on that grid can stall
+   ngspice: the offset run with a 3.7 ps limit stopped with a time step too
+   small at slow and fast (hand-run decks), so it keeps its 1.7 ps. Bench.

@@ -153,7 +153,7 @@ C {lab_pin.sym} -3580 -3270 0 0 {name=l100 sig_type=std_logic lab=ref_slow}
 C {lab_pin.sym} -3580 -3330 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -3620 -3300 0 0 {name=l102 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -3580 -3300 0 0 {name=l103 sig_type=std_logic lab=vdd}
-T {recharges the load between edges, well before the next one} -3660 -3250 0 0 0.15 0.15 {}
+T {recharges the load after the falling input, within about 1 ns at slow} -3660 -3250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -3600 -3100 0 0 {name=mrefrn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -3580 -3130 0 0 {name=l104 sig_type=std_logic lab=ref_slow}
 C {lab_pin.sym} -3580 -3070 0 0 {name=l105 sig_type=std_logic lab=vss}
@@ -177,7 +177,7 @@ C {lab_pin.sym} -3180 -3130 0 0 {name=l116 sig_type=std_logic lab=ref_plate6}
 C {lab_pin.sym} -3180 -3070 0 0 {name=l117 sig_type=std_logic lab=ref_plate6}
 C {lab_pin.sym} -3220 -3100 0 0 {name=l118 sig_type=std_logic lab=ref_slow}
 C {lab_pin.sym} -3180 -3100 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {64 load units of 0.31 by 0.15 um, about 0.6 ps a unit at tt, a channel only over a low plate} -3260 -3050 0 0 0.15 0.15 {}
+T {64 load units of 0.31 by 0.15 um, about 0.56 ps a unit at tt, a channel only over a low plate} -3260 -3050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2900 -3600 0 0 {name=mrefdp5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2880 -3570 0 0 {name=l120 sig_type=std_logic lab=ref_plate5}
 C {lab_pin.sym} -2880 -3630 0 0 {name=l121 sig_type=std_logic lab=vdd}
@@ -300,7 +300,7 @@ C {lab_pin.sym} -3580 -2270 0 0 {name=l196 sig_type=std_logic lab=div_slow}
 C {lab_pin.sym} -3580 -2330 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -3620 -2300 0 0 {name=l198 sig_type=std_logic lab=div}
 C {lab_pin.sym} -3580 -2300 0 0 {name=l199 sig_type=std_logic lab=vdd}
-T {recharges the load between edges, well before the next one} -3660 -2250 0 0 0.15 0.15 {}
+T {recharges the load after the falling input, within about 1 ns at slow} -3660 -2250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -3600 -2100 0 0 {name=mdivrn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -3580 -2130 0 0 {name=l200 sig_type=std_logic lab=div_slow}
 C {lab_pin.sym} -3580 -2070 0 0 {name=l201 sig_type=std_logic lab=vss}
@@ -324,7 +324,7 @@ C {lab_pin.sym} -3180 -2130 0 0 {name=l212 sig_type=std_logic lab=div_plate6}
 C {lab_pin.sym} -3180 -2070 0 0 {name=l213 sig_type=std_logic lab=div_plate6}
 C {lab_pin.sym} -3220 -2100 0 0 {name=l214 sig_type=std_logic lab=div_slow}
 C {lab_pin.sym} -3180 -2100 0 0 {name=l215 sig_type=std_logic lab=vss}
-T {64 load units of 0.31 by 0.15 um, about 0.6 ps a unit at tt, a channel only over a low plate} -3260 -2050 0 0 0.15 0.15 {}
+T {64 load units of 0.31 by 0.15 um, about 0.56 ps a unit at tt, a channel only over a low plate} -3260 -2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2900 -2600 0 0 {name=mdivdp5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2880 -2570 0 0 {name=l216 sig_type=std_logic lab=div_plate5}
 C {lab_pin.sym} -2880 -2630 0 0 {name=l217 sig_type=std_logic lab=vdd}
