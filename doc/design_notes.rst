@@ -641,6 +641,7 @@ Step limit of the code sweep
    With steps up to 50 or 100 ps the delays of successive codes wandered by
    up to 3 ps from a run held to 2 ps (hand-run decks at tt, 21 codes). Held
    to 20 ps they agree within 0.03 ps. The bench holds them to 19.7 ps, off
-   the 50 ps grid of the edges, because a limit on that grid can stall
-   ngspice: the offset run with a 3.7 ps limit stopped with a time step too
-   small at slow and fast (hand-run decks), so it keeps its 1.7 ps. Bench.
+   the 50 ps grid of the edges, as the offset run's 1.7 ps stays off its
+   0.5 ps grid. A longer limit for the offset run was tried to save time,
+   but with 3.7 ps it stopped with a time step too small at slow and fast
+   (hand-run decks), so it keeps its 1.7 ps. Bench.
