@@ -599,7 +599,10 @@ the code through all 128 values at a 4 ns period, updating it 0.75 ns after
 each reference edge, and ``bbpd_post.py`` times each reference edge to the
 arbiter's input. A corner costs 7.2, 7.1 and 6.4 minutes of CPU at tt, slow
 and fast on a loaded machine, of which the offset run takes about two
-thirds.
+thirds. At the crossings slow_cold and fast_hot the range is 41.81 and
+33.92 ps, the largest step 0.709 and 0.593 ps, no step adds no delay and the
+offset at code 64 is 0.25 ps (``signoff sim`` of
+``crossings/baispreadclock_crossings.toml``, schematic).
 
 The delay is a stand-in for the decision threshold, so the threshold was
 checked by hand at tt with the offset sweep at static codes and a 4 ns
