@@ -600,7 +600,7 @@ each reference edge, and ``bbpd_post.py`` times each reference edge to the
 arbiter's input. A corner costs 7.2, 7.1 and 6.4 minutes of CPU at tt, slow
 and fast on a loaded machine, of which the offset run takes about two
 thirds. At the crossings slow_cold and fast_hot the range is 41.81 and
-33.92 ps, the largest step 0.709 and 0.593 ps, no step adds no delay and the
+33.92 ps, the largest step 0.709 and 0.593 ps, every step adds delay and the
 offset at code 64 is 0.25 ps (``signoff sim`` of
 ``crossings/baispreadclock_crossings.toml``, schematic).
 
