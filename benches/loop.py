@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np
 
 from looplib import (TRANSISTOR_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
                      corner_from_environment, deck_head, measured, run_ngspice, run_together)
-from spreadclock import counting, edges, pfd, waveform
+from spreadclock import counting, edges, pfd, settling, waveform
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -21,17 +22,20 @@ P_INTEGER = 9
 RATIO_LEAD = 0
 LOCK_WINDOW = 16
 LOCK_LIMIT = 30e-12
-TREND_LIMIT = 5e-12
+DRIFT_LIMIT = 3e-12
 # The co-simulated detector times edges through bridges that add up to a
-# time step of jitter, so it stops the run at 20 ps and the bench judges the
-# analog waveforms against 30 ps.
-STOP_LIMIT = 20e-12
+# time step of jitter, so it stops the run at 25 ps and 2.5 ps of drift and
+# the bench judges the analog waveforms against 30 and 3 ps.
+STOP_LIMIT = 25e-12
+STOP_DRIFT = 2.5e-12
 MINIMUM_START = 300e-12
-SETTLING_CAP = 120
+CAP_POLES = 6
 # With steps up to 100 ps the pump's charge a cycle came out several fC off
 # (zero-charge error +1.8 ps against -3.9 ps at slow in a PFD, pump and DTC
 # deck), so the settling run holds its step to 25 ps.
 SETTLING_STEP = 25e-12
+FILTER_LOW = 1e4
+FILTER_HIGH = 3e7
 TRANSISTOR_CYCLES = 10
 FAST_START = 8e-9
 FAST_PERIOD = 0.5e-9
@@ -41,13 +45,12 @@ DIVIDER_STOP = TRANSISTOR_RELEASE + 2.2 * T_REF
 NOMINAL_REFERENCE = 1e-9
 BEHAVIOURAL = []
 
-# The loop's slowest pole (about 25 reference periods) sets the settling
-# tail. A word step leaves a tail of the opposite sign to a phase step's, so
-# the sign-off run pairs a -320 ps start with a step of a quarter of the
-# spread, whose tails nearly cancel in the linear model (settled within 12 ps
-# after about 48 cycles against 111 for +320 ps with an eighth). The
-# full-depth step is kept in tests/cases.
-SETTLING_CASE = {"start_error_ps": -320.0, "word": 25.6, "step_word": 25.568}
+# A phase step with the divider late (+) and a word step down both leave a
+# negative tail on the loop's slowest pole, so the sign-off case adds the two
+# tails (155 cycles to hold in the nominal linear model, against 76 for the
+# same step from -320 ps). Other starts and words are in tests/cases.
+SETTLING_CASE = {"start_error_ps": 320.0, "word": 25.6, "step_word": 25.568}
+SPREAD = (25.472, 25.6)
 
 LOGIC_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SETTLING_SOURCES = LOGIC_SOURCES + [ROOT / "benches/behavioural/settling_top.v",
@@ -470,16 +473,15 @@ def divider_model(delays, period):
     return lines
 
 
-def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, detector=True):
-    """Return the settling deck's sources, logic and behavioural blocks."""
+def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop, detector=True):
+    """Return the settling deck's sources, logic and behavioural blocks, clocked until stop."""
     vdd = corner.vdd
-    stop = RELEASE + (SETTLING_CAP + 1) * T_REF
     lines = [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}"] + reference_source(corner, ref_delay)
     lines += [line for line in bridges(corner) if not line.startswith("vclkl")]
     lines += oscillator_model(corner, fit)
     pfd_inputs = "xdet.ref_d xdet.div_d" if detector else "zero_a zero_a"
     outputs = " ".join("d_" + net for net in RATIO + CODE)
-    lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop)}",
+    lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop + T_REF / 2)}",
               f"bclkdiv clk_div_logic 0 v = time < {FAST_START:.4e} ? v(clk_logic) : v(div_a)",
               f"aadc [clk_div_logic clk_logic rst_in en_in sign {pfd_inputs}] "
               "[d_clk_div d_clk_ref d_rst_n d_en d_sign d_ref_pfd d_div_pfd] to_logic",
@@ -501,10 +503,10 @@ def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, detector=
 
 
 def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
-    """Return the settling run, which stops once the co-simulated detector sees lock."""
+    """Return the settling run, which stops once the co-simulated detector sees the window hold."""
     lines = deck_head(corner, "Closed loop settling, behavioural oscillator and divider",
                       ["dtc_pair", "pll_detector"], BEHAVIOURAL)
-    lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage)
+    lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop)
     static = static_controls(corner, RELEASE)
     lines += static_sources(static)
     lines += buffered([net + "_l" for net in CODE + list(static)],
@@ -524,7 +526,8 @@ def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
 def timing_deck(corner, fit, vvp, delays, start_voltage, stop):
     """Return the settling run's logic, divider and buffers alone, on a held tuning voltage."""
     lines = deck_head(corner, "Divider edges of the settling run")
-    lines += settling_parts(corner, fit, vvp, NOMINAL_REFERENCE, delays, start_voltage, detector=False)
+    lines += settling_parts(corner, fit, vvp, NOMINAL_REFERENCE, delays, start_voltage, stop,
+                            detector=False)
     lines += [f".tran 100p {stop:.5e}", SOLVER, ".control", "run",
               "wrdata timing.txt v(ref_b) v(div_in) " + " ".join(f"v({net}_l)" for net in CODE),
               ".endc", ".end"]
@@ -543,17 +546,70 @@ def settling_reference(corner, fit, vvp, delays, dtc, start_voltage, start_error
     return reference_for(start_error, data, corner.vdd, RELEASE, dtc, 2)
 
 
+def pump_filter_deck(corner, vtune):
+    """Return a deck that reads the pump's up and down currents at vtune and the filter's admittance."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "Pump current and loop filter at the corner")
+    lines += [f"vdd vdd 0 {vdd}", f"von on_in 0 {vdd}", "voff off_in 0 0",
+              "xbon on on_in vdd 0 sg13g2_buf_1", "xbon_n on_n on_in vdd 0 sg13g2_inv_1",
+              "xboff off off_in vdd 0 sg13g2_buf_1", "xboff_n off_n off_in vdd 0 sg13g2_inv_1",
+              "xcpup vdd 0 on on_n off off_n off off off out_up cp", f"vup out_up 0 {vtune:.4f}",
+              "xcpdn vdd 0 off off_n on on_n off off off out_dn cp", f"vdn out_dn 0 {vtune:.4f}",
+              f"vfilter filter 0 dc {vtune:.4f} ac 1", "xlpf filter 0 lpf",
+              SOLVER, ".control", "op",
+              "let icp_up = i(vup)", "let icp_dn = -i(vdn)", "print icp_up", "print icp_dn"]
+    for name, frequency in [("low", FILTER_LOW), ("high", FILTER_HIGH)]:
+        lines += [f"ac lin 1 {frequency} {frequency}",
+                  f"let {name}_re = -real(i(vfilter))", f"let {name}_im = -imag(i(vfilter))",
+                  f"print {name}_re", f"print {name}_im"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def fitted_cap(corner, fit, case):
+    """Return the settling cap from the linear loop with this corner's pump, filter and tuning curve."""
+    vtune = tuning_voltage(corner, fit, case["word"])
+    run = run_ngspice(corner, "pump_filter", pump_filter_deck(corner, vtune))
+    up, down = measured(run.log, "icp_up"), measured(run.log, "icp_dn")
+    if up <= 0 or down <= 0:
+        raise SystemExit(f"the pump gave {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    low = complex(measured(run.log, "low_re"), measured(run.log, "low_im"))
+    high = complex(measured(run.log, "high_re"), measured(run.log, "high_im"))
+    try:
+        r1, c1, c2 = settling.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
+        loops = settling.fitted_loops((up + down) / 2, r1, c1, c2, (fit["voltages"], fit["frequencies"]),
+                                      [case["word"], case["step_word"]], F_REF)
+        cap, tau = settling.settling_cap(loops, F_REF, CAP_POLES)
+        phase_tail, word_tail = settling.slow_tail(loops[-1], case["start_error_ps"] * 1e-12,
+                                                   case["step_word"] - case["word"])
+    except ValueError as error:
+        raise SystemExit(f"the fitted loop failed: {error}")
+    print(f"loop: pump {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down at {vtune:.3f} V, filter "
+          f"R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, Kvco "
+          + " and ".join(f"{loop.kvco / 1e6:.1f}" for loop in loops) + " MHz/V at the two words", flush=True)
+    print(f"loop: slowest closed-loop pole {tau * 1e9:.1f} ns ({tau * F_REF:.1f} cycles), so the settling "
+          f"cap is {cap} cycles; its tails {phase_tail * 1e12:+.0f} ps from the start and "
+          f"{word_tail * 1e12:+.0f} ps from the word step "
+          f"{'add' if phase_tail * word_tail > 0 else 'cancel'}", flush=True)
+    return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "r1": r1, "c1": c1, "c2": c2,
+            "kvco": [loop.kvco for loop in loops], "tails_add": bool(phase_tail * word_tail > 0)}
+
+
 def settled(errors):
-    """Return the cycle count at which the last LOCK_WINDOW errors first held still."""
-    for count in range(LOCK_WINDOW, errors.size + 1):
-        if pfd.holds_still(errors[:count], LOCK_WINDOW, LOCK_LIMIT, TREND_LIMIT):
-            return count
-    return None
+    """Return the cycle count at which the last LOCK_WINDOW errors first held, or None."""
+    return settling.first_hold(errors, LOCK_WINDOW, LOCK_LIMIT, DRIFT_LIMIT)
 
 
-def settling_run(corner, fit, vvp, reference, start_voltage):
+def complete_cycles(ref, div):
+    """Drop trailing reference edges whose divider edge the run did not reach."""
+    while ref.size and (div.size == 0 or np.min(np.abs(div - ref[-1])) >= T_REF / 2):
+        ref = ref[:-1]
+    return ref
+
+
+def settling_run(corner, fit, vvp, reference, start_voltage, cap):
     """Settle from the preset phase error and word step, and return the figures."""
-    stop = RELEASE + (SETTLING_CAP + 0.5) * T_REF
+    stop = RELEASE + (cap["cap"] + 0.5) * T_REF
     run = run_ngspice(corner, "settling", settling_deck(corner, fit, vvp, reference,
                                                       fit["delays"], start_voltage, stop))
     if run.steps <= 0:
@@ -562,23 +618,28 @@ def settling_run(corner, fit, vvp, reference, start_voltage):
     vdd = corner.vdd
     ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
     div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
-    ref = ref[ref > RELEASE]
-    ref = ref[ref < data.time[-1] - T_REF / 2]
+    ref = complete_cycles(ref[ref > RELEASE], div)
     errors = pfd.time_error(ref, div)
     cycles = np.arange(errors.size)
     np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([cycles, ref, errors]),
                header="cycle time_s error_s", fmt=["%d", "%.6e", "%.6e"])
-    worst = pfd.worst_abs_last(errors, LOCK_WINDOW)
-    trend = pfd.window_trend(errors, LOCK_WINDOW)
-    used = settled(errors)
-    print(f"loop: settling ran {errors.size} cycles after the release, "
-          f"{'holding from cycle ' + str(used) if used else 'not holding still'}, "
-          f"last {LOCK_WINDOW} within {worst * 1e12:.1f} ps, trend {trend * 1e12:.1f} ps", flush=True)
     if abs(errors[0]) < MINIMUM_START:
         raise SystemExit(f"the settling run started from {errors[0] * 1e12:.1f} ps, "
                          f"under {MINIMUM_START * 1e12:.0f} ps")
-    return {"phase_error_ps": worst * 1e12, "initial_error_ps": errors[0] * 1e12,
-            "settling_cycles": errors.size, "settling_trend_ps": trend * 1e12,
+
+    # Judge the last window on the analog edges
+    worst = settling.window_worst(errors, LOCK_WINDOW)
+    drift = settling.window_drift(errors, LOCK_WINDOW)
+    mean = settling.window_mean(errors, LOCK_WINDOW)
+    held = settled(errors)
+    print(f"loop: settling ran {errors.size} cycles of a cap of {cap['cap']} "
+          f"({CAP_POLES} times the {cap['tau'] * 1e9:.1f} ns pole), "
+          f"{'holding from cycle ' + str(held) if held else 'not holding'}; last {LOCK_WINDOW} "
+          f"within {worst * 1e12:.1f} ps, drift {drift * 1e12:+.2f} ps, mean {mean * 1e12:+.1f} ps",
+          flush=True)
+    return {"phase_error_ps": worst * 1e12, "hold_drift_ps": drift * 1e12, "hold_mean_ps": mean * 1e12,
+            "initial_error_ps": errors[0] * 1e12, "settling_cycles": errors.size,
+            "settling_cap_cycles": cap["cap"], "slowest_pole_ns": cap["tau"] * 1e9,
             "settling_steps": run.steps, "settling_cpu_s": run.cpu_s, "settling_wall_s": run.wall_s}
 
 
@@ -662,6 +723,11 @@ def read_case(path):
         raise SystemExit(f"{path} must give exactly {', '.join(sorted(SETTLING_CASE))}")
     if abs(case["start_error_ps"]) < MINIMUM_START * 1e12:
         raise SystemExit(f"{path} starts under {MINIMUM_START * 1e12:.0f} ps")
+    for key in ("word", "step_word"):
+        if not SPREAD[0] <= case[key] <= SPREAD[1]:
+            raise SystemExit(f"{path} gives {key} {case[key]} outside {SPREAD[0]} to {SPREAD[1]}")
+    if case["word"] == case["step_word"]:
+        raise SystemExit(f"{path} gives no word step")
     return case
 
 
@@ -705,20 +771,23 @@ def main():
                             STEP_FRAC=f"24'd{fraction_of(case['step_word'])}",
                             STEP_AT=f"{RELEASE * 1e12:.1f}", T_REF=f"{T_REF * 1e12:.1f}",
                             LOCK_AFTER=f"{RELEASE * 1e12:.1f}", WINDOW=str(LOCK_WINDOW),
-                            LIMIT=f"{STOP_LIMIT * 1e12:.1f}", TREND=f"{TREND_LIMIT * 1e12:.1f}")
+                            LIMIT=f"{STOP_LIMIT * 1e12:.1f}", DRIFT=f"{STOP_DRIFT * 1e12:.2f}")
     settling_vvp = compile_logic(corner, "settling_top", SETTLING_SOURCES, settling_presets)
-    reference = settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,
-                                   case["start_error_ps"] * 1e-12)
+    reference, cap = run_together([
+        lambda: settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,
+                                   case["start_error_ps"] * 1e-12),
+        lambda: fitted_cap(corner, fit, case)])
 
     # settle and run ten cycles on transistors as two processes
-    jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage)]
+    jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage, cap)]
     if not args.case:
         jobs.append(lambda: transistor_run(corner, fit, vvp, fit["reference"]))
     figures = {}
     for result in run_together(jobs):
         figures.update(result)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.update(divider_steps=fit["divider_steps"], divider_cpu_s=fit["divider_cpu_s"],
-                   wall_s=time.time() - started)
+                   cpu_s=children.ru_utime + children.ru_stime, wall_s=time.time() - started)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

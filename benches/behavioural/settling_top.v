@@ -12,8 +12,7 @@ module settling_top #(
   parameter real         LOCK_AFTER   = 0.0,
   parameter int          WINDOW       = 16,
   parameter real         LIMIT        = 25.0,
-  parameter real         TREND        = 5.0,
-  parameter int          HOLD         = 6
+  parameter real         DRIFT        = 2.5
 ) (
   input  wire       vco,
   input  wire       clk_div,
@@ -65,35 +64,23 @@ module settling_top #(
     end
   end
 
-  // Time each PFD input error and flag the window that holds still
+  // Time each PFD input error and flag the first window that holds
   // This only decides when the run may stop; the bench measures the errors
-  // again from the analog waveforms. An edge that reaches the co-simulation
-  // after ngspice has taken a step back is timed up to a step late, so the
-  // window is judged without its two largest errors, the trend on the
-  // medians of its halves, and it must hold for HOLD cycles in a row.
-  real ref_time, div_time, errors [0:WINDOW-1], sorted [0:WINDOW-1];
-  real first, second, largest, swap;
-  integer cycles, index, other, still;
+  // again from the analog waveforms with the same rule. The window holds when
+  // every error lies within LIMIT and the least-squares line through it
+  // moves by less than DRIFT from its first cycle to its last.
+  real ref_time, div_time, errors [0:WINDOW-1];
+  real largest, mean, slope, spread, drift, centre;
+  integer cycles, index;
   reg ref_waiting;
 
   initial begin
     settled = 1'b0;
     ref_waiting = 1'b0;
     cycles = 0;
-    still = 0;
     ref_time = -1.0e9;
     div_time = -1.0e9;
   end
-
-  // sort sorted[low..high] in place, rising
-  task automatic sort_range(input integer low, input integer high);
-    for (index = low + 1; index <= high; index = index + 1)
-      for (other = index; other > low && sorted[other - 1] > sorted[other]; other = other - 1) begin
-        swap = sorted[other];
-        sorted[other] = sorted[other - 1];
-        sorted[other - 1] = swap;
-      end
-  endtask
 
   task automatic record(input real error);
     for (index = WINDOW - 1; index > 0; index = index - 1)
@@ -102,25 +89,26 @@ module settling_top #(
     cycles = cycles + 1;
     if (cycles >= WINDOW) begin
 
-      // third largest magnitude
-      for (index = 0; index < WINDOW; index = index + 1)
-        sorted[index] = errors[index] < 0.0 ? -errors[index] : errors[index];
-      sort_range(0, WINDOW - 1);
-      largest = sorted[WINDOW - 3];
+      // largest magnitude and mean
+      largest = 0.0;
+      mean = 0.0;
+      for (index = 0; index < WINDOW; index = index + 1) begin
+        if (errors[index] > largest) largest = errors[index];
+        if (-errors[index] > largest) largest = -errors[index];
+        mean = mean + errors[index] / WINDOW;
+      end
 
-      // medians of the older and newer halves
-      for (index = 0; index < WINDOW; index = index + 1)
-        sorted[index] = errors[index];
-      sort_range(0, WINDOW / 2 - 1);
-      sort_range(WINDOW / 2, WINDOW - 1);
-      second = (sorted[WINDOW / 4 - 1] + sorted[WINDOW / 4]) / 2.0;
-      first = (sorted[3 * WINDOW / 4 - 1] + sorted[3 * WINDOW / 4]) / 2.0;
+      // line fit; errors[0] is the newest, at cycle WINDOW - 1
+      slope = 0.0;
+      spread = 0.0;
+      for (index = 0; index < WINDOW; index = index + 1) begin
+        centre = (WINDOW - 1 - index) - (WINDOW - 1) / 2.0;
+        slope = slope + centre * (errors[index] - mean);
+        spread = spread + centre * centre;
+      end
+      drift = slope / spread * (WINDOW - 1);
 
-      if (largest <= LIMIT && (second - first <= TREND) && (first - second <= TREND))
-        still = still + 1;
-      else
-        still = 0;
-      if (still >= HOLD)
+      if (largest <= LIMIT && drift < DRIFT && -drift < DRIFT)
         settled = 1'b1;
     end
   endtask
