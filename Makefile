@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist venv pytest test loop signoff crossings cosim-smoke clean
+.PHONY: all netlist venv pytest test loop signoff crossings settling-cases cosim-smoke clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -67,6 +67,14 @@ crossings: venv netlist
 	signoff sim crossings/baispreadclock_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# settling from the other start sign and the other word at typical, outside CI
+SETTLING_CASES := settling_negative settling_low_word
+settling-cases: venv netlist
+	signoff sim settling/baispreadclock_settling.toml $(SETTLING_CASES) --corner tt -j 2 \
+	  --out build/settling
+	grep -h "^loop: settling ran\|^phase_error_ps\|^hold_\|^settling_c\|^slowest" \
+	  build/settling/spec/*/tt/command.log
 
 # what CI runs
 test: pytest signoff

@@ -97,3 +97,47 @@ def test_lock_voltage_interpolates_the_measured_points():
 def test_lock_voltage_refuses_a_band_that_misses(table):
     with pytest.raises(SystemExit):
         loop.fit_band(types.SimpleNamespace(vdd=1.2), 12, table)
+
+
+def test_sign_off_case_adds_the_tails():
+    from spreadclock.loop import Loop
+    from spreadclock.settling import slow_tail
+
+    case = loop.SETTLING_CASE
+    step = case["step_word"] - case["word"]
+    phase, word = slow_tail(Loop(n=case["word"]), case["start_error_ps"] * 1e-12, step)
+    print(f"sign-off case tails {phase * 1e12:.0f} and {word * 1e12:.0f} ps")
+    assert phase * word > 0
+    assert abs(case["start_error_ps"]) >= 300
+    assert abs(step) == pytest.approx((loop.SPREAD[1] - loop.SPREAD[0]) / 4)
+
+
+@pytest.mark.parametrize("garble", ["word_low", "step_high", "no_step"])
+def test_case_outside_the_spread_fails(tmp_path, garble):
+    case = dict(loop.SETTLING_CASE)
+    if garble == "word_low":
+        case["word"] = 25.4
+    elif garble == "step_high":
+        case["step_word"] = 25.65
+    else:
+        case["step_word"] = case["word"]
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(case))
+    with pytest.raises(SystemExit):
+        loop.read_case(path)
+
+
+def test_complete_cycles_drop_a_reference_edge_without_its_divider_edge():
+    ref = np.array([10e-9, 18e-9, 26e-9, 34e-9])
+    div = np.array([10.02e-9, 17.99e-9, 26.01e-9])
+    kept = loop.complete_cycles(ref, div)
+    assert kept.tolist() == ref[:3].tolist()
+    assert loop.complete_cycles(ref[:3], div).tolist() == ref[:3].tolist()
+    assert loop.complete_cycles(ref, np.array([])).size == 0
+
+
+def test_settled_uses_the_lock_row_and_the_drift():
+    flat = np.full(20, 29e-12)
+    assert loop.settled(flat) == 16
+    assert loop.settled(np.full(20, 31e-12)) is None
+    assert loop.settled(0.25e-12 * np.arange(40)) is None
