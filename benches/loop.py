@@ -582,6 +582,12 @@ def fitted_cap(corner, fit, case):
         cap, tau = settling.settling_cap(loops, F_REF, CAP_POLES)
         phase_tail, word_tail = settling.slow_tail(loops[-1], case["start_error_ps"] * 1e-12,
                                                    case["step_word"] - case["word"])
+
+        # Predict the hold from the linear loop at the step word
+        times = np.arange(2 * cap) * T_REF
+        linear = (loops[-1].phase_step(case["start_error_ps"] * 1e-12, times).time_error
+                  + loops[-1].word_step(case["step_word"] - case["word"], times).time_error)
+        predicted = settled(linear)
     except ValueError as error:
         raise SystemExit(f"the fitted loop failed: {error}")
     print(f"loop: pump {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down at {vtune:.3f} V, filter "
@@ -590,9 +596,11 @@ def fitted_cap(corner, fit, case):
     print(f"loop: slowest closed-loop pole {tau * 1e9:.1f} ns ({tau * F_REF:.1f} cycles), so the settling "
           f"cap is {cap} cycles; its tails {phase_tail * 1e12:+.0f} ps from the start and "
           f"{word_tail * 1e12:+.0f} ps from the word step "
-          f"{'add' if phase_tail * word_tail > 0 else 'cancel'}", flush=True)
+          f"{'add' if phase_tail * word_tail > 0 else 'cancel'}; the linear loop holds from cycle "
+          f"{predicted if predicted else 'none within ' + str(2 * cap)}", flush=True)
     return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "r1": r1, "c1": c1, "c2": c2,
-            "kvco": [loop.kvco for loop in loops], "tails_add": bool(phase_tail * word_tail > 0)}
+            "kvco": [loop.kvco for loop in loops], "tails_add": bool(phase_tail * word_tail > 0),
+            "predicted": predicted}
 
 
 def settled(errors):
