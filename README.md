@@ -55,7 +55,7 @@ Rows of the project's own, from the architecture's budgets and the design review
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench, which changes the error's sign every cycle. Held at one error for 15 cycles, hand-run decks of the PFD, pump and filter give -7 to -8 ps at tt and slow and -12 to -15 ps at fast (schematic, before the PFD's output inverters went to inv_1), so that row is met only on the kinder bench; it stands in `signoff/pending` as pump_offset_steady_state. The crossings are in `doc/crossings.rst`.
 
-The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts 320 ps before lock with the fractional word stepping from 25.6 to 25.568 at the same moment, and runs until the last 16 cycles hold or 120 cycles have passed. The start and the step are chosen so that their slow tails nearly cancel in the linear loop model. The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
+The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The other start sign and the other end of the spread are run by `make settling-cases` (`doc/settling_cases.rst`). The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
 
 | Loop bench in CI3 | tt | slow | fast |
 |---|---|---|---|
