@@ -23,11 +23,9 @@ RATIO_LEAD = 0
 LOCK_WINDOW = 16
 LOCK_LIMIT = 30e-12
 DRIFT_LIMIT = 3e-12
-# The co-simulated detector times edges through bridges that add up to a
-# time step of jitter, so it stops the run at 25 ps and 2.5 ps of drift and
-# the bench judges the analog waveforms against 30 and 3 ps.
-STOP_LIMIT = 25e-12
-STOP_DRIFT = 2.5e-12
+# The run stops on the analog edges. The co-simulated detector applies the
+# same rule for comparison only, because an edge that reaches Icarus after
+# ngspice has taken a step back is timed up to that step late.
 MINIMUM_START = 300e-12
 CAP_POLES = 6
 # With steps up to 100 ps the pump's charge a cycle came out several fC off
@@ -502,8 +500,8 @@ def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop, det
     return lines
 
 
-def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
-    """Return the settling run, which stops once the co-simulated detector sees the window hold."""
+def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop, cap):
+    """Return the settling run, which stops once the last window holds or at its cap."""
     lines = deck_head(corner, "Closed loop settling, behavioural oscillator and divider",
                       ["dtc_pair", "pll_detector"], BEHAVIOURAL)
     lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop)
@@ -514,13 +512,54 @@ def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
     lines += ["xdet vdd 0 ref_in div_in " + " ".join(net + "_b" for net in CODE)
               + " cp_hold_b cp_preset_b pfd_guard_b vtune sign pll_detector"]
     lines += [f".ic v(xdet.xlpf.mid)={start_voltage:.4f}",
-              f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER,
-              ".control", f"stop when v(settled) > {corner.vdd / 2}", "run",
-              "rusage trantime tranpoints traniter",
-              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l) "
-              + " ".join(f"v({net}_l)" for net in CODE),
+              f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER, ".control"]
+    lines += hold_check(corner, cap)
+    lines += ["rusage trantime tranpoints traniter",
+              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(settled) v(p3_l) v(p2_l) v(p1_l) "
+              "v(p0_l) " + " ".join(f"v({net}_l)" for net in CODE),
               ".endc", ".end"]
     return lines
+
+
+def hold_check(corner, cap):
+    """Return control lines that stop the run once the last window holds on the analog edges.
+
+    The run is interrupted after every reference cycle from the sixteenth
+    on. Each cycle's error is the first divider rise minus the first
+    reference rise at the PFD after half a period before that cycle's
+    reference edge, and the window's drift is the least-squares line's
+    change across it, as in the bench's own judgement.
+    """
+    half = corner.vdd / 2
+    centre = (LOCK_WINDOW - 1) / 2
+    spread = sum((index - centre) ** 2 for index in range(LOCK_WINDOW))
+    return [f"let period = {T_REF:.6e}", f"let limit = {LOCK_LIMIT:.4e}", f"let drift_limit = {DRIFT_LIMIT:.4e}",
+            f"let check_at = {RELEASE + T_REF:.6e}", "stop when time > $&check_at", "run",
+            "let first_ref = -1", f"meas tran first_ref when v(xdet.ref_d)={half} rise=1 td={RELEASE:.6e}",
+            f"if first_ref < {RELEASE:.6e}", "echo settling check failed: no reference edge after the release",
+            "quit 1", "end",
+            f"let cycles = {LOCK_WINDOW}", "let held = 0",
+            "dowhile held < 1",
+            "delete all", "let check_at = first_ref + (cycles - 0.5) * period",
+            "stop when time > $&check_at", "resume",
+            "let moment = 0", "let worst = 0", "let k = 0",
+            f"while k < {LOCK_WINDOW}",
+            f"let after = first_ref + (cycles - {LOCK_WINDOW} + k - 0.5) * period",
+            "let ref_edge = -1", "let div_edge = -1",
+            f"meas tran ref_edge when v(xdet.ref_d)={half} rise=1 td=$&after",
+            f"meas tran div_edge when v(xdet.div_d)={half} rise=1 td=$&after",
+            "if ref_edge < after", "echo settling check failed: reference edge of cycle $&cycles", "quit 1", "end",
+            "if div_edge < after", "echo settling check failed: divider edge of cycle $&cycles", "quit 1", "end",
+            "let cycle_error = div_edge - ref_edge",
+            f"let moment = moment + (k - {centre}) * cycle_error",
+            "if abs(cycle_error) > worst", "let worst = abs(cycle_error)", "end",
+            "let k = k + 1", "end",
+            f"let drift = {LOCK_WINDOW - 1} * moment / {spread}",
+            "echo settling check at cycle $&cycles: worst $&worst drift $&drift",
+            "if worst <= limit", "if abs(drift) < drift_limit", "let held = 1", "end", "end",
+            f"if cycles >= {cap}", "let held = 2", "end",
+            "let cycles = cycles + 1",
+            "end"]
 
 
 def timing_deck(corner, fit, vvp, delays, start_voltage, stop):
@@ -619,14 +658,20 @@ def settling_run(corner, fit, vvp, reference, start_voltage, cap):
     """Settle from the preset phase error and word step, and return the figures."""
     stop = RELEASE + (cap["cap"] + 0.5) * T_REF
     run = run_ngspice(corner, "settling", settling_deck(corner, fit, vvp, reference,
-                                                      fit["delays"], start_voltage, stop))
+                                                      fit["delays"], start_voltage, stop, cap["cap"]))
     if run.steps <= 0:
         raise SystemExit("the settling run printed no time point count")
+    if "settling check failed" in run.log:
+        raise SystemExit(f"the settling run's hold check failed; see {run.folder / 'settling.log'}")
     data = waveform.read_wrdata(run.folder / "settling.txt")
     vdd = corner.vdd
     ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
     div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
     ref = complete_cycles(ref[ref > RELEASE], div)
+
+    # Note where the co-simulated detector saw the window hold
+    flagged = data.time[data.values[3] > vdd / 2]
+    detector = int(np.count_nonzero(ref + T_REF / 2 < flagged[0])) if flagged.size else None
     errors = pfd.time_error(ref, div)
     cycles = np.arange(errors.size)
     np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([cycles, ref, errors]),
@@ -643,8 +688,12 @@ def settling_run(corner, fit, vvp, reference, start_voltage, cap):
     print(f"loop: settling ran {errors.size} cycles of a cap of {cap['cap']} "
           f"({CAP_POLES} times the {cap['tau'] * 1e9:.1f} ns pole), "
           f"{'holding from cycle ' + str(held) if held else 'not holding'}; last {LOCK_WINDOW} "
-          f"within {worst * 1e12:.1f} ps, drift {drift * 1e12:+.2f} ps, mean {mean * 1e12:+.1f} ps",
+          f"within {worst * 1e12:.1f} ps, drift {drift * 1e12:+.2f} ps, mean {mean * 1e12:+.1f} ps; "
+          f"the co-simulated detector {'flagged cycle ' + str(detector) if detector else 'flagged none'}",
           flush=True)
+    if held != errors.size and errors.size < cap["cap"]:
+        print(f"loop: the run's hold check stopped at cycle {errors.size}, which the bench's own "
+              f"judgement does not confirm", flush=True)
     return {"phase_error_ps": worst * 1e12, "hold_drift_ps": drift * 1e12, "hold_mean_ps": mean * 1e12,
             "initial_error_ps": errors[0] * 1e12, "settling_cycles": errors.size,
             "settling_cap_cycles": cap["cap"], "slowest_pole_ns": cap["tau"] * 1e9,
@@ -779,7 +828,7 @@ def main():
                             STEP_FRAC=f"24'd{fraction_of(case['step_word'])}",
                             STEP_AT=f"{RELEASE * 1e12:.1f}", T_REF=f"{T_REF * 1e12:.1f}",
                             LOCK_AFTER=f"{RELEASE * 1e12:.1f}", WINDOW=str(LOCK_WINDOW),
-                            LIMIT=f"{STOP_LIMIT * 1e12:.1f}", DRIFT=f"{STOP_DRIFT * 1e12:.2f}")
+                            LIMIT=f"{LOCK_LIMIT * 1e12:.1f}", DRIFT=f"{DRIFT_LIMIT * 1e12:.2f}")
     settling_vvp = compile_logic(corner, "settling_top", SETTLING_SOURCES, settling_presets)
     reference, cap = run_together([
         lambda: settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,

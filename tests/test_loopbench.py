@@ -2,6 +2,7 @@
 
 import json
 import re
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -12,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+from spreadclock import edges, pfd, settling, waveform  # noqa: E402
 
 CASES = sorted((ROOT / "tests/cases").glob("loop_*.json"))
 
@@ -141,3 +143,66 @@ def test_settled_uses_the_lock_row_and_the_drift():
     assert loop.settled(flat) == 16
     assert loop.settled(np.full(20, 31e-12)) is None
     assert loop.settled(0.25e-12 * np.arange(40)) is None
+
+
+def run_hold_check(tmp_path, lag, slip, cap):
+    """Run the bench's hold check on ideal edges: the divider lags by lag and slips by slip a cycle."""
+    corner = types.SimpleNamespace(vdd=1.2)
+    start = loop.RELEASE + 1e-9
+    deck = ["Hold check on ideal edges",
+            ".subckt edges",
+            f"vref ref_d 0 pulse(0 1.2 {start:.6e} 20p 20p 3.9n {loop.T_REF:.6e})",
+            f"vdiv div_d 0 pulse(0 1.2 {start + lag:.6e} 20p 20p 3.9n {loop.T_REF + slip:.6e})",
+            "rref ref_d 0 1k", "rdiv div_d 0 1k",
+            ".ends",
+            "xdet edges",
+            f".tran 10p {loop.RELEASE + (cap + 0.5) * loop.T_REF:.6e} 0 10p",
+            ".control"] + loop.hold_check(corner, cap) + [
+            "wrdata edges.txt v(xdet.ref_d) v(xdet.div_d)", ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert "settling check failed" not in result.stdout
+    data = waveform.read_wrdata(tmp_path / "edges.txt")
+    ref = edges.crossings(data.time, data.values[0], 0.6, rising=True)
+    div = edges.crossings(data.time, data.values[1], 0.6, rising=True)
+    ref = loop.complete_cycles(ref[ref > loop.RELEASE], div)
+    errors = pfd.time_error(ref, div)
+    print(f"lag {lag * 1e12:.0f} ps, slip {slip * 1e12:.2f} ps: stopped after {errors.size} cycles")
+    return errors
+
+
+@pytest.mark.parametrize("lag", [20e-12, -20e-12])
+def test_hold_check_stops_on_the_first_window_that_holds(tmp_path, lag):
+    errors = run_hold_check(tmp_path, lag, 0.0, 30)
+    assert errors.size == loop.LOCK_WINDOW
+    assert loop.settled(errors) == loop.LOCK_WINDOW
+
+
+@pytest.mark.parametrize("lag, slip", [(35e-12, 0.0), (-35e-12, 0.0), (-10e-12, 0.25e-12), (10e-12, -0.25e-12)],
+                         ids=["over", "under", "rising", "falling"])
+def test_hold_check_runs_to_the_cap_when_no_window_holds(tmp_path, lag, slip):
+    errors = run_hold_check(tmp_path, lag, slip, 24)
+    assert errors.size == 24
+    assert loop.settled(errors) is None
+
+
+def test_hold_check_passes_a_slow_slip(tmp_path):
+    # 0.15 ps a cycle drifts 2.25 ps across the window, under the 3 ps limit
+    errors = run_hold_check(tmp_path, -10e-12, 0.15e-12, 24)
+    assert errors.size == loop.LOCK_WINDOW
+    assert settling.window_drift(errors) == pytest.approx(2.25e-12, rel=0.05)
+
+
+def test_hold_check_fails_without_divider_edges(tmp_path):
+    corner = types.SimpleNamespace(vdd=1.2)
+    deck = ["Hold check without divider edges", ".subckt edges",
+            f"vref ref_d 0 pulse(0 1.2 {loop.RELEASE + 1e-9:.6e} 20p 20p 3.9n {loop.T_REF:.6e})",
+            "vdiv div_d 0 0", "rref ref_d 0 1k", "rdiv div_d 0 1k", ".ends", "xdet edges",
+            f".tran 10p {loop.RELEASE + 20.5 * loop.T_REF:.6e} 0 10p",
+            ".control"] + loop.hold_check(corner, 20) + [".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout[-300:])
+    assert result.returncode != 0
+    assert "settling check failed: divider edge" in result.stdout

@@ -14,8 +14,8 @@ import loop  # noqa: E402
 from icarus import run_icarus  # noqa: E402
 from spreadclock import settling  # noqa: E402
 
-LIMIT = loop.STOP_LIMIT * 1e12
-DRIFT = loop.STOP_DRIFT * 1e12
+LIMIT = loop.LOCK_LIMIT * 1e12
+DRIFT = loop.DRIFT_LIMIT * 1e12
 WINDOW = loop.LOCK_WINDOW
 
 

@@ -11,8 +11,8 @@ module settling_top #(
   parameter real         T_REF        = 8000.0,
   parameter real         LOCK_AFTER   = 0.0,
   parameter int          WINDOW       = 16,
-  parameter real         LIMIT        = 25.0,
-  parameter real         DRIFT        = 2.5
+  parameter real         LIMIT        = 30.0,
+  parameter real         DRIFT        = 3.0
 ) (
   input  wire       vco,
   input  wire       clk_div,
@@ -65,8 +65,9 @@ module settling_top #(
   end
 
   // Time each PFD input error and flag the first window that holds
-  // This only decides when the run may stop; the bench measures the errors
-  // again from the analog waveforms with the same rule. The window holds when
+  // The bench stops the run on the analog edges and compares this flag with
+  // its own judgement, because an edge that reaches Icarus after ngspice has
+  // taken a step back is timed up to that step late. The window holds when
   // every error lies within LIMIT and the least-squares line through it
   // moves by less than DRIFT from its first cycle to its last.
   real ref_time, div_time, errors [0:WINDOW-1];
