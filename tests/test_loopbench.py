@@ -206,3 +206,7 @@ def test_hold_check_fails_without_divider_edges(tmp_path):
     print(result.stdout[-300:])
     assert result.returncode != 0
     assert "settling check failed: divider edge" in result.stdout
+
+
+def test_sign_off_case_file_is_the_bench_case():
+    assert loop.read_case(ROOT / "tests/cases/loop_settling_signoff.json") == loop.SETTLING_CASE
