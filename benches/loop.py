@@ -528,7 +528,9 @@ def hold_check(corner, cap):
     on. Each cycle's error is the first divider rise minus the first
     reference rise at the PFD after half a period before that cycle's
     reference edge, and the window's drift is the least-squares line's
-    change across it, as in the bench's own judgement.
+    change across it, as in the bench's own judgement. The error is taken
+    as one trig-targ measure, because measured edge times keep only seven
+    digits, 0.1 ps at 1 us.
     """
     half = corner.vdd / 2
     centre = (LOCK_WINDOW - 1) / 2
@@ -545,12 +547,11 @@ def hold_check(corner, cap):
             "let moment = 0", "let worst = 0", "let k = 0",
             f"while k < {LOCK_WINDOW}",
             f"let after = first_ref + (cycles - {LOCK_WINDOW} + k - 0.5) * period",
-            "let ref_edge = -1", "let div_edge = -1",
-            f"meas tran ref_edge when v(xdet.ref_d)={half} rise=1 td=$&after",
-            f"meas tran div_edge when v(xdet.div_d)={half} rise=1 td=$&after",
-            "if ref_edge < after", "echo settling check failed: reference edge of cycle $&cycles", "quit 1", "end",
-            "if div_edge < after", "echo settling check failed: divider edge of cycle $&cycles", "quit 1", "end",
-            "let cycle_error = div_edge - ref_edge",
+            "let cycle_error = 1",
+            f"meas tran cycle_error trig v(xdet.ref_d) val={half} rise=1 td=$&after "
+            f"targ v(xdet.div_d) val={half} rise=1 td=$&after",
+            "if abs(cycle_error) >= period / 2",
+            "echo settling check failed: no edge pair in cycle $&cycles", "quit 1", "end",
             f"let moment = moment + (k - {centre}) * cycle_error",
             "if abs(cycle_error) > worst", "let worst = abs(cycle_error)", "end",
             "let k = k + 1", "end",

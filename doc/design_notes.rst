@@ -371,8 +371,9 @@ Settling detector stopped early
    the trend on the medians of its halves (``tests/test_settling_detector.py``).
    At 25 ps it stopped the run at slow at cycle 75 with the waveforms'
    last 16 cycles within 35.7 ps (a ``signoff sim`` run of the loop bench
-   at slow), so it now stops at 20 ps. The bench
-   judges the analog waveforms in every case.
+   at slow), so it was set to stop at 20 ps. The bench
+   judges the analog waveforms in every case. The detector no longer stops
+   the run (see Honest settling).
 
 Truncation tolerance on the loop decks
    ``xtrtol=7`` halves the time points of a divider deck (7,843 against
@@ -524,10 +525,12 @@ Settling case
    overshot to -134 ps and took 120 cycles at tt to hold (T5). The linear model
    puts the two tails nearly in balance for -320 ps with a step of -0.032
    (settled within 12 ps after about 48 cycles, at every corner's Kvco and
-   pump current). That is now the sign-off case, with a cap of 120 cycles.
-   In CI3 the last 16 cycles held within 12.2, 21.4 and 9.1 ps at tt, slow
-   and fast after 77, 120 and 68 cycles (settling run, schematic), against
-   12.7, 31.1 and 20.7 ps before. The full-depth step stays a project case.
+   pump current). That was the sign-off case, with a cap of 120 cycles,
+   until it was dropped because it was picked for passing (see Honest
+   settling). In CI3 the last 16 cycles held within 12.2, 21.4 and 9.1 ps
+   at tt, slow and fast after 77, 120 and 68 cycles (settling run,
+   schematic), against 12.7, 31.1 and 20.7 ps before. The full-depth step
+   stays a project case.
 
 Transistor run drifts from its start
    Not fixed. The ten-cycle transistor run starts within 1 to 11 ps of

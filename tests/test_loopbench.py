@@ -205,7 +205,7 @@ def test_hold_check_fails_without_divider_edges(tmp_path):
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
     print(result.stdout[-300:])
     assert result.returncode != 0
-    assert "settling check failed: divider edge" in result.stdout
+    assert "settling check failed: no edge pair" in result.stdout
 
 
 def test_sign_off_case_file_is_the_bench_case():
