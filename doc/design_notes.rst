@@ -541,3 +541,59 @@ Transistor run drifts from its start
    target, which accounts for about 1 and 7 ps a cycle. The rest is not
    traced. The counts are right and the tuning steps correlate with the
    error at every corner (0.56 to 0.85), which is what the run must show.
+
+Honest settling
+---------------
+
+Settling case picked because it passed
+   The sign-off case started 320 ps early with the word stepping down a
+   quarter of the spread, because the slow tails of the two steps nearly
+   cancel, and a run that reached its 120-cycle cap failed nothing. The
+   case now starts with the divider 320 ps late and the word stepping from
+   25.6 to 25.568. In the linear loop (the state space of
+   ``python/spreadclock/loop.py``) a late start and a downward word step
+   both leave a negative tail on the slowest pole, -609 and -522 ps on the
+   nominal loop and -1119 and -872 ps on the loop fitted at tt, so the two
+   add. The nominal loop holds that case after 155 cycles, against 76 for
+   the same step from 320 ps early. The run stops at the first 16-cycle
+   window within 30 ps whose least-squares line moves by less than 3 ps
+   from its first cycle to its last. It is capped at six times the slowest
+   closed-loop pole of the loop fitted at the corner. The pump's up and
+   down currents are read at the lock voltage from an operating point of
+   the ``cp`` cell, R1, C1 and C2 from the ``lpf`` cell's admittance at
+   10 kHz and 30 MHz, and Kvco is the characterised band's local slope at
+   both words. A run that stops at its cap still drifting fails the row
+   lock_hold_drift (within ±3 ps), and the bench prints the window's mean
+   error as hold_mean_ps.
+
+Co-simulated detector stopped the run early
+   In the first run of the new case the Verilog detector flagged the window
+   at cycle 124 and stopped the run, while the analog edges' last 16
+   cycles reached 28.6 ps and drifted +7.7 ps (``signoff sim`` run of the
+   loop bench at tt, commit e0b9310, schematic). ngspice took 158 steps
+   back under co-simulation, and an edge that reaches Icarus after such a
+   step is stamped at Icarus' later time. The deck now stops on the analog
+   edges. Its control section interrupts the run after every cycle from the
+   sixteenth, measures the last 16 errors and applies the rule. The
+   detector keeps the same rule, and the bench prints the cycle it flagged
+   for comparison (cycle 124 again in the second run at tt). Measured edge
+   times keep only seven digits, 0.1 ps at 1 µs, so each cycle's error is
+   taken as one trig-targ measure. The runs below were made before that
+   change, so their checks read drifts up to 0.1 ps off the bench's own.
+
+Cap shorter than the case at tt
+   Not fixed. At tt the fitted loop (304.6 µA, R1 9.97 kΩ, C1 37.96 pF,
+   C2 3.22 pF, Kvco 82.4 MHz/V) has its poles at 47, 132 and 199 ns. The
+   two slower poles lie close together, so their tails are large and of
+   opposite sign, and the sum decays more slowly than the slowest pole
+   alone. The linear loop holds the case after 156 cycles, against a cap
+   of 150. The run went to the cap with the last 16 cycles within 15.4 ps,
+   a mean of -11.9 ps and a drift of +4.46 ps, so lock_hold_drift fails
+   (``signoff sim signoff/baispreadclock.toml loop --corner tt -j 2``,
+   commit 0909fe4, schematic). A fit of the run's errors from cycle 70 on
+   gives a tail of 209 ns, close to the linear pole, about 1.3 times the
+   linear amplitude and an offset of -6 ps. The error also falls more
+   slowly in the first ten cycles (127 ps at cycle 10 against 95 ps), and
+   undershoots to -192 ps against -155 ps. That early difference was not
+   traced. A cap that holds this case needs the tails' amplitudes as well
+   as the slowest pole, which is a change to the architecture's rule.
