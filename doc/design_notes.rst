@@ -597,3 +597,15 @@ Cap shorter than the case at tt
    undershoots to -192 ps against -155 ps. That early difference was not
    traced. A cap that holds this case needs the tails' amplitudes as well
    as the slowest pole, which is a change to the architecture's rule.
+
+Settling at slow
+   The sign-off case at slow held at cycle 152 of a cap of 242 (slowest
+   pole 321.9 ns of the fitted loop with 257.8 µA, R1 11.16 kΩ,
+   C1 41.75 pF, C2 3.54 pF and Kvco 85.9 MHz/V), with the last 16 cycles
+   within 29.4 ps, a drift of +2.83 ps and a mean of -26.8 ps
+   (``signoff sim settling/baispreadclock_settling.toml settling_signoff
+   --corner slow -j 1``, commit 4cebd64, schematic). The lock row is met
+   by 0.6 ps, because the window's mean sits at the pump's held offset
+   plus the tail. The offset is the open pump_offset_steady_state item and
+   was not traced further here. The co-simulated detector flagged no
+   window.

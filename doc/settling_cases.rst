@@ -53,3 +53,45 @@ which the fitted linear loop holds the same case.
      - +5.6 ps
      - 2329 s
      - does not hold by its cap
+   * - Sign-off: +320 ps, 25.6 to 25.568
+     - slow
+     - add
+     - 242 (321.9 ns)
+     - 178
+     - 152
+     - 29.4 ps
+     - +2.83 ps
+     - -26.8 ps
+     - 1889 s
+     - holds, 0.6 ps inside the lock row
+
+The CPU column is the settling run's own. The runs were made one at a time
+beside other runs, rather than both cases together as ``make
+settling-cases`` runs them, with these commands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - Whole bench CPU, wall
+   * - Sign-off at tt
+     - ``signoff sim signoff/baispreadclock.toml loop --corner tt -j 2``
+     - 0909fe4
+     - 3151 s, 40 min (with the transistor run)
+   * - Other word at tt
+     - ``signoff sim settling/baispreadclock_settling.toml settling_low_word --corner tt -j 1``
+     - 4cebd64
+     - 2665 s, 50 min
+   * - Sign-off at slow
+     - ``signoff sim settling/baispreadclock_settling.toml settling_signoff --corner slow -j 1``
+     - 4cebd64
+     - 2239 s, 42 min
+
+The run at slow holds at cycle 152 with a mean of -26.8 ps, so the pump's
+held offset at slow leaves 0.6 ps of the lock row. Both runs at tt go to
+their caps still drifting by about 4.5 ps, and the fitted linear loop
+itself holds each case only a few cycles after its cap (see the design
+notes, Honest settling). The case from 320 ps early at tt
+(``settling_negative``) and every case at fast were not run.
