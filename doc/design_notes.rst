@@ -595,8 +595,12 @@ Cap shorter than the case at tt
    linear amplitude and an offset of -6 ps. The error also falls more
    slowly in the first ten cycles (127 ps at cycle 10 against 95 ps), and
    undershoots to -192 ps against -155 ps. That early difference was not
-   traced. A cap that holds this case needs the tails' amplitudes as well
-   as the slowest pole, which is a change to the architecture's rule.
+   traced. The case from 320 ps early at the other end of the spread
+   (25.472 to 25.504, tails adding) did the same at tt: cap 158, linear
+   hold at 155, and at the cap the last 16 cycles were within 10.4 ps with
+   a drift of -4.53 ps (``settling_low_word``, doc/settling_cases.rst). A
+   cap that holds these cases needs the tails' amplitudes as well as the
+   slowest pole, which is a change to the architecture's rule.
 
 Settling at slow
    The sign-off case at slow held at cycle 152 of a cap of 242 (slowest
