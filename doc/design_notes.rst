@@ -578,8 +578,9 @@ Co-simulated detector stopped the run early
    detector keeps the same rule, and the bench prints the cycle it flagged
    for comparison (cycle 124 again in the second run at tt). Measured edge
    times keep only seven digits, 0.1 ps at 1 µs, so each cycle's error is
-   taken as one trig-targ measure. The runs below were made before that
-   change, so their checks read drifts up to 0.1 ps off the bench's own.
+   taken as one trig-targ measure. The runs at commits 0909fe4 and 4cebd64
+   were made before that change, so their checks read drifts up to 0.1 ps
+   off the bench's own.
 
 Cap shorter than the case at tt
    Not fixed. At tt the fitted loop (304.6 µA, R1 9.97 kΩ, C1 37.96 pF,

@@ -53,6 +53,17 @@ which the fitted linear loop holds the same case.
      - +5.6 ps
      - 2329 s
      - does not hold by its cap
+   * - Early start: -320 ps, 25.6 to 25.568
+     - tt
+     - cancel
+     - 150 (199.2 ns)
+     - 78
+     - 83
+     - 3.4 ps
+     - +2.26 ps
+     - -0.7 ps
+     - 917 s
+     - holds
    * - Sign-off: +320 ps, 25.6 to 25.568
      - slow
      - add
@@ -88,10 +99,14 @@ settling-cases`` runs them, with these commands:
      - ``signoff sim settling/baispreadclock_settling.toml settling_signoff --corner slow -j 1``
      - 4cebd64
      - 2239 s, 42 min
+   * - Early start at tt
+     - ``signoff sim settling/baispreadclock_settling.toml settling_negative --corner tt -j 1``
+     - 5ea62b1
+     - 1241 s, 21 min
 
 The run at slow holds at cycle 152 with a mean of -26.8 ps, so the pump's
 held offset at slow leaves 0.6 ps of the lock row. Both runs at tt go to
 their caps still drifting by about 4.5 ps, and the fitted linear loop
 itself holds each case only a few cycles after its cap (see the design
-notes, Honest settling). The case from 320 ps early at tt
-(``settling_negative``) and every case at fast were not run.
+notes, Honest settling). The case from 320 ps early, whose tails cancel,
+holds at cycle 83 within 3.4 ps. No case was run at fast.
