@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import resource
 import subprocess
 import threading
 import time
@@ -12,7 +13,7 @@ import numpy as np
 
 from looplib import (TRANSISTOR_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
                      corner_from_environment, deck_head, measured, run_ngspice, run_together)
-from spreadclock import counting, edges, pfd, settling, waveform
+from spreadclock import counting, edges, oscillator, pfd, settling, waveform
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -22,17 +23,18 @@ P_INTEGER = 9
 RATIO_LEAD = 0
 LOCK_WINDOW = 16
 LOCK_LIMIT = 30e-12
-TREND_LIMIT = 5e-12
-# The co-simulated detector times edges through bridges that add up to a
-# time step of jitter, so it stops the run at 20 ps and the bench judges the
-# analog waveforms against 30 ps.
-STOP_LIMIT = 20e-12
+DRIFT_LIMIT = 3e-12
+# The run stops on the analog edges. The co-simulated detector applies the
+# same rule for comparison only, because an edge that reaches Icarus after
+# ngspice has taken a step back is timed up to that step late.
 MINIMUM_START = 300e-12
-SETTLING_CAP = 120
+CAP_POLES = 6
 # With steps up to 100 ps the pump's charge a cycle came out several fC off
 # (zero-charge error +1.8 ps against -3.9 ps at slow in a PFD, pump and DTC
 # deck), so the settling run holds its step to 25 ps.
 SETTLING_STEP = 25e-12
+FILTER_LOW = 1e4
+FILTER_HIGH = 3e7
 TRANSISTOR_CYCLES = 10
 FAST_START = 8e-9
 FAST_PERIOD = 0.5e-9
@@ -56,13 +58,12 @@ VCO_STATES = {}
 VCO_LOCK = threading.Lock()
 VCO_REST_LOCK = threading.Lock()
 
-# The loop's slowest pole (about 25 reference periods) sets the settling
-# tail. A word step leaves a tail of the opposite sign to a phase step's, so
-# the sign-off run pairs a -320 ps start with a step of a quarter of the
-# spread, whose tails nearly cancel in the linear model (settled within 12 ps
-# after about 48 cycles against 111 for +320 ps with an eighth). The
-# full-depth step is kept in tests/cases.
-SETTLING_CASE = {"start_error_ps": -320.0, "word": 25.6, "step_word": 25.568}
+# A phase step with the divider late (+) and a word step down both leave a
+# negative tail on the loop's slowest pole, so the sign-off case adds the two
+# tails (155 cycles to hold in the nominal linear model, against 76 for the
+# same step from -320 ps). Other starts and words are in tests/cases.
+SETTLING_CASE = {"start_error_ps": 320.0, "word": 25.6, "step_word": 25.568}
+SPREAD = (25.472, 25.6)
 
 LOGIC_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SETTLING_SOURCES = LOGIC_SOURCES + [ROOT / "benches/behavioural/settling_top.v",
@@ -143,10 +144,10 @@ def settled_state(data, vdd):
     """Return the frequency, window change, common mode and tail drop of a VCO run."""
     tank = data.values[0] - data.values[1]
     rises = edges.crossings(data.time, tank, 0.0, rising=True)
-    frequency, change = settling.window_error(rises)
+    frequency, change = oscillator.window_error(rises)
 
     # Average over the last window
-    first, last = rises[-1 - settling.WINDOW_CYCLES], rises[-1]
+    first, last = rises[-1 - oscillator.WINDOW_CYCLES], rises[-1]
     inside = (data.time >= first) & (data.time <= last)
     span = data.time[inside][-1] - data.time[inside][0]
     common = np.trapezoid((data.values[0] + data.values[1])[inside] / 2, data.time[inside]) / span
@@ -163,11 +164,11 @@ def vco_settle(corner, band, vtune, name, start=None, numerics=None):
     """
     if start is None:
         start = nearest_state(corner, band, vtune)
-    stop = VCO_START_UP + 2.1 * settling.WINDOW_CYCLES / (0.9 * start["frequency"])
+    stop = VCO_START_UP + 2.1 * oscillator.WINDOW_CYCLES / (0.9 * start["frequency"])
     for attempt in range(VCO_TRIES):
         run = run_ngspice(corner, name, vco_deck(corner, band, vtune, start, stop, numerics))
         state = settled_state(waveform.read_wrdata(run.folder / "vco.txt"), corner.vdd)
-        if abs(state["change"]) <= settling.WINDOW_TOLERANCE:
+        if abs(state["change"]) <= oscillator.WINDOW_TOLERANCE:
             break
         print(f"loop: {name} windows differ by {state['change'] * 100:.4f} % after "
               f"{stop * 1e9:.1f} ns, running longer", flush=True)
@@ -191,7 +192,7 @@ def nearest_state(corner, band, vtune):
             middle = corner.vdd / 2
             run = run_ngspice(corner, "vco_rest", vco_deck(corner, 16, middle, None, VCO_REST_RUN))
             state = settled_state(waveform.read_wrdata(run.folder / "vco.txt"), corner.vdd)
-            if abs(state["change"]) > settling.WINDOW_TOLERANCE:
+            if abs(state["change"]) > oscillator.WINDOW_TOLERANCE:
                 raise SystemExit(f"the VCO run from rest did not settle in {VCO_REST_RUN * 1e9:.0f} ns "
                                  f"({state['change'] * 100:+.4f} %)")
             state.update(band=16, vtune=middle)
@@ -215,7 +216,7 @@ def window_error_pct(corner):
         changes = [state["change"] for state in VCO_STATES.get(corner.name, [])]
     if not changes:
         raise SystemExit("no VCO point was run")
-    return abs(settling.worst(changes)) * 100
+    return abs(oscillator.worst(changes)) * 100
 
 
 def choose_band(corner, extra=()):
@@ -611,16 +612,15 @@ def divider_model(delays, period):
     return lines
 
 
-def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, detector=True):
-    """Return the settling deck's sources, logic and behavioural blocks."""
+def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop, detector=True):
+    """Return the settling deck's sources, logic and behavioural blocks, clocked until stop."""
     vdd = corner.vdd
-    stop = RELEASE + (SETTLING_CAP + 1) * T_REF
     lines = [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}"] + reference_source(corner, ref_delay)
     lines += [line for line in bridges(corner) if not line.startswith("vclkl")]
     lines += oscillator_model(corner, fit)
     pfd_inputs = "xdet.ref_d xdet.div_d" if detector else "zero_a zero_a"
     outputs = " ".join("d_" + net for net in RATIO + CODE)
-    lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop)}",
+    lines += [f"vclkl clk_logic 0 {fast_start_clock(corner, stop + T_REF / 2)}",
               f"bclkdiv clk_div_logic 0 v = time < {FAST_START:.4e} ? v(clk_logic) : v(div_a)",
               f"aadc [clk_div_logic clk_logic rst_in en_in sign {pfd_inputs}] "
               "[d_clk_div d_clk_ref d_rst_n d_en d_sign d_ref_pfd d_div_pfd] to_logic",
@@ -641,11 +641,11 @@ def settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, detector=
     return lines
 
 
-def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
-    """Return the settling run, which stops once the co-simulated detector sees lock."""
+def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop, cap):
+    """Return the settling run, which stops once the last window holds or at its cap."""
     lines = deck_head(corner, "Closed loop settling, behavioural oscillator and divider",
                       ["dtc_pair", "pll_detector"], BEHAVIOURAL)
-    lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage)
+    lines += settling_parts(corner, fit, vvp, ref_delay, delays, start_voltage, stop)
     static = static_controls(corner, RELEASE)
     lines += static_sources(static)
     lines += buffered([net + "_l" for net in CODE + list(static)],
@@ -654,19 +654,62 @@ def settling_deck(corner, fit, vvp, ref_delay, delays, start_voltage, stop):
               + " cp_hold_b cp_preset_b pfd_guard_b " + " ".join(net + "_b" for net in TRIM)
               + " vtune sign pll_detector"]
     lines += [f".ic v(xdet.xlpf.mid)={start_voltage:.4f}",
-              f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER,
-              ".control", f"stop when v(settled) > {corner.vdd / 2}", "run",
-              "rusage trantime tranpoints traniter",
-              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(p3_l) v(p2_l) v(p1_l) v(p0_l) "
-              + " ".join(f"v({net}_l)" for net in CODE),
+              f".tran 100p {stop:.5e} 0 {SETTLING_STEP:.3e}", SOLVER, ".control"]
+    lines += hold_check(corner, cap)
+    lines += ["rusage trantime tranpoints traniter",
+              "wrdata settling.txt v(xdet.ref_d) v(xdet.div_d) v(vtune) v(settled) v(p3_l) v(p2_l) v(p1_l) "
+              "v(p0_l) " + " ".join(f"v({net}_l)" for net in CODE),
               ".endc", ".end"]
     return lines
+
+
+def hold_check(corner, cap):
+    """Return control lines that stop the run once the last window holds on the analog edges.
+
+    The run is interrupted after every reference cycle from the sixteenth
+    on. Each cycle's error is the first divider rise minus the first
+    reference rise at the PFD after half a period before that cycle's
+    reference edge, and the window's drift is the least-squares line's
+    change across it, as in the bench's own judgement. The error is taken
+    as one trig-targ measure, because measured edge times keep only seven
+    digits, 0.1 ps at 1 us.
+    """
+    half = corner.vdd / 2
+    centre = (LOCK_WINDOW - 1) / 2
+    spread = sum((index - centre) ** 2 for index in range(LOCK_WINDOW))
+    return [f"let period = {T_REF:.6e}", f"let limit = {LOCK_LIMIT:.4e}", f"let drift_limit = {DRIFT_LIMIT:.4e}",
+            f"let check_at = {RELEASE + T_REF:.6e}", "stop when time > $&check_at", "run",
+            "let first_ref = -1", f"meas tran first_ref when v(xdet.ref_d)={half} rise=1 td={RELEASE:.6e}",
+            f"if first_ref < {RELEASE:.6e}", "echo settling check failed: no reference edge after the release",
+            "quit 1", "end",
+            f"let cycles = {LOCK_WINDOW}", "let held = 0",
+            "dowhile held < 1",
+            "delete all", "let check_at = first_ref + (cycles - 0.5) * period",
+            "stop when time > $&check_at", "resume",
+            "let moment = 0", "let worst = 0", "let k = 0",
+            f"while k < {LOCK_WINDOW}",
+            f"let after = first_ref + (cycles - {LOCK_WINDOW} + k - 0.5) * period",
+            "let cycle_error = 1",
+            f"meas tran cycle_error trig v(xdet.ref_d) val={half} rise=1 td=$&after "
+            f"targ v(xdet.div_d) val={half} rise=1 td=$&after",
+            "if abs(cycle_error) >= period / 2",
+            "echo settling check failed: no edge pair in cycle $&cycles", "quit 1", "end",
+            f"let moment = moment + (k - {centre}) * cycle_error",
+            "if abs(cycle_error) > worst", "let worst = abs(cycle_error)", "end",
+            "let k = k + 1", "end",
+            f"let drift = {LOCK_WINDOW - 1} * moment / {spread}",
+            "echo settling check at cycle $&cycles: worst $&worst drift $&drift",
+            "if worst <= limit", "if abs(drift) < drift_limit", "let held = 1", "end", "end",
+            f"if cycles >= {cap}", "let held = 2", "end",
+            "let cycles = cycles + 1",
+            "end"]
 
 
 def timing_deck(corner, fit, vvp, delays, start_voltage, stop):
     """Return the settling run's logic, divider and buffers alone, on a held tuning voltage."""
     lines = deck_head(corner, "Divider edges of the settling run")
-    lines += settling_parts(corner, fit, vvp, NOMINAL_REFERENCE, delays, start_voltage, detector=False)
+    lines += settling_parts(corner, fit, vvp, NOMINAL_REFERENCE, delays, start_voltage, stop,
+                            detector=False)
     lines += [f".tran 100p {stop:.5e}", SOLVER, ".control", "run",
               "wrdata timing.txt v(ref_b) v(div_in) " + " ".join(f"v({net}_l)" for net in CODE),
               ".endc", ".end"]
@@ -685,42 +728,118 @@ def settling_reference(corner, fit, vvp, delays, dtc, start_voltage, start_error
     return reference_for(start_error, data, corner.vdd, RELEASE, dtc, 2)
 
 
+def pump_filter_deck(corner, vtune):
+    """Return a deck that reads the pump's up and down currents at vtune and the filter's admittance."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "Pump current and loop filter at the corner")
+    lines += [f"vdd vdd 0 {vdd}", f"von on_in 0 {vdd}", "voff off_in 0 0",
+              "xbon on on_in vdd 0 sg13g2_buf_1", "xbon_n on_n on_in vdd 0 sg13g2_inv_1",
+              "xboff off off_in vdd 0 sg13g2_buf_1", "xboff_n off_n off_in vdd 0 sg13g2_inv_1",
+              "xcpup vdd 0 on on_n off off_n off off off out_up cp", f"vup out_up 0 {vtune:.4f}",
+              "xcpdn vdd 0 off off_n on on_n off off off out_dn cp", f"vdn out_dn 0 {vtune:.4f}",
+              f"vfilter filter 0 dc {vtune:.4f} ac 1", "xlpf filter 0 lpf",
+              SOLVER, ".control", "op",
+              "let icp_up = i(vup)", "let icp_dn = -i(vdn)", "print icp_up", "print icp_dn"]
+    for name, frequency in [("low", FILTER_LOW), ("high", FILTER_HIGH)]:
+        lines += [f"ac lin 1 {frequency} {frequency}",
+                  f"let {name}_re = -real(i(vfilter))", f"let {name}_im = -imag(i(vfilter))",
+                  f"print {name}_re", f"print {name}_im"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def fitted_cap(corner, fit, case):
+    """Return the settling cap from the linear loop with this corner's pump, filter and tuning curve."""
+    vtune = tuning_voltage(corner, fit, case["word"])
+    run = run_ngspice(corner, "pump_filter", pump_filter_deck(corner, vtune))
+    up, down = measured(run.log, "icp_up"), measured(run.log, "icp_dn")
+    if up <= 0 or down <= 0:
+        raise SystemExit(f"the pump gave {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    low = complex(measured(run.log, "low_re"), measured(run.log, "low_im"))
+    high = complex(measured(run.log, "high_re"), measured(run.log, "high_im"))
+    try:
+        r1, c1, c2 = settling.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
+        loops = settling.fitted_loops((up + down) / 2, r1, c1, c2, (fit["voltages"], fit["frequencies"]),
+                                      [case["word"], case["step_word"]], F_REF)
+        cap, tau = settling.settling_cap(loops, F_REF, CAP_POLES)
+        phase_tail, word_tail = settling.slow_tail(loops[-1], case["start_error_ps"] * 1e-12,
+                                                   case["step_word"] - case["word"])
+
+        # Predict the hold from the linear loop at the step word
+        times = np.arange(2 * cap) * T_REF
+        linear = (loops[-1].phase_step(case["start_error_ps"] * 1e-12, times).time_error
+                  + loops[-1].word_step(case["step_word"] - case["word"], times).time_error)
+        predicted = settled(linear)
+    except ValueError as error:
+        raise SystemExit(f"the fitted loop failed: {error}")
+    print(f"loop: pump {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down at {vtune:.3f} V, filter "
+          f"R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, Kvco "
+          + " and ".join(f"{loop.kvco / 1e6:.1f}" for loop in loops) + " MHz/V at the two words", flush=True)
+    print(f"loop: slowest closed-loop pole {tau * 1e9:.1f} ns ({tau * F_REF:.1f} cycles), so the settling "
+          f"cap is {cap} cycles; its tails {phase_tail * 1e12:+.0f} ps from the start and "
+          f"{word_tail * 1e12:+.0f} ps from the word step "
+          f"{'add' if phase_tail * word_tail > 0 else 'cancel'}; the linear loop holds from cycle "
+          f"{predicted if predicted else 'none within ' + str(2 * cap)}", flush=True)
+    return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "r1": r1, "c1": c1, "c2": c2,
+            "kvco": [loop.kvco for loop in loops], "tails_add": bool(phase_tail * word_tail > 0),
+            "predicted": predicted}
+
+
 def settled(errors):
-    """Return the cycle count at which the last LOCK_WINDOW errors first held still."""
-    for count in range(LOCK_WINDOW, errors.size + 1):
-        if pfd.holds_still(errors[:count], LOCK_WINDOW, LOCK_LIMIT, TREND_LIMIT):
-            return count
-    return None
+    """Return the cycle count at which the last LOCK_WINDOW errors first held, or None."""
+    return settling.first_hold(errors, LOCK_WINDOW, LOCK_LIMIT, DRIFT_LIMIT)
 
 
-def settling_run(corner, fit, vvp, reference, start_voltage):
+def complete_cycles(ref, div):
+    """Drop trailing reference edges whose divider edge the run did not reach."""
+    while ref.size and (div.size == 0 or np.min(np.abs(div - ref[-1])) >= T_REF / 2):
+        ref = ref[:-1]
+    return ref
+
+
+def settling_run(corner, fit, vvp, reference, start_voltage, cap):
     """Settle from the preset phase error and word step, and return the figures."""
-    stop = RELEASE + (SETTLING_CAP + 0.5) * T_REF
+    stop = RELEASE + (cap["cap"] + 0.5) * T_REF
     run = run_ngspice(corner, "settling", settling_deck(corner, fit, vvp, reference,
-                                                      fit["delays"], start_voltage, stop))
+                                                      fit["delays"], start_voltage, stop, cap["cap"]))
     if run.steps <= 0:
         raise SystemExit("the settling run printed no time point count")
+    if "settling check failed" in run.log:
+        raise SystemExit(f"the settling run's hold check failed; see {run.folder / 'settling.log'}")
     data = waveform.read_wrdata(run.folder / "settling.txt")
     vdd = corner.vdd
     ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
     div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
-    ref = ref[ref > RELEASE]
-    ref = ref[ref < data.time[-1] - T_REF / 2]
+    ref = complete_cycles(ref[ref > RELEASE], div)
+
+    # Note where the co-simulated detector saw the window hold
+    flagged = data.time[data.values[3] > vdd / 2]
+    detector = int(np.count_nonzero(ref + T_REF / 2 < flagged[0])) if flagged.size else None
     errors = pfd.time_error(ref, div)
     cycles = np.arange(errors.size)
     np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([cycles, ref, errors]),
                header="cycle time_s error_s", fmt=["%d", "%.6e", "%.6e"])
-    worst = pfd.worst_abs_last(errors, LOCK_WINDOW)
-    trend = pfd.window_trend(errors, LOCK_WINDOW)
-    used = settled(errors)
-    print(f"loop: settling ran {errors.size} cycles after the release, "
-          f"{'holding from cycle ' + str(used) if used else 'not holding still'}, "
-          f"last {LOCK_WINDOW} within {worst * 1e12:.1f} ps, trend {trend * 1e12:.1f} ps", flush=True)
     if abs(errors[0]) < MINIMUM_START:
         raise SystemExit(f"the settling run started from {errors[0] * 1e12:.1f} ps, "
                          f"under {MINIMUM_START * 1e12:.0f} ps")
-    return {"phase_error_ps": worst * 1e12, "initial_error_ps": errors[0] * 1e12,
-            "settling_cycles": errors.size, "settling_trend_ps": trend * 1e12,
+
+    # Judge the last window on the analog edges
+    worst = settling.window_worst(errors, LOCK_WINDOW)
+    drift = settling.window_drift(errors, LOCK_WINDOW)
+    mean = settling.window_mean(errors, LOCK_WINDOW)
+    held = settled(errors)
+    print(f"loop: settling ran {errors.size} cycles of a cap of {cap['cap']} "
+          f"({CAP_POLES} times the {cap['tau'] * 1e9:.1f} ns pole), "
+          f"{'holding from cycle ' + str(held) if held else 'not holding'}; last {LOCK_WINDOW} "
+          f"within {worst * 1e12:.1f} ps, drift {drift * 1e12:+.2f} ps, mean {mean * 1e12:+.1f} ps; "
+          f"the co-simulated detector {'flagged cycle ' + str(detector) if detector else 'flagged none'}",
+          flush=True)
+    if held != errors.size and errors.size < cap["cap"]:
+        print(f"loop: the run's hold check stopped at cycle {errors.size}, which the bench's own "
+              f"judgement does not confirm", flush=True)
+    return {"phase_error_ps": worst * 1e12, "hold_drift_ps": drift * 1e12, "hold_mean_ps": mean * 1e12,
+            "initial_error_ps": errors[0] * 1e12, "settling_cycles": errors.size,
+            "settling_cap_cycles": cap["cap"], "slowest_pole_ns": cap["tau"] * 1e9,
             "settling_steps": run.steps, "settling_cpu_s": run.cpu_s, "settling_wall_s": run.wall_s}
 
 
@@ -833,6 +952,11 @@ def read_case(path):
         raise SystemExit(f"{path} must give exactly {', '.join(sorted(SETTLING_CASE))}")
     if abs(case["start_error_ps"]) < MINIMUM_START * 1e12:
         raise SystemExit(f"{path} starts under {MINIMUM_START * 1e12:.0f} ps")
+    for key in ("word", "step_word"):
+        if not SPREAD[0] <= case[key] <= SPREAD[1]:
+            raise SystemExit(f"{path} gives {key} {case[key]} outside {SPREAD[0]} to {SPREAD[1]}")
+    if case["word"] == case["step_word"]:
+        raise SystemExit(f"{path} gives no word step")
     return case
 
 
@@ -876,20 +1000,23 @@ def main():
                             STEP_FRAC=f"24'd{fraction_of(case['step_word'])}",
                             STEP_AT=f"{RELEASE * 1e12:.1f}", T_REF=f"{T_REF * 1e12:.1f}",
                             LOCK_AFTER=f"{RELEASE * 1e12:.1f}", WINDOW=str(LOCK_WINDOW),
-                            LIMIT=f"{STOP_LIMIT * 1e12:.1f}", TREND=f"{TREND_LIMIT * 1e12:.1f}")
+                            LIMIT=f"{LOCK_LIMIT * 1e12:.1f}", DRIFT=f"{DRIFT_LIMIT * 1e12:.2f}")
     settling_vvp = compile_logic(corner, "settling_top", SETTLING_SOURCES, settling_presets)
-    reference = settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,
-                                   case["start_error_ps"] * 1e-12)
+    reference, cap = run_together([
+        lambda: settling_reference(corner, fit, settling_vvp, fit["delays"], dtc, start_voltage,
+                                   case["start_error_ps"] * 1e-12),
+        lambda: fitted_cap(corner, fit, case)])
 
     # settle and run ten cycles on transistors as two processes
-    jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage)]
+    jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage, cap)]
     if not args.case:
         jobs.append(lambda: transistor_run(corner, fit, vvp, fit["reference"]))
     figures = {}
     for result in run_together(jobs):
         figures.update(result)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.update(divider_steps=fit["divider_steps"], divider_cpu_s=fit["divider_cpu_s"],
-                   wall_s=time.time() - started)
+                   cpu_s=children.ru_utime + children.ru_stime, wall_s=time.time() - started)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from spreadclock import settling  # noqa: E402
+from spreadclock import oscillator  # noqa: E402
 
 # Both ends of 32 bands at least, and the two supply points
 MINIMUM_POINTS = 66
@@ -36,8 +36,8 @@ def main():
     # Compare the last two windows of every point
     print(f"vco_post: reading {run / 'vco_windows.txt'}", flush=True)
     rows = read_windows(run / "vco_windows.txt")
-    changes = settling.window_table([row[3:] for row in rows])
-    worst = settling.worst(changes)
+    changes = oscillator.window_table([row[3:] for row in rows])
+    worst = oscillator.worst(changes)
     index = int(abs(changes).argmax())
     band, vtune, vdd = rows[index][:3]
     print(f"vco_post: {len(rows)} points, worst at band {band:.0f}, vtune {vtune:.3f} V, "
