@@ -207,10 +207,8 @@ Review of the first loop
      - The loop bench fits the divider's delay and high time at each
        corner from its own divider deck, starts with at least 300 ps of
        error and a word step together, and runs until the last 16 cycles
-       hold, capped at 120 cycles. The sign-off case starts 320 ps before
-       lock with a word step of -0.032, whose tail nearly cancels the phase
-       step's in the linear model, and the full-depth step is a project
-       case.
+       hold. The sign-off case is now the one of RV18, whose tails add,
+       and the full-depth step is a project case.
      - ``loop`` bench at tt, slow and fast; the cases with a start of each
        sign and the upward word step are files in ``tests/cases`` for the
        bench's ``--case`` option.
@@ -306,3 +304,124 @@ Review of the changed plan
      - Pulse fidelity instead: full swing at the switch gates for the
        shortest pulse, and gate widths within 1 ps of the PFD's.
      - ``pfdcp`` bench, own row pump_gate_width.
+
+Review of the corner repairs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV13. The loop locks where the pump's net charge is zero and the sign
+       sampler decides at its own zero, so sign-sign LMS stalls with a dead
+       zone as wide as the offset between them (-14 ps at slow in a
+       settling run, about -27 dBc at the words near 25.5).
+     - High
+     - ``bbpd`` takes a 7-bit monotonic delay trim on its reference input,
+       and the logic's offset loop steps it from an accumulator of the sign
+       so the sign averages zero. Until the logic has that loop, the loop
+       decks hold the trim at its centre code 64.
+     - ``bbpd`` bench own rows on the trim's range, largest step and
+       wrong-sign steps at tt, slow and fast. The logic bench case with
+       15 ps between the two zeros and the model's frac_spur after both
+       loops come with the logic and the model (pending).
+   * - RV14. The output converter has no gain at ss, 1.14 V and -40 °C, so
+       the output stops and the divider miscounts, and the constant-gm
+       bias shrinks every CML swing there.
+     - High
+     - ``bias`` gains a V/R reference (vdd/5 across rppd matched to the
+       CML loads) that feeds the tails of both buffers, ``div23_cml`` and
+       ``div_retime``. ``cml2cmos`` has a current-mode first stage, whose
+       tail still comes from its own rppd and diode reference and so follows
+       (vdd - Vgs)/R (listed in ``signoff/pending``). The buffers' input
+       bias is 0.8 vdd, so their tails stay saturated.
+     - divider_fmax and output_phase as own rows at ss, 1.14 V, -40 °C
+       (coil_q 13) and at ff, 1.14 V, 125 °C (coil_q 7.5) in CI; the
+       ``outpath`` bench prints the converter's swing at every corner;
+       ``make crossings`` runs the divider and output path at every
+       combination of process, supply and temperature corner
+       (``doc/crossings.rst``).
+   * - RV15. Every VCO figure is read before the oscillator settles, which
+       is the transistor run's drift.
+     - High
+     - Every VCO deck starts at the running common mode with the varactor
+       gates at their running bias, and a frequency is taken when two
+       successive 30-cycle windows agree within 0.01 %. The transistor run
+       starts from a VCO settled at the lock voltage.
+     - ``vco`` bench own row on the windows' disagreement; ``loop`` bench
+       own row on the transistor run's drift (2 ps a cycle) at tt, slow and
+       fast.
+   * - RV16. The VCO's supply pushing turns supply noise into jitter.
+     - High on a shared supply
+     - Not fixed. Three attempts are recorded in the design notes, and the
+       row stays open until the rest is built.
+     - ``vco`` bench row vco_pushing. The noise bench's supply term comes
+       with the noise budget (pending).
+   * - RV17. The pump's offset row is read on an error whose sign changes
+       every cycle, which the loop never has.
+     - Medium
+     - The ``pfdcp`` bench holds each error until its zero-charge error
+       settles, and the replica gate's time constant is cut.
+     - pump_offset on the held bench at tt, slow and fast; the settling
+       run prints its mean error over the hold window.
+   * - RV18. The settling case was the kindest by construction, and a run
+       that never settled failed nothing.
+     - Medium
+     - The run starts +320 ps from lock with the word stepping down a
+       quarter of the spread, whose tails add, stops when the last 16
+       cycles hold within 30 ps and drift less than 3 ps, and is capped at
+       six times the slowest pole of that corner's fitted loop.
+     - ``loop`` bench at every corner with the own row on the drift across
+       the window; ``make settling-cases`` runs the other sign and word.
+
+Review of the answers to the corner repairs
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC5. A 6-bit trim can't give ±24 ps with steps under 1 ps at every
+       corner, because its step spreads 2.4 times over corners.
+     - High
+     - 7 bits, and ``cal_fail`` also rises at either end of the trim.
+     - ``bbpd`` bench rows on range, step and monotonicity. The logic case
+       with the trim driven to a rail comes with the logic (pending).
+   * - RC6. A cap taken from the nominal pole makes a healthy loop fail at
+       slow.
+     - Medium
+     - The cap is six times the slowest closed-loop pole of the corner's
+       fitted loop, the step is fixed at 0.032, and the trend test is
+       numeric (under 3 ps across the window).
+     - ``loop`` bench, which prints the pole and the cap with each run.
+   * - RC7. Sixteen held cycles read the pump's offset before it settles.
+     - Medium
+     - Each error is held until its zero-charge error moves less than
+       0.2 ps over 8 cycles, and the replica gate's time constant is at
+       most 25 ns.
+     - ``pfdcp`` bench at tt, slow and fast.
+   * - RC8. Sixty nanoseconds for every VCO point would make the vco bench
+       the longest run.
+     - Medium
+     - Each point starts at the running common mode and is read when two
+       successive 30-cycle windows agree.
+     - ``vco`` bench CPU time at each corner.
+   * - RC9. Holdover and relock walk the offset loop to a rail.
+     - Medium
+     - Both sign-driven loops run only while lock holds and ``cp_hold`` is
+       low, and resume from their frozen values after the relock's lock
+       count.
+     - Logic bench case with the reference stopped during calibration. Not
+       built yet: the calibration logic is pending.
+   * - RC10. The fast-hot crossing row would use the cold coil.
+     - Low
+     - The crossing rows set coil_q in ``at`` (7.5 hot, 13 cold).
+     - The crossing rows of divider_fmax and output_phase.
