@@ -762,8 +762,6 @@ def fitted_cap(corner, fit, case):
         loops = settling.fitted_loops((up + down) / 2, r1, c1, c2, (fit["voltages"], fit["frequencies"]),
                                       [case["word"], case["step_word"]], F_REF)
         cap, tau = settling.settling_cap(loops, F_REF, CAP_POLES)
-        phase_tail, word_tail = settling.slow_tail(loops[-1], case["start_error_ps"] * 1e-12,
-                                                   case["step_word"] - case["word"])
 
         # Predict the hold from the linear loop at the step word
         times = np.arange(2 * cap) * T_REF
@@ -772,16 +770,24 @@ def fitted_cap(corner, fit, case):
         predicted = settled(linear)
     except ValueError as error:
         raise SystemExit(f"the fitted loop failed: {error}")
+
+    # Compare the tails only where the slowest pole is real; a complex pair rings with no single sign
+    try:
+        phase_tail, word_tail = settling.slow_tail(loops[-1], case["start_error_ps"] * 1e-12,
+                                                   case["step_word"] - case["word"])
+        tails = (f"its tails {phase_tail * 1e12:+.0f} ps from the start and {word_tail * 1e12:+.0f} ps "
+                 f"from the word step {'add' if phase_tail * word_tail > 0 else 'cancel'}")
+        tails_add = bool(phase_tail * word_tail > 0)
+    except ValueError as error:
+        tails, tails_add = f"{error}", None
     print(f"loop: pump {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down at {vtune:.3f} V, filter "
           f"R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, Kvco "
           + " and ".join(f"{loop.kvco / 1e6:.1f}" for loop in loops) + " MHz/V at the two words", flush=True)
     print(f"loop: slowest closed-loop pole {tau * 1e9:.1f} ns ({tau * F_REF:.1f} cycles), so the settling "
-          f"cap is {cap} cycles; its tails {phase_tail * 1e12:+.0f} ps from the start and "
-          f"{word_tail * 1e12:+.0f} ps from the word step "
-          f"{'add' if phase_tail * word_tail > 0 else 'cancel'}; the linear loop holds from cycle "
+          f"cap is {cap} cycles; {tails}; the linear loop holds from cycle "
           f"{predicted if predicted else 'none within ' + str(2 * cap)}", flush=True)
     return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "r1": r1, "c1": c1, "c2": c2,
-            "kvco": [loop.kvco for loop in loops], "tails_add": bool(phase_tail * word_tail > 0),
+            "kvco": [loop.kvco for loop in loops], "tails_add": tails_add,
             "predicted": predicted}
 
 

@@ -60,7 +60,7 @@ def held_deck(corner):
               "xcp vdd 0 up upb dn dnb hold hold_fast pre vtune cp",
               "vmeter vtune vt_lpf dc 0",
               "xlpf vt_lpf 0 lpf",
-              "xbbpd vdd 0 ref_d div_d sign bbpd",
+              "xbbpd vdd 0 ref_d div_d c7 c0 c0 c0 c0 c0 c0 sign bbpd",
               "xw_ref_b ref_b 0 cparasitic C=8f",
               "xw_up up 0 cparasitic C=4f", "xw_upb upb 0 cparasitic C=4f",
               "xw_dn dn 0 cparasitic C=4f", "xw_dnb dnb 0 cparasitic C=4f",
