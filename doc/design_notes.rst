@@ -641,7 +641,12 @@ Divider delay change at slow
    while the divider buffer had five units, so the buffered VCO's swing
    bears on it, and the retimed edge lands late in the VCO period at
    3.0 GHz. The cause is not traced further (``divider`` bench, schematic,
-   run named in ``doc/crossings.rst``).
+   run named in ``doc/crossings.rst``). A second attempt gave the divider
+   buffer nine units instead of seven, and the change fell to 2.13 ps at
+   slow, still at the 3.0 GHz step (``signoff sim signoff/baispreadclock.toml
+   divider --corner slow -j 1`` on that change, schematic). It was not taken
+   in, because the row is still missed and the other corners were not run
+   with it.
 Settled VCO figures
 -------------------
 
@@ -1053,6 +1058,22 @@ Settling at slow
    (``signoff sim settling/baispreadclock_settling.toml settling_signoff
    --corner slow -j 1``, commit 4cebd64, schematic). The lock row is met
    by 0.6 ps, because the window's mean sits at the pump's held offset
-   plus the tail. The offset is the open pump_offset_steady_state item and
-   was not traced further here. The co-simulated detector flagged no
+   plus the tail. The offset is the open pump_offset row and was not
+   traced further here. The co-simulated detector flagged no
    window.
+
+Sampler without its trim in the held pump deck
+   The held pump deck instantiated ``bbpd`` with its old ports, so at slow
+   and fast ngspice stopped on "too few nodes" once the trim was in
+   (``signoff sim signoff/baispreadclock.toml pfdcp`` at slow and fast on
+   the merged tree, schematic). The held chains now hold the sampler's trim
+   at its centre code 64 from the same kit buffers as the DTC code.
+
+Complex slowest pole at fast
+   At fast the loop bench stopped before its settling run with "the slowest
+   pole is complex". The fitted loop's two slower poles form a complex pair
+   there, and the check that the phase and word tails add needs one real
+   slowest pole (``signoff sim signoff/baispreadclock.toml loop --corner
+   fast`` on the merged tree, schematic). The cap uses the pair's real part
+   as before, and the bench now prints the tails' signs only where the
+   slowest pole is real.
