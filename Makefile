@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist venv pytest test loop signoff crossings settling-cases cosim-smoke clean
+.PHONY: all netlist venv pytest test loop signoff crossings settling-cases vco-settled cosim-smoke clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -75,6 +75,11 @@ settling-cases: venv netlist
 	  --out build/settling
 	grep -h "^loop: settling ran\|^phase_error_ps\|^hold_\|^settling_c\|^slowest" \
 	  build/settling/spec/*/tt/command.log
+
+# settled VCO bench at every corner, outside CI
+vco-settled: venv netlist
+	signoff sim settled/baispreadclock_vco.toml vco_settled --corner tt,slow,fast -j 3 --out build/vco-settled
+	cat build/vco-settled/spec/table.md
 
 # what CI runs
 test: pytest signoff

@@ -3,7 +3,7 @@
 
 import sys
 
-from looplib import ROOT, corner_from_environment, deck_head, run_ngspice
+from looplib import PROCESSES, ROOT, corner_from_environment, deck_head, run_ngspice, run_together
 
 import pfdcp_post
 
@@ -42,10 +42,10 @@ def sweep_deck(corner):
     return deck_head(corner, lines[0]) + [f".param vdd={corner.vdd}"] + body
 
 
-def held_deck(corner):
-    """Return the deck that holds each error behind the DTC pair until its zero settles."""
+def held_deck(corner, levels=pfdcp_post.LEVELS):
+    """Return the deck that holds each error behind the DTC pair, at these voltages, until its zero settles."""
     vdd = corner.vdd
-    chains = held_chains(vdd)
+    chains = [chain for chain in held_chains(vdd) if chain[0].split("_")[0] in levels]
     lines = deck_head(corner, "PFD and pump with the divider held late or early behind the DTC pair", ["dtc_pair"])
     lines += [f".param vdd={vdd}", ".options rshunt=1e11"]
 
@@ -91,7 +91,6 @@ def held_deck(corner):
 
     # run cycle by cycle until every voltage's zero holds still, or the cap
     stop = T_FIRST + (HELD_CAP + 1) * T_REF
-    levels = pfdcp_post.LEVELS
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "option klu",
                f"let cap = {HELD_CAP}", f"let span = {HELD_SPAN}", f"let limit = {STOP_LIMIT:.3e}",
                f"let err = {HELD_ERROR:.3e}", "let n = 1"]
@@ -138,14 +137,18 @@ def main():
     corner = corner_from_environment()
     print(f"pfdcp: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
 
-    # run the sweep and the held errors, one ngspice process after the other
-    sweep = run_ngspice(corner, "sweep", sweep_deck(corner))
-    held = run_ngspice(corner, "held", held_deck(corner))
-    print(f"pfdcp: {sweep.cpu_s + held.cpu_s:.1f} s of CPU in all", flush=True)
+    # run the sweep and each voltage's held errors as parallel ngspice processes
+    PROCESSES[0] = 1 + len(pfdcp_post.LEVELS)
+    jobs = [lambda: run_ngspice(corner, "sweep", sweep_deck(corner))]
+    jobs += [lambda level=level: run_ngspice(corner, f"held_{level}", held_deck(corner, [level]))
+             for level in pfdcp_post.LEVELS]
+    sweep, *held = run_together(jobs)
+    print(f"pfdcp: {sweep.cpu_s + sum(run.cpu_s for run in held):.1f} s of CPU in all", flush=True)
 
     # measure both
     try:
-        pfdcp_post.report(sweep.folder / "pfdcp_wave.txt", held.folder / "held_wave.txt",
+        pfdcp_post.report(sweep.folder / "pfdcp_wave.txt",
+                          {level: run.folder / "held_wave.txt" for level, run in zip(pfdcp_post.LEVELS, held)},
                           corner.vdd)
     except (OSError, KeyError, ValueError) as error:
         print(f"pfdcp: {error}", file=sys.stderr)

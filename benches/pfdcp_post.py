@@ -133,11 +133,13 @@ def held_cycles(wave, vdd, name):
     return errors[whole], np.array(charges)
 
 
-def held(wave, vdd):
-    """Return the settled zero-charge error at each held voltage."""
-    zeros, failures = {}, []
+def held(waves, vdd):
+    """Return the settled zero-charge error at each held voltage, from one wave or one for each voltage."""
+    if not isinstance(waves, dict):
+        waves = dict.fromkeys(LEVELS, waves)
+    zeros, failures, counts = {}, [], []
     for level in LEVELS:
-        (late, q_late), (early, q_early) = [held_cycles(wave, vdd, f"{level}_{side}")
+        (late, q_late), (early, q_early) = [held_cycles(waves[level], vdd, f"{level}_{side}")
                                             for side, _ in SIDES]
         if late.size != early.size:
             raise ValueError(f"the {level} chains hold {late.size} and {early.size} cycles")
@@ -145,6 +147,7 @@ def held(wave, vdd):
         print(f"pfdcp_post: {level} held at {late.mean() * 1e12:+.1f} and {early.mean() * 1e12:+.1f} ps "
               f"for {cycles.size} cycles, zero " + " ".join(f"{z * 1e12:+.2f}" for z in cycles)
               + " ps", flush=True)
+        counts.append(cycles.size)
 
         # Judge every voltage before failing, so the log shows them all
         try:
@@ -153,7 +156,7 @@ def held(wave, vdd):
             failures.append(f"{level}: {error}")
     if failures:
         raise ValueError("; ".join(failures))
-    return zeros, cycles.size
+    return zeros, max(counts)
 
 
 def measure(wave, vdd):
@@ -198,8 +201,12 @@ def report(sweep_path, held_path, vdd):
     """Measure the sweep and the held run and print the figures."""
     print(f"pfdcp_post: reading {sweep_path}", flush=True)
     result = measure(waveform.read_wrdata(sweep_path), vdd)
-    print(f"pfdcp_post: reading {held_path}", flush=True)
-    zeros, cycles = held(waveform.read_wrdata(held_path), vdd)
+    paths = held_path if isinstance(held_path, dict) else dict.fromkeys(LEVELS, held_path)
+    read = {}
+    for path in dict.fromkeys(paths.values()):
+        print(f"pfdcp_post: reading {path}", flush=True)
+        read[path] = waveform.read_wrdata(path)
+    zeros, cycles = held({level: read[path] for level, path in paths.items()}, vdd)
 
     # Report the figures
     print(f"offset_ps = {pfd.worst(list(zeros.values())) * 1e12:.3f}")

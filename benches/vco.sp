@@ -59,16 +59,12 @@ xw_out_n out_n 0 cparasitic C=8f
 xconvo vddd 0 out_p out_n clk cml2cmos
 xw_clk clk 0 cparasitic C=5f
 
-* Start each point with the tank's common mode and the tail at their running
-* averages, taken from the band's last settled point. The operating point then
-* puts every AC-coupled node (varactor gates, switch drains, buffer inputs) at
-* its DC bias, which is also its running average. A tail started at rest sits
-* about 0.1 V above its running level, and the tail source's drain-gate
-* capacitance then drags the slow mirror gate, so the frequency settles with
-* a time constant of about 8 ns.
-.param cm=0.4 tail=0.8
-.ic v(tank_p)={cm+0.01} v(tank_n)={cm-0.01} v(xvco.tail)={tail}
+* Start from a small kick at the running common mode. A kick from the DC
+* operating point disturbs the AC-coupled bias nodes, which then take tens of
+* ns to settle, while this start is settled within 2 ns.
+.ic v(tank_p)={0.42*vdd+0.05} v(tank_n)={0.42*vdd-0.05}
 
+.tran 6p 3.9n
 
 .control
 set num_threads=1
@@ -111,31 +107,11 @@ echo "band vtune frequency" > vco_table.txt
 op
 set opplot = $curplot
 let vs = v(vddv)
-let rest = (v(tank_p) + v(tank_n))/2
-let drop = v(vddv) - v(xvco.tail)
 set svs = "$&vs"
-set srest = "$&rest"
-set sdrop = "$&drop"
 setplot const
 destroy $opplot
 let vsup = $svs
 let vspan = vsup - 0.6
-
-* Run the first point from rest for 75 ns, then start each band end from the
-* running state of the same end of the band below, and each middle point from
-* its band's lower end
-let cmnext = $srest
-let dropnext = $sdrop
-let cmband = vector(nb)*0
-let dropband = vector(nb)*0
-let cmend = vector(np)*0
-let dropend = vector(np)*0
-let fprev = 0
-let tspan = 25n
-let tol = 1e-4
-let worstdw = 0
-let extended = 0
-echo "band vtune vdd earlier_ps later_ps" > vco_windows.txt
 
 * Run each queued point from a fresh start
 let j = 0
@@ -149,115 +125,41 @@ while j < nj
   let bit2 = vsup*(floor(b/4) - 2*floor(b/8))
   let bit1 = vsup*(floor(b/2) - 2*floor(b/4))
   let bit0 = vsup*(b - 2*floor(b/2))
-  if j < nends and b > 0
-    let cmnext = cmend[k]
-    let dropnext = dropend[k]
-  end
-  if j >= nends
-    let cmnext = cmband[b]
-    let dropnext = dropband[b]
-    let fprev = fq[b*np]
-  end
-  let tstop = 75n
-  if fprev > 0
-    let tstop = 2.5n + 63/(0.97*fprev)
-  end
-  let tailnext = vsk - dropnext
-
-  * Run until the last two 30-cycle windows agree
-  let tries = 0
-  let done = 0
-  while done = 0
-    set scm = "$&cmnext"
-    set stail = "$&tailnext"
-    alterparam cm = $scm
-    alterparam tail = $stail
-    reset
-    alter vvt dc = $&vtk
-    alter vs4 dc = $&bit4
-    alter vs3 dc = $&bit3
-    alter vs2 dc = $&bit2
-    alter vs1 dc = $&bit1
-    alter vs0 dc = $&bit0
-    alter vddv dc = $&vsk
-    alter vddb dc = $&vsk
-    alter vddd dc = $&vsk
-    alter vddi dc = $&vsk
-    alter vddl dc = $&vsk
-    set stop = "$&tstop"
-    tran 6p $stop
-    set runplot = $curplot
-    let vd = v(tank_p) - v(tank_n)
-
-    * Place the windows from a rough early frequency
-    let ta = -1
-    let tb = -1
-    meas tran ta when vd=0 td=2n rise=1
-    meas tran tb when vd=0 td=2n rise=11
-    let w0 = -1
-    let w1 = -1
-    let w2 = -1
-    let dw = 1
-    if ta > 0 and tb > ta
-      let tw = tstop - 62.5*(tb - ta)/10
-      meas tran w0 when vd=0 td=tw rise=1
-      meas tran w1 when vd=0 td=tw rise=31
-      meas tran w2 when vd=0 td=tw rise=61
-      if w0 > 0 and w1 > w0 and w2 > w1
-        let dw = (30/(w2-w1) - 30/(w1-w0))/(30/(w2-w1))
-      end
-    end
-    set sw0 = "$&w0"
-    set sw1 = "$&w1"
-    set sw2 = "$&w2"
-    set sdw = "$&dw"
-
-    * Keep the window lengths in ps, because echo and set keep six digits
-    let lw0 = (w1 - w0)*1e12
-    let lw1 = (w2 - w1)*1e12
-    set slw0 = "$&lw0"
-    set slw1 = "$&lw1"
-
-    * Keep the run, or run the point again for one span more
-    setplot const
-    let dw = $sdw
-    let tries = tries + 1
-    if abs(dw) <= tol or tries >= 3
-      let done = 1
-    else
-      echo "band $&b vtune $&vtk: windows differ by $&dw after $&tstop s, running longer"
-      destroy $runplot
-      let tstop = tstop + tspan
-      let extended = extended + 1
-    end
-  end
-
-  * Measure frequency, swing, tail headroom and supply current over the last window
-  setplot $runplot
+  alter vvt dc = $&vtk
+  alter vs4 dc = $&bit4
+  alter vs3 dc = $&bit3
+  alter vs2 dc = $&bit2
+  alter vs1 dc = $&bit1
+  alter vs0 dc = $&bit0
+  alter vddv dc = $&vsk
+  alter vddb dc = $&vsk
+  alter vddd dc = $&vsk
+  alter vddi dc = $&vsk
+  alter vddl dc = $&vsk
+  run
+  set runplot = $curplot
   let vd = v(tank_p) - v(tank_n)
-  let vc = (v(tank_p) + v(tank_n))/2
   let vo = v(div_p) - v(div_n)
   let hd = v(vddv) - v(xvco.tail)
-  let w0 = $sw0
-  let w1 = $sw1
-  let w2 = $sw2
-  let fk = 0
+
+  * Measure frequency, swing, tail headroom and supply current
+  let ta = -1
+  let tb = -1
   let am = -1
   let sw = -1
   let hr = -1
   let iv = 1
   let ib = 1
-  let cmk = -1
-  let dropk = -1
-  if w2 > w1 and w1 > w0 and w0 > 0
-    let fk = 30/(w2-w1)
-    meas tran am max vd from=w1 to=w2
-    meas tran sw max vo from=w1 to=w2
-    meas tran hr avg hd from=w1 to=w2
-    meas tran iv avg i(vddv) from=w1 to=w2
-    meas tran ib avg i(vddb) from=w1 to=w2
-    meas tran cmk avg vc from=w1 to=w2
-    let dropk = hr
+  meas tran ta when vd=0 td=2n rise=1
+  meas tran tb when vd=0 td=2n rise=5
+  meas tran am max vd from=2n to=3.9n
+  meas tran sw max vo from=2n to=3.9n
+  meas tran hr avg hd from=2n to=3.9n
+  meas tran iv avg i(vddv) from=2n to=3.9n
+  meas tran ib avg i(vddb) from=2n to=3.9n
+  let fk = 0
+  if ta > 0 and tb > ta
+    let fk = 4/(tb-ta)
   end
   let pv = -iv*vsk*1e3
   let pb = -ib*vsk*1e3
@@ -267,32 +169,12 @@ while j < nj
   set ssw = "$&sw"
   set spv = "$&pv"
   set spb = "$&pb"
-  set scmk = "$&cmk"
-  set sdropk = "$&dropk"
-  set sfk = "$&fk"
-  echo "band $&b vtune $&vtk vdd $&vsk frequency $&fk amplitude $&am headroom $&hr buffer swing $&sw common mode $&cmk window change $sdw run $&tstop"
-  echo "$&b $&vtk $&vsk $slw0 $slw1" >> vco_windows.txt
+  echo "band $&b vtune $&vtk vdd $&vsk frequency $&fk amplitude $&am headroom $&hr buffer swing $&sw"
 
   * Store the point in the constant plot
   setplot const
   destroy $runplot
   let npoints = npoints + 1
-  if abs($sdw) > abs(worstdw)
-    let worstdw = $sdw
-  end
-  if $scmk > 0 and $sdropk > 0
-    let cmnext = $scmk
-    let dropnext = $sdropk
-    let fprev = $sfk
-    if j < nends
-      let cmend[k] = cmnext
-      let dropend[k] = dropnext
-    end
-    if k = 0 and js[j] = 0
-      let cmband[b] = cmnext
-      let dropband[b] = dropnext
-    end
-  end
   if j < nj - 2 or pushband < 0
     let fq[b*np+k] = $sf
     if $sam < amp[b]
@@ -477,7 +359,6 @@ else
   echo "band_step_max_pct = $&band_step_max_pct"
   echo "band_step_min_pct = $&band_step_min_pct"
   echo "bands_in_use = $&nuse"
-  echo "extended_runs = $&extended"
   echo "power_mw = $&power_mw"
   echo "buf_power_mw = $&buf_power_mw"
   echo "swing_v = $&swing_v"

@@ -1077,3 +1077,24 @@ Complex slowest pole at fast
    fast`` on the merged tree, schematic). The cap uses the pair's real part
    as before, and the bench now prints the tails' signs only where the
    slowest pole is real.
+
+Settled VCO bench too long for CI
+   In CI5 (a clean clone of 864f3ec) the settled ``vco`` bench took 51 and
+   45 minutes of CPU at tt and slow, and at fast it had read 69 of about
+   100 points after 70 minutes of CPU, so the whole run would have passed
+   CI's time. CI's ``vco`` bench is again the deck that reads each point in
+   a window from 2 ns after start-up, whose figures read up to 0.37 % low,
+   and prints no window figure, so the row vco_window stays open. The
+   settled deck is ``benches/vco_settled.sp`` and runs by ``make
+   vco-settled``. The loop bench's own VCO points stay settled.
+
+Held pump deck in one process
+   The held ``pfdcp`` deck ran its six chains in one ngspice process for
+   about 40 minutes of CPU a corner and started late in CI's queue. The
+   sweep and the three held voltages now run as four processes, and each
+   voltage stops when its own zero holds. One deck of all six chains read
+   +9.16 ps at tt at 0.9 V after 22 cycles, the deck of that voltage alone
+   +6.87 ps after 14 cycles (``signoff sim signoff/baispreadclock.toml
+   pfdcp --corner tt``, schematic), so the figure depends on the deck's
+   time steps by about 2 ps, as the note on the held charge and the time
+   step found for one chain. The row is missed either way.

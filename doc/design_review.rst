@@ -352,9 +352,11 @@ Review of the corner repairs
        gates at their running bias, and a frequency is taken when two
        successive 30-cycle windows agree within 0.01 %. The transistor run
        starts from a VCO settled at the lock voltage.
-     - ``vco`` bench own row on the windows' disagreement; ``loop`` bench
-       own row on the transistor run's drift (2 ps a cycle) at tt, slow and
-       fast.
+     - ``loop`` bench own rows on its VCO windows and on the transistor
+       run's drift (2 ps a cycle) at tt, slow and fast. The ``vco`` bench's
+       own row on the windows' disagreement stays open, because the settled
+       deck costs 45 to 100 minutes of CPU a corner and runs outside CI
+       (``make vco-settled``).
    * - RV16. The VCO's supply pushing turns supply noise into jitter.
      - High on a shared supply
      - Not fixed. Three attempts are recorded in the design notes, and the
@@ -413,7 +415,9 @@ Review of the answers to the corner repairs
      - Medium
      - Each point starts at the running common mode and is read when two
        successive 30-cycle windows agree.
-     - ``vco`` bench CPU time at each corner.
+     - Not met: the settled deck still costs 45 to 100 minutes of CPU a
+       corner in one process, so it runs outside CI until the bands are
+       split across processes.
    * - RC9. Holdover and relock walk the offset loop to a rail.
      - Medium
      - Both sign-driven loops run only while lock holds and ``cp_hold`` is

@@ -305,3 +305,38 @@ def test_missing_held_file_fails(tmp_path):
     print(done.stderr)
     assert done.returncode == 1
     assert "held_wave.txt" in done.stderr
+
+
+def one_level(wave, level):
+    """Return the columns of one voltage's chains from a held wave."""
+    keep = [k for k, name in enumerate(wave.names) if f"x{level}_" in name]
+    return waveform.Waveform(time=wave.time, values=wave.values[keep], names=tuple(wave.names[k] for k in keep))
+
+
+def test_held_zeros_from_one_wave_a_voltage():
+    print("each voltage from its own run, the later runs shorter")
+    waves = {level: one_level(synthetic_held(ZEROS, cycles=cycles), level)
+             for level, cycles in zip(("lo", "mid", "hi"), (20, 18, 16))}
+    zeros, cycles = pfdcp_post.held(waves, VDD)
+    for level, expected in ZEROS.items():
+        assert zeros[level] == pytest.approx(expected * 1e-12, abs=0.02e-12)
+    assert cycles == 19
+
+
+def test_held_voltage_missing_from_the_runs_fails():
+    waves = {level: one_level(synthetic_held(ZEROS), level) for level in ("lo", "mid")}
+    with pytest.raises(KeyError):
+        pfdcp_post.held(waves, VDD)
+
+
+def test_report_reads_one_file_a_voltage(tmp_path, capsys):
+    zeros = {"lo": 2.0, "mid": -3.0, "hi": 1.0}
+    write_wrdata(tmp_path / "pfdcp_wave.txt", synthetic(step=5e-12))
+    paths = {}
+    for level in ("lo", "mid", "hi"):
+        paths[level] = tmp_path / f"held_{level}.txt"
+        write_wave(paths[level], one_level(synthetic_held(zeros, step=10e-12), level))
+    pfdcp_post.report(tmp_path / "pfdcp_wave.txt", paths, VDD)
+    result = figures(capsys.readouterr().out)
+    assert result["offset_ps"] == pytest.approx(-3.0, abs=0.02)
+    assert result["offset_hi_ps"] == pytest.approx(1.0, abs=0.02)

@@ -16,56 +16,70 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-Each figure below comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 575989b (CI3 below), on the schematic. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
+The figures below are on the schematic. Unless a row says otherwise they come from CI5, a `.ci/run` on a clean clone of commit 864f3ec with an empty HOME. CI5 was stopped after 96 minutes, once every bench but the last few had run, because its settled `vco` bench at fast was still running and the whole run would have passed CI's time. After CI5 the `vco` bench in CI went back to the start-up-window deck (the settled one runs by `make vco-settled`), and the `pfdcp` bench runs its sweep and its three held voltages as four ngspice processes. Rows marked "sim" come from `signoff sim` runs of those benches at that corner after the change. The final commit has not been run whole. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO lowest frequency | at most 3.15 GHz | 2.987 | 2.906 | 3.038 | `vco` bench |
-| VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.408 | `vco` bench |
-| Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.2 | `vco` bench |
+| VCO lowest frequency | at most 3.15 GHz | 2.986 | 2.906 | 3.037 | `vco` bench (sim) |
+| VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.407 | `vco` bench (sim) |
+| Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.3 | `vco` bench (sim) |
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
 | DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
-| Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.5 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
-| Shortest output phase | at least 125 ps | 151.0 | 136.5 | 148.0 | `outpath` bench |
-| Duty cycle under mismatch (stretch) | 47 to 53 % | 49.7 to **54.3** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
-| Lock at tt | at most 30 ps | 12.2 | | | `loop` bench, settling run |
-| Lock, PFD error over the last 16 cycles | at most 30 ps | 12.2 | 21.4 | 9.1 | `loop` bench, settling run |
+| Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.6 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
+| Shortest output phase | at least 125 ps | 149.1 | 141.3 | 147.1 | `outpath` bench |
+| Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
+| Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
+| Lock, PFD error over the last 16 cycles | at most 30 ps | 19.1 | 19.7 | 8.2 | `loop` bench, settling run |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
-| Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.352 | 1.333 | 1.670 | `model` bench, linear model |
-| Phase margin, worst over bands | at least 50° | 58.6 | 58.1 | 57.6 | `model` bench, linear model |
-| Analog power, output loaded | at most 35 mW | 12.9 | | | `loop` bench, transistor run |
+| Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
+| Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
+| Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.408 | `vco` bench |
-| VCO tank amplitude | at least 0.5 V | 0.789 | 0.669 | 0.860 | `vco` bench |
-| VCO supply pushing | within ±25 MHz/V | **-144** | **-111** | **-185** | `vco` bench |
+| VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.409 | `vco` bench (sim) |
+| VCO tank amplitude | at least 0.5 V | 0.788 | 0.669 | 0.859 | `vco` bench (sim) |
+| VCO supply pushing | within ±25 MHz/V | **-146** | **-111** | **-188** | `vco` bench (sim) |
+| VCO windows agree, settled bench | at most 0.01 % | 0.0074 | 0.0079 | did not finish | settled `vco` bench, CI5; not printed by CI's `vco` bench |
+| Loop bench VCO windows agree | at most 0.01 % | 0.0065 | 0.0035 | 0.0096 | `loop` bench, characterisation |
+| Transistor run drift | within ±2 ps a cycle | -0.97 | -1.52 | -1.46 | `loop` bench, transistor run |
+| Settling drift over the last 16 cycles | within ±3 ps | 2.89 | 1.64 | 2.51 | `loop` bench, settling run |
 | DTC extra edges on a code change | 0 | 0 | 0 | 0 | `dtc` bench |
-| Pump offset through the PFD, held behind the DTC pair, worst of 0.3 V, mid-rail and vdd - 0.3 V | within ±5 ps | **9.16** | not run | not run | `pfdcp` bench |
-| Switch gate width against the PFD's | at most 1 ps | 0.80 | not run | not run | `pfdcp` bench |
-| PFD and pump linearity | at most 1 % | 0.83 | not run | not run | `pfdcp` bench |
-| Pump mismatch | at most 1 % | 0.053 | 0.087 | 0.045 | `pump` bench |
-| Pump current times R1 against typical, -40 and 125 °C | within ±7 % | -5.3 to 4.9 (all corners) | | | `pump` bench |
-| Sign sampler offset | within ±5 ps | -0.25 | 0.25 | -0.25 | `bbpd` bench |
-| Divider delay change over the ratios | at most 2 ps | 0.77 | 1.18 | 0.31 | `divider` bench |
-| Retimer setup and hold margin | at least 30 ps | 114.9 | 73.3 | 110.7 | `divider` bench |
+| Pump offset, held behind the DTC pair, worst of 0.3 V, mid-rail and vdd - 0.3 V | within ±5 ps | **6.87** | **-10.03** | 3.88 | `pfdcp` bench (sim) |
+| Switch gate width against the PFD's | at most 1 ps | 0.80 | 0.62 | 0.88 | `pfdcp` bench (sim) |
+| PFD and pump linearity | at most 1 % | 0.83 | 0.84 | **1.12** | `pfdcp` bench (sim) |
+| Pump mismatch | at most 1 % | 0.046 | 0.082 | 0.059 | `pump` bench (tt from a sim run) |
+| Pump current times R1 against typical, -40 and 125 °C | within ±7 % | -0.19 | -5.30 | 4.88 | `pump` bench |
+| Pump leakage, 125 °C | at most 40 nA | 6.4 | 1.1 | 20.0 | `pump` bench |
+| Sign sampler offset, trim at code 64 | within ±5 ps | -0.25 | -0.25 | 0.25 | `bbpd` bench (sim) |
+| Sampler trim range about code 64 | at least ±24 ps | 34.8 | 45.8 | 27.6 | `bbpd` bench (sim) |
+| Sampler trim step | at most 1 ps | 0.60 | 0.77 | 0.50 | `bbpd` bench (sim) |
+| Sampler trim steps of the wrong sign | 0 | 0 | 0 | 0 | `bbpd` bench (sim) |
+| Divider delay change over the ratios | at most 2 ps | 1.41 | **2.71** | 1.36 | `divider` bench |
+| Retimer setup and hold margin | at least 30 ps | 121.0 | 70.7 | 112.3 | `divider` bench |
+| Output converter swing | at least 1.0 V | 1.294 | 1.177 | 1.364 | `outpath` bench |
+| Divider fmax at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C | at least 3.4 GHz | | 3.4 | 3.4 | `divider` bench at the crossings (sim) |
+| Shortest output phase at the same crossings | at least 125 ps | | 139.1 | 140.0 | `outpath` bench at the crossings (sim) |
+| Bias start-up | at most 1000 ns | 69.3 | 87.9 | 64.4 | `bias` bench |
 
-Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. The pump offset row comes from the `pfdcp` bench's held run, which holds the divider 20 ps late and 20 ps early behind the DTC pair at three tuning voltages until each zero-charge error settles. At tt it settles at -5.03, -2.20 and +9.16 ps at 0.3 V, mid-rail and 0.9 V. The slow and fast corners of the present pump were not run. The bench costs about 40 minutes of CPU a corner. The crossings are in `doc/crossings.rst`.
+Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. CI's `vco` bench reads each point in a window from 2 ns after start-up, so its frequencies read up to 0.37 % low. The settled bench (`make vco-settled`) gave 2.9945 and 2.9062 GHz lowest, 3.3995 and 3.3281 GHz highest and 34.6 and 28.6 MHz of overlap at tt and slow in CI5, and did not finish at fast. The crossing rows' slow column is ss, 1.14 V and -40 °C with the cold coil, and their fast column ff, 1.14 V and 125 °C with the hot coil. The pump offset is read with the divider held 20 ps late and 20 ps early behind the DTC pair at each of three tuning voltages until each zero-charge error moves less than 0.2 ps over 8 cycles. The crossings are in `doc/crossings.rst` and the other settling cases in `doc/settling_cases.rst`.
 
-The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The other start sign and the other end of the spread are run by `make settling-cases` (`doc/settling_cases.rst`). The transistor run (every analog block on transistors, the coil's pi model aside) runs ten reference cycles from the characterised lock point.
+The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve from settled points, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The transistor run (every analog block on transistors, the coil's pi model aside) starts from a VCO settled at the lock voltage, with the reference placed from the whole loop's first cycle, and runs ten reference cycles.
 
-| Loop bench in CI3 | tt | slow | fast |
+| Loop bench in CI5 | tt | slow | fast |
 |---|---|---|---|
-| Settling: cycles run, holding from, time points, CPU | 77, 73, 45,556, 1,057 s | 120, 79, 61,400, 1,366 s | 68, 68, 43,530, 1,001 s |
-| Transistor: time points, CPU | 17,242, 925 s | 17,219, 822 s | 17,290, 952 s |
-| Divider deck, CPU | 108 s | 102 s | 122 s |
-| Tuning step against PFD error, correlation | 0.56 | 0.79 | 0.85 |
-| Whole bench, wall | 26 min | 31 min | 25 min |
+| Settling: cycles run of the cap, slowest pole | 142 of 165, 219.6 ns | 162 of 249, 330.7 ns | 130 of 142, 188.6 ns |
+| Settling: mean error over the hold window | -14.9 ps | -16.0 ps | -5.4 ps |
+| Settling: time points, CPU | 83,654, 2,255 s | 82,735, 2,342 s | 81,964, 2,204 s |
+| Transistor: time points, CPU | 17,239, 1,061 s | 17,216, 912 s | 17,293, 1,114 s |
+| Reference placement and divider decks, CPU | 273 s, 125 s | 214 s, 121 s | 297 s, 129 s |
+| Tuning step against PFD error, correlation | 0.23 | 0.67 | 0.26 |
+| Whole bench, CPU and wall | 4,076 s, 57 min | 3,937 s, 57 min | 4,181 s, 57 min |
 
-The correlation is positive when the pump corrects the error, because Kvco is positive. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine. At slow the co-simulated detector did not stop the run, so it ran to its cap, and the waveforms held from cycle 79.
+The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine.
 
 | Whole CI run on a clean clone | Commit | Time | Verdict |
 |---|---|---|---|
@@ -73,6 +87,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI2 | 329cd64 | 60 min (the loop bench's transistor run failed at tt and fast: its divider deck and transistor deck took different node shunts, and the fast operating point failed) | SIGNOFF FAIL on those errors |
 | CI3 | 575989b | 59 min (58 min 34 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI4 | 92e4ce1 | 59 min (58 min 56 s), the same figures as CI3 | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
+| CI5 | 864f3ec | stopped after 96 min, with the settled `vco` bench at fast still running (about 100 minutes of CPU) and the `pfdcp`, `bbpd` and crossing rows and the faults not finished | not reached |
 
 ## Plots
 
