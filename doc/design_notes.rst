@@ -1098,3 +1098,26 @@ Held pump deck in one process
    pfdcp --corner tt``, schematic), so the figure depends on the deck's
    time steps by about 2 ps, as the note on the held charge and the time
    step found for one chain. The row is missed either way.
+
+CI time
+-------
+
+Whole run past 60 minutes
+   The whole CI run is to take at most 60 minutes on 8 cores. Two cuts
+   are recorded and neither reached it. The first shortened the block
+   benches (the divider deck from about 35 to 10 minutes of CPU a corner,
+   the output path deck from 7 to 14 minutes of CPU to about 3, the PFD bench's transfer
+   sweep dropped, the truncation tolerance on the divider and transistor
+   decks), and CI3 and CI4 then took 59 minutes, but with the settling run
+   stopped early by the co-simulated detector. The second moved the settled
+   VCO deck out of CI (``make vco-settled``) and split the held pump deck
+   into four processes, after the honest settling run and the held pump
+   deck had taken CI5 past 96 minutes. The landing run CI6 (e84551e) then
+   took 94 minutes (5,647 s). Its CPU is about 11 hours, led by the loop
+   bench (about 68 minutes of CPU a corner, of which the settling run is
+   about 38), the held pump deck (about 40 minutes a corner) and the DTC
+   bench (8 to 10 minutes a run, eight runs with the mismatch samples), so
+   even perfect packing on 8 cores needs about 83 minutes. The settling run
+   is serial in time and sets the loop bench's 57 minutes of wall time, so
+   a run under 60 minutes needs the settling run itself cut by about half.
+   A third attempt is not made yet.

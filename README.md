@@ -88,6 +88,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI3 | 575989b | 59 min (58 min 34 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI4 | 92e4ce1 | 59 min (58 min 56 s), the same figures as CI3 | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI5 | 864f3ec | stopped after 96 min, with the settled `vco` bench at fast still running (about 100 minutes of CPU) and the `pfdcp`, `bbpd` and crossing rows and the faults not finished | not reached |
+| CI6 | e84551e | 94 min (5,647 s, the landing run of the repairs of the corners) | green (exit 0, so nothing failed outside `signoff/pending`); its log is not kept here, so its figures are not quoted |
 
 ## Plots
 
@@ -101,7 +102,7 @@ The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`. numba, which the specification lists, is not installed, because no code of the project needs it yet.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, numba, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`.
 
 ```
 make loop    # closed loop at typical; writes doc/plots/lock_transient.png
