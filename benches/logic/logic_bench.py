@@ -1,0 +1,314 @@
+"""Closed-loop cases of spreadclock_ctrl around the phase model"""
+
+from dataclasses import replace
+
+import numpy as np
+import cocotb
+
+import harness
+import schedule
+from harness import LoopBench, run_case
+
+PERIOD = schedule.REFERENCE_PERIOD
+LOCK_LIMIT = 150e-6
+TRIANGLE_PERIOD = 4096 * PERIOD
+TRIANGLE_DEPTH = 0.128
+WORD_WINDOW = 256
+BAND_SEARCH_LIMIT = 80e-6
+RELOCK_LIMIT = 20e-6
+DETECT_LIMIT = 2.0
+CALIBRATION_LIMIT = 400e-6
+GAIN_TOLERANCE = 0.01
+SIGN_MEAN_TOLERANCE = 0.05
+SIGN_WINDOW = 1024
+VCO_FACTORS = (0.94, 0.97, 0.995, 1.005, 1.03, 1.06)
+TARGET_FRACTIONS = (0.1, 0.5, 0.9)
+START_FACTORS = (0.99, 1.01, 0.94, 1.06)
+START_PHASES = 16
+STOP_PHASES = 8
+RETURN_PHASES = 16
+RETURN_OFFSET = 0.003
+HOLD_TIME = 1e-6
+EVENT_SPACING = 30e-6
+FIRST_EVENT = 110e-6
+ZERO_GAP = 15e-12
+
+
+def locked_parameters():
+    return harness.typical_parameters()
+
+
+def lock_time_note(case, bench, enabled, locked):
+    if locked is not None:
+        case.note(f"lock flag {(locked - enabled) * 1e6:.2f} us after en")
+
+
+async def start_to_lock(bench, case, control=None):
+    """Start the bench, raise en and wait for the lock flag; return (en time, lock time or None)."""
+    await bench.start()
+    enabled = await bench.enable(control)
+    locked = await bench.wait_for_level("lock", 1, enabled + LOCK_LIMIT)
+    lock_time_note(case, bench, enabled, locked)
+    return enabled, locked
+
+
+def never_rose(case, bench, name, first, last, label=None):
+    rises = [moment for moment in bench.rises(name) if first <= moment <= last]
+    return case.check(label or f"{name} stays low", not rises,
+                      f"rose at {rises[0] * 1e6:.3f} us" if rises else "")
+
+
+# Start to lock with the spread on
+@cocotb.test()
+async def lock_with_spread(dut):
+    async def body(case):
+        bench = LoopBench(dut, seed=11, end=LOCK_LIMIT + TRIANGLE_PERIOD + 20e-6)
+        enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+        if not case.check("lock flag raised", locked is not None, f"within {LOCK_LIMIT * 1e6:.0f} us"):
+            bench.stop()
+            return
+        await bench.wait_until(locked + TRIANGLE_PERIOD + 2e-6)
+        means = bench.word_means(locked, locked + TRIANGLE_PERIOD, WORD_WINDOW)
+        span = means.max() - means.min()
+        expected_span = TRIANGLE_DEPTH * (1 - 2 * WORD_WINDOW / 4096)
+        case.check("triangle span", abs(span - expected_span) < 0.1 * TRIANGLE_DEPTH,
+                   f"{span:.4f} of the word against {expected_span:.4f}")
+        case.check("triangle top", abs(means.max() - harness.TOP_WORD) < 0.1 * TRIANGLE_DEPTH,
+                   f"{means.max():.4f} against {harness.TOP_WORD}")
+        never_rose(case, bench, "cal_fail", enabled, bench.now())
+        never_rose(case, bench, "lol", locked, bench.now(), "lol stays low in lock")
+        never_rose(case, bench, "lor", enabled, bench.now())
+        bench.stop()
+
+    await run_case("lock_with_spread", body)
+
+
+# Calibration that can't succeed
+@cocotb.test()
+async def calibration_cannot_succeed(dut):
+    async def body(case):
+        bench = LoopBench(dut, seed=12, end=LOCK_LIMIT + CALIBRATION_LIMIT, sign_override=1)
+        await bench.start()
+        enabled = await bench.enable(harness.CONTROL_RUN)
+        failed = await bench.wait_for_level("cal_fail", 1, enabled + LOCK_LIMIT + CALIBRATION_LIMIT)
+        case.check("cal_fail raised with the sign stuck high", failed is not None,
+                   f"after {(failed - enabled) * 1e6:.1f} us" if failed is not None else "")
+        bench.stop()
+
+    await run_case("calibration_cannot_succeed", body)
+
+
+# Band search
+async def band_search(dut, case, parameters, seed):
+    bench = LoopBench(dut, parameters=parameters, seed=seed, end=BAND_SEARCH_LIMIT + 10e-6)
+    await bench.start()
+    enabled = await bench.enable(harness.CONTROL_RUN)
+    first = await bench.wait_for_level("cp_preset", 1, enabled + 10e-6)
+    released = await bench.wait_for_level("cp_preset", 0, enabled + BAND_SEARCH_LIMIT)
+    bench.stop()
+    if not case.check("search ended", first is not None and released is not None,
+                      f"cp_preset released after {(released - enabled) * 1e6:.1f} us"
+                      if released is not None else ""):
+        return
+
+    # Decisions on every measured window
+    frequencies = harness.preset_frequencies(parameters)
+    target = bench.target_frequency()
+    last = bench.cycle_index(released)
+    segments = schedule.band_segments(bench.trace["band"][:last])
+    decisions = schedule.search_decisions(segments, lambda band: frequencies[band], target)
+    case.check("five or more decisions", len(decisions) >= 5, f"{len(decisions)} decisions")
+    for index, (band, following, side, right) in enumerate(decisions):
+        case.check(f"decision {index}", right,
+                   f"band {band} ({frequencies[band] / target - 1:+.3%}) is {side}, next {following}")
+
+    # Final band the nearest one within a refinement count
+    final = bench.trace["band"][last - 1] if last else None
+    resolution = target / harness.REFINE_WINDOW
+    excess = schedule.nearest_band_error(frequencies, final, target, resolution)
+    nearest = int(np.argmin(np.abs(frequencies - target)))
+    case.check("final band nearest", excess <= 0,
+               f"band {final} at {frequencies[final] / target - 1:+.3%}, nearest {nearest} "
+               f"at {frequencies[nearest] / target - 1:+.3%}")
+
+
+def band_search_case(factor=None, fraction=None, seed=0):
+    async def case_test(dut):
+        target = harness.CENTRE_WORD / PERIOD
+        parameters = locked_parameters()
+        if factor is not None:
+            parameters = harness.band_table_for(parameters, factor, target)
+            name = f"band_search_vco_{factor:g}"
+        else:
+            parameters = harness.band_table_between(parameters, fraction, target)
+            name = f"band_search_target_{fraction:g}"
+
+        async def body(case):
+            await band_search(dut, case, parameters, seed)
+
+        await run_case(name, body)
+
+    return case_test
+
+
+for number, factor in enumerate(VCO_FACTORS):
+    globals()[f"band_search_vco_{number}"] = cocotb.test(name=f"band_search_vco_{factor:g}")(
+        band_search_case(factor=factor, seed=20 + number))
+for number, fraction in enumerate(TARGET_FRACTIONS):
+    globals()[f"band_search_target_{number}"] = cocotb.test(name=f"band_search_target_{fraction:g}")(
+        band_search_case(fraction=fraction, seed=30 + number))
+
+
+# Starts at 16 phases before lock
+def start_phases_case(factor, seed):
+    async def case_test(dut):
+        async def body(case):
+            target = harness.CENTRE_WORD / PERIOD
+            parameters = harness.band_table_for(locked_parameters(), factor, target)
+            for phase in range(START_PHASES):
+                bench = LoopBench(dut, parameters=parameters, seed=seed * 100 + phase,
+                                  start_phase=phase / START_PHASES, end=LOCK_LIMIT + 5e-6)
+                enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+                last = locked if locked is not None else bench.now()
+                never_rose(case, bench, "lor", enabled, last, f"phase {phase}/16 lor stays low")
+                case.check(f"phase {phase}/16 lock flag", locked is not None)
+                bench.stop()
+
+        await run_case(f"starts_vco_{factor:g}", body)
+
+    return case_test
+
+
+for number, factor in enumerate(START_FACTORS):
+    globals()[f"starts_vco_{number}"] = cocotb.test(name=f"starts_vco_{factor:g}")(
+        start_phases_case(factor, 40 + number))
+
+
+# Reference stopped and returned in lock
+@cocotb.test()
+async def reference_stop_and_return(dut):
+    async def body(case):
+        events = RETURN_PHASES
+        plan = schedule.plan_interruptions(
+            first_edge=100e-9, period=PERIOD,
+            moments=[FIRST_EVENT + index * EVENT_SPACING for index in range(events)],
+            stop_phases=[(index % STOP_PHASES) / STOP_PHASES for index in range(events)],
+            return_phases=[index / RETURN_PHASES for index in range(events)],
+            offsets=[RETURN_OFFSET if index % 2 == 0 else -RETURN_OFFSET for index in range(events)],
+            hold=HOLD_TIME)
+        end = FIRST_EVENT + events * EVENT_SPACING
+        bench = LoopBench(dut, seed=50, end=end, interruptions=[item for item, _ in plan])
+        await bench.start()
+        enabled = await bench.enable(harness.CONTROL_RUN)
+        await bench.wait_until(end - 1e-6)
+
+        for index, (interruption, missing) in enumerate(plan):
+            label = f"event {index}"
+            window_end = interruption.stop + EVENT_SPACING - 2e-6
+            locked = bench.level_at("lock", interruption.stop)
+            case.check(f"{label} locked before the stop", locked == 1)
+            for name in ("cp_hold", "lor"):
+                rise = schedule.first_at_or_after(bench.rises(name), interruption.stop)
+                delay = schedule.delay_in_periods(missing, rise, PERIOD)
+                case.check(f"{label} {name} within {DETECT_LIMIT:g} periods", delay <= DETECT_LIMIT,
+                           f"{delay:.2f} periods after the first missing edge")
+            relocked = schedule.first_at_or_after(bench.rises("lock"), interruption.back)
+            relock_time = schedule.delay_in_periods(interruption.back, relocked, 1e-6)
+            case.check(f"{label} relock within 20 us", relock_time <= RELOCK_LIMIT * 1e6,
+                       f"{relock_time:.2f} us after the return")
+            second = [moment for moment in bench.rises("lor") if interruption.back <= moment < window_end]
+            case.check(f"{label} no second lor", not second)
+        bench.stop()
+
+    await run_case("reference_stop_and_return", body)
+
+
+# No clk_div while the bias is down, irregular edges after
+@cocotb.test()
+async def start_without_divider_clock(dut):
+    async def body(case):
+        bench = LoopBench(dut, seed=60, end=LOCK_LIMIT + 5e-6, runt_widths=(0.05e-9, 2e-9))
+        enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+        case.check("no clk_div before bias_pd fell", bench.first_divider_edge() >= bench.falls("bias_pd")[0])
+        case.check("lock flag raised after irregular start", locked is not None)
+        bench.stop()
+
+    await run_case("start_without_divider_clock", body)
+
+
+# Forced slip in lock
+@cocotb.test()
+async def forced_slip(dut):
+    async def body(case):
+        slip = schedule.stop_at_phase(100e-9, FIRST_EVENT, 0.0, PERIOD)
+        bench = LoopBench(dut, seed=70, end=FIRST_EVENT + 20e-6, dropped=[slip])
+        await bench.start()
+        enabled = await bench.enable(harness.CONTROL_RUN)
+        await bench.wait_until(FIRST_EVENT + 20e-6 - 1e-6)
+        case.check("locked before the slip", bench.level_at("lock", slip) == 1)
+        lol = schedule.first_at_or_after(bench.rises("lol"), slip)
+        delay = schedule.delay_in_periods(slip, lol, PERIOD)
+        case.check("lol after the slip", delay <= 4, f"{delay:.2f} periods after the dropped edge")
+        never_rose(case, bench, "lor", slip, bench.now(), "no lor on a slip")
+        bench.stop()
+
+    await run_case("forced_slip", body)
+
+
+# Disable while locked and with the reference missing
+def check_disable(case, bench, disabled):
+    out_en = schedule.first_at_or_after(bench.falls("out_en"), disabled)
+    bias_pd = schedule.first_at_or_after(bench.rises("bias_pd"), disabled)
+    case.check("out_en falls within 1 us", out_en is not None and out_en - disabled < 1e-6,
+               f"{(out_en - disabled) * 1e9:.1f} ns" if out_en is not None else "never")
+    case.check("bias_pd rises within 2 us", bias_pd is not None and bias_pd - disabled < 2e-6,
+               f"{(bias_pd - disabled) * 1e9:.1f} ns" if bias_pd is not None else "never")
+    if out_en is not None and bias_pd is not None:
+        case.check("bias_pd a period or more after out_en", bias_pd - out_en >= PERIOD,
+                   f"{(bias_pd - out_en) * 1e9:.1f} ns")
+
+
+@cocotb.test()
+async def disable_locked(dut):
+    async def body(case):
+        bench = LoopBench(dut, seed=80, end=FIRST_EVENT + 10e-6)
+        await bench.start()
+        await bench.enable(harness.CONTROL_RUN)
+        await bench.wait_until(FIRST_EVENT)
+        case.check("locked before disable", bench.level("lock") == 1)
+        dut.en.value = 0
+        await bench.wait_for(5e-6)
+        check_disable(case, bench, FIRST_EVENT)
+        bench.stop()
+
+    await run_case("disable_locked", body)
+
+
+@cocotb.test()
+async def disable_without_reference(dut):
+    async def body(case):
+        stop = schedule.stop_at_phase(100e-9, FIRST_EVENT, 0.5, PERIOD)
+        lost = schedule.Interruption(stop=stop, back=1.0)
+        bench = LoopBench(dut, seed=90, end=FIRST_EVENT + 30e-6, interruptions=[lost])
+        await bench.start()
+        await bench.enable(harness.CONTROL_RUN)
+        await bench.wait_until(stop)
+        case.check("locked before the reference stops", bench.level("lock") == 1)
+        await bench.wait_for(2e-6)
+        disabled = bench.now()
+        dut.en.value = 0
+        await bench.wait_for(5e-6)
+        check_disable(case, bench, disabled)
+        status = await bench.apb_read(harness.ADDR_STATUS)
+        case.check("status shows the reference lost", status & harness.STATUS_LOR,
+                   f"status {status:#06x}")
+
+        # Enable again with no reference: start-up must report it
+        dut.en.value = 1
+        await bench.wait_for(10e-6)
+        status = await bench.apb_read(harness.ADDR_STATUS)
+        case.check("status shows the missing reference at start", status & harness.STATUS_MISSING,
+                   f"status {status:#06x}")
+        bench.stop()
+
+    await run_case("disable_without_reference", body)
