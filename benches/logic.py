@@ -78,12 +78,15 @@ def run_bench(work):
     print(f"compiling {len(sources)} files", flush=True)
     runner.build(sources=sources, hdl_toplevel="spreadclock_ctrl", build_dir=build_dir,
                  timescale=("1ns", "1ps"), always=True)
-    python_path = os.pathsep.join([str(BENCH), str(ROOT / "python"), os.environ.get("PYTHONPATH", "")])
+
+    # The runner hands this process's path to the simulator's Python
+    for folder in (ROOT / "python", BENCH):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
     print("running the cases", flush=True)
     results_xml = runner.test(hdl_toplevel="spreadclock_ctrl", test_module="logic_bench",
                               build_dir=build_dir, test_dir=work,
-                              extra_env={"PYTHONPATH": python_path,
-                                         "LOGIC_RESULTS": str(work / RESULTS_NAME)})
+                              extra_env={"LOGIC_RESULTS": str(work / RESULTS_NAME)})
     return [case.get("name") for case in ElementTree.parse(results_xml).getroot().iter("testcase")]
 
 

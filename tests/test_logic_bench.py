@@ -112,8 +112,8 @@ def test_vco_frequency_from_edges_and_ratios():
 
 
 def test_search_decisions_follow_the_measured_side():
-    frequencies = 3.2e9 * (1 + 0.0045 * (16 - np.arange(32)))
-    target = frequencies[12] - 0.2 * (frequencies[12] - frequencies[13])
+    frequencies = 3.2e9 * (1 + 0.01 * (16 - np.arange(32)))
+    target = frequencies[12] - 0.45 * (frequencies[12] - frequencies[13])
     right = [(16, 0, 300), (8, 300, 300), (12, 600, 300), (14, 900, 300), (13, 1200, 300),
              (12, 1500, 1100), (13, 2600, 1100)]
     decisions = schedule.search_decisions(right, lambda band: frequencies[band], target)
@@ -128,6 +128,13 @@ def test_search_decisions_follow_the_measured_side():
     # Short runs were never measured
     short = [(31, 0, 20), (16, 20, 300), (8, 320, 300)]
     assert len(schedule.search_decisions(short, lambda band: frequencies[band], target)) == 1
+
+    # A band within one count of its window is not judged, and the refinement counts finer
+    close = frequencies[12] * (1 - 0.5 / 256)
+    near = [(12, 0, 300), (8, 300, 300)]
+    assert schedule.search_decisions(near, lambda band: frequencies[band], close)[0][3] is None
+    refined = [(12, 0, 1100), (8, 1100, 1100)]
+    assert schedule.search_decisions(refined, lambda band: frequencies[band], close)[0][3] is False
 
 
 def test_nearest_band_in_both_orders():

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, First, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from spreadclock.phase_model import PhaseLoop, typical_parameters
@@ -23,8 +23,9 @@ IRREGULAR_TIME = 1e-6
 CENTRE_WORD = 25.536
 TOP_WORD = 25.6
 FRACTION_BITS = 24
+FAR_EDGE = 1.0
 
-# Register map of spreadclock_apb_regs (byte addresses)
+# Register map of spreadclock_apb_regs (byte addresses, bits)
 ADDR_CTRL = 0x00
 ADDR_FRAC_LO = 0x02
 ADDR_FRAC_HI = 0x04
@@ -32,6 +33,24 @@ ADDR_GAIN = 0x06
 ADDR_BAND = 0x08
 ADDR_STATUS = 0x0A
 ADDR_TRIM = 0x0C
+CONTROL_DTC = 0x2
+CONTROL_SPREAD = 0x4
+CONTROL_RUN = CONTROL_DTC | CONTROL_SPREAD
+STATUS_LOCK = 0x01
+STATUS_LOL = 0x02
+STATUS_LOR = 0x04
+STATUS_CAL_FAIL = 0x08
+STATUS_MISSING = 0x20
+STAGE_SHIFT = 8
+STAGE_MASK = 0x7
+STAGE_CALIBRATE = 4
+
+# Sequencing constants of the logic
+LOCK_COUNT = 256
+REFINE_WINDOW = 1024
+GEAR_CYCLES = (512, 512, 768)
+GEAR_STEPS = (64, 8, 1)
+STATUS_INTERVAL = 0.5e-6
 
 CONTROL_NAMES = ("ratio", "code", "band", "trim", "cp_hold", "cp_preset", "pfd_guard")
 WATCHED = ("bias_pd", "cp_hold", "cp_preset", "pfd_guard", "out_en", "lock", "lol", "lor", "cal_fail", "en")
@@ -126,7 +145,9 @@ class LoopBench:
         self.end = end
         self.interruptions = tuple(interruptions)
         self.edges = schedule.reference_edges(first_edge, end, reference_period, interruptions, dropped)
-        self.loop = PhaseLoop(self.parameters, self.edges)
+        # Give the model one far edge after the schedule, because PhaseLoop
+        # does not return once it has used the last edge of its array
+        self.loop = PhaseLoop(self.parameters, np.append(self.edges, end + FAR_EDGE))
         self.rng = np.random.default_rng(seed)
         self.start_phase = start_phase
         self.sign_override = sign_override
@@ -138,6 +159,8 @@ class LoopBench:
         self.events = {name: [] for name in WATCHED}
         self.vco_starts = []
         self.divider_edges = []
+        self.status = []
+        self.bus = Lock()
         self.tasks = []
 
     # Time
@@ -171,7 +194,7 @@ class LoopBench:
         await Timer(1, unit="ns")
         self.origin_ps = get_sim_time("ps")
 
-        self.tasks.append(cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_PS, unit="ps").start()))
+        self.tasks.append(cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_PS, unit="ps", impl="gpi").start()))
         self.tasks.append(cocotb.start_soon(self.drive_reference()))
         self.tasks.append(cocotb.start_soon(self.drive_divider()))
         for name in WATCHED:
@@ -180,6 +203,7 @@ class LoopBench:
         await self.wait_until(50e-9)
         dut.rst_n.value = 1
         await self.wait_until(80e-9)
+        self.tasks.append(cocotb.start_soon(self.poll_status()))
 
     def stop(self):
         for task in self.tasks:
@@ -330,36 +354,51 @@ class LoopBench:
         return int(np.searchsorted(np.asarray(self.trace["fall"]), moment))
 
     # Register port
+    async def poll_status(self):
+        """Read the status register at a fixed interval and record each reading."""
+        while True:
+            self.status.append((self.now(), await self.apb_read(ADDR_STATUS)))
+            await self.wait_for(STATUS_INTERVAL)
+
+    def stage_times(self, stage):
+        """Case times of the first and last status readings that show `stage`."""
+        seen = [moment for moment, value in self.status
+                if (value >> STAGE_SHIFT) & STAGE_MASK == stage]
+        return (seen[0], seen[-1]) if seen else (None, None)
+
+    def calibration_window(self):
+        """Case times that lie inside the calibration stage, by the status readings."""
+        first, last = self.stage_times(STAGE_CALIBRATE)
+        if first is None:
+            raise ValueError("the status never showed the calibration stage")
+        return first, last
+
     async def apb_write(self, address, data):
-        dut = self.dut
-        await RisingEdge(dut.pclk)
-        dut.psel.value = 1
-        dut.penable.value = 0
-        dut.pwrite.value = 1
-        dut.paddr.value = address
-        dut.pwdata.value = data
-        await RisingEdge(dut.pclk)
-        dut.penable.value = 1
-        await RisingEdge(dut.pclk)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
+        async with self.bus:
+            await self.apb_cycle(address, data)
 
     async def apb_read(self, address):
+        async with self.bus:
+            return await self.apb_cycle(address)
+
+    async def apb_cycle(self, address, data=None):
         dut = self.dut
         await RisingEdge(dut.pclk)
         dut.psel.value = 1
         dut.penable.value = 0
-        dut.pwrite.value = 0
+        dut.pwrite.value = int(data is not None)
         dut.paddr.value = address
+        if data is not None:
+            dut.pwdata.value = data
         await RisingEdge(dut.pclk)
         dut.penable.value = 1
         await ReadOnly()
-        data = int(dut.prdata.value)
+        read = int(dut.prdata.value)
         await RisingEdge(dut.pclk)
         dut.psel.value = 0
         dut.penable.value = 0
-        return data
+        dut.pwrite.value = 0
+        return read
 
     async def enable(self, control=None):
         """Program the control register if given, then raise en."""

@@ -14,6 +14,8 @@ LOCK_LIMIT = 150e-6
 TRIANGLE_PERIOD = 4096 * PERIOD
 TRIANGLE_DEPTH = 0.128
 WORD_WINDOW = 256
+SEARCH_WINDOW = 256
+RESET_BAND = 31
 BAND_SEARCH_LIMIT = 80e-6
 RELOCK_LIMIT = 20e-6
 DETECT_LIMIT = 2.0
@@ -29,9 +31,15 @@ STOP_PHASES = 8
 RETURN_PHASES = 16
 RETURN_OFFSET = 0.003
 HOLD_TIME = 1e-6
-EVENT_SPACING = 30e-6
+EVENT_SPACING = 22e-6
 FIRST_EVENT = 110e-6
 ZERO_GAP = 15e-12
+
+
+def gear_step(cycles):
+    """Gain step of the gear that the calibration runs after `cycles` of it."""
+    ends = np.cumsum(harness.GEAR_CYCLES)
+    return harness.GEAR_STEPS[min(int(np.searchsorted(ends, cycles, side="right")), len(ends) - 1)]
 
 
 def locked_parameters():
@@ -116,11 +124,17 @@ async def band_search(dut, case, parameters, seed):
     target = bench.target_frequency()
     last = bench.cycle_index(released)
     segments = schedule.band_segments(bench.trace["band"][:last])
-    decisions = schedule.search_decisions(segments, lambda band: frequencies[band], target)
+    if segments and segments[0][0] == RESET_BAND:
+        segments = segments[1:]
+    decisions = schedule.search_decisions(segments, lambda band: frequencies[band], target,
+                                          SEARCH_WINDOW, harness.REFINE_WINDOW)
     case.check("five or more decisions", len(decisions) >= 5, f"{len(decisions)} decisions")
     for index, (band, following, side, right) in enumerate(decisions):
-        case.check(f"decision {index}", right,
-                   f"band {band} ({frequencies[band] / target - 1:+.3%}) is {side}, next {following}")
+        detail = f"band {band} ({frequencies[band] / target - 1:+.3%}) is {side}, next {following}"
+        if right is None:
+            case.note(f"decision {index} within one count of the target: {detail}")
+        else:
+            case.check(f"decision {index}", right, detail)
 
     # Final band the nearest one within a refinement count
     final = bench.trace["band"][last - 1] if last else None
@@ -167,11 +181,15 @@ def start_phases_case(factor, seed):
             parameters = harness.band_table_for(locked_parameters(), factor, target)
             for phase in range(START_PHASES):
                 bench = LoopBench(dut, parameters=parameters, seed=seed * 100 + phase,
-                                  start_phase=phase / START_PHASES, end=LOCK_LIMIT + 5e-6)
-                enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+                                  start_phase=phase / START_PHASES, end=LOCK_LIMIT)
+                await bench.start()
+                enabled = await bench.enable(harness.CONTROL_RUN)
+                locked = await bench.wait_for_level("pfd_guard", 1, enabled + LOCK_LIMIT)
                 last = locked if locked is not None else bench.now()
                 never_rose(case, bench, "lor", enabled, last, f"phase {phase}/16 lor stays low")
-                case.check(f"phase {phase}/16 lock flag", locked is not None)
+                case.check(f"phase {phase}/16 locked", locked is not None,
+                           f"pfd_guard armed {(locked - enabled) * 1e6:.1f} us after en"
+                           if locked is not None else "")
                 bench.stop()
 
         await run_case(f"starts_vco_{factor:g}", body)
@@ -218,6 +236,8 @@ async def reference_stop_and_return(dut):
                        f"{relock_time:.2f} us after the return")
             second = [moment for moment in bench.rises("lor") if interruption.back <= moment < window_end]
             case.check(f"{label} no second lor", not second)
+            if relocked is not None:
+                never_rose(case, bench, "lol", relocked, window_end, f"{label} no slip after the relock")
         bench.stop()
 
     await run_case("reference_stop_and_return", body)
@@ -303,12 +323,122 @@ async def disable_without_reference(dut):
         case.check("status shows the reference lost", status & harness.STATUS_LOR,
                    f"status {status:#06x}")
 
-        # Enable again with no reference: start-up must report it
-        dut.en.value = 1
+        bench.stop()
+
+        # Enable with the reference gone: start-up must report it
+        stop = schedule.stop_at_phase(100e-9, 2e-6, 0.5, PERIOD)
+        bench = LoopBench(dut, seed=91, end=20e-6,
+                          interruptions=[schedule.Interruption(stop=stop, back=1.0)])
+        await bench.start()
+        await bench.wait_until(stop - 0.2e-6)
+        status = await bench.apb_read(harness.ADDR_STATUS)
+        case.check("no missing reference while it runs", not status & harness.STATUS_MISSING,
+                   f"status {status:#06x}")
+        await bench.wait_until(stop + 1e-6)
+        await bench.enable(harness.CONTROL_RUN)
         await bench.wait_for(10e-6)
         status = await bench.apb_read(harness.ADDR_STATUS)
-        case.check("status shows the missing reference at start", status & harness.STATUS_MISSING,
-                   f"status {status:#06x}")
+        case.check("missing reference reported at start", status & harness.STATUS_MISSING,
+                   f"status {status:#06x} 10 us after en")
         bench.stop()
 
     await run_case("disable_without_reference", body)
+
+
+# Calibration with 15 ps between the pump's zero and the sampler's zero
+@cocotb.test()
+async def offset_between_zeros(dut):
+    async def body(case):
+        typical = locked_parameters()
+        parameters = replace(typical, pump_offset=-(typical.sampler_offset + ZERO_GAP))
+        case.note(f"pump zero at {-parameters.pump_offset * 1e12:+.2f} ps, sampler zero at "
+                  f"{parameters.sampler_offset * 1e12:+.2f} ps")
+        bench = LoopBench(dut, parameters=parameters, seed=100, end=LOCK_LIMIT + 5e-6)
+        enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+        if not case.check("lock flag raised", locked is not None):
+            bench.stop()
+            return
+        gain = await bench.apb_read(harness.ADDR_GAIN)
+        first, last = bench.calibration_window()
+        start, stop = bench.cycle_index(first), bench.cycle_index(last)
+        frequency = schedule.mean_vco_frequency(bench.trace["rise"][start - 1:stop],
+                                                bench.trace["ratio"][start:stop])
+        ideal = harness.ideal_gain(parameters, frequency)
+        case.check("gain within 1 % of the calibrated value", abs(gain / ideal - 1) <= GAIN_TOLERANCE,
+                   f"{gain} against {ideal:.0f} ({gain / ideal - 1:+.2%})")
+        signs = bench.trace["sign"][max(start, stop - SIGN_WINDOW):stop]
+        mean = float(np.mean(signs))
+        case.check("sign mean within 5 %", abs(mean - 0.5) <= SIGN_MEAN_TOLERANCE,
+                   f"{mean:.3f} over the last {len(signs)} cycles of calibration")
+        trims = bench.trace["trim"]
+        case.note(f"trim {trims[start]} at calibration start, {trims[stop - 1]} at its end")
+        never_rose(case, bench, "cal_fail", enabled, bench.now())
+        bench.stop()
+
+    await run_case("offset_between_zeros", body)
+
+
+# Reference stopped during calibration
+@cocotb.test()
+async def stop_during_calibration(dut):
+    async def body(case):
+        # Find the calibration window without a stop
+        probe = LoopBench(dut, seed=110, end=LOCK_LIMIT + 5e-6)
+        enabled, locked = await start_to_lock(probe, case, harness.CONTROL_RUN)
+        probe.stop()
+        if not case.check("probe run locked", locked is not None):
+            return
+        first, last = probe.calibration_window()
+        first, last = first - enabled, last - enabled
+        case.note(f"calibration from {first * 1e6:.2f} to {last * 1e6:.2f} us after en")
+
+        # Stop the reference half way through it
+        moment = enabled + 0.5 * (first + last)
+        plan = schedule.plan_interruptions(first_edge=100e-9, period=PERIOD, moments=[moment],
+                                           stop_phases=[0.0], return_phases=[0.0], offsets=[0.0],
+                                           hold=HOLD_TIME)
+        (interruption, missing), = plan
+        bench = LoopBench(dut, seed=110, end=LOCK_LIMIT + 5e-6, interruptions=[interruption])
+        await bench.start()
+        enabled = await bench.enable(harness.CONTROL_RUN)
+        await bench.wait_until(interruption.stop)
+        trim_before = bench.trace["trim"][-1]
+        await bench.wait_until(interruption.stop + 0.5 * HOLD_TIME)
+        gain_before = await bench.apb_read(harness.ADDR_GAIN)
+        held = await bench.wait_for_level("cp_hold", 0, interruption.back + RELOCK_LIMIT)
+        if not case.check("pump released after the return", held is not None):
+            bench.stop()
+            return
+        await bench.wait_until(held + harness.LOCK_COUNT * PERIOD + 16 * PERIOD)
+        trim_after = bench.trace["trim"][-1]
+        gain_after = await bench.apb_read(harness.ADDR_GAIN)
+        trim_step, gain_step = 1, gear_step(0.5 * (last - first) / PERIOD)
+        case.check("trim within one step", abs(trim_after - trim_before) <= trim_step,
+                   f"{trim_before} at the stop, {trim_after} after the relock")
+        case.check("gain within one step", abs(gain_after - gain_before) <= gain_step,
+                   f"{gain_before} at the stop, {gain_after} after the relock, step {gain_step}")
+        bench.stop()
+
+    await run_case("stop_during_calibration", body)
+
+
+# Sampler offset beyond the trim's range
+@cocotb.test()
+async def trim_beyond_range(dut):
+    async def body(case):
+        typical = locked_parameters()
+        reach = 1.5 * 64 * typical.trim_step
+        parameters = replace(typical, sampler_offset=-typical.pump_offset - reach)
+        case.note(f"sampler zero {reach * 1e12:.1f} ps from the pump's, 1.5 times the trim's reach")
+        bench = LoopBench(dut, parameters=parameters, seed=120, end=LOCK_LIMIT + CALIBRATION_LIMIT)
+        await bench.start()
+        enabled = await bench.enable(harness.CONTROL_RUN)
+        failed = await bench.wait_for_level("cal_fail", 1, enabled + LOCK_LIMIT + CALIBRATION_LIMIT)
+        case.check("cal_fail raised", failed is not None,
+                   f"after {(failed - enabled) * 1e6:.1f} us" if failed is not None else "")
+        if failed is not None:
+            trim = bench.trace["trim"][-1]
+            case.check("trim at a rail", trim in (0, 127), f"trim {trim}")
+        bench.stop()
+
+    await run_case("trim_beyond_range", body)

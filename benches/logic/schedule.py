@@ -139,18 +139,25 @@ def band_segments(bands, lengths_from=None):
     return [tuple(segment) for segment in segments]
 
 
-def search_decisions(segments, frequency_of, target, shortest=128):
+def search_decisions(segments, frequency_of, target, window=256, refine_window=1024, shortest=128):
     """Each measured band and whether the search then moved the right way.
 
     A band measured slower than the target must be followed by a faster one
     (a lower code), a faster band by a slower one (a higher code). Segments
     shorter than `shortest` divider cycles were not measured and are skipped.
+    A band within one count of its window (1/window of the target, 1/refine_window
+    for the refinement's longer windows) can read either way, and its
+    decision is returned with None.
     """
     measured = [segment for segment in segments if segment[2] >= shortest]
     decisions = []
-    for (band, _, _), (following, _, _) in zip(measured, measured[1:]):
-        slow = frequency_of(band) < target
+    for (band, _, length), (following, _, _) in zip(measured, measured[1:]):
+        deviation = frequency_of(band) / target - 1
+        resolution = 1 / (refine_window if length >= refine_window else window)
+        slow = deviation < 0
         right = following < band if slow else following > band
+        if abs(deviation) <= resolution:
+            right = None
         decisions.append((band, following, "slow" if slow else "fast", right))
     return decisions
 
