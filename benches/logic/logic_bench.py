@@ -15,6 +15,7 @@ TRIANGLE_PERIOD = 4096 * PERIOD
 TRIANGLE_DEPTH = 0.128
 WORD_WINDOW = 256
 SEARCH_WINDOW = 256
+SHORTEST_WINDOW = 128
 RESET_BAND = 31
 BAND_SEARCH_LIMIT = 80e-6
 RELOCK_LIMIT = 20e-6
@@ -127,8 +128,10 @@ async def band_search(dut, case, parameters, seed):
     if segments and segments[0][0] == RESET_BAND:
         segments = segments[1:]
     decisions = schedule.search_decisions(segments, lambda band: frequencies[band], target,
-                                          SEARCH_WINDOW, harness.REFINE_WINDOW)
-    case.check("five or more decisions", len(decisions) >= 5, f"{len(decisions)} decisions")
+                                          SEARCH_WINDOW, harness.REFINE_WINDOW, SHORTEST_WINDOW)
+    measured = [segment for segment in segments if segment[2] >= SHORTEST_WINDOW]
+    case.check("five or more bands measured", len(measured) >= 5,
+               f"{len(measured)} bands measured, {len(decisions)} decisions")
     for index, (band, following, side, right) in enumerate(decisions):
         detail = f"band {band} ({frequencies[band] / target - 1:+.3%}) is {side}, next {following}"
         if right is None:
