@@ -1,7 +1,6 @@
 """Drivers and records of the logic bench around the phase model"""
 
 import json
-import math
 import os
 import traceback
 from dataclasses import dataclass, field, replace
@@ -22,7 +21,6 @@ SIGN_DELAY = 1.6e-9
 IRREGULAR_TIME = 1e-6
 CENTRE_WORD = 25.536
 TOP_WORD = 25.6
-FRACTION_BITS = 24
 FAR_EDGE = 1.0
 
 # Register map of spreadclock_apb_regs (byte addresses, bits)
@@ -416,6 +414,3 @@ class LoopBench:
         start, stop = self.cycle_index(first), self.cycle_index(last)
         return schedule.window_means(self.trace["ratio"][start:stop], length)
 
-
-def frac_of(word):
-    return round((word - math.floor(word)) * 2**FRACTION_BITS)

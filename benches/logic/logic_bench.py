@@ -43,10 +43,6 @@ def gear_step(cycles):
     return harness.GEAR_STEPS[min(int(np.searchsorted(ends, cycles, side="right")), len(ends) - 1)]
 
 
-def locked_parameters():
-    return harness.typical_parameters()
-
-
 def lock_time_note(case, bench, enabled, locked):
     if locked is not None:
         case.note(f"lock flag {(locked - enabled) * 1e6:.2f} us after en")
@@ -152,7 +148,7 @@ async def band_search(dut, case, parameters, seed):
 def band_search_case(factor=None, fraction=None, seed=0):
     async def case_test(dut):
         target = harness.CENTRE_WORD / PERIOD
-        parameters = locked_parameters()
+        parameters = harness.typical_parameters()
         if factor is not None:
             parameters = harness.band_table_for(parameters, factor, target)
             name = f"band_search_vco_{factor:g}"
@@ -181,7 +177,7 @@ def start_phases_case(factor, seed):
     async def case_test(dut):
         async def body(case):
             target = harness.CENTRE_WORD / PERIOD
-            parameters = harness.band_table_for(locked_parameters(), factor, target)
+            parameters = harness.band_table_for(harness.typical_parameters(), factor, target)
             for phase in range(START_PHASES):
                 bench = LoopBench(dut, parameters=parameters, seed=seed * 100 + phase,
                                   start_phase=phase / START_PHASES, end=LOCK_LIMIT)
@@ -220,7 +216,7 @@ async def reference_stop_and_return(dut):
         end = FIRST_EVENT + events * EVENT_SPACING
         bench = LoopBench(dut, seed=50, end=end, interruptions=[item for item, _ in plan])
         await bench.start()
-        enabled = await bench.enable(harness.CONTROL_RUN)
+        await bench.enable(harness.CONTROL_RUN)
         await bench.wait_until(end - 1e-6)
 
         for index, (interruption, missing) in enumerate(plan):
@@ -251,7 +247,7 @@ async def reference_stop_and_return(dut):
 async def start_without_divider_clock(dut):
     async def body(case):
         bench = LoopBench(dut, seed=60, end=LOCK_LIMIT + 5e-6, runt_widths=(0.05e-9, 2e-9))
-        enabled, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
+        _, locked = await start_to_lock(bench, case, harness.CONTROL_RUN)
         case.check("no clk_div before bias_pd fell", bench.first_divider_edge() >= bench.falls("bias_pd")[0])
         case.check("lock flag raised after irregular start", locked is not None)
         bench.stop()
@@ -266,7 +262,7 @@ async def forced_slip(dut):
         slip = schedule.stop_at_phase(100e-9, FIRST_EVENT, 0.0, PERIOD)
         bench = LoopBench(dut, seed=70, end=FIRST_EVENT + 20e-6, dropped=[slip])
         await bench.start()
-        enabled = await bench.enable(harness.CONTROL_RUN)
+        await bench.enable(harness.CONTROL_RUN)
         await bench.wait_until(FIRST_EVENT + 20e-6 - 1e-6)
         case.check("locked before the slip", bench.level_at("lock", slip) == 1)
         lol = schedule.first_at_or_after(bench.rises("lol"), slip)
@@ -352,7 +348,7 @@ async def disable_without_reference(dut):
 @cocotb.test()
 async def offset_between_zeros(dut):
     async def body(case):
-        typical = locked_parameters()
+        typical = harness.typical_parameters()
         parameters = replace(typical, pump_offset=-(typical.sampler_offset + ZERO_GAP))
         case.note(f"pump zero at {-parameters.pump_offset * 1e12:+.2f} ps, sampler zero at "
                   f"{parameters.sampler_offset * 1e12:+.2f} ps")
@@ -429,7 +425,7 @@ async def stop_during_calibration(dut):
 @cocotb.test()
 async def trim_beyond_range(dut):
     async def body(case):
-        typical = locked_parameters()
+        typical = harness.typical_parameters()
         reach = 1.5 * 64 * typical.trim_step
         parameters = replace(typical, sampler_offset=-typical.pump_offset - reach)
         case.note(f"sampler zero {reach * 1e12:.1f} ps from the pump's, 1.5 times the trim's reach")
