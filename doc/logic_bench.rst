@@ -52,7 +52,7 @@ target that fraction of a band step above band 16.
        of 0.112 (0.128 less one window's slope); top within 0.0128 of 25.6;
        no ``cal_fail``, ``lol`` or ``lor``
    * - ``calibration_cannot_succeed``
-     - ``sign`` held at 1
+     - ``sign`` held at 1, then at 0
      - ``cal_fail`` rises
    * - ``band_search_vco_F``
      - F = 0.94, 0.97, 0.995, 1.005, 1.03, 1.06

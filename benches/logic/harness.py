@@ -50,6 +50,7 @@ GEAR_CYCLES = (512, 512, 768)
 GEAR_STEPS = (64, 8, 1)
 STATUS_INTERVAL = 0.5e-6
 
+RUNNING = []
 CONTROL_NAMES = ("ratio", "code", "band", "trim", "cp_hold", "cp_preset", "pfd_guard")
 WATCHED = ("bias_pd", "cp_hold", "cp_preset", "pfd_guard", "out_en", "lock", "lol", "lor", "cal_fail", "en")
 
@@ -126,6 +127,8 @@ async def run_case(name, body):
     except Exception as error:  # noqa: BLE001
         case.check("ran to its end", False, f"{type(error).__name__}: {error}")
         cocotb.log.error(traceback.format_exc())
+    for bench in list(RUNNING):
+        bench.cancel()
     record_case(case)
     return case
 
@@ -158,6 +161,7 @@ class LoopBench:
         self.vco_starts = []
         self.divider_edges = []
         self.status = []
+        self.errors = []
         self.bus = Lock()
         self.tasks = []
 
@@ -193,20 +197,37 @@ class LoopBench:
         self.origin_ps = get_sim_time("ps")
 
         self.tasks.append(cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_PS, unit="ps", impl="gpi").start()))
-        self.tasks.append(cocotb.start_soon(self.drive_reference()))
-        self.tasks.append(cocotb.start_soon(self.drive_divider()))
+        self.tasks.append(cocotb.start_soon(self.guarded(self.drive_reference())))
+        self.tasks.append(cocotb.start_soon(self.guarded(self.drive_divider())))
         for name in WATCHED:
-            self.tasks.append(cocotb.start_soon(self.watch(name)))
+            self.tasks.append(cocotb.start_soon(self.guarded(self.watch(name))))
 
+        RUNNING.append(self)
         await self.wait_until(50e-9)
         dut.rst_n.value = 1
         await self.wait_until(80e-9)
-        self.tasks.append(cocotb.start_soon(self.poll_status()))
+        self.tasks.append(cocotb.start_soon(self.guarded(self.poll_status())))
 
-    def stop(self):
+    async def guarded(self, driver):
+        """Run a driver, keeping its error for the case instead of failing the cocotb test."""
+        try:
+            await driver
+        except Exception as error:  # noqa: BLE001
+            self.errors.append(f"{type(error).__name__}: {error}")
+            cocotb.log.error(traceback.format_exc())
+
+    def cancel(self):
         for task in self.tasks:
             task.cancel()
         self.tasks = []
+        if self in RUNNING:
+            RUNNING.remove(self)
+
+    def stop(self):
+        """Stop every driver; raise the first driver error so that the case records it."""
+        self.cancel()
+        if self.errors:
+            raise RuntimeError(f"a bench driver stopped: {self.errors[0]}")
 
     # Reference clock from the schedule
     async def drive_reference(self):

@@ -92,13 +92,15 @@ async def lock_with_spread(dut):
 @cocotb.test()
 async def calibration_cannot_succeed(dut):
     async def body(case):
-        bench = LoopBench(dut, seed=12, end=LOCK_LIMIT + CALIBRATION_LIMIT, sign_override=1)
-        await bench.start()
-        enabled = await bench.enable(harness.CONTROL_RUN)
-        failed = await bench.wait_for_level("cal_fail", 1, enabled + LOCK_LIMIT + CALIBRATION_LIMIT)
-        case.check("cal_fail raised with the sign stuck high", failed is not None,
-                   f"after {(failed - enabled) * 1e6:.1f} us" if failed is not None else "")
-        bench.stop()
+        for level in (1, 0):
+            bench = LoopBench(dut, seed=12 + level, end=LOCK_LIMIT + CALIBRATION_LIMIT,
+                              sign_override=level)
+            await bench.start()
+            enabled = await bench.enable(harness.CONTROL_RUN)
+            failed = await bench.wait_for_level("cal_fail", 1, enabled + LOCK_LIMIT + CALIBRATION_LIMIT)
+            case.check(f"cal_fail raised with the sign stuck at {level}", failed is not None,
+                       f"after {(failed - enabled) * 1e6:.1f} us" if failed is not None else "")
+            bench.stop()
 
     await run_case("calibration_cannot_succeed", body)
 
