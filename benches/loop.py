@@ -76,7 +76,8 @@ LOGIC_OUTPUTS = ([f"prdata{index}" for index in range(15, -1, -1)]
                  + [f"band{index}" for index in range(4, -1, -1)]
                  + [f"p{index}" for index in range(3, -1, -1)]
                  + [f"code{index}" for index in range(7, -1, -1)]
-                 + ["lock", "lol", "lor", "cal_fail"])
+                 + ["lock", "lol", "lor", "cal_fail"]
+                 + [f"trim{index}" for index in range(6, -1, -1)])
 CODE = [f"code{index}" for index in range(7, -1, -1)]
 RATIO = [f"p{index}" for index in range(3, -1, -1)]
 BAND = [f"band{index}" for index in range(4, -1, -1)]

@@ -17,6 +17,10 @@ CHECKPOINTS = [
     "clk_div_running",
     "apb_read_00",
     "after_disable",
+    "auto_after_en",
+    "auto_clk_div_running",
+    "auto_stopping",
+    "auto_after_disable",
 ]
 
 
@@ -61,7 +65,7 @@ def main():
     done = False
     for line in run.stdout.splitlines():
         if match := re.fullmatch(r"unknown (\w+) (\d+)", line.strip()):
-            unknown[match[1]] = int(match[2])
+            unknown[match[1]] = unknown.get(match[1], 0) + int(match[2])
         elif match := re.fullmatch(r"sequencer_errors (\d+)", line.strip()):
             sequencer_errors = int(match[1])
         elif line.strip() == "reset_tb done":

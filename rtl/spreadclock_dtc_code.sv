@@ -6,13 +6,22 @@ module spreadclock_dtc_code (
   input  logic               rst_n,
   input  logic               enable,
   input  logic [15:0]        gain,
+  input  logic               cubic_enable,
+  input  logic signed [15:0] cubic,
   input  logic signed [16:0] edge_error,
   output logic [7:0]         code
 );
 
-  localparam logic signed [18:0] MIDSCALE = 19'sd32768;
+  localparam logic signed [18:0] MIDSCALE      = 19'sd32768;
+  localparam logic signed [9:0]  THREE_EIGHTHS = 10'sd96;
 
   logic signed [33:0] product;
+  logic signed [8:0]  error_short;
+  logic signed [17:0] square;
+  logic signed [9:0]  shape;
+  logic signed [18:0] shaped;
+  logic signed [25:0] cubic_product;
+  logic signed [17:0] cubic_term;
   logic signed [17:0] scaled;
   logic signed [18:0] level;
   logic signed [10:0] level_whole;
@@ -21,6 +30,16 @@ module spreadclock_dtc_code (
 
   // Scale the edge error by the gain, keep 8 fraction bits
   assign product = $signed({1'b0, gain}) * edge_error;
+
+  // Form the cubic term h E (E^2 - 3/8) on 8 fraction bits of E
+  // The shape is orthogonal to E over the edge errors of the MASH1-1, so
+  // the sign-sign LMS can tell its coefficient from the gain.
+  assign error_short   = edge_error[16:8];
+  assign square        = error_short * error_short;
+  assign shape         = 10'(square >>> 8) - THREE_EIGHTHS;
+  assign shaped        = error_short * shape;
+  assign cubic_product = cubic * 10'(shaped >>> 8);
+  assign cubic_term    = cubic_enable ? 18'(cubic_product >>> 8) : '0;
 
   // Add the midscale code and the last rounding residue
   assign level = MIDSCALE + 19'(scaled) + $signed({11'b0, residue});
@@ -44,7 +63,7 @@ module spreadclock_dtc_code (
       code    <= 8'd128;
       residue <= '0;
     end else if (enable) begin
-      scaled  <= 18'(product >>> 16);
+      scaled  <= 18'(product >>> 16) + cubic_term;
       code    <= code_next;
       residue <= level[7:0];
     end else begin

@@ -123,6 +123,7 @@ def test_cosim_smoke_against_closed_form():
     assert float(figures["bias_pd_run"]) < 0.1
     assert float(figures["cp_hold_run"]) < 0.1
     assert float(figures["out_en_run"]) > 1.1
+    assert round(float(figures["trim_run"])) == 64
 
     # Find where the modulator starts, then compare every later edge
     p_values = np.array([p for _, p, _ in samples])

@@ -30,6 +30,7 @@ module settling_top #(
   wire [15:0] prdata;
   wire bias_pd, cp_hold, cp_preset, pfd_guard, out_en, lock, lol, lor, cal_fail;
   wire [4:0] band;
+  wire [6:0] trim;
 
   // libvvp runs one simulation a process, so the divider model shares it with the logic
   oscillator_divider #(.HIGH_CYCLES(HIGH_CYCLES)) u_divider (
@@ -51,7 +52,7 @@ module settling_top #(
     .prdata (prdata), .en (en), .sign (sign),
     .bias_pd (bias_pd), .cp_hold (cp_hold), .cp_preset (cp_preset), .pfd_guard (pfd_guard),
     .out_en (out_en), .band (band), .p (p), .code (code),
-    .lock (lock), .lol (lol), .lor (lor), .cal_fail (cal_fail)
+    .lock (lock), .lol (lol), .lor (lor), .cal_fail (cal_fail), .trim (trim)
   );
 
   // Step the fractional word at STEP_AT

@@ -22,13 +22,14 @@ module reset_tb;
   logic [3:0]  p;
   logic [7:0]  code;
   logic        lock, lol, lor, cal_fail;
-  logic [41:0] outputs;
+  logic [6:0]  trim;
+  logic [48:0] outputs;
   int          sequencer_errors = 0;
 
   spreadclock_ctrl dut (.*);
 
   assign outputs = {prdata, bias_pd, cp_hold, cp_preset, pfd_guard, out_en,
-                    band, p, code, lock, lol, lor, cal_fail};
+                    band, p, code, lock, lol, lor, cal_fail, trim};
 
   // Run clk_ref and pclk, and clk_div only when switched on
   always #4 clk_ref = ~clk_ref;
@@ -54,6 +55,20 @@ module reset_tb;
       sequencer_errors++;
       $display("sequencer %s is %b, expected %b", name, value, wanted);
     end
+  endtask
+
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
+    @(posedge pclk);
+    psel   <= 1'b1;
+    pwrite <= 1'b1;
+    paddr  <= address;
+    pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
   endtask
 
   task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
@@ -104,6 +119,33 @@ module reset_tb;
     #200 check_known("after_disable");
     expect_bit("bias_pd after disable", bias_pd, 1'b1);
     expect_bit("out_en after disable", out_en, 1'b0);
+
+    // Select the automatic sequence and enable with clk_div stopped
+    clk_div_on = 1'b0;
+    apb_write(6'h00, 16'h0006);
+    #100 en = 1'b1;
+    #200 check_known("auto_after_en");
+    expect_bit("bias_pd in start", bias_pd, 1'b0);
+    expect_bit("cp_hold in start", cp_hold, 1'b1);
+    expect_bit("cp_preset in start", cp_preset, 1'b1);
+    expect_bit("out_en in start", out_en, 1'b0);
+    expect_bit("lock in start", lock, 1'b0);
+
+    // Start clk_div after the start timer and let the band search begin
+    #2000 clk_div_on = 1'b1;
+    #1000 check_known("auto_clk_div_running");
+    expect_bit("running status", dut.run, 1'b1);
+    expect_bit("cp_preset in search", cp_preset, 1'b1);
+    expect_bit("out_en in search", out_en, 1'b0);
+    apb_read(6'h0A, status);
+    expect_bit("stage is search", status[10:8] == 3'd1, 1'b1);
+
+    // Drop en: the gate closes before the bias powers down
+    en = 1'b0;
+    #40 check_known("auto_stopping");
+    expect_bit("out_en while stopping", out_en, 1'b0);
+    #200 check_known("auto_after_disable");
+    expect_bit("bias_pd after automatic disable", bias_pd, 1'b1);
 
     $display("sequencer_errors %0d", sequencer_errors);
     $display("reset_tb done");

@@ -11,7 +11,8 @@ module spreadclock_cosim #(
   parameter int          RELEASE_EDGES = 16
 ) (
   input  logic [4:0]  digital_in,
-  output logic [25:0] digital_out
+  output logic [25:0] digital_out,
+  output logic [6:0]  digital_trim
 );
 
   logic        clk_div, clk_ref, rst_n, en, sign;
@@ -58,10 +59,13 @@ module spreadclock_cosim #(
     .lock      (lock),
     .lol       (lol),
     .lor       (lor),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .trim      (digital_trim)
   );
 
   // Pack the output vector, most significant bit first
+  // The trim has a vector of its own, because d_cosim stops advancing with
+  // an Icarus port wider than 32 bits.
   assign digital_out = {bias_pd, cp_hold, cp_preset, pfd_guard, out_en, band, p, code,
                         lock, lol, lor, cal_fail};
 

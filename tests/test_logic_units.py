@@ -1,0 +1,52 @@
+"""Unit benches of the sequence logic with ideal clocks."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+
+from icarus import run_icarus  # noqa: E402
+
+UNITS = {
+    "monitor": ("spreadclock_reference_monitor", "monitor_bench", [
+        "lock_after_256_single_periods",
+        "empty_period_holds_and_second_raises_lor",
+        "empty_period_then_edge_is_a_slip",
+        "double_edge_is_a_slip",
+        "before_lock_only_four_still_periods_are_lor",
+    ]),
+    "triangle": ("spreadclock_triangle", "triangle_bench", [
+        "triangle_from_the_centre",
+        "frozen_while_not_advancing",
+    ]),
+    "search": ("spreadclock_band_search", "search_bench", [
+        "decisions_follow_scripted_counts",
+        "band_model_ends_nearest",
+    ]),
+    "calibration": ("spreadclock_calibration", "calibration_bench", [
+        "gain_steps_up_when_the_sign_agrees_with_e",
+        "trim_follows_the_mean_sign_and_fails_at_both_ends",
+        "gain_fails_at_both_ends",
+        "frozen_while_not_running",
+        "gears_shrink_the_step",
+    ]),
+}
+
+
+@pytest.mark.parametrize("unit", sorted(UNITS))
+def test_unit_bench(unit):
+    toplevel, module, expected = UNITS[unit]
+    names = run_icarus(toplevel, module, f"unit_{unit}")
+
+    # Refuse a run that skipped a case
+    assert names == expected, names
+
+
+@pytest.mark.parametrize("ratio", [0.97, 1.03])
+def test_window_count_with_the_vco_off_target(ratio):
+    names = run_icarus("spreadclock_ctrl", "count_bench", f"count_{ratio}",
+                       extra_env={"VCO_RATIO": str(ratio)})
+    assert names == ["window_counts"], names
