@@ -1098,3 +1098,27 @@ Held pump deck in one process
    pfdcp --corner tt``, schematic), so the figure depends on the deck's
    time steps by about 2 ps, as the note on the held charge and the time
    step found for one chain. The row is missed either way.
+
+Logic bench
+-----------
+
+Loss of reference flagged late through the synchroniser
+   With the reference stopped in lock, ``cp_hold`` rose 2.28 to 2.36 and
+   ``lor`` 3.29 to 3.36 reference periods after the first missing edge, in
+   all sixteen stops of the logic bench (``signoff sim
+   signoff/baispreadclock.toml logic --corner tt``), against the 2 periods
+   of the loss-of-reference test. The Gray count passes two flip-flops on
+   the falling edge of ``clk_div`` before its period's count exists, and
+   the monitor registers the empty period one edge later, so ``cp_hold``
+   comes on the third falling edge after the missing edge and ``lor`` on
+   the fourth. The PFD watchdog still tri-states the pump 1 ns after the
+   missing edge. Not mended: either the monitor decides from the count
+   without its own register, or the limit counts from the first falling
+   edge that can see the missing edge.
+
+Phase model stalls after its last reference edge
+   ``PhaseLoop.divider_cycle`` did not return once the model had used the
+   last edge of its reference array, so a case whose reference never
+   returned hung the bench. A gap followed by further edges runs
+   normally. The bench now gives the model one more edge a second after
+   the schedule ends, and the model itself is to be mended.
