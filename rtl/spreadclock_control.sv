@@ -18,6 +18,7 @@ module spreadclock_control #(
   input  logic               cubic_enable,
   input  logic               en,
   input  logic [3:0]         delta,
+  input  logic [3:0]         delta_early,
   input  logic               valid,
   input  logic               sign,
   input  logic signed [16:0] edge_error,
@@ -99,7 +100,8 @@ module spreadclock_control #(
     .rst_n      (rst_n),
     .enable     (automatic_mode && valid),
     .count_lock (count_lock),
-    .delta      (delta),
+    .delta       (delta),
+    .delta_early (delta_early),
     .locked     (locked),
     .armed      (armed),
     .hold       (monitor_hold),
@@ -162,20 +164,17 @@ module spreadclock_control #(
       stage_hold <= 1'b1;
       cp_preset  <= 1'b1;
       stage_out  <= 1'b0;
-      lock       <= 1'b0;
     end else if (!automatic_mode) begin
       phase      <= LOAD;
       cycles     <= '0;
       stage_hold <= 1'b1;
       cp_preset  <= 1'b1;
       stage_out  <= 1'b0;
-      lock       <= 1'b0;
     end else if (holdover && !armed && phase != LOAD) begin
       phase      <= SEARCH;
       stage_hold <= 1'b1;
       cp_preset  <= 1'b1;
     end else begin
-      lock <= phase == RUN && locked;
       case (phase)
         LOAD:
           if (valid)
@@ -226,6 +225,8 @@ module spreadclock_control #(
     end
   end
 
+  // RUN is entered from ENABLE by one bit and never left, so lock has no glitch
+  assign lock      = phase == RUN && locked;
   assign cp_hold   = stage_hold || monitor_hold;
   assign pfd_guard = armed;
 

@@ -67,6 +67,7 @@ module spreadclock_ctrl #(
   logic [2:0]  sequencer_state;
 
   logic [3:0]  delta;
+  logic [3:0]  delta_early;
   logic        delta_valid;
   logic        control_hold;
   logic        control_preset;
@@ -190,8 +191,9 @@ module spreadclock_ctrl #(
     .ref_rst_n (ref_rst_n),
     .clk_div   (clk_div),
     .div_rst_n (div_rst_n),
-    .delta     (delta),
-    .valid     (delta_valid)
+    .delta       (delta),
+    .delta_early (delta_early),
+    .valid       (delta_valid)
   );
 
   // Sequence on the falling edge of clk_div
@@ -211,6 +213,7 @@ module spreadclock_ctrl #(
     .cubic_enable   (cubic_en),
     .en             (en),
     .delta          (delta),
+    .delta_early    (delta_early),
     .valid          (delta_valid),
     .sign           (sign),
     .edge_error     (edge_error),

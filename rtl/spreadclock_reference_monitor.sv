@@ -11,6 +11,7 @@ module spreadclock_reference_monitor #(
   input  logic       enable,
   input  logic       count_lock,
   input  logic [3:0] delta,
+  input  logic [3:0] delta_early,
   output logic       locked,
   output logic       armed,
   output logic       hold,
@@ -21,6 +22,7 @@ module spreadclock_reference_monitor #(
 
   localparam int LOCK_BITS = $clog2(LOCK_CYCLES + 1);
 
+  logic [3:0]           observed;
   logic                 empty;
   logic                 single;
   logic                 empty_last;
@@ -31,8 +33,10 @@ module spreadclock_reference_monitor #(
   logic                 lost;
   logic                 still;
 
-  assign empty  = delta == 4'd0;
-  assign single = delta == 4'd1;
+  // Watch the reference through the first flop once armed
+  assign observed = armed ? delta_early : delta;
+  assign empty    = observed == 4'd0;
+  assign single   = observed == 4'd1;
 
   // Classify this clk_div period
   // Once armed, an empty period followed by a toggle, or two reference

@@ -7,6 +7,7 @@ module spreadclock_reference_sampler (
   input  logic       clk_div,
   input  logic       div_rst_n,
   output logic [3:0] delta,
+  output logic [3:0] delta_early,
   output logic       valid
 );
 
@@ -16,6 +17,7 @@ module spreadclock_reference_sampler (
   logic [3:0] stage1;
   logic [3:0] stage2;
   logic [3:0] sample;
+  logic [3:0] sample_early;
   logic [3:0] previous;
   logic [2:0] primed;
 
@@ -50,9 +52,15 @@ module spreadclock_reference_sampler (
   end
 
   // Convert to binary and take the count of this clk_div period
-  assign sample = stage2 ^ (stage2 >> 1) ^ (stage2 >> 2) ^ (stage2 >> 3);
+  assign sample       = stage2 ^ (stage2 >> 1) ^ (stage2 >> 2) ^ (stage2 >> 3);
+  assign sample_early = stage1 ^ (stage1 >> 1) ^ (stage1 >> 2) ^ (stage1 >> 3);
 
-  assign delta = sample - previous;
+  // Count the period that has just ended from the first flop as well
+  // In lock the reference edge leads the falling edge of clk_div by more
+  // than 2 ns, so the first flop is safe there and saves one period in the
+  // loss-of-reference rules. Before lock only the second flop is used.
+  assign delta       = sample - previous;
+  assign delta_early = sample_early - sample;
   assign valid = primed[2];
 
 endmodule

@@ -17,6 +17,7 @@ UNITS = {
         "empty_period_then_edge_is_a_slip",
         "double_edge_is_a_slip",
         "before_lock_only_four_still_periods_are_lor",
+        "first_flop_only_once_armed",
     ]),
     "triangle": ("spreadclock_triangle", "triangle_bench", [
         "triangle_from_the_centre",
@@ -50,3 +51,18 @@ def test_window_count_with_the_vco_off_target(ratio):
     names = run_icarus("spreadclock_ctrl", "count_bench", f"count_{ratio}",
                        extra_env={"VCO_RATIO": str(ratio)})
     assert names == ["window_counts"], names
+
+
+def test_automatic_sequence_with_ideal_clocks():
+    names = run_icarus("spreadclock_ctrl", "sequence_bench", "sequence")
+    assert names == ["sequence_to_lock"], names
+
+
+SHORT = {"START_CYCLES": 20, "SEARCH_WINDOW": 32, "REFINE_WINDOW": 64, "LOCK_CYCLES": 32,
+         "GEAR1_CYCLES": 32, "GEAR2_CYCLES": 32, "GEAR3_CYCLES": 32}
+
+
+def test_disable_and_missing_reference_with_short_windows():
+    names = run_icarus("spreadclock_ctrl", "disable_bench", "disable", parameters=SHORT)
+    assert names == ["missing_reference_is_reported_on_pclk", "disable_without_reference",
+                     "reference_lost_during_search_restarts_it"], names

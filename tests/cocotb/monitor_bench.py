@@ -12,15 +12,21 @@ async def reset(dut):
     dut.enable.value = 1
     dut.count_lock.value = 1
     dut.delta.value = 1
+    dut.delta_early.value = 1
     cocotb.start_soon(Clock(dut.clk, 8000, unit="ps").start())
     await Timer(20, unit="ns")
     dut.rst_n.value = 1
 
 
-async def period(dut, delta):
-    """Give one clk_div period with delta reference edges, and return the flags after it."""
+async def period(dut, delta, early=None):
+    """Give one clk_div period with delta reference edges, and return the flags after it.
+
+    The first flop sees each period one edge before the second; the monitor
+    reads the second flop before lock and the first one once armed.
+    """
     await RisingEdge(dut.clk)
     dut.delta.value = delta
+    dut.delta_early.value = delta if early is None else early
     await FallingEdge(dut.clk)
     await ReadOnly()
     flags = {name: int(getattr(dut, name).value)
@@ -112,3 +118,22 @@ async def before_lock_only_four_still_periods_are_lor(dut):
             break
     dut._log.info("lor before lock after %d still periods", count)
     assert count == 4 and flags["hold"]
+
+
+@cocotb.test()
+async def first_flop_only_once_armed(dut):
+    await reset(dut)
+
+    # Before lock the first flop's count is ignored
+    for _ in range(6):
+        flags = await period(dut, 1, early=0)
+        assert not flags["hold"] and not flags["lor"], flags
+    await lock(dut)
+
+    # Once armed the second flop's count is ignored
+    flags = await period(dut, 0, early=1)
+    assert not flags["hold"] and flags["locked"], flags
+    flags = await period(dut, 1, early=0)
+    assert flags["hold"], flags
+    flags = await period(dut, 1, early=0)
+    assert flags["lor"], flags
