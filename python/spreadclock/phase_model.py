@@ -36,7 +36,12 @@ P_SAMPLER_OFFSET = 15
 P_TRIM_STEP = 16
 P_RESET_DELAY = 17
 P_WATCHDOG = 18
-PARAMETER_COUNT = 19
+P_INVERSE_TAU = 19
+P_SHARE_C1 = 20
+P_SHARE_C2 = 21
+P_SETTLE = 22
+P_INVERSE_TOTAL = 23
+PARAMETER_COUNT = 24
 
 # Analog and PFD state, times in seconds
 S_TIME = 0
@@ -148,6 +153,12 @@ class ModelParameters:
         if not np.all(self.dtc_table >= 0):
             raise ValueError("dtc_table holds a negative delay")
 
+    def pump_up_current(self):
+        return self.icp * (1 + self.pump_mismatch / 2)
+
+    def pump_down_current(self):
+        return self.icp * (1 - self.pump_mismatch / 2)
+
     def tau(self):
         """Return the filter's relaxation time R1 C1 C2 / (C1 + C2)."""
         return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
@@ -156,8 +167,8 @@ class ModelParameters:
         """Return the scalar parameters as the core's float array."""
         packed = np.empty(PARAMETER_COUNT)
         packed[P_F_REF] = self.f_ref
-        packed[P_PUMP_UP] = self.icp * (1 + self.pump_mismatch / 2)
-        packed[P_PUMP_DOWN] = self.icp * (1 - self.pump_mismatch / 2)
+        packed[P_PUMP_UP] = self.pump_up_current()
+        packed[P_PUMP_DOWN] = self.pump_down_current()
         packed[P_PUMP_OFFSET] = self.pump_offset
         packed[P_LEAKAGE] = self.leakage
         packed[P_R1] = self.r1
@@ -174,6 +185,14 @@ class ModelParameters:
         packed[P_TRIM_STEP] = self.trim_step
         packed[P_RESET_DELAY] = self.reset_delay
         packed[P_WATCHDOG] = self.watchdog
+
+        # Keep divisions out of the core
+        total = self.c1 + self.c2
+        packed[P_INVERSE_TAU] = 1 / self.tau()
+        packed[P_SHARE_C1] = self.c1 / total
+        packed[P_SHARE_C2] = self.c2 / total
+        packed[P_SETTLE] = self.r1 * self.c1 / total
+        packed[P_INVERSE_TOTAL] = 1 / total
         return packed
 
     def vtune_for(self, band, frequency):
@@ -265,17 +284,6 @@ def typical_parameters():
 # Filter between events
 
 @njit(cache=True)
-def _free_terms(v1, v2, current, c1, c2, tau):
-    """Return a, b, c of vtune(s) = a + b s + c exp(-s / tau) for a constant current."""
-    total = c1 + c2
-    settled = current * tau / c2
-    a = (c1 * v1 + c2 * v2 + c1 * settled) / total
-    b = current / total
-    c = c1 * (v2 - v1 - settled) / total
-    return a, b, c
-
-
-@njit(cache=True)
 def filter_step(v1, v2, current, c1, c2, r1, dt):
     """Return (v1, v2) after dt with a constant current into vtune.
 
@@ -291,14 +299,44 @@ def filter_step(v1, v2, current, c1, c2, r1, dt):
 
 
 @njit(cache=True)
-def _free_phase(a, b, c, tau, offset_frequency, kvco, s):
-    """Return the VCO cycles run in s from the free filter's closed form."""
-    return offset_frequency * s + kvco * (a * s + 0.5 * b * s * s - c * tau * math.expm1(-s / tau))
+def _filter_constants(pars):
+    """Return the filter's constants as one tuple, so that the core passes no arrays."""
+    return (pars[P_TAU], pars[P_INVERSE_TAU], pars[P_SHARE_C1], pars[P_SHARE_C2],
+            pars[P_SETTLE], pars[P_INVERSE_TOTAL], pars[P_VTUNE_MIN], pars[P_VTUNE_MAX],
+            pars[P_R1] * pars[P_C1])
+
+
+@njit(cache=True)
+def _free_terms(v1, v2, current, constants):
+    """Return a, b, c of vtune(s) = a + b s + c exp(-s / tau) for a constant current.
+
+    The voltage across R1 settles at current * tau / C2 = current * R1 C1 / (C1 + C2).
+    """
+    share = constants[2]
+    settled = current * constants[4]
+    a = share * (v1 + settled) + constants[3] * v2
+    b = current * constants[5]
+    c = share * (v2 - v1 - settled)
+    return a, b, c
+
+
+@njit(cache=True)
+def _free_phase(a, b, c, tau, offset_frequency, kvco, s, decay_minus_one):
+    """Return the VCO cycles run in s from the free filter's closed form.
+
+    decay_minus_one is expm1(-s / tau), taken once by the caller.
+    """
+    return offset_frequency * s + kvco * (a * s + 0.5 * b * s * s - c * tau * decay_minus_one)
 
 
 @njit(cache=True)
 def _free_vtune(a, b, c, tau, s):
     return a + b * s + c * math.exp(-s / tau)
+
+
+@njit(cache=True)
+def _free_frequency(a, b, c, offset_frequency, kvco, s, decay_minus_one):
+    return offset_frequency + kvco * (a + b * s + c * (1.0 + decay_minus_one))
 
 
 @njit(cache=True)
@@ -310,6 +348,18 @@ def _rail_time(a, b, c, tau, span, rail, above):
     """
     sign = 1.0 if above else -1.0
     limit = rail + sign * RAIL_TOLERANCE
+
+    # Bound by the steepest slope first, which clears most spans
+    start = a + c
+    if above:
+        slope = b - min(c, 0.0) / tau
+        bound = start + max(slope, 0.0) * span
+    else:
+        slope = b - max(c, 0.0) / tau
+        bound = start + min(slope, 0.0) * span
+    if sign * (bound - limit) <= 0:
+        return -1.0
+
     end = span
     ratio = b * tau / c if c != 0.0 else -1.0
     if 0.0 < ratio < 1.0:
@@ -334,275 +384,351 @@ def _rail_time(a, b, c, tau, span, rail, above):
 
 
 @njit(cache=True)
-def _free_crossing(a, b, c, tau, offset_frequency, kvco, need, span):
-    """Return the time in 0..span at which the free VCO has run need cycles (Newton)."""
+def _free_crossing(a, b, c, tau, inverse_tau, offset_frequency, kvco, need, span):
+    """Return the time in 0..span at which the free VCO has run need cycles (Newton).
+
+    The first guess is of second order in time, so one step usually
+    suffices; the iteration stops once the next step's predicted error,
+    half the frequency's slope over the frequency times the step squared,
+    is below 1e-22 s.
+    """
     start_frequency = offset_frequency + kvco * (a + c)
     s = need / start_frequency
-    if s > span:
+    s -= 0.5 * kvco * (b - c * inverse_tau) * s * s / start_frequency
+    if not 0 < s <= span:
         s = span
     low = 0.0
     high = span
     for _ in range(50):
-        excess = _free_phase(a, b, c, tau, offset_frequency, kvco, s) - need
+        decay_minus_one = math.expm1(-s * inverse_tau)
+        excess = _free_phase(a, b, c, tau, offset_frequency, kvco, s, decay_minus_one) - need
         if excess > 0:
             high = s
         else:
             low = s
-        frequency = offset_frequency + kvco * _free_vtune(a, b, c, tau, s)
+        frequency = _free_frequency(a, b, c, offset_frequency, kvco, s, decay_minus_one)
         step = excess / frequency
         s_next = s - step
         if not low <= s_next <= high:
-            s_next = 0.5 * (low + high)
-        if abs(s_next - s) < 1e-21:
+            s = 0.5 * (low + high)
+            continue
+        slope = kvco * (b - c * inverse_tau * (1.0 + decay_minus_one))
+        if abs(slope / frequency) * step * step < 2e-22:
             return s_next
         s = s_next
     return s
 
 
-# Pump and PFD
-
 @njit(cache=True)
-def _pump_current(pars, istate, hold, preset):
-    current = -pars[P_LEAKAGE]
-    if hold or preset or istate[I_CUT] == 1:
-        return current
-    if istate[I_UP] == 1:
-        current += pars[P_PUMP_UP]
-    if istate[I_DOWN] == 1:
-        current -= pars[P_PUMP_DOWN]
-    return current
+def _advance(v1, v2, current, preset, clamp, offset_frequency, kvco, span, need, constants):
+    """Move the filter and the VCO on by span, unless something comes first.
 
-
-@njit(cache=True)
-def _advance(state, istate, pars, current, preset, offset_frequency, kvco, span, need):
-    """Move the analog state on by span at most, stopping where the VCO has run need cycles
-    or where vtune reaches a rail.
-
-    Returns the kind of stop. need <= 0 asks for no crossing.
+    If the VCO runs need cycles within span (need <= 0 asks for none), the
+    state stays and the time to that count is returned for the caller to
+    schedule. If vtune reaches a rail first, the move stops there. Returns
+    the kind of stop, v1, v2, the cycles run, the time taken and the rail
+    clamp (-1, 0 or 1).
     """
-    c1 = pars[P_C1]
-    c2 = pars[P_C2]
-    r1 = pars[P_R1]
-    tau = pars[P_TAU]
-    v1 = state[S_V1]
-    v2 = state[S_V2]
+    tau, inverse_tau, share_c1, share_c2, settle, inverse_total, low, high, r1c1 = constants
 
     # Tuning held by the preset or at a rail
-    clamp = istate[I_CLAMP]
     if preset or clamp != 0:
         frequency = offset_frequency + kvco * v2
-        kind = REACHED
-        if need > 0 and frequency * span >= need:
-            span = need / frequency
-            kind = CROSSED
+        run = frequency * span
+        if need > 0 and run >= need:
+            return CROSSED, v1, v2, 0.0, need / frequency, clamp
         if not preset:
-            rail = state[S_V2]
-            state[S_V1] = rail + (v1 - rail) * math.exp(-span / (r1 * c1))
-        state[S_TIME] += span
-        state[S_PHASE] += frequency * span
-        return kind
+            v1 = v2 + (v1 - v2) * math.exp(-span / r1c1)
+        return REACHED, v1, v2, run, span, clamp
 
     # Free filter: stop first at a rail
-    a, b, c = _free_terms(v1, v2, current, c1, c2, tau)
+    a, b, c = _free_terms(v1, v2, current, constants)
     kind = REACHED
     rail_at = -1.0
-    if current > 0 or c < 0:
-        rail_at = _rail_time(a, b, c, tau, span, pars[P_VTUNE_MAX], True)
+    if b > 0 or c < 0:
+        rail_at = _rail_time(a, b, c, tau, span, high, True)
         if rail_at >= 0:
             clamp = 1
-    if rail_at < 0 and (current < 0 or c > 0):
-        rail_at = _rail_time(a, b, c, tau, span, pars[P_VTUNE_MIN], False)
+    if rail_at < 0 and (b < 0 or c > 0):
+        rail_at = _rail_time(a, b, c, tau, span, low, False)
         if rail_at >= 0:
             clamp = -1
     if rail_at >= 0:
         span = rail_at
         kind = CLAMPED
 
-    # Then at the VCO count
-    if need > 0 and _free_phase(a, b, c, tau, offset_frequency, kvco, span) >= need:
-        span = _free_crossing(a, b, c, tau, offset_frequency, kvco, need, span)
-        kind = CROSSED
+    # Then at the VCO count, found from bounds of vtune where they tell
+    if need > 0:
+        lowest = v2 + min(b - max(c, 0.0) * inverse_tau, 0.0) * span
+        if (offset_frequency + kvco * lowest) * span >= need:
+            crossing = _free_crossing(a, b, c, tau, inverse_tau, offset_frequency, kvco, need,
+                                      span)
+            return CROSSED, v1, v2, 0.0, crossing, 0 if kind == CLAMPED else clamp
+    decay_minus_one = math.expm1(-span * inverse_tau)
+    run = _free_phase(a, b, c, tau, offset_frequency, kvco, span, decay_minus_one)
+    if need > 0 and run >= need:
+        crossing = _free_crossing(a, b, c, tau, inverse_tau, offset_frequency, kvco, need, span)
+        return CROSSED, v1, v2, 0.0, crossing, 0 if kind == CLAMPED else clamp
 
-    state[S_PHASE] += _free_phase(a, b, c, tau, offset_frequency, kvco, span)
-    state[S_V1], state[S_V2] = filter_step(v1, v2, current, c1, c2, r1, span)
-    state[S_TIME] += span
+    # Move the charge and the voltage across R1
+    settled = current * settle
+    mean = share_c1 * v1 + share_c2 * v2 + current * span * inverse_total
+    difference = settled + (v2 - v1 - settled) * (1.0 + decay_minus_one)
+    v1 = mean - share_c2 * difference
+    v2 = mean + share_c1 * difference
     if kind == CLAMPED:
-        state[S_V2] = pars[P_VTUNE_MAX] if clamp == 1 else pars[P_VTUNE_MIN]
-        istate[I_CLAMP] = clamp
-    return kind
+        v2 = high if clamp == 1 else low
+    return kind, v1, v2, run, span, clamp
+
+
+# Controls of one divider period, rows of the control array
+C_RATIO = 0
+C_CODE = 1
+C_BAND = 2
+C_TRIM = 3
+C_HOLD = 4
+C_PRESET = 5
+C_GUARD = 6
+CONTROL_COUNT = 7
 
 
 @njit(cache=True)
-def _release_rail(state, istate, pars, current):
-    """Let vtune leave a rail once the pump no longer carries the current R1 draws there."""
-    clamp = istate[I_CLAMP]
-    if clamp == 0:
-        return
-    held = (state[S_V2] - state[S_V1]) / pars[P_R1]
-    if (clamp == 1 and current < held) or (clamp == -1 and current > held):
-        istate[I_CLAMP] = 0
+def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
+               reference_delayed, controls, first, results):
+    """Integrate the loop over divider periods, one column of controls each.
 
+    Each period runs from a falling edge of the divider output to the next,
+    with the logic's outputs of that falling edge (ratio, code, band, trim,
+    hold, preset, guard). With first set, the state stands at the VCO count
+    that starts the first period instead. results[k] receives the next
+    rising edge, the next falling edge, the sampler's sign for that rising
+    edge and the PFD error of its pair (NaN if none by the falling edge).
 
-@njit(cache=True)
-def _reference_delayed(state, istate, reference, dtc, index):
-    """Return the DTC-delayed time of reference edge index, with the code that edge met."""
-    code = istate[I_CODE]
-    if reference[index] < state[S_CODE_CHANGE]:
-        code = istate[I_CODE_BEFORE]
-    return reference[index] + dtc[code]
-
-
-@njit(cache=True)
-def _sampler_sign(state, istate, pars, reference, reference_delayed, dtc, divider_time, trim):
-    """Return 1 when the delayed reference, trimmed, is high at the divider edge."""
-    trim_delay = (trim - TRIM_CENTRE) * pars[P_TRIM_STEP] + pars[P_SAMPLER_OFFSET]
-    latest = -np.inf
-    following = istate[I_NEXT_REFERENCE]
-    for index in range(following - 2, following + 2):
-        if index < 0 or index >= reference.size:
-            continue
-        if index < following:
-            arrival = reference_delayed[index] + trim_delay
-        else:
-            arrival = _reference_delayed(state, istate, reference, dtc, index) + trim_delay
-        if latest < arrival < divider_time:
-            latest = arrival
-    if divider_time - latest < 0.5 / pars[P_F_REF]:
-        return 1
-    return 0
-
-
-@njit(cache=True)
-def _pair(state, istate, pars, divider_time, reference_time):
-    """Start the PFD's reset pulse on an edge pair and record its error."""
-    istate[I_RESET] = 1
-    istate[I_CUT] = 0
-    state[S_RESET_END] = state[S_TIME] + pars[P_RESET_DELAY]
-    state[S_ERROR] = divider_time - reference_time
-    state[S_PAIRED_DIVIDER] = divider_time
-
-
-@njit(cache=True)
-def run_cycle(state, istate, pars, band_frequency, kvco_table, dtc, reference, reference_delayed,
-              ratio, code, band, trim, hold, preset, guard, first, result):
-    """Integrate from one falling edge of the divider output to the next.
-
-    On entry the state stands at a falling edge (or, with first set, at the
-    VCO count that starts a divider period). result receives the next
-    rising edge, the next falling edge, the sampler's sign and the error of
-    the rising edge's pair (NaN if it has none by the falling edge).
+    Helpers take scalars only, and the state lives in locals, because
+    passing arrays to a function costs two atomic reference counts each.
     """
-    kvco = kvco_table[band]
-    offset_frequency = band_frequency[band] - kvco * pars[P_VTUNE_REFERENCE]
+    constants = _filter_constants(pars)
+    pump_up = pars[P_PUMP_UP]
+    pump_down = pars[P_PUMP_DOWN]
+    pump_offset = pars[P_PUMP_OFFSET]
+    leakage = pars[P_LEAKAGE]
+    r1 = pars[P_R1]
+    preset_voltage = pars[P_PRESET]
+    vtune_reference = pars[P_VTUNE_REFERENCE]
     delay = pars[P_DIVIDER_DELAY]
+    high_cycles = pars[P_HIGH_CYCLES]
+    sampler_offset = pars[P_SAMPLER_OFFSET]
+    trim_step = pars[P_TRIM_STEP]
+    reset_delay = pars[P_RESET_DELAY]
     watchdog = pars[P_WATCHDOG]
+    reference_high = 0.5 / pars[P_F_REF]
+    count = reference.size
 
-    # Apply the logic's outputs
-    istate[I_CODE_BEFORE] = istate[I_CODE]
-    istate[I_CODE] = code
-    state[S_CODE_CHANGE] = state[S_TIME]
-    if preset:
-        state[S_V1] = pars[P_PRESET]
-        state[S_V2] = pars[P_PRESET]
-        istate[I_CLAMP] = 0
-    if not guard:
-        istate[I_CUT] = 0
+    # Load the state
+    time = state[S_TIME]
+    v1 = state[S_V1]
+    v2 = state[S_V2]
+    phase = state[S_PHASE]
+    up_at = state[S_UP_AT]
+    down_at = state[S_DOWN_AT]
+    reset_end = state[S_RESET_END]
+    divider_edge = state[S_DIVIDER_EDGE]
+    code_change = state[S_CODE_CHANGE]
+    up_reference = state[S_UP_REFERENCE]
+    down_divider = state[S_DOWN_DIVIDER]
+    error = state[S_ERROR]
+    paired_divider = state[S_PAIRED_DIVIDER]
+    next_reference = istate[I_NEXT_REFERENCE]
+    up = istate[I_UP]
+    down = istate[I_DOWN]
+    resetting = istate[I_RESET]
+    cut = istate[I_CUT]
+    clamp = istate[I_CLAMP]
+    code_now = istate[I_CODE]
+    code_before = istate[I_CODE_BEFORE]
+    slips = istate[I_SLIPS]
 
-    rise = np.nan
-    fall = np.inf
-    sign = 0
-    stage = 0
-    target = float(ratio)
-    if first:
-        rise = state[S_TIME] + delay
-        state[S_DIVIDER_EDGE] = rise + dtc[CODES - 1 - code]
-        stage = 1
-        target = pars[P_HIGH_CYCLES]
+    for cycle in range(controls.shape[1]):
+        ratio = controls[C_RATIO, cycle]
+        code = controls[C_CODE, cycle]
+        band = controls[C_BAND, cycle]
+        trim = controls[C_TRIM, cycle]
+        hold = controls[C_HOLD, cycle] != 0
+        preset = controls[C_PRESET, cycle] != 0
+        guard = controls[C_GUARD, cycle] != 0
+        kvco = kvco_table[band]
+        offset_frequency = band_frequency[band] - kvco * vtune_reference
+        trim_delay = (trim - TRIM_CENTRE) * trim_step + sampler_offset
 
-    while True:
-        now = state[S_TIME]
-        current = _pump_current(pars, istate, hold, preset)
-        _release_rail(state, istate, pars, current)
+        # Apply the logic's outputs
+        code_before = code_now
+        code_now = code
+        code_change = time
+        if preset:
+            v1 = preset_voltage
+            v2 = preset_voltage
+            clamp = 0
+        if not guard:
+            cut = 0
 
-        # Next reference edge at the PFD, shifted by the pump's offset
-        reference_at = np.inf
-        delayed = np.inf
-        index = istate[I_NEXT_REFERENCE]
-        if index < reference.size:
-            delayed = _reference_delayed(state, istate, reference, dtc, index)
-            reference_at = max(delayed - pars[P_PUMP_OFFSET], now)
-        divider_at = state[S_DIVIDER_EDGE]
-        reset_at = state[S_RESET_END] if istate[I_RESET] == 1 else np.inf
+        # Counts from the last rising edge of the VCO count
+        rise = np.nan
+        fall = np.inf
+        sign = 0
+        stage = 0
+        target = float(ratio)
+        if first and cycle == 0:
+            rise = time + delay
+            divider_edge = rise + dtc[CODES - 1 - code]
+            stage = 1
+            phase += ratio
+            target = ratio + high_cycles
 
-        # Watchdog on a lone pump pulse
-        watchdog_at = np.inf
-        if guard and istate[I_RESET] == 0 and istate[I_CUT] == 0:
-            if istate[I_UP] == 1 and istate[I_DOWN] == 0:
-                watchdog_at = state[S_UP_AT] + watchdog
-            elif istate[I_DOWN] == 1 and istate[I_UP] == 0:
-                watchdog_at = state[S_DOWN_AT] + watchdog
+        while True:
+            current = -leakage
+            if not (hold or preset or cut == 1):
+                current += up * pump_up - down * pump_down
 
-        event = min(reference_at, divider_at, reset_at, watchdog_at, fall)
+            # Let vtune leave a rail once the pump no longer carries R1's current there
+            if clamp != 0:
+                held = (v2 - v1) / r1
+                if (clamp == 1 and current < held) or (clamp == -1 and current > held):
+                    clamp = 0
 
-        # Move on to the event, the next VCO count or a rail
-        need = target - state[S_PHASE] if stage < 2 else 0.0
-        if stage < 2 and need <= 0:
-            kind = CROSSED
-        else:
-            kind = _advance(state, istate, pars, current, preset, offset_frequency, kvco,
-                            max(event - now, 0.0), need)
-        if kind == CROSSED:
-            if stage == 0:
-                state[S_PHASE] -= ratio
-                rise = state[S_TIME] + delay
-                state[S_DIVIDER_EDGE] = rise + dtc[CODES - 1 - code]
-                stage = 1
-                target = pars[P_HIGH_CYCLES]
+            # Next reference edge at the PFD, with the code it met and the pump's offset
+            reference_at = np.inf
+            delayed = np.inf
+            if next_reference < count:
+                raw = reference[next_reference]
+                delayed = raw + dtc[code_now if raw >= code_change else code_before]
+                reference_at = max(delayed - pump_offset, time)
+            reset_at = reset_end if resetting == 1 else np.inf
+
+            # Watchdog on a lone pump pulse
+            watchdog_at = np.inf
+            if guard and resetting == 0 and cut == 0:
+                if up == 1 and down == 0:
+                    watchdog_at = up_at + watchdog
+                elif down == 1 and up == 0:
+                    watchdog_at = down_at + watchdog
+
+            event = min(reference_at, divider_edge, reset_at, watchdog_at, fall)
+
+            # With no edge pending, look no further than the slowest VCO's next count
+            if stage < 2:
+                slowest = offset_frequency + kvco * constants[6]
+                event = min(event, time + 1.01 * (target - phase) / slowest + 1e-12)
+
+            # Move on to the event or a rail, or schedule the next VCO count
+            need = target - phase if stage < 2 else 0.0
+            if stage < 2 and need <= 0:
+                kind = CROSSED
+                span = 0.0
             else:
-                fall = state[S_TIME] + delay
-                stage = 2
-            continue
-        if kind == CLAMPED:
-            continue
+                kind, v1, v2, run, span, clamp = _advance(
+                    v1, v2, current, preset, clamp, offset_frequency, kvco,
+                    max(event - time, 0.0), need, constants)
+            if kind == CROSSED:
+                if stage == 0:
+                    rise = time + span + delay
+                    divider_edge = rise + dtc[CODES - 1 - code]
+                    stage = 1
+                    target = ratio + high_cycles
+                else:
+                    fall = time + span + delay
+                    stage = 2
+                continue
+            phase += run
+            if kind == CLAMPED:
+                time += span
+                continue
+            time = event
 
-        # Take one event at a time, the end last
-        state[S_TIME] = event
-        if event == reset_at:
-            istate[I_UP] = 0
-            istate[I_DOWN] = 0
-            istate[I_RESET] = 0
-        elif event == watchdog_at:
-            istate[I_CUT] = 1
-        elif event == reference_at:
-            reference_delayed[index] = delayed
-            istate[I_NEXT_REFERENCE] = index + 1
-            if istate[I_RESET] == 0 and istate[I_UP] == 0:
-                istate[I_UP] = 1
-                state[S_UP_AT] = event
-                state[S_UP_REFERENCE] = delayed
-                if istate[I_DOWN] == 1:
-                    _pair(state, istate, pars, state[S_DOWN_DIVIDER], delayed)
-        elif event == divider_at:
-            state[S_DIVIDER_EDGE] = np.inf
-            sign = _sampler_sign(state, istate, pars, reference, reference_delayed, dtc,
-                                 divider_at, trim)
-            if istate[I_RESET] == 0 and istate[I_DOWN] == 0:
-                istate[I_DOWN] = 1
-                state[S_DOWN_AT] = event
-                state[S_DOWN_DIVIDER] = divider_at
-                if istate[I_UP] == 1:
-                    _pair(state, istate, pars, divider_at, state[S_UP_REFERENCE])
+            # Take one event at a time, the end last
+            if event == reset_at:
+                up = 0
+                down = 0
+                resetting = 0
+            elif event == watchdog_at:
+                cut = 1
+            elif event == reference_at:
+                reference_delayed[next_reference] = delayed
+                next_reference += 1
+                if resetting == 0 and up == 0:
+                    up = 1
+                    up_at = event
+                    up_reference = delayed
+                    if down == 1:
+                        resetting = 1
+                        cut = 0
+                        reset_end = event + reset_delay
+                        error = down_divider - delayed
+                        paired_divider = down_divider
+                else:
+                    slips += 1
+            elif event == divider_edge:
+                divider_time = divider_edge
+                divider_edge = np.inf
+
+                # Sampler: is the trimmed reference high at the divider edge
+                latest = -np.inf
+                for index in range(next_reference - 2, next_reference + 2):
+                    if index < 0 or index >= count:
+                        continue
+                    if index < next_reference:
+                        arrival = reference_delayed[index]
+                    else:
+                        raw = reference[index]
+                        arrival = raw + dtc[code_now if raw >= code_change else code_before]
+                    arrival += trim_delay
+                    if latest < arrival < divider_time:
+                        latest = arrival
+                sign = 1 if divider_time - latest < reference_high else 0
+
+                if resetting == 0 and down == 0:
+                    down = 1
+                    down_at = event
+                    down_divider = divider_time
+                    if up == 1:
+                        resetting = 1
+                        cut = 0
+                        reset_end = event + reset_delay
+                        error = divider_time - up_reference
+                        paired_divider = divider_time
+                else:
+                    slips += 1
             else:
-                istate[I_SLIPS] += 1
-        else:
-            break
+                break
 
-    result[0] = rise
-    result[1] = fall
-    result[2] = sign
-    result[3] = np.nan
-    if state[S_PAIRED_DIVIDER] == rise + dtc[CODES - 1 - code]:
-        result[3] = state[S_ERROR]
+        phase -= ratio
+        results[cycle, 0] = rise
+        results[cycle, 1] = fall
+        results[cycle, 2] = sign
+        results[cycle, 3] = error if paired_divider == rise + dtc[CODES - 1 - code] else np.nan
+
+    # Store the state
+    state[S_TIME] = time
+    state[S_V1] = v1
+    state[S_V2] = v2
+    state[S_PHASE] = phase
+    state[S_UP_AT] = up_at
+    state[S_DOWN_AT] = down_at
+    state[S_RESET_END] = reset_end
+    state[S_DIVIDER_EDGE] = divider_edge
+    state[S_CODE_CHANGE] = code_change
+    state[S_UP_REFERENCE] = up_reference
+    state[S_DOWN_DIVIDER] = down_divider
+    state[S_ERROR] = error
+    state[S_PAIRED_DIVIDER] = paired_divider
+    istate[I_NEXT_REFERENCE] = next_reference
+    istate[I_UP] = up
+    istate[I_DOWN] = down
+    istate[I_RESET] = resetting
+    istate[I_CUT] = cut
+    istate[I_CLAMP] = clamp
+    istate[I_CODE] = code_now
+    istate[I_CODE_BEFORE] = code_before
+    istate[I_SLIPS] = slips
 
 
 @njit(cache=True)
@@ -639,20 +765,54 @@ def lock_time(pars, dtc, reference_edge, code):
 
 
 @njit(cache=True)
+def mash_controls(modulator, fraction, gain, controls):
+    """Fill the controls from MASH1-1 on a 24-bit fraction with a fixed DTC gain.
+
+    modulator holds the first and second residues, the last second carry
+    and the code's error feedback, and is carried over between calls. The
+    code is 128 + gain * E[n] with first-order error feedback, clipped to
+    0 to 255. The other controls are left as they stand.
+    """
+    modulus = 1 << FRACTION_BITS
+    mask = modulus - 1
+    first = int(modulator[0])
+    second = int(modulator[1])
+    carry_before = int(modulator[2])
+    feedback = modulator[3]
+    for n in range(controls.shape[1]):
+        first += fraction
+        carry1 = first >> FRACTION_BITS
+        first &= mask
+        residue_before = second
+        second += first
+        carry2 = second >> FRACTION_BITS
+        second &= mask
+        error = (residue_before - second) / modulus
+
+        value = CODE_CENTRE + gain * error + feedback
+        code = math.floor(value)
+        feedback = value - code
+        controls[C_RATIO, n] = INTEGER_PART + carry1 + carry2 - carry_before
+        controls[C_CODE, n] = min(max(code, 0), CODES - 1)
+        carry_before = carry2
+    modulator[0] = first
+    modulator[1] = second
+    modulator[2] = carry_before
+    modulator[3] = feedback
+
+
+@njit(cache=True)
 def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycles):
     """Run the loop on a fixed 24-bit fraction through MASH1-1 with a fixed DTC gain.
 
-    The code is 128 + gain * E[n] with first-order error feedback, clipped to
-    0 to 255. The loop starts in lock at the word's frequency. Returns the
-    PFD error of every divider edge (NaN where none was paired) and the
-    sampler's sign.
+    The loop starts in lock at the word's frequency. Returns the PFD error
+    of every divider edge (NaN where none was paired) and the sampler's sign.
     """
     f_ref = pars[P_F_REF]
     reference = np.arange(cycles + 4) / f_ref
     reference_delayed = np.zeros(reference.size)
     state = np.zeros(STATE_COUNT)
     istate = np.zeros(ISTATE_COUNT, dtype=np.int64)
-    result = np.zeros(4)
     errors = np.empty(cycles)
     signs = np.empty(cycles, dtype=np.int64)
 
@@ -661,37 +821,30 @@ def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycle
     vtune = pars[P_VTUNE_REFERENCE] + (word * f_ref - band_frequency[band]) / kvco[band]
     time = lock_time(pars, dtc, reference[1], CODE_CENTRE)
     start_state(state, istate, pars, dtc, reference, time, vtune, CODE_CENTRE)
-    run_cycle(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
-              INTEGER_PART, CODE_CENTRE, band, TRIM_CENTRE, False, False, False, True, result)
+    opening = np.zeros((CONTROL_COUNT, 1), dtype=np.int64)
+    opening[C_RATIO, 0] = INTEGER_PART
+    opening[C_CODE, 0] = CODE_CENTRE
+    opening[C_BAND, 0] = band
+    opening[C_TRIM, 0] = TRIM_CENTRE
+    results = np.zeros((1, 4))
+    run_cycles(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
+               opening, True, results)
 
-    # Modulate and close the loop
-    modulus = 1 << FRACTION_BITS
-    mask = modulus - 1
-    first = 0
-    second = 0
-    carry_before = 0
-    feedback = 0.0
-    for n in range(cycles):
-        first += fraction
-        carry1 = first >> FRACTION_BITS
-        first &= mask
-        residue_before = second
-        second += first
-        carry2 = second >> FRACTION_BITS
-        second &= mask
-        ratio = INTEGER_PART + carry1 + carry2 - carry_before
-        carry_before = carry2
-        error = (residue_before - second) / modulus
-
-        value = CODE_CENTRE + gain * error + feedback
-        code = math.floor(value)
-        feedback = value - code
-        code = min(max(code, 0), CODES - 1)
-
-        run_cycle(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
-                  ratio, code, band, TRIM_CENTRE, False, False, False, False, result)
-        errors[n] = result[3]
-        signs[n] = int(result[2])
+    # Modulate and close the loop in blocks
+    block = 4096
+    modulator = np.zeros(4)
+    controls = np.zeros((CONTROL_COUNT, block), dtype=np.int64)
+    controls[C_BAND, :] = band
+    controls[C_TRIM, :] = TRIM_CENTRE
+    results = np.zeros((block, 4))
+    for begin in range(0, cycles, block):
+        size = min(block, cycles - begin)
+        mash_controls(modulator, fraction, gain, controls[:, :size])
+        run_cycles(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
+                   controls[:, :size], False, results[:size])
+        errors[begin:begin + size] = results[:size, 3]
+        for n in range(size):
+            signs[begin + n] = int(results[n, 2])
     return errors, signs
 
 
@@ -716,7 +869,8 @@ class PhaseLoop:
         self._reference_delayed = np.full(edges.size, np.nan)
         self._state = np.zeros(STATE_COUNT)
         self._istate = np.zeros(ISTATE_COUNT, dtype=np.int64)
-        self._result = np.zeros(4)
+        self._controls = np.zeros((CONTROL_COUNT, 1), dtype=np.int64)
+        self._result = np.zeros((1, 4))
         self._band = None
         self.last_error = math.nan
 
@@ -759,11 +913,12 @@ class PhaseLoop:
     def _run(self, ratio, code, band, trim, cp_hold, cp_preset, pfd_guard, first):
         p = self.parameters
         self._band = int(band)
-        run_cycle(self._state, self._istate, self._packed, p.band_frequency, p.kvco, p.dtc_table,
-                  self.reference_edges, self._reference_delayed, int(ratio), int(code),
-                  int(band), int(trim), bool(cp_hold), bool(cp_preset), bool(pfd_guard),
-                  first, self._result)
-        rise, fall, sign, error = self._result
+        self._controls[:, 0] = (int(ratio), int(code), int(band), int(trim), bool(cp_hold),
+                                bool(cp_preset), bool(pfd_guard))
+        run_cycles(self._state, self._istate, self._packed, p.band_frequency, p.kvco, p.dtc_table,
+                   self.reference_edges, self._reference_delayed, self._controls, first,
+                   self._result)
+        rise, fall, sign, error = self._result[0]
         self.last_error = float(error)
         return float(rise), float(fall), int(sign)
 
@@ -789,5 +944,5 @@ class PhaseLoop:
 
     @property
     def slips(self):
-        """Divider edges that reached the PFD while its down flip-flop was set or resetting."""
+        """Edges that the PFD lost, because their flip-flop was already set or resetting."""
         return int(self._istate[I_SLIPS])
