@@ -1104,21 +1104,23 @@ Logic bench
 
 Loss of reference flagged late through the synchroniser
    With the reference stopped in lock, ``cp_hold`` rose 2.28 to 2.36 and
-   ``lor`` 3.29 to 3.36 reference periods after the first missing edge, in
-   all sixteen stops of the logic bench (``signoff sim
-   signoff/baispreadclock.toml logic --corner tt``), against the 2 periods
-   of the loss-of-reference test. The Gray count passes two flip-flops on
-   the falling edge of ``clk_div`` before its period's count exists, and
-   the monitor registers the empty period one edge later, so ``cp_hold``
-   comes on the third falling edge after the missing edge and ``lor`` on
-   the fourth. The PFD watchdog still tri-states the pump 1 ns after the
-   missing edge. Not mended: either the monitor decides from the count
-   without its own register, or the limit counts from the first falling
-   edge that can see the missing edge.
+   ``lor`` 3.29 to 3.36 reference periods after the first missing edge in
+   the logic bench's sixteen stops, against the 2 periods of the
+   loss-of-reference test. The Gray count passed two flip-flops on the
+   falling edge of ``clk_div`` before its period's count existed, and the
+   monitor registered the empty period one edge later. The monitor now
+   watches the first flop once armed, which gives ``cp_hold`` 1.28 to 1.34
+   periods and ``lor`` 2.30 to 2.34 periods (``signoff sim
+   signoff/baispreadclock.toml logic --corner tt``). The second empty
+   period can't be seen before the falling edge after the second missing
+   edge, 1.3 periods after the first, and ``lor`` is registered one edge
+   later, so ``lor`` still misses the 2 periods. The PFD watchdog
+   tri-states the pump 1 ns after the missing edge in either case.
 
 Phase model stalls after its last reference edge
    ``PhaseLoop.divider_cycle`` did not return once the model had used the
    last edge of its reference array, so a case whose reference never
-   returned hung the bench. A gap followed by further edges runs
-   normally. The bench now gives the model one more edge a second after
-   the schedule ends, and the model itself is to be mended.
+   returned hung the logic bench, while a gap followed by further edges ran
+   normally. The model's later core, which keeps its state in locals, runs
+   past the last edge (400 divider cycles after it in a direct call), and
+   the bench's case with the reference gone for good runs to its end.

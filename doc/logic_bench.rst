@@ -17,9 +17,7 @@ Drivers
 Each case builds the rising edges of ``clk_ref`` in advance, with its stops,
 returns, frequency offsets and dropped edges. The same array goes to
 ``PhaseLoop`` and onto ``clk_ref``. A clock stopped in the high half of its
-period is held high. ``PhaseLoop`` is given one more edge a second after the
-schedule ends, because the model does not return once it has used the last
-edge of its array.
+period is held high.
 
 ``clk_div`` is absent while ``bias_pd`` is high. For 1 µs after ``bias_pd``
 falls the bench toggles ``clk_div`` with seeded random widths, and then starts

@@ -21,7 +21,6 @@ SIGN_DELAY = 1.6e-9
 IRREGULAR_TIME = 1e-6
 CENTRE_WORD = 25.536
 TOP_WORD = 25.6
-FAR_EDGE = 1.0
 
 # Register map of spreadclock_apb_regs (byte addresses, bits)
 ADDR_CTRL = 0x00
@@ -146,9 +145,7 @@ class LoopBench:
         self.end = end
         self.interruptions = tuple(interruptions)
         self.edges = schedule.reference_edges(first_edge, end, reference_period, interruptions, dropped)
-        # Give the model one far edge after the schedule, because PhaseLoop
-        # does not return once it has used the last edge of its array
-        self.loop = PhaseLoop(self.parameters, np.append(self.edges, end + FAR_EDGE))
+        self.loop = PhaseLoop(self.parameters, self.edges)
         self.rng = np.random.default_rng(seed)
         self.start_phase = start_phase
         self.sign_override = sign_override
