@@ -1,6 +1,7 @@
 """Logic bench schedules, figures and results file"""
 
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -198,7 +199,46 @@ logic.run_bench = lambda work: ["lock_with_spread"]
 logic.main()
 """
     run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
-                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin:/usr/local/bin"})
+                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"]})
     print(run.stdout + run.stderr)
     assert run.returncode != 0
     assert "missing" in run.stdout
+
+
+def run_stubbed_bench(tmp_path, tests, results):
+    """Run benches/logic.py with the cocotb run replaced by one that writes `results`."""
+    script = f"""
+import json, sys
+from pathlib import Path
+sys.path.insert(0, {str(ROOT / 'benches')!r})
+import logic
+
+def run_bench(work):
+    Path(work, logic.RESULTS_NAME).write_text({results!r})
+    return {tests!r}
+
+logic.run_bench = run_bench
+logic.main()
+"""
+    return subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"]})
+
+
+def test_bench_prints_its_figures(tmp_path):
+    run = run_stubbed_bench(tmp_path, ["one", "two"], json.dumps(good_results()))
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert "failures = 1\n" in run.stdout and "cases = 2\n" in run.stdout
+
+
+def test_bench_fails_when_a_case_went_unrecorded(tmp_path):
+    run = run_stubbed_bench(tmp_path, ["one", "two", "three"], json.dumps(good_results()))
+    print(run.stdout + run.stderr)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
+
+
+def test_bench_fails_on_garbled_results(tmp_path):
+    run = run_stubbed_bench(tmp_path, ["one"], "{\"cases\": [{\"name\": ")
+    print(run.stdout + run.stderr)
+    assert run.returncode != 0
