@@ -1098,3 +1098,31 @@ Held pump deck in one process
    pfdcp --corner tt``, schematic), so the figure depends on the deck's
    time steps by about 2 ps, as the note on the held charge and the time
    step found for one chain. The row is missed either way.
+
+Sequence logic
+--------------
+
+Co-simulation stuck with a wide port
+   With the trim appended to the smoke deck's wrapper, its output vector
+   grew from 26 to 33 bits, and ngspice ran for over 13 minutes of CPU
+   without passing 100 ns of a 2 µs transient that had taken 2.3 s. The
+   same deck with the vector cut to 32 bits ran in 0.5 s. The ``d_cosim``
+   shim stops advancing with an Icarus port wider than 32 bits. The trim now
+   leaves the wrapper in a vector of its own. The loop bench's decks map
+   ``spreadclock_ctrl``'s own ports, none wider than 16 bits.
+
+Loss of reference seen a period late
+   With the reference counted through both sampling flops, the
+   whole-sequence testbench raised ``cp_hold`` 30 ns and ``lor`` 38 ns after
+   the reference stopped, one ``clk_div`` period later than the rule of an
+   empty period and a second one asks. Once armed, the monitor now reads
+   the period's count from the first flop, which is safe in lock because
+   the reference edge leads the falling edge of ``clk_div`` by more than
+   2 ns, and ``cp_hold`` rises 14.6 ns and ``lor`` 22.6 ns after the first
+   missing edge. Before lock the count still passes both flops.
+
+Lock flag a period behind the monitor
+   The lock flag was registered from the monitor's lock state, so it fell one
+   period after ``lor`` rose. It is now the monitor's lock state gated by
+   the final stage, which is entered by one bit and never left, so the flag
+   falls with ``lor`` and has no glitch.

@@ -2,18 +2,17 @@ Control logic
 =============
 
 The control logic ``spreadclock_ctrl`` is synthesisable SystemVerilog in
-``rtl/``, one module a file. It holds the APB register block, the MASH1-1
-modulator that sets the divider ratio, the DTC code path and the start-up
-sequencer. This release runs in manual mode only. The band search, the lock
-and loss-of-lock detectors, the LMS gain calibration, the triangle and the
-loss-of-reference detector are not built yet, and their status outputs are
-held low.
+``rtl/``, one module a file. It starts the PLL, searches the VCO band, locks
+the loop, calibrates the sign sampler's offset and the DTC gain, ramps the
+spread in and enables the output. It also runs the MASH1-1 modulator that
+sets the divider ratio, the DTC code path, the lock and loss-of-reference
+monitor with its holdover, the disable sequence and the APB register block.
 
-The logic runs on three clocks. The sequencer runs on ``clk_ref``, because
-``clk_div`` is absent while the bias is powered down. The modulator and the
-DTC code run on the falling edge of ``clk_div``, which comes after both DTC
-edges of a cycle have left the pair and well before the next ones. The
-registers run on ``pclk``.
+The logic runs on three clocks. The start-up sequencer runs on ``clk_ref``,
+because ``clk_div`` is absent while the bias is powered down. Everything
+that follows the divider runs on the falling edge of ``clk_div``, which
+comes after both DTC edges of a cycle have left the pair and well before
+the next ones. The registers run on ``pclk``.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -23,19 +22,43 @@ registers run on ``pclk``.
      - Contents
    * - ``spreadclock_ctrl``
      - all
-     - top level, reset synchronizers, status synchronizers, p delay
+     - top level, reset synchronizers, output selection, status synchronizers, p delay
    * - ``spreadclock_apb_regs``
      - ``pclk``
-     - register block
+     - register block and read-back copies
    * - ``spreadclock_sequencer``
      - ``clk_ref``
-     - ``en`` synchronizer, state machine, analog control outputs
+     - ``en`` synchronizer, start timer, disable sequence
+   * - ``spreadclock_reference_sampler``
+     - ``clk_ref``, ``clk_div`` falling
+     - 4-bit Gray counter of the reference, two sampling flops, count of each period
+   * - ``spreadclock_control``
+     - ``clk_div`` falling
+     - sequence stages, disable seen through ``clk_div``
+   * - ``spreadclock_band_search``
+     - ``clk_div`` falling
+     - SAR over the band bits and the refinement
+   * - ``spreadclock_reference_monitor``
+     - ``clk_div`` falling
+     - lock count, slip, loss of reference, holdover
+   * - ``spreadclock_calibration``
+     - ``clk_div`` falling
+     - offset loop of the trim, sign-sign LMS of the gain and the cubic coefficient
+   * - ``spreadclock_triangle``
+     - ``clk_div`` falling
+     - spread triangle and ramp-in
    * - ``spreadclock_mash``
      - ``clk_div`` falling
      - MASH1-1, ratio and divider edge error
    * - ``spreadclock_dtc_code``
      - ``clk_div`` falling
-     - gain product, error feedback, clipping
+     - gain product, cubic term, error feedback, clipping
+   * - ``spreadclock_snapshot``
+     - ``clk_div`` falling, ``pclk``
+     - copies of the band, gain, trim and cubic coefficient for read-back
+   * - ``spreadclock_reference_watchdog``
+     - ``pclk``, ``clk_ref``
+     - request and answer through ``clk_ref``, missing-reference flag
    * - ``spreadclock_reset_sync``
      - any
      - asynchronous assertion, synchronous release
@@ -46,7 +69,7 @@ registers run on ``pclk``.
 Ports
 -----
 
-Bus bits are listed MSB first.
+Bus bits are listed MSB first. The ports are declared in this order.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +81,7 @@ Bus bits are listed MSB first.
    * - ``clk_div``
      - in
      - 1
-     - divider output, about 125 MHz
+     - divider output, about 125 MHz, up to 145 MHz during the band search
    * - ``clk_ref``
      - in
      - 1
@@ -90,11 +113,11 @@ Bus bits are listed MSB first.
    * - ``en``
      - in
      - 1
-     - starts the sequence, any clock domain
+     - starts the sequence while high and disables the PLL when low, any clock domain
    * - ``sign``
      - in
      - 1
-     - sign sampler output, not used in manual mode
+     - sign sampler output, valid 1.6 ns after each rising edge of ``clk_div``
    * - ``bias_pd``
      - out
      - 1
@@ -110,7 +133,7 @@ Bus bits are listed MSB first.
    * - ``pfd_guard``
      - out
      - 1
-     - arms the PFD watchdog, low in manual mode
+     - arms the PFD watchdog, from the first lock on
    * - ``out_en``
      - out
      - 1
@@ -118,7 +141,7 @@ Bus bits are listed MSB first.
    * - ``band``
      - out
      - 5
-     - VCO band
+     - VCO band, 0 the fastest
    * - ``p``
      - out
      - 4
@@ -127,10 +150,256 @@ Bus bits are listed MSB first.
      - out
      - 8
      - DTC code of the reference path
-   * - ``lock``, ``lol``, ``lor``, ``cal_fail``
+   * - ``lock``
      - out
-     - 1 each
-     - status, low in this release
+     - 1
+     - the sequence has finished and the loop is locked
+   * - ``lol``
+     - out
+     - 1
+     - a slip since the last lock, until the relock's lock count ends
+   * - ``lor``
+     - out
+     - 1
+     - reference missing, until it has returned for 8 periods
+   * - ``cal_fail``
+     - out
+     - 1
+     - the gain or the trim has reached an end of its range
+   * - ``trim``
+     - out
+     - 7
+     - sign sampler's delay trim, 64 at the centre
+
+Automatic sequence
+------------------
+
+The sequence starts when ``en`` rises with ``manual`` clear. The times below
+are reference periods (8 ns) or ``clk_div`` periods, which are equal in lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Length
+     - Outputs
+   * - start
+     - 3 + 250 ``clk_ref`` cycles (2 µs)
+     - ``bias_pd`` low, pump held, ``vtune`` preset
+   * - reset release
+     - 2 + 16 + 1 ``clk_div`` falling edges, then 3 to prime the sampler
+     - as in start
+   * - band search
+     - 5 windows of 8 + 256 cycles, 2 windows of 8 + 1024 cycles (27.1 µs)
+     - ``band`` searched, word at the centre, pump held, preset on
+   * - release
+     - 4 cycles
+     - ``cp_preset`` falls, then ``cp_hold`` falls
+   * - lock count
+     - 256 cycles with one reference edge each (2.05 µs)
+     - ``pfd_guard`` rises at the end
+   * - calibration
+     - 512 + 512 + 768 cycles in lock (14.3 µs)
+     - ``trim`` and the gain move, spread off
+   * - ramp-in
+     - 1024 cycles (8.2 µs)
+     - the triangle runs from its centre to its bottom
+   * - output
+     - 8 cycles
+     - ``out_en`` rises, then ``lock``
+
+With ideal clocks and a VCO that locks as soon as the pump is released, the
+whole-sequence testbench raises ``lock`` 54.0 µs after ``en`` (the search
+ends at 29.3 µs, the lock count at 31.4 µs and ``out_en`` rises at
+54.0 µs). A real loop adds its acquisition time to the lock count.
+
+Start
+~~~~~
+
+``en`` passes two flops on ``clk_ref``, and the sequencer clears ``bias_pd``
+and times 250 reference cycles with the pump held and ``vtune`` preset. It
+then releases the ``clk_div`` domain, which leaves reset through two flops
+and ``RELEASE_EDGES`` further falling edges, so that runt edges of a
+starting VCO reach no state. The working band, gain, trim and cubic
+coefficient are loaded from their registers on the first edge.
+
+Band search
+~~~~~~~~~~~
+
+The reference is counted by a free-running 4-bit Gray counter on
+``clk_ref``. Its value is sampled on the falling edge of ``clk_div`` through
+two flops and converted to binary, and the difference of two successive
+samples is the number of reference edges in that ``clk_div`` period. A
+window's count is the sum of these differences, so it is right to one edge
+whichever clock is faster.
+
+During the search the modulator runs at the centre word (the ``FRAC`` top
+word minus 1024 triangle steps, 25.536 for the reset value), so a window of
+N periods reads N reference edges at the target frequency and fewer when
+the VCO is fast. The SAR starts from band 16 and tries each bit from the
+most significant down. A bit is kept when its window reads at most N edges,
+which means that the VCO still runs at or above the target there and a
+slower band is wanted. Each window follows 8 settling cycles on the new
+band. The refinement measures the chosen band on a 1024-cycle window, then
+its neighbour toward the target (band + 1 if the chosen band is fast, band
+- 1 if it is slow) and keeps the band whose count lies nearer to 1024. On a
+tie the chosen band is kept. One edge in 1024 is 0.1 % of the frequency.
+
+Lock
+~~~~
+
+After the search ``cp_preset`` falls, and ``cp_hold`` falls 4 cycles later.
+The monitor then counts ``clk_div`` periods with exactly one reference edge,
+and any other period starts the count again. At 256 periods the loop is
+locked, the monitor is armed and ``pfd_guard`` rises for good.
+
+Calibration
+~~~~~~~~~~~
+
+Both calibration loops run only while the loop is locked and ``cp_hold`` is
+low. They run in three gears that advance only on cycles in which they run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gear
+     - Cycles
+     - Gain step
+     - Cubic step
+     - Offset accumulator limit
+   * - 1
+     - 512
+     - 64/256 code
+     - 16/256 code
+     - ±8
+   * - 2
+     - 512
+     - 8/256 code
+     - 4/256 code
+     - ±32
+   * - 3
+     - 768, then on while the spread is off
+     - 1/256 code
+     - 1/256 code
+     - ±128
+
+The offset loop adds +1 to a signed 9-bit accumulator for each sign of 1 and
+-1 for each sign of 0. When the accumulator reaches the gear's limit, the
+trim steps up by one code (sign mostly 1: the reference reaches the sampler
+early, so its delay grows) and the accumulator clears, and at minus the
+limit the trim steps down. The trim is held inside 0 to 127.
+
+The gain LMS is sign-sign on the sign and sgn(E[n]). A gain that is too
+small leaves the residual with the sign of E, so the gain steps up when the
+sign equals (E > 0) and down otherwise. Cycles with E = 0 leave it alone.
+The gain is held inside 0x1000 to 0x7F00 (16 to 127 codes a VCO period).
+
+``cal_fail`` rises when the trim reaches 0 or 127, or the gain reaches
+either end of its range, and stays high until the next start.
+
+The sign that the logic registers at falling edge k belongs to the rising
+edge just before it. That edge carries the code set at falling edge k - 1,
+which the code pipeline made from the edge error registered at k - 3. The
+calibration registers the sign once and pairs it with the edge error
+delayed by three edges, so each sign meets the E of its own code.
+
+When the spread is on, both loops stop for good when the ramp-in starts,
+because the ramp holds the loop 12 to 15 ps off zero. When the spread is
+off, they go on in the third gear after the output is enabled.
+
+Spread
+~~~~~~
+
+The triangle lowers the word from the ``FRAC`` top word by 1049/2\ :sup:`24`
+a cycle for 2048 cycles and raises it back over the next 2048, so its period
+is 4096 reference periods and its depth 2048 × 1049/2\ :sup:`24` = 0.12805
+of the word (0.5 % at 25.6). It starts at its centre on the way down, so the
+amplitude grows from zero to the full depth over the first 1024 cycles, the
+ramp-in. ``out_en`` then rises, and ``lock`` 8 cycles later. The triangle
+advances only while the loop is locked and the pump is not held.
+
+Loss of reference and holdover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the first lock the reference is lost when the count stands still for
+4 ``clk_div`` periods. ``lor`` and ``cp_hold`` rise, ``cp_preset`` rises, and
+when the reference has been seen in 8 periods in a row the band search
+starts again.
+
+From the first lock on, the monitor reads the count from the first sampling
+flop, because in lock the reference edge leads the falling edge of
+``clk_div`` by more than 2 ns. The rules are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Result
+   * - one empty period
+     - ``cp_hold`` rises at the end of the next period
+   * - two empty periods in a row
+     - ``lor`` rises one period later, ``lock`` falls, holdover
+   * - an empty period, then one with an edge
+     - slip: ``lol`` rises, ``cp_hold`` falls, relock
+   * - two edges in one period
+     - slip
+   * - 8 periods in a row with an edge, in holdover
+     - ``lor`` and ``cp_hold`` fall, relock
+
+In the whole-sequence testbench ``cp_hold`` rises 14.6 ns and ``lor``
+22.6 ns after the first missing reference edge, when the period that holds
+the missing edge ends 6.5 ns after it. The PFD watchdog, armed by
+``pfd_guard``, has tri-stated the pump 1 ns after that edge.
+
+Holdover freezes the band, the gain, the trim, the cubic coefficient, the
+word and the triangle. A relock, after holdover or a slip, runs the
+256-period lock count again with the frozen codes, and the calibration and
+the triangle resume from where they stopped. ``lol`` falls when the relock's
+count ends.
+
+Disable
+~~~~~~~
+
+When ``en`` falls, the sequencer first clears ``out_en``, waits 4 reference
+cycles for the output gate to close, then raises ``bias_pd``, and only one
+cycle later resets the ``clk_div`` domain. In the whole-sequence testbench
+``out_en`` falls 21 ns and ``bias_pd`` rises 55 ns after ``en``.
+
+Without a reference the sequencer can't see ``en`` fall. The ``clk_div``
+domain therefore synchronizes ``en`` too, while the VCO runs in holdover:
+when it falls, it clears ``out_en`` and raises ``bias_pd`` 8 ``clk_div``
+cycles later (17 ns and 81 ns after ``en`` in the testbench). When the
+reference returns, the sequencer sees that the bias was powered down and
+goes through its disable states, and it starts again if ``en`` is high.
+
+The register port reports a missing reference by itself. It sends a
+request toggle through a synchronizer on ``clk_ref`` and waits for it to
+return. A request unanswered for 256 ``pclk`` cycles sets the
+``missing_reference`` status bit, and the next answer clears it. This
+shows why a start-up does not progress, because without ``clk_ref`` the
+sequencer's own status stands still.
+
+Manual sequence
+---------------
+
+While ``en`` is low, the sequencer is idle. The bias is powered down, the
+pump is held with ``vtune`` preset to mid-rail, the output is disabled and
+the ``clk_div`` domain is held in reset with ``p`` = 9 and ``code`` = 128.
+
+When ``en`` rises with ``manual`` set, ``en`` passes two flops on
+``clk_ref`` and the sequencer enters its manual state on the next edge.
+``bias_pd``, ``cp_hold`` and ``cp_preset`` fall, ``out_en`` rises and
+``pfd_guard`` stays low. The band, gain, trim and cubic coefficient are
+taken from their registers, and the word from ``FRAC``. There is no start
+timer, search, calibration or triangle, and ``lock``, ``lol``, ``lor`` and
+``cal_fail`` stay low. The ``clk_div`` domain leaves reset through two flops
+and ``RELEASE_EDGES`` further falling edges, and the modulator and the code
+run with the registered word and gain. When ``en`` falls, the sequencer
+returns to idle at once.
+
+With ``clk_ref`` at 125 MHz, the pump is released 25 ns after ``en`` rises.
+With the default ``RELEASE_EDGES``, ``p`` first leaves 9 about 200 ns
+after ``en``.
 
 Registers
 ---------
@@ -153,9 +422,12 @@ domains without synchronization, so you must write them while ``en`` is low.
      - Description
    * - 0x00
      - ``CTRL``
-     - 0 ``manual``, 1 ``dtc_en``
-     - ``RESET_MANUAL``, ``RESET_DTC_EN``
-     - ``manual`` selects the manual sequence. ``dtc_en`` low holds the code at 128.
+     - 0 ``manual``, 1 ``dtc_en``, 2 ``spread_en``, 3 ``cubic_en``
+     - ``RESET_MANUAL``, ``RESET_DTC_EN``, 1, 0
+     - ``manual`` selects the manual sequence. ``dtc_en`` low holds the code
+       at 128. ``spread_en`` low keeps the word at the centre and the
+       calibration running. ``cubic_en`` adds the cubic term to the code and
+       lets the LMS move its coefficient.
    * - 0x02
      - ``FRAC_LO``
      - 15:0
@@ -165,31 +437,60 @@ domains without synchronization, so you must write them while ``en`` is low.
      - ``FRAC_HI``
      - 7:0
      - ``RESET_FRAC[23:16]``
-     - fraction of the word, high bits
+     - fraction of the word, high bits: the fixed word in manual mode, the
+       top of the spread otherwise
    * - 0x06
      - ``GAIN``
      - 15:0
      - ``RESET_GAIN``
-     - DTC gain g in codes per VCO period, unsigned with 8 fraction bits
+     - DTC gain g in codes per VCO period, unsigned with 8 fraction bits;
+       a write sets the preset, a read returns the calibrated gain
    * - 0x08
      - ``BAND``
      - 4:0
      - ``RESET_BAND``
-     - VCO band in manual mode
+     - VCO band in manual mode; a read returns the searched band
    * - 0x0A
      - ``STATUS``
-     - 0 ``lock``, 1 ``lol``, 2 ``lor``, 3 ``cal_fail``, 4 ``running``
+     - 0 ``lock``, 1 ``lol``, 2 ``lor``, 3 ``cal_fail``, 4 ``running``,
+       5 ``missing_reference``, 6 ``cp_hold``, 10:8 stage, 13:11 sequencer state
      - 0
      - read only, synchronized into ``pclk``
+   * - 0x0C
+     - ``TRIM``
+     - 6:0
+     - 64
+     - sampler trim preset; a read returns the calibrated trim
+   * - 0x0E
+     - ``CUBIC``
+     - 15:0
+     - 0
+     - cubic coefficient h in codes, signed with 8 fraction bits; a read
+       returns the calibrated value
 
 The fractional word is 25 + ``FRAC``/2\ :sup:`24`. The specification's range
-of 25.472 to 25.600 is ``FRAC`` 0x78D4FE to 0x99999A.
+of 25.472 to 25.600 is ``FRAC`` 0x78D4FE to 0x99999A, and the reset value
+0x99999A is the top of the spread.
+
+The stage field counts 0 load, 1 band search, 2 release, 3 lock count,
+4 calibration, 5 ramp-in, 6 output enable and 7 running. The sequencer state
+is 0 idle, 1 manual, 2 start, 3 run, 4 stop and 5 off. Each bit passes its
+own synchronizer, so a field read while it changes may show a mix of two
+values.
+
+The calibrated band, gain, trim and cubic coefficient are copied every 64
+``clk_div`` cycles while the ``clk_div`` domain runs, and the copy crosses
+into ``pclk`` behind a toggle, so a read never shows a torn value. The
+copy needs ``pclk`` above about 6 MHz. A write sets both the preset and the
+value read back, and in manual mode the presets read back unchanged. After a
+disable the last copy stays readable.
 
 Parameters
 ----------
 
-The reset values are parameters, so a testbench can start the loop at chosen
-codes without APB transfers (``iverilog -P``).
+The reset values and the sequence's lengths are parameters, so a testbench
+can start the loop at chosen codes without APB transfers (``iverilog -P``)
+or run a shorter sequence.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +499,8 @@ codes without APB transfers (``iverilog -P``).
      - Default
      - Description
    * - ``RESET_FRAC``
-     - 24'h89374C
-     - word 25.536, the centre of the spread
+     - 24'h99999A
+     - word 25.6, the top of the spread
    * - ``RESET_GAIN``
      - 16'h3458
      - g = 52.34 codes a VCO period, from the pair's mid-code step of
@@ -209,7 +510,7 @@ codes without APB transfers (``iverilog -P``).
      - lowest-frequency band, taking a set band bit to switch its capacitor in
    * - ``RESET_MANUAL``
      - 1
-     - manual mode, the only mode of this release
+     - manual mode; set 0 for the automatic sequence from reset
    * - ``RESET_DTC_EN``
      - 1
      - DTC correction on
@@ -218,27 +519,35 @@ codes without APB transfers (``iverilog -P``).
      - divider periods between a new ``p`` and the period it sets, 0 or 1
    * - ``RELEASE_EDGES``
      - 16
-     - further ``clk_div`` falling edges before the modulator starts
+     - further ``clk_div`` falling edges before the ``clk_div`` domain starts
+   * - ``START_CYCLES``
+     - 250
+     - start timer in ``clk_ref`` cycles, at most 256
+   * - ``SEARCH_WINDOW``
+     - 256
+     - SAR window in ``clk_div`` cycles
+   * - ``REFINE_WINDOW``
+     - 1024
+     - refinement window in ``clk_div`` cycles
+   * - ``LOCK_CYCLES``
+     - 256
+     - periods with one reference edge before lock
+   * - ``GEAR1_CYCLES``, ``GEAR2_CYCLES``, ``GEAR3_CYCLES``
+     - 512, 512, 768
+     - calibration cycles in each gear, each at most 4095
 
-Manual sequence
----------------
+Driving the logic
+-----------------
 
-While ``en`` is low, the sequencer is idle. The bias is powered down, the
-pump is held with ``vtune`` preset to mid-rail, the output is disabled and
-the ``clk_div`` domain is held in reset with ``p`` = 9 and ``code`` = 128.
+Hold ``rst_n`` low while the supplies come up and release it with
+``clk_ref`` running; ``pclk`` must run for register access. Write the
+registers with ``en`` low, then raise ``en`` and hold it high. The logic
+needs no ``clk_div`` edge before the start timer ends, and ``sign`` is read
+only from the lock on. Lower ``en`` to disable. The sequencer finishes the
+disable before it starts again, so ``en`` may rise again at any time.
 
-When ``en`` rises with ``manual`` set, ``en`` passes two flops on
-``clk_ref`` and the sequencer enters its manual state on the next edge.
-``bias_pd``, ``cp_hold`` and ``cp_preset`` fall, ``out_en`` rises and
-``pfd_guard`` stays low. The band is taken from ``BAND``. The ``clk_div``
-domain then leaves reset through two flops and ``RELEASE_EDGES`` further
-falling edges, so that runt edges of a starting VCO reach no state, and the
-modulator and the code run with the registered word and gain. When ``en``
-falls, the sequencer returns to idle.
-
-With ``clk_ref`` at 125 MHz, the pump is released 25 ns after ``en`` rises.
-With the default ``RELEASE_EDGES``, ``p`` first leaves 9 about 200 ns
-after ``en``.
+A testbench that needs the manual mode must not rely on the default of a
+wrapper: set ``RESET_MANUAL`` or write ``CTRL`` explicitly.
 
 Modulator
 ---------
@@ -290,6 +599,13 @@ step and lies above the loop bandwidth instead of forming an in-band tone.
 The two truncations add a constant offset of about -0.002 codes, which the
 loop absorbs.
 
+With ``cubic_en`` set, the cubic term h E (E\ :sup:`2` - 3/8) is added to g E
+before the rounding, where h is the cubic coefficient. The term is formed on
+E truncated to 8 fraction bits. Its shape is nearly orthogonal to E over the
+triangular spread of the MASH1-1's edge errors, so the sign-sign LMS moves h
+on sign and the sign of E (E\ :sup:`2` - 3/8) without pulling g along. With
+``cubic_en`` clear the code is bit for bit the linear one.
+
 The product is registered before the error feedback, so the code of step n
 leaves the pipeline at the second falling edge after the step.
 
@@ -338,41 +654,83 @@ from a constant.
 Verification
 ------------
 
-The unit test runs the RTL in Icarus under cocotb, with ``RATIO_LEAD`` 1 and
-0 and with ``RELEASE_EDGES`` 16 and 0.
-It writes the word and gain through APB, raises ``en``, and records ``p`` and
-``code`` after each falling edge of ``clk_div`` that the modulator takes. It
-compares both sequences with a closed form of the MASH1-1 computed in the
-test, at word 25.5, at both ends of the range and at six random words with
-random gains. It then sums the ratio error of the recorded ``p`` sequence to
-get each divider edge error, and checks that the edge error minus the code's
-correction at the exact gain stays within 1 + 2\ :sup:`-7` code steps. A
-clipping gain and the DTC switched off are checked against the closed form
-too. Run it with
+The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
 
-.. code-block:: sh
+.. list-table::
+   :header-rows: 1
 
-   build/venv/bin/python -m pytest -q tests/test_mash.py
+   * - Test
+     - Bench
+     - Checks
+   * - ``tests/test_mash.py``
+     - ``mash_bench``
+     - ``p`` and ``code`` against the closed form of the MASH1-1 at word
+       25.5, at both ends of the range and at random words and gains, with
+       ``RATIO_LEAD`` 1 and 0 and ``RELEASE_EDGES`` 16 and 0; the edge error
+       minus the code's correction within 1 + 2\ :sup:`-7` code steps; a
+       clipping gain and the DTC switched off
+   * - ``tests/test_release.py``
+     - ``release_bench``
+     - the ``clk_div`` domain leaves reset after 2 + 16 + 1 edges
+   * - ``tests/test_logic_units.py``
+     - ``count_bench``
+     - each search window's Gray count within one edge of its exact value
+       with the VCO at 0.97 and 1.03 of the target
+   * -
+     - ``search_bench``
+     - SAR and refinement decisions against scripted counts, including
+       both ends of the band range; a band model with the target at 0.1, 0.5
+       and 0.9 of a band step and beyond either end
+   * -
+     - ``monitor_bench``
+     - lock after 256 single periods; an empty period holds, two raise
+       ``lor``, an empty period and an edge is a slip, two edges are a slip;
+       four still periods before lock; return after 8 periods and relock
+       without a second ``lor``; the first flop used only once armed
+   * -
+     - ``triangle_bench``
+     - step, depth, period, ramp-in from the centre, freeze
+   * -
+     - ``calibration_bench``
+     - gain up when the sign agrees with E and down otherwise, with the
+       sign-to-E alignment of three edges; trim direction and ``cal_fail`` at
+       both trim ends and both gain ends; freeze and resume; gear steps
+   * -
+     - ``sequence_bench``
+     - the whole automatic sequence with ideal clocks and a sampler model
+       (DTC gain 60, sampler offset 10 ps, trim step 0.5 ps): band, stage
+       order, calibrated gain within 1 % and trim within 2 codes, read-back,
+       spread step, holdover timing and frozen codes, relock without a second
+       ``lor``, disable order
+   * -
+     - ``disable_bench``
+     - with short windows: ``missing_reference`` without ``clk_ref``, disable
+       without a reference and restart, reference lost during the search
 
 The reset test ``benches/reset.py`` compiles the RTL with a testbench in
 Icarus, asserts reset with ``clk_div`` stopped while ``clk_ref`` and ``pclk``
-run, and counts output bits that are unknown at seven checkpoints: in reset,
-after reset, after ``en``, during two APB reads, with ``clk_div`` running and
-after ``en`` falls. It also checks that the sequencer leaves idle on ``en``
-and returns to it, and prints ``unknown_outputs = N``. It exits non-zero when
-Icarus is missing or a checkpoint is not reached.
+run, and counts output bits that are unknown at each checkpoint: in reset,
+after reset, after ``en``, during APB reads, with ``clk_div`` running and
+after ``en`` falls, first in manual mode and then in the automatic sequence
+(after ``en`` with ``clk_div`` stopped, in the band search, while stopping
+and after the disable). It checks the sequencer's outputs at each step and
+prints ``unknown_outputs = N``. It exits non-zero when Icarus is missing or
+a checkpoint is not reached.
 
 The co-simulation smoke deck ``benches/logic/cosim_smoke.sp`` runs the logic
 inside ngspice through ``d_cosim`` and prints ``p`` and ``code`` before each
 rising edge of ``clk_div``. The unit test runs it and compares the sequences
-with the closed form.
+with the closed form, and checks the trim at 64.
 
 Co-simulation
 -------------
 
 ``benches/logic/spreadclock_cosim.sv`` wraps the logic with one input vector
-and one output vector and leaves the register port idle, so the registers
-keep their reset values. Set the word, gain and band through the parameters.
+and two output vectors and leaves the register port idle, so the registers
+keep their reset values and the wrapper's ``RESET_MANUAL`` of 1 selects the
+manual mode. Set the word, gain and band through the parameters. The trim
+has its own vector because ``d_cosim`` stops advancing with an Icarus port
+wider than 32 bits.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +742,8 @@ keep their reset values. Set the word, gain and band through the parameters.
    * - ``digital_out[25:0]``
      - ``bias_pd cp_hold cp_preset pfd_guard out_en band[4:0] p[3:0] code[7:0]
        lock lol lor cal_fail``
+   * - ``digital_trim[6:0]``
+     - ``trim[6:0]``
 
 Build it with Icarus, for example at word 25.5 and g = 78:
 
@@ -419,5 +779,6 @@ Synthesis
 ---------
 
 The RTL synthesises in Yosys with ``read_slang`` and ``synth -top
-spreadclock_ctrl`` without latches. Most of its cells are the 17 by 17 bit
-multiplier of the gain product.
+spreadclock_ctrl`` without latches, to 8388 generic cells and 670 flops.
+Most of the cells are the multipliers of the gain product and the cubic
+term.
