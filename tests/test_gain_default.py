@@ -22,7 +22,8 @@ def reset_gain(path):
     return int(match.group(1), 16) / 256
 
 
-@pytest.mark.parametrize("name", ["spreadclock_ctrl.sv", "spreadclock_apb_regs.sv"])
+@pytest.mark.parametrize("name", ["spreadclock_ctrl.sv", "spreadclock_apb_regs.sv",
+                                  "spreadclock_control.sv", "spreadclock_calibration.sv"])
 def test_reset_gain_is_the_typical_step(name):
     gain = reset_gain(ROOT / "rtl" / name)
     expected = VCO_PERIOD_S / TYPICAL_STEP_S

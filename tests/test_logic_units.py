@@ -33,6 +33,7 @@ UNITS = {
         "gain_fails_at_both_ends",
         "frozen_while_not_running",
         "gears_shrink_the_step",
+        "cubic_steps_with_its_own_shape",
     ]),
 }
 

@@ -149,3 +149,28 @@ async def gears_shrink_the_step(dut):
     dut._log.info("gain steps by gear: %s, done %d", steps, int(dut.done.value))
     assert steps == {0: {64}, 1: {8}, 2: {1}}
     assert int(dut.done.value) == 1
+
+
+@cocotb.test()
+async def cubic_steps_with_its_own_shape(dut):
+    """The cubic coefficient follows sign against E (E^2 - 3/8), and stays put when disabled."""
+    await start(dut)
+    dut.run.value = 1
+
+    # Large errors: the shape has the sign of E, so a sign with E raises h
+    big = int(0.9 * 65536)
+    _, _, _ = await drive(dut, 40, lambda c: int(c % 2 == 1), lambda c: big if c % 2 else -big)
+    assert int(dut.cubic.value) == 0, "cubic moved while disabled"
+    await RisingEdge(dut.clk)
+    dut.cubic_enable.value = 1
+    await drive(dut, 40, lambda c: int(c % 2 == 1), lambda c: big if c % 2 else -big)
+    raised = int(dut.cubic.value.to_signed())
+    dut._log.info("cubic after a sign with E at |E| = 0.9: %d", raised)
+    assert raised > 0
+
+    # Small errors: the shape has the opposite sign, so the same sign lowers h
+    small = int(0.3 * 65536)
+    await drive(dut, 80, lambda c: int(c % 2 == 1), lambda c: small if c % 2 else -small)
+    lowered = int(dut.cubic.value.to_signed())
+    dut._log.info("cubic after a sign with E at |E| = 0.3: %d", lowered)
+    assert lowered < raised
