@@ -668,7 +668,8 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
        25.5, at both ends of the range and at random words and gains, with
        ``RATIO_LEAD`` 1 and 0 and ``RELEASE_EDGES`` 16 and 0; the edge error
        minus the code's correction within 1 + 2\ :sup:`-7` code steps; a
-       clipping gain and the DTC switched off
+       clipping gain and the DTC switched off; the cubic term at two
+       coefficients of either sign, bit for bit
    * - ``tests/test_release.py``
      - ``release_bench``
      - the ``clk_div`` domain leaves reset after 2 + 16 + 1 edges
@@ -694,7 +695,8 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
      - ``calibration_bench``
      - gain up when the sign agrees with E and down otherwise, with the
        sign-to-E alignment of three edges; trim direction and ``cal_fail`` at
-       both trim ends and both gain ends; freeze and resume; gear steps
+       both trim ends and both gain ends; freeze and resume; gear steps; the
+       cubic coefficient's direction at large and small E
    * -
      - ``sequence_bench``
      - the whole automatic sequence with ideal clocks and a sampler model

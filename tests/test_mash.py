@@ -88,7 +88,7 @@ def test_rtl_against_closed_form(lead, release):
                        extra_env={"RATIO_LEAD": str(lead)})
 
     # Refuse a run that executed no test
-    assert names == ["word_25_5", "random_words", "clipped_and_disabled"], names
+    assert names == ["word_25_5", "random_words", "clipped_and_disabled", "cubic_term"], names
 
 
 def test_cosim_smoke_against_closed_form():

@@ -18,6 +18,7 @@ ADDR_CTRL = 0x00
 ADDR_FRAC_LO = 0x02
 ADDR_FRAC_HI = 0x04
 ADDR_GAIN = 0x06
+ADDR_CUBIC = 0x0E
 
 
 def word_to_frac(word):
@@ -98,7 +99,7 @@ async def divider_clock(dut):
         await Timer(6, unit="ns")
 
 
-async def run_case(dut, frac, gain_register, dtc_enable=True):
+async def run_case(dut, frac, gain_register, dtc_enable=True, cubic=None):
     """Program one word and gain, run the loop logic, return p and code."""
     await RisingEdge(dut.pclk)
     dut.en.value = 0
@@ -106,7 +107,9 @@ async def run_case(dut, frac, gain_register, dtc_enable=True):
     await apb_write(dut, ADDR_FRAC_LO, frac & 0xFFFF)
     await apb_write(dut, ADDR_FRAC_HI, frac >> 16)
     await apb_write(dut, ADDR_GAIN, gain_register)
-    await apb_write(dut, ADDR_CTRL, 0b11 if dtc_enable else 0b01)
+    if cubic is not None:
+        await apb_write(dut, ADDR_CUBIC, cubic & 0xFFFF)
+    await apb_write(dut, ADDR_CTRL, (0b11 if dtc_enable else 0b01) | (0b1000 if cubic is not None else 0))
     assert await apb_read(dut, ADDR_FRAC_LO) == frac & 0xFFFF
     assert await apb_read(dut, ADDR_GAIN) == gain_register
     dut.en.value = 1
@@ -124,8 +127,10 @@ async def run_case(dut, frac, gain_register, dtc_enable=True):
     return np.array(p_values), np.array(codes)
 
 
-def check_case(dut, name, frac, gain_register, p_values, codes, dtc_enable=True, residual=True):
-    p_expected, codes_expected = expected_sequences(frac, gain_register, STEPS, LEAD, dtc_enable)
+def check_case(dut, name, frac, gain_register, p_values, codes, dtc_enable=True, residual=True,
+               cubic=None):
+    p_expected, codes_expected = expected_sequences(frac, gain_register, STEPS, LEAD, dtc_enable,
+                                                    cubic)
     p_miss = np.flatnonzero(p_values != p_expected)
     code_miss = np.flatnonzero(codes != codes_expected)
     dut._log.info(
@@ -176,3 +181,19 @@ async def clipped_and_disabled(dut):
 
     p_values, codes = await run_case(dut, frac, gain_register, dtc_enable=False)
     check_case(dut, "dtc off", frac, gain_register, p_values, codes, dtc_enable=False, residual=False)
+
+
+@cocotb.test()
+async def cubic_term(dut):
+    """The cubic term of both signs against the closed form, in manual mode."""
+    await start(dut)
+    frac, gain_register = word_to_frac(25.531), gain_to_register(78.0)
+    for cubic in (3 * 256, -5 * 256 - 77):
+        p_values, codes = await run_case(dut, frac, gain_register, cubic=cubic)
+        check_case(dut, f"cubic {cubic / 256:.2f}", frac, gain_register, p_values, codes,
+                   residual=False, cubic=cubic)
+        linear = expected_sequences(frac, gain_register, STEPS, LEAD)[1]
+        moved = int(np.count_nonzero(codes != linear))
+        dut._log.info("cubic %.2f codes: %d of %d codes differ from the linear ones",
+                      cubic / 256, moved, STEPS)
+        assert moved > STEPS // 10

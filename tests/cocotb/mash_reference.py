@@ -31,8 +31,18 @@ def edge_error_16(residue2):
     return (previous - residue2) >> 8
 
 
-def dtc_codes(errors, gain, enable=True):
-    """Codes 128 + g*E after first-order error feedback on 8 fraction bits."""
+def cubic_term(error, cubic):
+    """h E (E^2 - 3/8) on 8 fraction bits of E, in codes with 8 fraction bits."""
+    short = int(error) >> 8
+    shape = ((short * short) >> 8) - 96
+    return (cubic * ((short * shape) >> 8)) >> 8
+
+
+def dtc_codes(errors, gain, enable=True, cubic=None):
+    """Codes 128 + g*E after first-order error feedback on 8 fraction bits.
+
+    With a cubic coefficient h the term h E (E^2 - 3/8) is added first.
+    """
     codes = np.empty(len(errors), dtype=np.int64)
     residue = 0
     for i, error in enumerate(errors):
@@ -40,13 +50,15 @@ def dtc_codes(errors, gain, enable=True):
             codes[i] = MIDSCALE
             continue
         scaled = (gain * int(error)) >> 16
+        if cubic is not None:
+            scaled += cubic_term(error, cubic)
         level = (MIDSCALE << 8) + scaled + residue
         codes[i] = min(max(level >> 8, 0), 255)
         residue = level & 0xFF
     return codes
 
 
-def expected_sequences(frac, gain, steps, lead, enable=True):
+def expected_sequences(frac, gain, steps, lead, enable=True, cubic=None):
     """The p and code that the logic shows after each falling edge of clk_div.
 
     The logic forms y[n] and E[n] one falling edge after its first stage
@@ -58,7 +70,7 @@ def expected_sequences(frac, gain, steps, lead, enable=True):
     p_fill = 3 - lead
     p_values = np.concatenate(([0] * p_fill, offset[:steps - p_fill])) + P_INTEGER
     errors = np.concatenate(([0] * 3, errors[:steps - 3]))
-    return p_values, dtc_codes(errors, gain, enable)
+    return p_values, dtc_codes(errors, gain, enable, cubic)
 
 
 def edge_residual_steps(p_values, codes, frac, gain, lead):
