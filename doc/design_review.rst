@@ -27,15 +27,18 @@ First review
      - ``vco`` bench at tt, slow and fast (rows vco_low, vco_high,
        vco_overlap, with Kvco and band step printed). The model case with the
        target at 0.1, 0.5 and 0.9 of a band step is not built yet (the model
-       and the band search are pending).
+       is pending). The logic's unit test checks the search's decisions
+       against scripted counts and a band model with the target at 0.1, 0.5
+       and 0.9 of a band step.
    * - DR2. Counting reference toggles sampled by clk_div misses one edge in
        every period that holds two, so each search step reads fast and the
        search ends on the lowest band.
      - High
      - A free-running 4-bit Gray counter on clk_ref, sampled into clk_div;
        the window count is the difference of two samples.
-     - Logic bench with the model VCO at 0.94 to 1.06 of the target. Not
-       built yet: the band search and the logic bench are pending.
+     - The logic's unit test reads every search window with clk_div at 0.97
+       and 1.03 of clk_ref, within one edge of the exact count. The logic
+       bench with the model VCO at 0.94 to 1.06 of the target is pending.
    * - DR3. "One clk_div period without a reference toggle" fires whenever
        the clocks differ, so loss of reference trips during search and
        relock and freezes the sequencer.
@@ -43,8 +46,10 @@ First review
      - Before lock, the Gray count standing still for 4 clk_div periods.
        From lock on, the first empty period holds the pump and the second
        raises lor. One empty period followed by a toggle is a slip.
-     - Logic bench cases at 16 phases and ±1 %, ±6 %, reference stopped and
-       returned, forced slip. Not built yet (pending with the detector).
+     - The logic's unit tests check each rule on scripted counts and, with
+       ideal clocks, the hold and lor times, the frozen codes and the relock
+       without a second lor. The logic bench cases at 16 phases and ±1 %,
+       ±6 %, reference stopped and returned, forced slip are pending.
    * - DR4. When the reference stops, dn stays high until the logic holds
        the pump, and 1.6 pC on C2 moves the frequency 0.7 to 1.3 %.
      - High
@@ -123,15 +128,20 @@ Second review
        closed, so runts leave.
      - High
      - A disable sequence in the logic: out_en falls first, bias_pd rises
-       only after the gate has closed. Not built yet.
+       4 reference cycles later, after the gate has closed.
      - The ``outpath`` bench disables the gate with en first and cuts the
-       bias 3 ns later. The logic's disable sequence is pending.
+       bias 3 ns later. The logic's unit test with ideal clocks gives out_en
+       low 21 ns and bias_pd high 55 ns after en falls.
    * - en falls while the reference is missing; the en synchroniser on
        clk_ref never sees it, and at start no status is reported.
      - High
      - Take the falling edge of en through clk_div while the VCO runs, and
-       report a missing reference on pclk. Not built yet.
-     - Logic bench case, pending with the sequencer.
+       report a missing reference on pclk through a request that clk_ref
+       must answer.
+     - The logic's unit test: without clk_ref the status shows the missing
+       reference; en falling in holdover closes the gate (17 ns) and powers
+       the bias down (81 ns), and the sequence starts again when the
+       reference returns. The logic bench case is pending.
    * - The output gate's dynamic flip-flops lose their state while the VCO
        is stopped, so start-up runts can pass.
      - High
@@ -323,12 +333,14 @@ Review of the corner repairs
      - High
      - ``bbpd`` takes a 7-bit monotonic delay trim on its reference input,
        and the logic's offset loop steps it from an accumulator of the sign
-       so the sign averages zero. Until the logic has that loop, the loop
-       decks hold the trim at its centre code 64.
+       so the sign averages zero. The loop decks hold the trim at its centre
+       code 64.
      - ``bbpd`` bench own rows on the trim's range, largest step and
        wrong-sign steps at tt, slow and fast. The logic bench case with
        15 ps between the two zeros and the model's frac_spur after both
-       loops come with the logic and the model (pending).
+       loops come with the model (pending). With ideal clocks and a sampler
+       10 ps off, the logic's unit test reaches the model's trim within 2
+       codes and its gain within 1 %.
    * - RV14. The output converter has no gain at ss, 1.14 V and -40 °C, so
        the output stops and the divider miscounts, and the constant-gm
        bias shrinks every CML swing there.
@@ -395,8 +407,9 @@ Review of the answers to the corner repairs
        corner, because its step spreads 2.4 times over corners.
      - High
      - 7 bits, and ``cal_fail`` also rises at either end of the trim.
-     - ``bbpd`` bench rows on range, step and monotonicity. The logic case
-       with the trim driven to a rail comes with the logic (pending).
+     - ``bbpd`` bench rows on range, step and monotonicity. The logic's unit
+       test drives the trim to both rails and to both gain limits and checks
+       ``cal_fail``.
    * - RC6. A cap taken from the nominal pole makes a healthy loop fail at
        slow.
      - Medium
@@ -423,8 +436,10 @@ Review of the answers to the corner repairs
      - Both sign-driven loops run only while lock holds and ``cp_hold`` is
        low, and resume from their frozen values after the relock's lock
        count.
-     - Logic bench case with the reference stopped during calibration. Not
-       built yet: the calibration logic is pending.
+     - The logic's unit test freezes the loops while they are not allowed to
+       run and resumes them from the frozen values in the same gear. The
+       logic bench case with the reference stopped during calibration is
+       pending.
    * - RC10. The fast-hot crossing row would use the cold coil.
      - Low
      - The crossing rows set coil_q in ``at`` (7.5 hot, 13 cold).
