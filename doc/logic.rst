@@ -251,7 +251,9 @@ Lock
 After the search ``cp_preset`` falls, and ``cp_hold`` falls 4 cycles later.
 The monitor then counts ``clk_div`` periods with exactly one reference edge,
 and any other period starts the count again. At 256 periods the loop is
-locked, the monitor is armed and ``pfd_guard`` rises for good.
+locked, the monitor is armed and ``pfd_guard`` rises for good. If the first
+lock has not come 4096 cycles (33 µs) after the pump's release, the preset
+and the hold return and the band search starts again.
 
 Calibration
 ~~~~~~~~~~~
@@ -535,6 +537,10 @@ or run a shorter sequence.
    * - ``GEAR1_CYCLES``, ``GEAR2_CYCLES``, ``GEAR3_CYCLES``
      - 512, 512, 768
      - calibration cycles in each gear, each at most 4095
+   * - ``ACQUIRE_LIMIT``
+     - 4096
+     - cycles from the pump's release to the first lock before the search
+       starts again, at most 8192
 
 Driving the logic
 -----------------
@@ -601,7 +607,8 @@ loop absorbs.
 
 With ``cubic_en`` set, the cubic term h E (E\ :sup:`2` - 3/8) is added to g E
 before the rounding, where h is the cubic coefficient. The term is formed on
-E truncated to 8 fraction bits. Its shape is nearly orthogonal to E over the
+E truncated to 8 fraction bits. Its shape is registered beside the gain
+product and multiplied by h at the rounding, so the code keeps its latency. Its shape is nearly orthogonal to E over the
 triangular spread of the MASH1-1's edge errors, so the sign-sign LMS moves h
 on sign and the sign of E (E\ :sup:`2` - 3/8) without pulling g along. With
 ``cubic_en`` clear the code is bit for bit the linear one.
@@ -707,7 +714,8 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
    * -
      - ``disable_bench``
      - with short windows: ``missing_reference`` without ``clk_ref``, disable
-       without a reference and restart, reference lost during the search
+       without a reference and restart, reference lost during the search,
+       search restarted when the first lock does not come
 
 The reset test ``benches/reset.py`` compiles the RTL with a testbench in
 Icarus, asserts reset with ``clk_div`` stopped while ``clk_ref`` and ``pclk``

@@ -9,7 +9,8 @@ module spreadclock_control #(
   parameter int          GEAR1_CYCLES  = 512,
   parameter int          GEAR2_CYCLES  = 512,
   parameter int          GEAR3_CYCLES  = 768,
-  parameter int          GATE_CYCLES   = 8
+  parameter int          GATE_CYCLES   = 8,
+  parameter int          ACQUIRE_LIMIT = 4096
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -70,6 +71,7 @@ module spreadclock_control #(
   logic       stage_hold;
   logic       stage_out;
   logic [3:0] cycles;
+  logic [12:0] waited;
   logic [1:0] en_stages;
   logic       en_seen;
   logic       out_off;
@@ -195,9 +197,15 @@ module spreadclock_control #(
           end else
             cycles <= cycles + 1'b1;
 
+        // Search again when the first lock does not come
         ACQUIRE:
           if (locked)
             phase <= CALIBRATE;
+          else if (!armed && waited == 13'(ACQUIRE_LIMIT - 1)) begin
+            phase      <= SEARCH;
+            stage_hold <= 1'b1;
+            cp_preset  <= 1'b1;
+          end
 
         CALIBRATE:
           if (calibration_done) begin
@@ -223,6 +231,16 @@ module spreadclock_control #(
         default: ;
       endcase
     end
+  end
+
+  // Time the first acquisition
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      waited <= '0;
+    else if (phase != ACQUIRE || armed)
+      waited <= '0;
+    else
+      waited <= waited + 1'b1;
   end
 
   // RUN is entered from ENABLE by one bit and never left, so lock has no glitch

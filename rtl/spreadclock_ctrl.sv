@@ -15,7 +15,8 @@ module spreadclock_ctrl #(
   parameter int          LOCK_CYCLES   = 256,
   parameter int          GEAR1_CYCLES  = 512,
   parameter int          GEAR2_CYCLES  = 512,
-  parameter int          GEAR3_CYCLES  = 768
+  parameter int          GEAR3_CYCLES  = 768,
+  parameter int          ACQUIRE_LIMIT = 4096
 ) (
   input  logic        clk_div,
   input  logic        clk_ref,
@@ -204,7 +205,8 @@ module spreadclock_ctrl #(
     .LOCK_CYCLES   (LOCK_CYCLES),
     .GEAR1_CYCLES  (GEAR1_CYCLES),
     .GEAR2_CYCLES  (GEAR2_CYCLES),
-    .GEAR3_CYCLES  (GEAR3_CYCLES)
+    .GEAR3_CYCLES  (GEAR3_CYCLES),
+    .ACQUIRE_LIMIT (ACQUIRE_LIMIT)
   ) u_control (
     .clk            (clk_div),
     .rst_n          (div_rst_n),

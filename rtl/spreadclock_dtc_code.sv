@@ -20,6 +20,7 @@ module spreadclock_dtc_code (
   logic signed [17:0] square;
   logic signed [9:0]  shape;
   logic signed [18:0] shaped;
+  logic signed [9:0]  shaped_whole;
   logic signed [25:0] cubic_product;
   logic signed [17:0] cubic_term;
   logic signed [17:0] scaled;
@@ -31,18 +32,21 @@ module spreadclock_dtc_code (
   // Scale the edge error by the gain, keep 8 fraction bits
   assign product = $signed({1'b0, gain}) * edge_error;
 
-  // Form the cubic term h E (E^2 - 3/8) on 8 fraction bits of E
+  // Form the shape E (E^2 - 3/8) of the cubic term on 8 fraction bits of E
   // The shape is orthogonal to E over the edge errors of the MASH1-1, so
-  // the sign-sign LMS can tell its coefficient from the gain.
-  assign error_short   = edge_error[16:8];
-  assign square        = error_short * error_short;
-  assign shape         = 10'(square >>> 8) - THREE_EIGHTHS;
-  assign shaped        = error_short * shape;
-  assign cubic_product = cubic * 10'(shaped >>> 8);
+  // the sign-sign LMS can tell its coefficient from the gain. It is
+  // registered beside the gain product, and its coefficient is applied one
+  // edge later, so no path holds more than two multipliers.
+  assign error_short = edge_error[16:8];
+  assign square      = error_short * error_short;
+  assign shape       = 10'(square >>> 8) - THREE_EIGHTHS;
+  assign shaped      = error_short * shape;
+
+  assign cubic_product = cubic * shaped_whole;
   assign cubic_term    = cubic_enable ? 18'(cubic_product >>> 8) : '0;
 
-  // Add the midscale code and the last rounding residue
-  assign level = MIDSCALE + 19'(scaled) + $signed({11'b0, residue});
+  // Add the midscale code, the cubic term and the last rounding residue
+  assign level = MIDSCALE + 19'(scaled) + 19'(cubic_term) + $signed({11'b0, residue});
 
   // Clip to the code range
   assign level_whole = level[18:8];
@@ -59,17 +63,20 @@ module spreadclock_dtc_code (
   // Register the product, then the rounded code one edge later
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      scaled  <= '0;
-      code    <= 8'd128;
-      residue <= '0;
+      scaled       <= '0;
+      shaped_whole <= '0;
+      code         <= 8'd128;
+      residue      <= '0;
     end else if (enable) begin
-      scaled  <= 18'(product >>> 16) + cubic_term;
-      code    <= code_next;
-      residue <= level[7:0];
+      scaled       <= 18'(product >>> 16);
+      shaped_whole <= 10'(shaped >>> 8);
+      code         <= code_next;
+      residue      <= level[7:0];
     end else begin
-      scaled  <= '0;
-      code    <= 8'd128;
-      residue <= '0;
+      scaled       <= '0;
+      shaped_whole <= '0;
+      code         <= 8'd128;
+      residue      <= '0;
     end
   end
 

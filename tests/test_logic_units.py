@@ -60,10 +60,11 @@ def test_automatic_sequence_with_ideal_clocks():
 
 
 SHORT = {"START_CYCLES": 20, "SEARCH_WINDOW": 32, "REFINE_WINDOW": 64, "LOCK_CYCLES": 32,
-         "GEAR1_CYCLES": 32, "GEAR2_CYCLES": 32, "GEAR3_CYCLES": 32}
+         "GEAR1_CYCLES": 32, "GEAR2_CYCLES": 32, "GEAR3_CYCLES": 32, "ACQUIRE_LIMIT": 512}
 
 
 def test_disable_and_missing_reference_with_short_windows():
     names = run_icarus("spreadclock_ctrl", "disable_bench", "disable", parameters=SHORT)
     assert names == ["missing_reference_is_reported_on_pclk", "disable_without_reference",
-                     "reference_lost_during_search_restarts_it"], names
+                     "reference_lost_during_search_restarts_it",
+                     "first_lock_missing_restarts_the_search"], names

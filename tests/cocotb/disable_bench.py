@@ -87,3 +87,20 @@ async def reference_lost_during_search_restarts_it(dut):
     loop.reference_on = True
     await wait_for(dut, "lor", 0, 200)
     await wait_for(dut, "lock", 1, 20_000)
+
+
+@cocotb.test()
+async def first_lock_missing_restarts_the_search(dut):
+    """A loop left 5 % off after the release slips too often to lock."""
+    loop = IdealLoop(dut)
+    loop.locked_period = 8400
+    await start(dut, loop)
+    dut.en.value = 1
+    await wait_for(dut, "cp_preset", 0, 20_000)
+    released = cocotb.utils.get_sim_time(unit="ns")
+    await wait_for(dut, "cp_preset", 1, 10_000)
+    waited = cocotb.utils.get_sim_time(unit="ns") - released
+    dut._log.info("search restarted %.0f ns after the preset's release", waited)
+    assert int(dut.u_control.phase.value) == 1 and int(dut.cp_hold.value) == 1
+    assert int(dut.lock.value) == 0 and int(dut.pfd_guard.value) == 0
+    assert 500 * 8.4 <= waited <= 530 * 8.4

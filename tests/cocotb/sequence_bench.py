@@ -38,6 +38,7 @@ class IdealLoop:
         self.random = random.Random(seed)
         self.errors = []
         self.last_reference = 0.0
+        self.locked_period = T_REF_PS
         self.falling = []
 
     def ratio(self, band):
@@ -63,7 +64,8 @@ class IdealLoop:
                 continue
             if not self.released and int(dut.cp_preset.value) == 0 and int(dut.cp_hold.value) == 0:
                 self.released = True
-            period = T_REF_PS if self.released else round(T_REF_PS / self.ratio(int(dut.band.value)))
+            period = (self.locked_period if self.released
+                      else round(T_REF_PS / self.ratio(int(dut.band.value))))
 
             # Rising edge: the sampler decides on the code in place and the edge error
             error = self.errors[-3] if len(self.errors) >= 3 else 0.0
