@@ -241,9 +241,9 @@ most significant down. A bit is kept when its window reads at most N edges,
 which means that the VCO still runs at or above the target there and a
 slower band is wanted. Each window follows 8 settling cycles on the new
 band. The refinement measures the chosen band on a 1024-cycle window, then
-its neighbour toward the target (band + 1 if the chosen band is fast, band
-- 1 if it is slow) and keeps the band whose count lies nearer to 1024. On a
-tie the chosen band is kept. One edge in 1024 is 0.1 % of the frequency.
+its neighbour toward the target (the next slower band if the chosen band is
+fast, the next faster one if it is slow) and keeps the band whose count lies
+nearer to 1024. On a tie the chosen band is kept. One edge in 1024 is 0.1 % of the frequency.
 
 Lock
 ~~~~
@@ -655,8 +655,10 @@ Reset
 ``rst_n`` is asserted asynchronously in every domain and released
 synchronously on the clock of each domain. The ``clk_div`` domain is also
 held in reset while the sequencer is idle, so its flops are known without a
-single ``clk_div`` edge. Every output is driven from a flop with a reset or
-from a constant.
+single ``clk_div`` edge. Every output is a flop with a reset, a constant, or
+a gate or selection of such flops and the static registers. The read-back
+copies and the Gray counter are reset by ``rst_n`` alone, so a disable does
+not clear what the register port shows.
 
 Verification
 ------------
@@ -789,6 +791,6 @@ Synthesis
 ---------
 
 The RTL synthesises in Yosys with ``read_slang`` and ``synth -top
-spreadclock_ctrl`` without latches, to 8388 generic cells and 670 flops.
+spreadclock_ctrl`` without latches, to 8455 generic cells and 691 flops.
 Most of the cells are the multipliers of the gain product and the cubic
 term.
