@@ -36,8 +36,9 @@ First review
      - High
      - A free-running 4-bit Gray counter on clk_ref, sampled into clk_div;
        the window count is the difference of two samples.
-     - The logic's unit test reads every search window with clk_div at 0.97
-       and 1.03 of clk_ref, within one edge of the exact count. The logic
+     - The logic's unit test reads every search window with clk_div at 0.94,
+       0.97, 0.995, 1.005, 1.03 and 1.06 of clk_ref, within one edge of the
+       exact count. The logic
        bench with the model VCO at 0.94 to 1.06 of the target is pending.
    * - DR3. "One clk_div period without a reference toggle" fires whenever
        the clocks differ, so loss of reference trips during search and

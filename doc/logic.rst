@@ -685,7 +685,7 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
    * - ``tests/test_logic_units.py``
      - ``count_bench``
      - each search window's Gray count within one edge of its exact value
-       with the VCO at 0.97 and 1.03 of the target
+       with the VCO at 0.94, 0.97, 0.995, 1.005, 1.03 and 1.06 of the target
    * -
      - ``search_bench``
      - SAR and refinement decisions against scripted counts, including

@@ -47,7 +47,7 @@ def test_unit_bench(unit):
     assert names == expected, names
 
 
-@pytest.mark.parametrize("ratio", [0.97, 1.03])
+@pytest.mark.parametrize("ratio", [0.94, 0.97, 0.995, 1.005, 1.03, 1.06])
 def test_window_count_with_the_vco_off_target(ratio):
     names = run_icarus("spreadclock_ctrl", "count_bench", f"count_{ratio}",
                        extra_env={"VCO_RATIO": str(ratio)})
