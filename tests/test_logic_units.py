@@ -33,6 +33,7 @@ UNITS = {
         "gain_fails_at_both_ends",
         "frozen_while_not_running",
         "gears_shrink_the_step",
+        "cubic_steps_with_its_own_shape",
     ]),
 }
 
@@ -46,7 +47,7 @@ def test_unit_bench(unit):
     assert names == expected, names
 
 
-@pytest.mark.parametrize("ratio", [0.97, 1.03])
+@pytest.mark.parametrize("ratio", [0.94, 0.97, 0.995, 1.005, 1.03, 1.06])
 def test_window_count_with_the_vco_off_target(ratio):
     names = run_icarus("spreadclock_ctrl", "count_bench", f"count_{ratio}",
                        extra_env={"VCO_RATIO": str(ratio)})
@@ -59,10 +60,11 @@ def test_automatic_sequence_with_ideal_clocks():
 
 
 SHORT = {"START_CYCLES": 20, "SEARCH_WINDOW": 32, "REFINE_WINDOW": 64, "LOCK_CYCLES": 32,
-         "GEAR1_CYCLES": 32, "GEAR2_CYCLES": 32, "GEAR3_CYCLES": 32}
+         "GEAR1_CYCLES": 32, "GEAR2_CYCLES": 32, "GEAR3_CYCLES": 32, "ACQUIRE_LIMIT": 512}
 
 
 def test_disable_and_missing_reference_with_short_windows():
     names = run_icarus("spreadclock_ctrl", "disable_bench", "disable", parameters=SHORT)
     assert names == ["missing_reference_is_reported_on_pclk", "disable_without_reference",
-                     "reference_lost_during_search_restarts_it"], names
+                     "reference_lost_during_search_restarts_it",
+                     "first_lock_missing_restarts_the_search"], names
