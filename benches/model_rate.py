@@ -6,11 +6,13 @@ import statistics
 import sys
 import time
 
+# Keep numpy's BLAS threads from spinning beside the loop on a shared machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-import numpy as np
+import numpy as np  # noqa: E402
 
-from spreadclock import phase_model, spur
+from spreadclock import phase_model  # noqa: E402
 
 WORD = 25.536
 CYCLES = 1_000_000
@@ -24,7 +26,7 @@ def main():
     pair_step = parameters.dtc_table[1] - parameters.dtc_table[0]
     gain = 1 / frequency / (2 * pair_step)
     arguments = (parameters.packed(), parameters.band_frequency, parameters.kvco,
-                 parameters.dtc_table, band, spur.word_fraction(WORD), gain)
+                 parameters.dtc_table, band, round((WORD - 25) * (1 << 24)), gain)
 
     # Compile, or load the cached machine code, outside the timing
     print(f"model_rate: word {WORD}, band {band}, DTC gain {gain:.2f} codes a VCO period",

@@ -296,6 +296,17 @@ def test_phase_loop_with_the_logic_codes_and_swapped_paths():
     assert results["swapped"] > 20 * results["logic"]
 
 
+def test_start_time_places_the_first_error():
+    parameters = pm.typical_parameters()
+    reference = np.arange(20) * T_REF
+    for error in (-300e-12, 300e-12):
+        loop = pm.PhaseLoop(parameters, reference)
+        band = band_for(parameters, 25 * F_REF)
+        loop.start(loop.start_time(reference[1], error), band, 0.6)
+        print(f"start {error * 1e12:+.0f} ps: first error {loop.last_error * 1e12:+.4f} ps")
+        assert loop.last_error == pytest.approx(error, abs=1e-16)
+
+
 def test_sampler_sign_follows_the_error_and_the_trim():
     parameters = ideal_parameters(sampler_offset=0.0)
     for error, trim, expected in ((5e-12, 64, 1), (-5e-12, 64, 0), (5e-12, 64 + 20, 0),

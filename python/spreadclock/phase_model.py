@@ -216,10 +216,12 @@ def typical_parameters():
     vdd = 1.2
 
     # Bands from the settled vco bench at tt (signoff sim, schematic): band 31
-    # runs 2.9945 GHz at 0.3 V, band 0 3.4003 GHz at 0.9 V, and band 16
-    # 3.18777 GHz at 0.6 V with both buffers and converters settled. The
-    # repository keeps no per-band table, so the bands are a geometric series
-    # through band 16 whose span meets both ends, a step of 0.359 %.
+    # runs 2.9945 GHz at 0.3 V and band 0 3.4003 GHz at 0.9 V. Band 16 runs
+    # 3.18777 GHz at 0.6 V in a settled run of the VCO with both buffers and
+    # converters at tt (schematic), the figure of the oscillator window
+    # tests. The repository keeps no per-band table, so the bands are a
+    # geometric series through band 16 whose span meets both ends, a step of
+    # 0.359 % (the budget allows 0.45 %).
     kvco_tt = 84.9e6
     vtune_reference = 0.6
     lowest = 2.9945e9 + (vtune_reference - 0.3) * kvco_tt
@@ -242,8 +244,8 @@ def typical_parameters():
     return ModelParameters(
         f_ref=f_ref,
         vdd=vdd,
-        # Icp, R1, C1 and C2 are the architecture's loop values, which the
-        # model bench's filter and pump fits at tt reproduce
+        # Icp, R1, C1 and C2 are the architecture's loop values; the pump
+        # bench puts Icp R1 at tt 0.19 % below them
         icp=305e-6,
         # Pump bench at tt, 0.046 %
         pump_mismatch=0.00046,
@@ -340,7 +342,7 @@ def _free_frequency(a, b, c, offset_frequency, kvco, s, decay_minus_one):
 
 
 @njit(cache=True)
-def _rail_time(a, b, c, tau, span, rail, above):
+def _rail_time(a, b, c, tau, inverse_tau, span, rail, above):
     """Return the first time in 0..span at which vtune passes rail, or -1.
 
     vtune is a line plus one exponential, so it has at most one extremum,
@@ -352,10 +354,10 @@ def _rail_time(a, b, c, tau, span, rail, above):
     # Bound by the steepest slope first, which clears most spans
     start = a + c
     if above:
-        slope = b - min(c, 0.0) / tau
+        slope = b - min(c, 0.0) * inverse_tau
         bound = start + max(slope, 0.0) * span
     else:
-        slope = b - max(c, 0.0) / tau
+        slope = b - max(c, 0.0) * inverse_tau
         bound = start + min(slope, 0.0) * span
     if sign * (bound - limit) <= 0:
         return -1.0
@@ -392,9 +394,9 @@ def _free_crossing(a, b, c, tau, inverse_tau, offset_frequency, kvco, need, span
     half the frequency's slope over the frequency times the step squared,
     is below 1e-22 s.
     """
-    start_frequency = offset_frequency + kvco * (a + c)
-    s = need / start_frequency
-    s -= 0.5 * kvco * (b - c * inverse_tau) * s * s / start_frequency
+    inverse_frequency = 1.0 / (offset_frequency + kvco * (a + c))
+    s = need * inverse_frequency
+    s -= 0.5 * kvco * (b - c * inverse_tau) * s * s * inverse_frequency
     if not 0 < s <= span:
         s = span
     low = 0.0
@@ -406,14 +408,15 @@ def _free_crossing(a, b, c, tau, inverse_tau, offset_frequency, kvco, need, span
             high = s
         else:
             low = s
-        frequency = _free_frequency(a, b, c, offset_frequency, kvco, s, decay_minus_one)
-        step = excess / frequency
+        inverse_frequency = 1.0 / _free_frequency(a, b, c, offset_frequency, kvco, s,
+                                                  decay_minus_one)
+        step = excess * inverse_frequency
         s_next = s - step
         if not low <= s_next <= high:
             s = 0.5 * (low + high)
             continue
         slope = kvco * (b - c * inverse_tau * (1.0 + decay_minus_one))
-        if abs(slope / frequency) * step * step < 2e-22:
+        if abs(slope * inverse_frequency) * step * step < 2e-22:
             return s_next
         s = s_next
     return s
@@ -446,11 +449,11 @@ def _advance(v1, v2, current, preset, clamp, offset_frequency, kvco, span, need,
     kind = REACHED
     rail_at = -1.0
     if b > 0 or c < 0:
-        rail_at = _rail_time(a, b, c, tau, span, high, True)
+        rail_at = _rail_time(a, b, c, tau, inverse_tau, span, high, True)
         if rail_at >= 0:
             clamp = 1
     if rail_at < 0 and (b < 0 or c > 0):
-        rail_at = _rail_time(a, b, c, tau, span, low, False)
+        rail_at = _rail_time(a, b, c, tau, inverse_tau, span, low, False)
         if rail_at >= 0:
             clamp = -1
     if rail_at >= 0:
@@ -615,9 +618,9 @@ def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
             event = min(reference_at, divider_edge, reset_at, watchdog_at, fall)
 
             # With no edge pending, look no further than the slowest VCO's next count
-            if stage < 2:
+            if event == np.inf:
                 slowest = offset_frequency + kvco * constants[6]
-                event = min(event, time + 1.01 * (target - phase) / slowest + 1e-12)
+                event = time + 1.01 * (target - phase) / slowest + 1e-12
 
             # Move on to the event or a rail, or schedule the next VCO count
             need = target - phase if stage < 2 else 0.0
@@ -759,7 +762,8 @@ def start_state(state, istate, pars, dtc, reference, time, vtune, code):
 
 @njit(cache=True)
 def lock_time(pars, dtc, reference_edge, code):
-    """Return the VCO count time at which the divider edge meets reference_edge at the PFD."""
+    """Return the VCO count time at which the divider edge meets reference_edge at the PFD,
+    shifted by the pump's offset to where the pump's charge is zero."""
     return (reference_edge + dtc[code] - pars[P_PUMP_OFFSET] - pars[P_DIVIDER_DELAY]
             - dtc[CODES - 1 - code])
 
@@ -873,6 +877,13 @@ class PhaseLoop:
         self._result = np.zeros((1, 4))
         self._band = None
         self.last_error = math.nan
+
+    def start_time(self, reference_edge, error=0.0, code=CODE_CENTRE):
+        """Return the start time at which the first divider edge reaches the PFD error late
+        against reference_edge, both behind the pair at code (error as last_error gives it)."""
+        p = self.parameters
+        return float(reference_edge + error + p.dtc_table[code] - p.divider_delay
+                     - p.dtc_table[CODES - 1 - code])
 
     def start(self, time, band, vtune, code=CODE_CENTRE, trim=TRIM_CENTRE, cp_hold=False,
               cp_preset=False, pfd_guard=False):
