@@ -1098,3 +1098,30 @@ Held pump deck in one process
    pfdcp --corner tt``, schematic), so the figure depends on the deck's
    time steps by about 2 ps, as the note on the held charge and the time
    step found for one chain. The row is missed either way.
+
+Event-driven model
+------------------
+
+Reference counts in the model's core
+   The first numba core passed its state, integer state and parameter
+   arrays to each helper, and each array passed costs two atomic reference
+   counts. It ran about 0.33 million reference cycles a second, most of it
+   in numba's reference counting. The core now keeps its state in locals
+   for a whole run of divider periods and its helpers take scalars and one
+   tuple of filter constants, which gave about 1.1 to 1.5 million a second
+   on a shared machine (``benches/model_rate.py``).
+
+Model stalled with no edge pending
+   With the reference stopped and the watchdog's cut in place, no event
+   was pending before the divider's next count was found, and the core
+   asked the filter to move by an infinite time, which left the time at
+   infinity and the loop without progress. The move is now capped at the
+   time the slowest VCO of the band (vtune at the pump's lower limit) takes
+   to reach the next count.
+
+BLAS threads beside the rate script
+   With numpy's OpenBLAS threads left at their default the rate script's
+   median was 1.03 million reference cycles a second, and with
+   ``OPENBLAS_NUM_THREADS=1`` 1.52 million, in back-to-back runs on the
+   same loaded machine. The script sets one BLAS thread before it imports
+   numpy.

@@ -331,6 +331,8 @@ def test_sampler_sign_follows_the_error_and_the_trim():
     dict(vtune_min=0.9, vtune_max=0.3),
     dict(high_cycles=8.5),
     dict(kvco=np.full(32, -85e6)),
+    dict(divider_delay=2.5e-9),
+    dict(watchdog=100e-12),
 ])
 def test_garbled_parameters_are_refused(change):
     with pytest.raises(ValueError):

@@ -1,7 +1,7 @@
 """Event-driven phase-domain loop model"""
 
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 
 import numpy as np
 from numba import njit
@@ -132,9 +132,8 @@ class ModelParameters:
                      "watchdog"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} = {getattr(self, name)} must be positive")
-        for name in ("divider_delay",):
-            if getattr(self, name) < 0:
-                raise ValueError(f"{name} = {getattr(self, name)} must not be negative")
+        if self.divider_delay < 0:
+            raise ValueError(f"divider_delay = {self.divider_delay} must not be negative")
         if not -1 < self.pump_mismatch < 1:
             raise ValueError(f"pump_mismatch = {self.pump_mismatch} is outside -1 to 1")
         if not 0 <= self.vtune_min < self.vtune_max <= self.vdd:
@@ -152,6 +151,16 @@ class ModelParameters:
             raise ValueError("kvco holds a gain that is not positive")
         if not np.all(self.dtc_table >= 0):
             raise ValueError("dtc_table holds a negative delay")
+
+        # The divider edge must reach the PFD before clk_div falls
+        fastest = np.max(self.band_frequency + self.kvco * (self.vtune_max - self.vtune_reference))
+        if self.divider_delay + self.dtc_table.max() >= self.high_cycles / fastest:
+            raise ValueError(f"the divider path's delay of up to "
+                             f"{(self.divider_delay + self.dtc_table.max()) * 1e12:.0f} ps "
+                             f"outlasts clk_div's high time of {self.high_cycles / fastest * 1e12:.0f} ps")
+        if self.watchdog <= self.reset_delay:
+            raise ValueError(f"watchdog = {self.watchdog} s must outlast the PFD reset of "
+                             f"{self.reset_delay} s")
 
     def pump_up_current(self):
         return self.icp * (1 + self.pump_mismatch / 2)
@@ -249,9 +258,9 @@ def typical_parameters():
         icp=305e-6,
         # Pump bench at tt, 0.046 %
         pump_mismatch=0.00046,
-        # Held pump's zero-charge error +6.87 ps (pfdcp bench, tt, worst of
-        # 0.3 V, mid-rail and vdd - 0.3 V, sim); the loop settles where
-        # e + pump_offset is zero
+        # Held pump's zero-charge error +6.87 ps (pfdcp bench, tt, sim, the
+        # worst of 0.3 V, mid-rail and vdd - 0.3 V, at 0.9 V); the loop
+        # settles where e + pump_offset is zero
         pump_offset=-6.87e-12,
         # Pump bench, tt at 125 °C
         leakage=6.4e-9,

@@ -101,7 +101,7 @@ The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`. numba, which the specification lists, is not installed, because no code of the project needs it yet.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, numba, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`. numba compiles the event-driven loop model.
 
 ```
 make loop    # closed loop at typical; writes doc/plots/lock_transient.png
@@ -120,7 +120,7 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | `spice/` | hand-written levels above the leaves: `coil`, `mmd`, `dtc_pair`, `outpath`, `pll_detector`, `pll_oscillator`, `pll_core`, `baispreadclock` |
 | `rtl/` | the logic, `spreadclock_ctrl` and its modules |
 | `benches/` | ngspice decks, their posts and the command benches `loop` and `model`; `benches/behavioural/` holds the bench-only behavioural models |
-| `python/spreadclock/` | measurement code, the spur model and the linear loop model |
+| `python/spreadclock/` | measurement code, the spur model, the linear loop model and the event-driven loop model (`phase_model.py`) |
 | `tests/` | pytest and cocotb tests, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
 | `crossings/` | the configuration that adds the crossing corners for `make crossings`, outside CI |
