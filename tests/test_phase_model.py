@@ -204,6 +204,44 @@ def test_watchdog_cuts_a_missing_reference_pulse_only_when_guarded(guard):
         assert lost > 4 * parameters.watchdog
 
 
+def test_holdover_entry_step_is_the_watchdog_charge_on_c2():
+    parameters = ideal_parameters()
+    loop, band = locked_loop(parameters, 25, edges=stopped_reference(200, 101), guard=True)
+    run(loop, 25, band, 98, guard=True)
+    vtune = loop.vtune
+    frequency = loop.frequency
+    rise, fall, _ = loop.divider_cycle(25, 128, band, 64, False, False, True)
+    rise, fall, _ = loop.divider_cycle(25, 128, band, 64, False, False, True)
+
+    # Down current for the watchdog's time from the divider edge, then rest
+    cut = rise + parameters.dtc_table[pm.CODES - 1 - 128] + parameters.watchdog
+    v1, v2 = pm.filter_step(vtune, vtune, -parameters.pump_down_current(), parameters.c1,
+                            parameters.c2, parameters.r1, parameters.watchdog)
+    v1, v2 = pm.filter_step(v1, v2, 0.0, parameters.c1, parameters.c2, parameters.r1, fall - cut)
+    dip = (frequency - loop.frequency) / frequency
+    print(f"holdover entry: vtune {(loop.vtune - vtune) * 1e3:.3f} mV against "
+          f"{(v2 - vtune) * 1e3:.3f} mV, frequency {dip * 100:.3f} % low at the falling edge")
+    assert loop.last_error != loop.last_error
+    assert loop.vtune == pytest.approx(v2, abs=1e-9)
+    assert loop.c1_voltage == pytest.approx(v1, abs=1e-9)
+
+
+def test_preset_ties_vtune_and_c1_to_mid_rail():
+    parameters = ideal_parameters(leakage=1e-6)
+    loop, band = locked_loop(parameters, 25, error=100e-12)
+    frequency = parameters.band_frequency[band] + parameters.kvco[band] * (
+        parameters.preset_voltage - parameters.vtune_reference)
+    rises = []
+    for ratio in (25, 24, 27, 26):
+        rise, _, _ = loop.divider_cycle(ratio, 128, band, 64, False, True, False)
+        rises.append(rise)
+        assert loop.vtune == parameters.preset_voltage
+        assert loop.c1_voltage == parameters.preset_voltage
+    periods = np.diff(rises) * frequency
+    print(f"preset: vtune {loop.vtune} V, periods {periods} VCO periods")
+    assert periods == pytest.approx([24, 27, 26], abs=1e-9)
+
+
 def test_missing_reference_then_return_with_an_offset_relocks():
     parameters = ideal_parameters(leakage=6.4e-9)
     offset = 0.003

@@ -1,0 +1,115 @@
+Event-driven loop model
+=======================
+
+The event-driven model in ``python/spreadclock/phase_model.py`` follows the
+loop edge by edge in the phase domain. Between two events the pump current
+is constant, so the filter and the VCO phase are advanced by their exact
+solutions and no time step is taken. The core is compiled by numba. The
+logic bench drives it one ``clk_div`` period at a time through
+``PhaseLoop``, and ``benches/model_rate.py`` runs it on its own with a fixed
+word.
+
+Blocks
+------
+
+The model's time error at the PFD is e = t_div - t_ref, with both edges
+taken after their DTC, so a late divider edge gives a positive error and an
+up pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Model
+   * - DTC pair
+     - the reference edge is delayed by ``dtc_table[c]``, the divider edge
+       by ``dtc_table[255 - c]``; a code set at a falling edge of
+       ``clk_div`` applies to the reference edges after it and to the next
+       divider edge
+   * - PFD
+     - tri-state; the first edge sets its flip-flop, the second starts a
+       reset pulse of ``reset_delay`` with both currents on, and an edge
+       that finds its flip-flop set or resetting is lost (counted in
+       ``slips``); while ``pfd_guard`` is high a lone pulse is cut after
+       ``watchdog`` until the next edge pair
+   * - Pump
+     - up Icp (1 + m/2), down Icp (1 - m/2) with m the mismatch; the
+       offset shifts the reference edge that the pump sees, so the loop
+       settles at e = -pump_offset; leakage always flows; ``cp_hold``
+       tri-states the pump and ``cp_preset`` ties vtune and C1 to
+       ``preset_voltage``
+   * - Filter
+     - R1 in series with C1, C2 in shunt; vtune stays inside
+       ``vtune_min`` to ``vtune_max``, where the pump holds it as long as
+       it carries the current that R1 draws
+   * - VCO
+     - f = band_frequency[band] + kvco[band] (vtune - vtune_reference)
+   * - Divider
+     - counts ``ratio`` VCO periods from its last count; the output rises
+       ``divider_delay`` after the count and falls ``high_cycles`` VCO
+       periods later
+   * - Sampler
+     - sign 1 when the reference edge, delayed by its DTC, the trim
+       (trim - 64) ``trim_step`` and ``sampler_offset``, is high at the
+       divider edge; the reference is taken as high for half its period
+
+For a constant current I into vtune the total charge C1 v1 + C2 v2 grows
+as I t, and the voltage across R1 relaxes with tau = R1 C1 C2 / (C1 + C2)
+towards I R1 C1 / (C1 + C2). vtune is then a line plus one exponential,
+and the VCO's phase its integral in closed form. A divider count is found
+by Newton's method on that closed form, and a rail by bisection between
+bounds of vtune. The test ``tests/test_phase_model.py`` checks each block
+against a known answer and the loop against the linear model.
+
+Use
+---
+
+Build ``ModelParameters`` (SI units) or take ``typical_parameters()``,
+which holds the tt figures of the project's runs, each with its source
+in a comment. Give ``PhaseLoop`` the rising edges of ``clk_ref`` before the
+DTC, as a rising array. A stopped reference is a gap in the array, and a
+reference that returns off frequency is a change of its spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Returns
+     - Meaning
+   * - ``PhaseLoop(parameters, reference_edges)``
+     -
+     - checks the parameters and the edges
+   * - ``start_time(reference_edge, error=0, code=128)``
+     - time
+     - start time whose first divider edge reaches the PFD ``error`` late
+   * - ``start(time, band, vtune, code, trim, cp_hold, cp_preset, pfd_guard)``
+     - t_rise, t_fall, sign
+     - VCO count at ``time`` with the filter settled at ``vtune``, then the
+       first high phase
+   * - ``divider_cycle(ratio, code, band, trim, cp_hold, cp_preset, pfd_guard)``
+     - t_rise, t_fall, sign
+     - call at each falling edge of ``clk_div`` with the logic's outputs
+       after it; integrates to the next falling edge
+   * - ``vtune``, ``c1_voltage``, ``frequency``, ``time``
+     -
+     - state at the last falling edge
+   * - ``last_error``
+     -
+     - e of the last divider edge, NaN when no reference edge paired with
+       it by the falling edge
+   * - ``slips``
+     -
+     - edges lost by the PFD so far
+
+``fractional_loop(pars, band_frequency, kvco, dtc_table, band, fraction,
+gain, cycles)`` runs the loop from lock on a fixed 24-bit fraction through
+MASH1-1, with the code 128 + gain E[n] rounded by first-order error
+feedback, and returns the error and sign of every divider edge. Pass
+``parameters.packed()`` and the parameters' tables.
+
+Rate
+----
+
+``benches/model_rate.py`` runs the standalone loop for a million reference
+cycles five times at 25.536 and prints the median and lowest rate in
+reference cycles a second. The aim is at least a million a second.
