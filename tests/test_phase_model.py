@@ -345,14 +345,18 @@ def test_start_time_places_the_first_error():
         assert loop.last_error == pytest.approx(error, abs=1e-16)
 
 
-def test_sampler_sign_follows_the_error_and_the_trim():
-    parameters = ideal_parameters(sampler_offset=0.0)
-    for error, trim, expected in ((5e-12, 64, 1), (-5e-12, 64, 0), (5e-12, 64 + 20, 0),
-                                  (-5e-12, 64 - 20, 1)):
-        loop, band = locked_loop(parameters, 25, error=error)
-        _, _, sign = loop.divider_cycle(25, 128, band, trim, True, False, False)
-        print(f"sampler: error {error * 1e12:+.0f} ps, trim {trim}, sign {sign}")
-        assert sign == expected
+@pytest.mark.parametrize("error, trim, offset, expected", [
+    (5e-12, 64, 0.0, 1), (-5e-12, 64, 0.0, 0),
+    (5e-12, 64 + 20, 0.0, 0), (-5e-12, 64 - 20, 0.0, 1),
+    (5e-12, 64, 8e-12, 0), (-5e-12, 64, -8e-12, 1),
+])
+def test_sampler_sign_follows_the_error_the_trim_and_the_offset(error, trim, offset, expected):
+    parameters = ideal_parameters(sampler_offset=offset)
+    loop, band = locked_loop(parameters, 25, error=error)
+    _, _, sign = loop.divider_cycle(25, 128, band, trim, True, False, False)
+    print(f"sampler: error {error * 1e12:+.0f} ps, trim {trim}, offset {offset * 1e12:+.0f} ps, "
+          f"sign {sign}")
+    assert sign == expected
 
 
 # Refused inputs
