@@ -1110,7 +1110,7 @@ Loss of reference flagged late through the synchroniser
    falling edge of ``clk_div`` before its period's count existed, and the
    monitor registered the empty period one edge later. The monitor now
    watches the first flop once armed, which gives ``cp_hold`` 1.28 to 1.34
-   periods and ``lor`` 2.30 to 2.34 periods (``signoff sim
+   periods and ``lor`` 2.29 to 2.34 periods (``signoff sim
    signoff/baispreadclock.toml logic --corner tt``). The second empty
    period can't be seen before the falling edge after the second missing
    edge, 1.3 periods after the first, and ``lor`` is registered one edge

@@ -99,3 +99,50 @@ target that fraction of a band step above band 16.
    * - ``trim_beyond_range``
      - the sampler's zero 1.5 times the trim's reach from the pump's
      - ``cal_fail`` rises with the trim at a rail
+
+Results
+-------
+
+The run below is ``signoff sim signoff/baispreadclock.toml logic --corner
+tt`` on the merged logic and model, with the model's typical parameters. It
+took 193 s of CPU in one process and ran 23 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``lock_with_spread``
+     - lock flag 54.64 µs after ``en``; span 0.1133, top 25.5938
+   * - ``calibration_cannot_succeed``
+     - ``cal_fail`` 36.1 µs after ``en`` at either level
+   * - ``band_search_*``
+     - every judged decision right; final band the nearest in all nine; at
+       0.94 and 1.06 the target lies beyond band 0 and band 31 by 0.45 %,
+       because the model's band step is 0.359 %
+   * - ``starts_vco_*``
+     - no ``lor`` in 64 starts; lock 22.9 to 32.0 µs after ``en``
+   * - ``reference_stop_and_return``
+     - **missed**: ``lor`` 2.29 to 2.34 periods after the first missing edge;
+       ``cp_hold`` 1.28 to 1.34 periods; relock 2.11 to 3.16 µs; no second
+       ``lor``
+   * - ``start_without_divider_clock``
+     - lock flag 54.64 µs after ``en``
+   * - ``forced_slip``
+     - ``lol`` 2.33 periods after the dropped edge, no ``lor``
+   * - ``disable_locked``
+     - ``out_en`` 20 ns after ``en`` falls, ``bias_pd`` 32 ns after ``out_en``
+   * - ``disable_without_reference``
+     - ``out_en`` 22.7 ns, ``bias_pd`` 64.2 ns after ``out_en``; status 0x1f74
+       after the disable, 0x0060 10 µs after a start without reference
+   * - ``offset_between_zeros``
+     - gain 13419 against 13434 (-0.11 %); sign mean 0.502; trim 67 to 91
+   * - ``stop_during_calibration``
+     - trim 76 and gain 13384 at the stop and after the relock
+   * - ``trim_beyond_range``
+     - ``cal_fail`` 36.1 µs after ``en`` with the trim at 127
+
+With the reversed LMS sign of ``tests/faults/logic_lms_sign.patch`` applied
+to a copy, the bench counts 19 failed checks instead of 16: ``cal_fail`` rises
+in ``lock_with_spread`` and ``offset_between_zeros``, and the gain reaches
+32512 against 13434.
