@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, First, Lock, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import First, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from spreadclock.phase_model import PhaseLoop, typical_parameters
@@ -237,7 +237,7 @@ class LoopBench:
         dut = self.dut
         while True:
             if int(dut.bias_pd.value) != 0:
-                await Edge(dut.bias_pd)
+                await dut.bias_pd.value_change
                 continue
             if not await self.irregular_edges():
                 continue
@@ -321,7 +321,7 @@ class LoopBench:
         history = self.events[name]
         history.append((self.now(), int(signal.value)))
         while True:
-            await Edge(signal)
+            await signal.value_change
             await ReadOnly()
             value = int(signal.value)
             if value != history[-1][1]:
@@ -360,7 +360,7 @@ class LoopBench:
             if remaining <= 0:
                 return None
             timeout = Timer(max(round(remaining * 1e12), 1), unit="ps")
-            await First(Edge(signal), timeout)
+            await First(signal.value_change, timeout)
             await ReadOnly()
             await Timer(1, unit="ps")
         return self.now()
