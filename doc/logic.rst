@@ -511,8 +511,8 @@ or run a shorter sequence.
      - 5'd31
      - lowest-frequency band, taking a set band bit to switch its capacitor in
    * - ``RESET_MANUAL``
-     - 1
-     - manual mode; set 0 for the automatic sequence from reset
+     - 0
+     - automatic sequence; set 1 for the manual mode from reset
    * - ``RESET_DTC_EN``
      - 1
      - DTC correction on
@@ -552,8 +552,10 @@ needs no ``clk_div`` edge before the start timer ends, and ``sign`` is read
 only from the lock on. Lower ``en`` to disable. The sequencer finishes the
 disable before it starts again, so ``en`` may rise again at any time.
 
-A testbench that needs the manual mode must not rely on the default of a
-wrapper: set ``RESET_MANUAL`` or write ``CTRL`` explicitly.
+The logic starts its own sequence by default. A testbench that needs the
+manual mode sets ``RESET_MANUAL`` to 1 or writes ``CTRL`` before ``en``
+rises. The loop bench's transistor and settling runs, the co-simulation
+wrapper, the reset test and the modulator and release unit tests do so.
 
 Modulator
 ---------

@@ -26,7 +26,8 @@ module reset_tb;
   logic [48:0] outputs;
   int          sequencer_errors = 0;
 
-  spreadclock_ctrl dut (.*);
+  // Start in manual mode, then select the automatic sequence through CTRL
+  spreadclock_ctrl #(.RESET_MANUAL (1'b1)) dut (.*);
 
   assign outputs = {prdata, bias_pd, cp_hold, cp_preset, pfd_guard, out_en,
                     band, p, code, lock, lol, lor, cal_fail, trim};
