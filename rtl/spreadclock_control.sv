@@ -56,26 +56,26 @@ module spreadclock_control #(
   localparam int RELEASE_CYCLES = 4;
   localparam int FLAG_CYCLES    = 8;
 
-  logic       search_enable;
-  logic       search_done;
-  logic       count_lock;
-  logic       locked;
-  logic       armed;
-  logic       monitor_hold;
-  logic       holdover;
-  logic       calibrate;
-  logic       calibration_done;
-  logic       triangle_enable;
-  logic       triangle_advance;
-  logic       ramped;
-  logic       stage_hold;
-  logic       stage_out;
-  logic [3:0] cycles;
+  logic        search_enable;
+  logic        search_done;
+  logic        count_lock;
+  logic        locked;
+  logic        armed;
+  logic        monitor_hold;
+  logic        holdover;
+  logic        calibrate;
+  logic        calibration_done;
+  logic        triangle_enable;
+  logic        triangle_advance;
+  logic        ramped;
+  logic        stage_hold;
+  logic        stage_out;
+  logic [3:0]  cycles;
   logic [12:0] waited;
-  logic [1:0] en_stages;
-  logic       en_seen;
-  logic       out_off;
-  logic [3:0] off_cycles;
+  logic [1:0]  en_stages;
+  logic        en_seen;
+  logic        out_off;
+  logic [3:0]  off_cycles;
 
   // Band search at the centre word
   assign search_enable = automatic_mode && phase == SEARCH && !holdover;
