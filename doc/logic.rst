@@ -481,8 +481,10 @@ own synchronizer, so a field read while it changes may show a mix of two
 values.
 
 The calibrated band, gain, trim and cubic coefficient are copied every 64
-``clk_div`` cycles while the ``clk_div`` domain runs, and the copy crosses
-into ``pclk`` behind a toggle, so a read never shows a torn value. The
+``clk_div`` cycles while the ``clk_div`` domain runs and sees ``en`` high,
+and the copy crosses into ``pclk`` behind a toggle, so a read never shows a
+torn value. Copying stops two ``clk_div`` edges after ``en`` falls, well
+before the domain is reset. The
 copy needs ``pclk`` above about 6 MHz. A write sets both the preset and the
 value read back, and in manual mode the presets read back unchanged. After a
 disable the last copy stays readable.

@@ -32,6 +32,7 @@ module spreadclock_control #(
   output logic               pfd_guard,
   output logic               out_en,
   output logic               bias_off,
+  output logic               publish,
   output logic               lock,
   output logic               lol,
   output logic               lor,
@@ -275,5 +276,10 @@ module spreadclock_control #(
   end
 
   assign out_en = stage_out && !out_off;
+
+  // Publish the found values only while en is seen high here
+  // The sequencer resets this domain at least five reference cycles after
+  // en falls, so publishing has stopped before the reset can reach a value.
+  assign publish = en_stages[1];
 
 endmodule

@@ -75,6 +75,7 @@ module spreadclock_ctrl #(
   logic        control_guard;
   logic        control_out_en;
   logic        bias_off;
+  logic        publish;
   logic        control_lock;
   logic        control_lol;
   logic        control_lor;
@@ -228,6 +229,7 @@ module spreadclock_ctrl #(
     .pfd_guard      (control_guard),
     .out_en         (control_out_en),
     .bias_off       (bias_off),
+    .publish        (publish),
     .lock           (control_lock),
     .lol            (control_lol),
     .lor            (control_lor),
@@ -307,7 +309,7 @@ module spreadclock_ctrl #(
   ) u_found (
     .clk_source   (clk_div),
     .source_rst_n (div_base_rst_n),
-    .publish      (div_rst_n),
+    .publish      (publish),
     .source       ({cubic_found, trim_found, band_found, gain_found}),
     .clk_target   (pclk),
     .target_rst_n (pclk_rst_n),

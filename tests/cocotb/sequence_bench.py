@@ -215,3 +215,11 @@ async def sequence_to_lock(dut):
     t_bias = cocotb.utils.get_sim_time(unit="ns") - t_off
     dut._log.info("disable: out_en low after %d ns, bias_pd high after %d ns", t_gate, t_bias)
     assert t_bias - t_gate >= 3 * T_REF_PS / 1000
+
+    # The values found stay readable after the disable
+    await Timer(1, unit="us")
+    assert int(dut.div_rst_n.value) == 0
+    after = (await apb_read(dut, ADDR_BAND), await apb_read(dut, ADDR_GAIN),
+             await apb_read(dut, ADDR_TRIM))
+    dut._log.info("read back after the disable: band %d, gain %#x, trim %d", *after)
+    assert after == (band, read_gain, trim)
