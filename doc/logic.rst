@@ -481,8 +481,10 @@ own synchronizer, so a field read while it changes may show a mix of two
 values.
 
 The calibrated band, gain, trim and cubic coefficient are copied every 64
-``clk_div`` cycles while the ``clk_div`` domain runs, and the copy crosses
-into ``pclk`` behind a toggle, so a read never shows a torn value. The
+``clk_div`` cycles while the ``clk_div`` domain runs and sees ``en`` high,
+and the copy crosses into ``pclk`` behind a toggle, so a read never shows a
+torn value. Copying stops two ``clk_div`` edges after ``en`` falls, well
+before the domain is reset. The
 copy needs ``pclk`` above about 6 MHz. A write sets both the preset and the
 value read back, and in manual mode the presets read back unchanged. After a
 disable the last copy stays readable.
@@ -511,8 +513,8 @@ or run a shorter sequence.
      - 5'd31
      - lowest-frequency band, taking a set band bit to switch its capacitor in
    * - ``RESET_MANUAL``
-     - 1
-     - manual mode; set 0 for the automatic sequence from reset
+     - 0
+     - automatic sequence; set 1 for the manual mode from reset
    * - ``RESET_DTC_EN``
      - 1
      - DTC correction on
@@ -552,8 +554,10 @@ needs no ``clk_div`` edge before the start timer ends, and ``sign`` is read
 only from the lock on. Lower ``en`` to disable. The sequencer finishes the
 disable before it starts again, so ``en`` may rise again at any time.
 
-A testbench that needs the manual mode must not rely on the default of a
-wrapper: set ``RESET_MANUAL`` or write ``CTRL`` explicitly.
+The logic starts its own sequence by default. A testbench that needs the
+manual mode sets ``RESET_MANUAL`` to 1 or writes ``CTRL`` before ``en``
+rises. The loop bench's transistor and settling runs, the co-simulation
+wrapper, the reset test and the modulator and release unit tests do so.
 
 Modulator
 ---------

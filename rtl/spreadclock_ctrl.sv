@@ -5,7 +5,7 @@ module spreadclock_ctrl #(
   parameter logic [23:0] RESET_FRAC    = 24'h99999A,
   parameter logic [15:0] RESET_GAIN    = 16'h3458,
   parameter logic [4:0]  RESET_BAND    = 5'd31,
-  parameter bit          RESET_MANUAL  = 1'b1,
+  parameter bit          RESET_MANUAL  = 1'b0,
   parameter bit          RESET_DTC_EN  = 1'b1,
   parameter int          RATIO_LEAD    = 0,
   parameter int          RELEASE_EDGES = 16,
@@ -75,6 +75,7 @@ module spreadclock_ctrl #(
   logic        control_guard;
   logic        control_out_en;
   logic        bias_off;
+  logic        publish;
   logic        control_lock;
   logic        control_lol;
   logic        control_lor;
@@ -228,6 +229,7 @@ module spreadclock_ctrl #(
     .pfd_guard      (control_guard),
     .out_en         (control_out_en),
     .bias_off       (bias_off),
+    .publish        (publish),
     .lock           (control_lock),
     .lol            (control_lol),
     .lor            (control_lor),
@@ -307,7 +309,7 @@ module spreadclock_ctrl #(
   ) u_found (
     .clk_source   (clk_div),
     .source_rst_n (div_base_rst_n),
-    .publish      (div_rst_n),
+    .publish      (publish),
     .source       ({cubic_found, trim_found, band_found, gain_found}),
     .clk_target   (pclk),
     .target_rst_n (pclk_rst_n),
