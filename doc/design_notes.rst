@@ -1121,3 +1121,81 @@ Whole run past 60 minutes
    is serial in time and sets the loop bench's 57 minutes of wall time, so
    a run under 60 minutes needs the settling run itself cut by about half.
    A third attempt is not made yet.
+Logic bench
+-----------
+
+Loss of reference flagged late through the synchroniser
+   With the reference stopped in lock, ``cp_hold`` rose 2.28 to 2.36 and
+   ``lor`` 3.29 to 3.36 reference periods after the first missing edge in
+   the logic bench's sixteen stops, against the 2 periods of the
+   loss-of-reference test. The Gray count passed two flip-flops on the
+   falling edge of ``clk_div`` before its period's count existed, and the
+   monitor registered the empty period one edge later. The monitor now
+   watches the first flop once armed, which gives ``cp_hold`` 1.28 to 1.34
+   periods and ``lor`` 2.29 to 2.34 periods (``signoff sim
+   signoff/baispreadclock.toml logic --corner tt``). The second empty
+   period can't be seen before the falling edge after the second missing
+   edge, 1.3 periods after the first, and ``lor`` is registered one edge
+   later, so ``lor`` still misses the 2 periods. The PFD watchdog
+   tri-states the pump 1 ns after the missing edge in either case.
+
+Phase model stalls after its last reference edge
+   ``PhaseLoop.divider_cycle`` did not return once the model had used the
+   last edge of its reference array, so a case whose reference never
+   returned hung the logic bench, while a gap followed by further edges ran
+   normally. The model's later core, which keeps its state in locals, runs
+   past the last edge (400 divider cycles after it in a direct call), and
+   the bench's case with the reference gone for good runs to its end.
+Sequence logic
+--------------
+
+Co-simulation stuck with a wide port
+   With the trim appended to the smoke deck's wrapper, its output vector
+   grew from 26 to 33 bits, and ngspice ran for over 13 minutes of CPU
+   without passing 100 ns of a 2 µs transient that had taken 2.3 s. The
+   same deck with the vector cut to 32 bits ran in 0.5 s. The ``d_cosim``
+   shim stops advancing with an Icarus port wider than 32 bits. The trim now
+   leaves the wrapper in a vector of its own. The loop bench's decks map
+   ``spreadclock_ctrl``'s own ports, none wider than 16 bits.
+
+Loss of reference seen a period late
+   With the reference counted through both sampling flops, the
+   whole-sequence testbench raised ``cp_hold`` 30 ns and ``lor`` 38 ns after
+   the reference stopped, one ``clk_div`` period later than the rule of an
+   empty period and a second one asks. Once armed, the monitor now reads
+   the period's count from the first flop, which is safe in lock because
+   the reference edge leads the falling edge of ``clk_div`` by more than
+   2 ns, and ``cp_hold`` rises 14.6 ns and ``lor`` 22.6 ns after the first
+   missing edge. Before lock the count still passes both flops.
+
+Lock flag a period behind the monitor
+   The lock flag was registered from the monitor's lock state, so it fell one
+   period after ``lor`` rose. It is now the monitor's lock state gated by
+   the final stage, which is entered by one bit and never left, so the flag
+   falls with ``lor`` and has no glitch.
+Event-driven model
+------------------
+
+Reference counts in the model's core
+   The first numba core passed its state, integer state and parameter
+   arrays to each helper, and each array passed costs two atomic reference
+   counts. It ran about 0.33 million reference cycles a second, most of it
+   in numba's reference counting. The core now keeps its state in locals
+   for a whole run of divider periods and its helpers take scalars and one
+   tuple of filter constants, which gave about 1.1 to 1.5 million a second
+   on a shared machine (``benches/model_rate.py``).
+
+Model stalled with no edge pending
+   With the reference stopped and the watchdog's cut in place, no event
+   was pending before the divider's next count was found, and the core
+   asked the filter to move by an infinite time, which left the time at
+   infinity and the loop without progress. The move is now capped at the
+   time the slowest VCO of the band (vtune at the pump's lower limit) takes
+   to reach the next count.
+
+BLAS threads beside the rate script
+   With numpy's OpenBLAS threads left at their default the rate script's
+   median was 1.03 million reference cycles a second, and with
+   ``OPENBLAS_NUM_THREADS=1`` 1.52 million, in back-to-back runs on the
+   same loaded machine. The script sets one BLAS thread before it imports
+   numpy.
