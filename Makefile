@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist venv pytest test loop signoff crossings settling-cases vco-settled cosim-smoke clean
+.PHONY: all netlist venv pytest test loop noise signoff crossings settling-cases vco-settled cosim-smoke clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -59,6 +59,11 @@ build/logic/cosim_smoke.vvp: $(wildcard rtl/*.sv) benches/logic/spreadclock_cosi
 loop: venv netlist
 	signoff sim signoff/baispreadclock.toml loop --corner tt
 	$(PY) benches/lock_plot.py build/signoff/baispreadclock.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# jitter estimate at typical, with its phase-noise plot
+noise: venv netlist
+	signoff sim signoff/baispreadclock.toml noise --corner tt
+	$(PY) benches/noise_plot.py build/signoff/baispreadclock.sim.noise/spec/noise/tt doc/plots/phase_noise.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_CORNERS := slow_cold,slow_cold_high,slow_hot,slow_hot_high,fast_cold_low,fast_cold,fast_hot,fast_hot_high,typical_wcs,typical_bcs

@@ -154,7 +154,7 @@ def vco_lines(corner, band, vtune, kicks=()):
     if kicks:
         points = ["0 0"]
         for start, current in kicks:
-            rise, fall = start + KICK_EDGE, start + KICK_EDGE + KICK_WIDTH - KICK_EDGE
+            rise, fall = start + KICK_EDGE, start + KICK_WIDTH
             points += [f"{start:.5e} 0", f"{rise:.5e} {current:.5e}", f"{fall:.5e} {current:.5e}",
                        f"{fall + KICK_EDGE:.5e} 0"]
         lines.append("ikick tank_n tank_p pwl(" + " ".join(points) + ")")
@@ -210,8 +210,8 @@ def measure_isf(corner, fit, parts, charge):
         data = part["data"]
         tank = data["v(tank_p)"] - data["v(tank_n)"]
         rises = edges.crossings(data.time, tank, 0.0, rising=True)
-        times = np.array([start + KICK_WIDTH / 2 for start, _ in part["kicks"]])
-        phase, shift = noise.kick_shifts(rises, times, LEAD, GAP, TAIL)
+        times = np.array([start + (KICK_WIDTH + KICK_EDGE) / 2 for start, _ in part["kicks"]])
+        phase, shift = noise.kick_shifts(rises, times, LEAD, GAP, TAIL, width=KICK_WIDTH + KICK_EDGE)
         phases += phase.tolist()
         shifts += shift.tolist()
         charges += [current * KICK_WIDTH for _, current in part["kicks"]]
@@ -319,10 +319,12 @@ def oscillator_noise(spectra, sensitivity, points, carrier):
 def pushing(corner, fit):
     """Return the VCO's supply pushing at the lock point, 30 mV either side of the corner's supply."""
     state = dict(fit["lock_state"], band=fit["band"], vtune=fit["vlock"])
-    jobs = [lambda sign=sign: bench.vco_settle(replace(corner, vdd=corner.vdd + sign * PUSH_STEP),
-                                               fit["band"], fit["vlock"], f"vco_push{index}",
-                                               start=state)["frequency"]
-            for index, sign in enumerate((-1, 1))]
+    def frequency_at(sign, name):
+        supply = replace(corner, vdd=corner.vdd + sign * PUSH_STEP)
+        return bench.vco_settle(supply, fit["band"], fit["vlock"], name, start=state)["frequency"]
+
+    jobs = [lambda sign=sign, name=name: frequency_at(sign, name)
+            for sign, name in ((-1, "vco_push_low"), (1, "vco_push_high"))]
     low, high = together(jobs)
     return (high - low) / (2 * PUSH_STEP)
 
@@ -473,9 +475,11 @@ def divider_edges(corner, frequency, common, amplitude):
     lines += controls(vdd, levels)
     subcircuits = library(corner, ["mmd"])
     period = 25 / frequency
+    # Take the first edge after half a divider period, because the one that
+    # follows the operating point may be a runt.
     probes = {"divider": ("div_out", 0.5 * period, True)}
     fixed = ["vdd", "tank_p_src", "tank_n_src", "high_src", "low_src"]
-    figures, cpu, _ = edge_noise(corner, "divider", lines, subcircuits, 1.9 * period, 5e-12, probes, fixed)
+    figures, cpu, _ = edge_noise(corner, "divider", lines, subcircuits, 1.6 * period, 5e-12, probes, fixed)
     return figures["divider"], cpu
 
 
@@ -567,6 +571,7 @@ def main():
     points = bias_points(corner, parts[0])
     spectra_vco = vco_noise(corner, fit, points, frequency)
     sweep, free_running, vco_parts = oscillator_noise(spectra_vco, sensitivity, points, frequency)
+    print(f"noise: VCO bias points took {spectra_vco['cpu_s']:.1f} s of CPU", flush=True)
     temperature = corner.temp + 273.15
     at_1mhz = {name: float(noise.single_sideband_dbc(noise.log_interpolate(sweep, value, [1e6])[0]))
                for name, value in dict(vco_parts, total=free_running).items()}
@@ -577,14 +582,15 @@ def main():
 
     # loop from the blocks measured in this run
     detector_figures, detector_cpu, (names, data) = detector
-    width = pulse_width(names, data, "up", corner.vdd, 1e-9 + DETECTOR_PERIOD - 0.2e-9)
+    width = np.mean([pulse_width(names, data, net, corner.vdd, 1e-9 + DETECTOR_PERIOD - 0.2e-9)
+                     for net in ("up", "dn")])
     duty = width / bench.T_REF
     icp = (up + down) / 2
     r1, c1, c2 = filter_fit
     loop = Loop(icp=icp, kvco=fit["kvco"], r1=r1, c1=c1, c2=c2, n=frequency / bench.F_REF, f_ref=bench.F_REF)
     print(f"noise: loop Icp {icp * 1e6:.1f} uA, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, R1 {r1 / 1e3:.2f} kOhm, "
           f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, N {loop.n:.4f}, unity gain "
-          f"{loop.unity_gain_hz() / 1e6:.3f} MHz; pump on for {width * 1e12:.0f} ps a cycle", flush=True)
+          f"{loop.unity_gain_hz() / 1e6:.3f} MHz; each pump source on for {width * 1e12:.0f} ps a cycle", flush=True)
 
     # shape and integrate
     grid = np.geomspace(PLOT_LOW, PLOT_HIGH, 601)
@@ -604,6 +610,9 @@ def main():
               for name, value in shaped.items()}
     total_jitter = noise.integrated_jitter(grid, total, frequency, BAND_LOW, BAND_HIGH)
     supply_jitter = noise.integrated_jitter(grid, supply, frequency, BAND_LOW, BAND_HIGH)
+    vco_split = {name: noise.integrated_jitter(
+        grid, noise.oscillator_side(loop, grid, noise.log_interpolate(sweep, value, grid)),
+        frequency, BAND_LOW, BAND_HIGH) for name, value in vco_parts.items()}
     plot(corner.workdir, grid, dict(shaped, supply=supply), total, frequency)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -618,6 +627,8 @@ def main():
     for name, value in jitter.items():
         print(f"jitter_{name}_fs = {value * 1e15:.3f}")
     print(f"jitter_supply_fs = {supply_jitter * 1e15:.3f}")
+    for name, value in vco_split.items():
+        print(f"jitter_vco_{name}_fs = {value * 1e15:.3f}")
     print(f"pushing_mhz_v = {push / 1e6:.2f}")
     print(f"isf_rms = {sensitivity.rms() * qmax:.5f}")
     print(f"isf_dc = {sensitivity.dc * qmax:.5f}")

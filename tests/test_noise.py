@@ -39,7 +39,7 @@ def test_sensitivity_from_kicks_both_signs():
     measured_phases, measured = noise.kick_shifts(crossings, kicks)
     print(f"kick shifts {measured.min() * 1e3:+.3f} to {measured.max() * 1e3:+.3f} mrad")
     assert measured == pytest.approx(shifts, rel=1e-6, abs=1e-9)
-    assert measured_phases == pytest.approx(phases, abs=1e-6)
+    assert np.angle(np.exp(1j * (measured_phases - phases))) == pytest.approx(np.zeros(20), abs=1e-6)
     fit = noise.fit_sensitivity(measured_phases, measured, charge)
     grid = np.linspace(0, 2 * math.pi, 50)
     assert fit(grid) == pytest.approx(truth(grid), rel=1e-4, abs=1e6)
@@ -52,6 +52,21 @@ def test_sensitivity_from_kicks_both_signs():
     measured_phases, measured = noise.kick_shifts(crossings, kicks)
     negative = noise.fit_sensitivity(measured_phases, measured, charge)
     assert negative(grid) == pytest.approx(-truth(grid), rel=1e-4, abs=1e6)
+
+
+def test_kick_during_a_crossing():
+    # The crossing inside the kick is moved by it, so it counts after the kick
+    charge, width = 1e-14, 8e-12
+    truth = sine_sensitivity(2e12, 0.4, dc=1.5e11)
+    for offset in (-0.1e-12, 0.1e-12, 3e-12):
+        kicks = np.array([10 * PERIOD + offset, 19.5 * PERIOD])
+        crossings = np.arange(30) * PERIOD
+        phase = (2 * math.pi * offset / PERIOD) % (2 * math.pi)
+        shift = float(truth(phase)) * charge
+        crossings[crossings > kicks[0] - width / 2] -= shift / (2 * math.pi) * PERIOD
+        phases, shifts = noise.kick_shifts(crossings, kicks, 2, 4, 3, width=width)
+        assert np.angle(np.exp(1j * (phases[0] - phase))) == pytest.approx(0.0, abs=1e-6)
+        assert shifts[0] == pytest.approx(shift, rel=1e-6)
 
 
 def test_kicks_too_close_or_without_crossings_fail():

@@ -43,15 +43,17 @@ def log_interpolate(frequency, density, points):
 
 # impulse sensitivity
 
-def kick_shifts(crossings, kicks, lead=3, gap=4, tail=4):
+def kick_shifts(crossings, kicks, lead=3, gap=4, tail=4, width=0.0):
     """Return the phase of each kick in the cycle and the phase shift it caused.
 
     crossings are the rising zero crossings of the oscillation and kicks
-    the kick times. For each kick the crossings before it (lead of them) and
-    those from gap crossings after it (tail of them) are fitted with one
-    period and a step in time. The phase is measured from the last rising
-    crossing before the kick (0 to 2 pi), and a positive shift means the
-    edges came earlier.
+    the kick centre times; width is a kick's whole duration. For each kick
+    the crossings before it starts (lead of them) and those from gap
+    crossings after that (tail of them) are fitted with one period and a
+    step in time. A crossing during the kick counts as the first after it.
+    The phase is the kick centre's place in the cycle of the fitted line
+    before the kick, from a rising crossing (0 to 2 pi), and a positive
+    shift means the edges came earlier.
     """
     crossings = np.asarray(crossings, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
@@ -61,17 +63,19 @@ def kick_shifts(crossings, kicks, lead=3, gap=4, tail=4):
         raise ValueError("crossing times must increase")
     if kicks.ndim != 1 or kicks.size == 0 or not np.all(np.diff(kicks) > 0):
         raise ValueError("kick times must be a non-empty increasing list")
+    if lead < 1 or tail < 1 or gap < 1 or width < 0:
+        raise ValueError("lead, gap and tail must be at least one crossing, width not negative")
 
     phases, shifts = [], []
     for number, kick in enumerate(kicks):
-        before = int(np.searchsorted(crossings, kick))
+        before = int(np.searchsorted(crossings, kick - width / 2))
         first, after = before - lead, before + gap
         last = after + tail
         if first < 0 or last > crossings.size:
             raise ValueError(f"kick {number} at {kick:.4e} s lacks crossings around it")
-        if number + 1 < kicks.size and crossings[last - 1] >= kicks[number + 1]:
+        if number + 1 < kicks.size and crossings[last - 1] >= kicks[number + 1] - width / 2:
             raise ValueError(f"kick {number + 1} comes before kick {number}'s shift is read")
-        if number > 0 and crossings[first] <= kicks[number - 1]:
+        if number > 0 and crossings[first] <= kicks[number - 1] + width / 2:
             raise ValueError(f"kick {number} follows kick {number - 1} too closely")
 
         # Fit one period and a step across the kick
@@ -81,7 +85,7 @@ def kick_shifts(crossings, kicks, lead=3, gap=4, tail=4):
         (offset, period, delay), *_ = np.linalg.lstsq(basis, crossings[index], rcond=None)
         if period <= 0:
             raise ValueError(f"kick {number}: no positive period in the fit")
-        phases.append(2 * math.pi * ((kick - crossings[before - 1]) / period % 1.0))
+        phases.append(2 * math.pi * ((kick - offset) / period % 1.0))
         shifts.append(-2 * math.pi * delay / period)
     return np.array(phases), np.array(shifts)
 
