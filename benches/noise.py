@@ -332,7 +332,7 @@ def pushing(corner, fit):
 # pump and filter
 
 def pump_filter_noise(corner, vlock):
-    """Return the pump's output noise current with both sources on and both off, and the filter's voltage noise."""
+    """Return the pump's noise current with both sources on and both off, and the filter's voltage noise."""
     vdd = corner.vdd
     lines = [f"vdd vdd 0 {vdd}"]
     for net in ("up", "upb", "dn", "dnb", "hold", "hold_fast", "preset"):
@@ -359,9 +359,9 @@ def edge_noise(corner, name, lines, subcircuits, stop, step, probes, fixed):
     """Run a driven block, then .noise at each probed edge's switching point.
 
     probes maps a name to (net, time, rising), the edge taken being the first
-    mid-rail crossing after that time; fixed lists the nets
-    that sources drive, which are not held. Returns the jitter of each edge,
-    the CPU time and the transient's vectors.
+    mid-rail crossing after that time, and fixed lists the nets that sources
+    drive, which are not held. Returns the jitter of each edge, the CPU time
+    and the transient's vectors.
     """
     deck = flat_deck(corner, f"{name} edges", lines, subcircuits)
     body = deck + [TRANSISTOR_SOLVER.replace(" xtrtol=7", "")]
@@ -375,7 +375,6 @@ def edge_noise(corner, name, lines, subcircuits, stop, step, probes, fixed):
     cpu = result.cpu_s
 
     figures = {}
-    noise_runs = []
     snapshots = {}
     for probe, (net, after, rising) in probes.items():
         trace = data[keep, column[f"v({net})"]]
@@ -427,7 +426,8 @@ def detector_edges(corner, vlock):
              "xpfd vdd 0 ref_d div_d guard up upb dn dnb hold_fast pfd",
              "xcp vdd 0 up upb dn dnb hold hold_fast preset vtune cp",
              f"vtune vtune 0 dc {vlock:.5f}",
-             "xbbpd vdd 0 ref_d div_d " + " ".join(f"trim{index}" for index in range(6, -1, -1)) + " sign bbpd",
+             "xbbpd vdd 0 ref_d div_d " + " ".join(f"trim{index}" for index in range(6, -1, -1))
+             + " sign bbpd",
              "xw_sign sign 0 cparasitic C=10f"] + controls(vdd, levels)
     subcircuits = library(corner, ["dtc_pair"])
     after = 0.5e-9 + period
@@ -462,7 +462,7 @@ def tank_drive(corner, frequency, common, amplitude):
 
 
 def divider_edges(corner, frequency, common, amplitude):
-    """Edge of the retimed divider at ratio 25, driven from the tank's swing through its buffer, loaded by a DTC input."""
+    """Edge of the retimed divider at ratio 25, driven by the tank's swing through its buffer, into a DTC."""
     vdd = corner.vdd
     levels = {f"p{index}": level for index, level in zip(range(3, -1, -1), bits(25 - 16, 4))}
     levels.update(pd=0)
@@ -590,7 +590,8 @@ def main():
     loop = Loop(icp=icp, kvco=fit["kvco"], r1=r1, c1=c1, c2=c2, n=frequency / bench.F_REF, f_ref=bench.F_REF)
     print(f"noise: loop Icp {icp * 1e6:.1f} uA, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, R1 {r1 / 1e3:.2f} kOhm, "
           f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.2f} pF, N {loop.n:.4f}, unity gain "
-          f"{loop.unity_gain_hz() / 1e6:.3f} MHz; each pump source on for {width * 1e12:.0f} ps a cycle", flush=True)
+          f"{loop.unity_gain_hz() / 1e6:.3f} MHz; each pump source on for {width * 1e12:.0f} ps a cycle",
+          flush=True)
 
     # shape and integrate
     grid = np.geomspace(PLOT_LOW, PLOT_HIGH, 601)
@@ -598,7 +599,8 @@ def main():
     pump_off = pump_filter["pump_off"][1]
     parts_in = {
         "vco": noise.log_interpolate(sweep, free_running, grid),
-        "pump": noise.log_interpolate(pump_sweep, noise.gated_density(pump_sweep, pump_on, pump_off, duty), grid),
+        "pump": noise.log_interpolate(pump_sweep, noise.gated_density(pump_sweep, pump_on, pump_off, duty),
+                                      grid),
         "filter": noise.log_interpolate(*pump_filter["filter"], grid),
         "dtc": math.hypot(detector_figures["dtc_ref"], detector_figures["dtc_div"]),
         "divider": divider[0], "refbuf": detector_figures["refbuf"], "output": output[0],
@@ -617,7 +619,8 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"noise: per-edge jitter refbuf {parts_in['refbuf'] * 1e15:.1f} fs, DTC reference path "
-          f"{detector_figures['dtc_ref'] * 1e15:.1f} fs, DTC divider path {detector_figures['dtc_div'] * 1e15:.1f} "
+          f"{detector_figures['dtc_ref'] * 1e15:.1f} fs, DTC divider path "
+          f"{detector_figures['dtc_div'] * 1e15:.1f} "
           f"fs, divider {divider[0] * 1e15:.1f} fs, output path {output[0] * 1e15:.2f} fs", flush=True)
     print(f"noise: supply term assumes {SUPPLY_DENSITY * 1e9:.0f} nV/sqrt(Hz) white on the VCO supply "
           f"through the measured pushing of {push / 1e6:.1f} MHz/V, and is kept out of jitter_ps", flush=True)

@@ -35,7 +35,7 @@ def main():
         style = "--" if name == "supply" else "-"
         axes.semilogx(frequency, table[name], style, linewidth=0.9, label=name)
     axes.semilogx(frequency, table["total"], "k", linewidth=1.6, label="total (device noise)")
-    axes.axvspan(1e4, 6e7, color="0.93", zorder=0)
+    axes.axvspan(1e4, 6e7, color="0.96", zorder=0)
     axes.set_xlim(1e4, 1e8)
     axes.set_ylim(-180, -70)
     axes.set_xlabel("offset frequency (Hz)")

@@ -1098,3 +1098,47 @@ Held pump deck in one process
    pfdcp --corner tt``, schematic), so the figure depends on the deck's
    time steps by about 2 ps, as the note on the held charge and the time
    step found for one chain. The row is missed either way.
+
+Noise estimate
+--------------
+
+Tail current sets the VCO's phase noise
+   Not fixed. The ``noise`` bench at tt gives the free-running VCO
+   -100.0 dBc/Hz at 1 MHz, of which the tail current's slow noise gives
+   -100.1 dBc/Hz and the white noise near the carrier -117.6 dBc/Hz
+   (``signoff sim`` run of the noise bench on commit 9a16ea9, schematic).
+   The VCO's share of the jitter is 779 fs against 150 fs in the
+   architecture's budget, while the whole estimate, 0.80 ps, meets the
+   specification's 2.5 ps. The tail is a 30:1 mirror of the bias block's
+   ``ib_vco`` with only wire capacitance on its gates, so the bias block's
+   noise reaches the tank 30 times larger. The sensitivity's zero lies about
+   20° before the tank's peak, where the tail current flows, so its slow
+   noise does not cancel over the cycle. An RC filter on the tail mirror's
+   gates, with its pole well below 10 kHz, would remove the bias block's
+   share and leave the tail devices' own flicker. It was not tried.
+
+First bound on the VCO's slow noise
+   The bench first weighted every device's noise near the offset frequency
+   by the sensitivity's square over the cycle, a bound that holds whatever
+   the noise's sign over the cycle. With the tail current in it the VCO read
+   -90 dBc/Hz at 1 MHz (hand run on one kicked part, tt), 9 dB above the
+   signed sum, because the tail's noise is largest at the tank's peaks,
+   where the sensitivity changes sign. The tail current's devices now count
+   as one source that flows into the conducting side, and only the other
+   devices keep the bound.
+
+Kick on a zero crossing
+   One kick whose centre fell 0.1° after a rising crossing read +0.47 mrad
+   against about +20 mrad for its neighbours, because the crossing that the
+   kick had moved was taken as the last one before it. The fitted
+   sensitivity then scattered by 19 % and the large kicks missed it by 17 %
+   (``signoff sim`` run of the noise bench, tt). A crossing during a kick now
+   counts as the first after it, and the kick's phase comes from the line
+   fitted before it. The scatter fell to 0.5 % and the large kicks' error to
+   1.1 %.
+
+Kicks before the VCO had settled
+   From the lock point's running state the VCO had not settled after
+   8 cycles: the first kick's two crossings before it lay 0.35 and 0.13 ps
+   off the line of the settled period (hand run at tt). The kicks now start
+   after 12 cycles.

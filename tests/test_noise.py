@@ -224,7 +224,8 @@ def test_read_spectrum_fails_on_missing_or_garbled(tmp_path):
     with pytest.raises(ValueError):
         noise.read_spectrum(write_spectrum(tmp_path / "negative.txt", [(1e4, -1e-9), (1e5, 1e-9)]))
     with pytest.raises(ValueError):
-        noise.read_spectrum(write_spectrum(tmp_path / "two.txt", [(1e4, 1e-9, 1e4, 1e-9), (1e5, 1e-9, 1e5, 1e-9)]))
+        noise.read_spectrum(write_spectrum(tmp_path / "two.txt",
+                                           [(1e4, 1e-9, 1e4, 1e-9), (1e5, 1e-9, 1e5, 1e-9)]))
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(ValueError):
         noise.read_spectrum(tmp_path / "empty.txt")
@@ -251,8 +252,8 @@ def test_gated_pump_counts_white_by_duty_and_flicker_by_its_square():
 
 
 def test_read_contributions_by_device(tmp_path):
-    names = ["inoise_spectrum", "onoise_r1", "onoise_r1_thermal", "onoise_n.xm1.nmos", "onoise_n.xm1.nmos_flicker",
-             "onoise_n.xm1.nmos_thermal noise", "onoise_spectrum"]
+    names = ["inoise_spectrum", "onoise_r1", "onoise_r1_thermal", "onoise_n.xm1.nmos",
+             "onoise_n.xm1.nmos_flicker", "onoise_n.xm1.nmos_thermal noise", "onoise_spectrum"]
     header = "frequency frequency " + " ".join(f"frequency {name}" for name in names)
     rows = []
     for frequency in (1e4, 1e5):

@@ -34,6 +34,7 @@ The figures below are on the schematic. Unless a row says otherwise they come fr
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
 | Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
+| Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 0.800 | | | `noise` bench (sim), an estimate from `.noise` and the VCO's impulse sensitivity |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
@@ -99,12 +100,17 @@ The lock transient comes from CI3's settling run at tt (transistor detector, beh
 
 The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench on the schematic and are drawn by `benches/vco_plot.py`. The grey band is 3.15 to 3.23 GHz.
 
+![Output phase noise by source](doc/plots/phase_noise.png)
+
+The phase noise at the output, by source, comes from a `signoff sim` run of the `noise` bench at tt on commit 9a16ea9 (schematic) and is drawn by `benches/noise_plot.py`, which `make noise` runs. It is an estimate from `.noise` at the cycle's bias points and the VCO's impulse sensitivity, and `doc/noise.rst` describes it with its figures by source. The supply curve assumes 100 nV/√Hz on the VCO supply and is not part of the total.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, xschem, Yosys, Python 3.11 and `signoff`. The Makefile installs numpy, scipy, pytest, cocotb and matplotlib from PyPI into `build/venv`, at the versions in `requirements.txt`. numba, which the specification lists, is not installed, because no code of the project needs it yet.
 
 ```
 make loop    # closed loop at typical; writes doc/plots/lock_transient.png
+make noise   # jitter estimate at typical; writes doc/plots/phase_noise.png
 make test    # what CI runs: unit tests, then signoff run on every configuration
 ```
 
@@ -119,7 +125,7 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | `xschem/` | leaf blocks, one xschem schematic each |
 | `spice/` | hand-written levels above the leaves: `coil`, `mmd`, `dtc_pair`, `outpath`, `pll_detector`, `pll_oscillator`, `pll_core`, `baispreadclock` |
 | `rtl/` | the logic, `spreadclock_ctrl` and its modules |
-| `benches/` | ngspice decks, their posts and the command benches `loop` and `model`; `benches/behavioural/` holds the bench-only behavioural models |
+| `benches/` | ngspice decks, their posts and the command benches `loop`, `model` and `noise`; `benches/behavioural/` holds the bench-only behavioural models |
 | `python/spreadclock/` | measurement code, the spur model and the linear loop model |
 | `tests/` | pytest and cocotb tests, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
