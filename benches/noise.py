@@ -16,7 +16,7 @@ import loop as bench
 import looplib
 import model as blocks
 from looplib import ROOT, STDCELLS, TRANSISTOR_SOLVER, bits, corner_from_environment, run_ngspice
-from spreadclock import edges, netlist, noise, waveform
+from spreadclock import edges, netlist, noise, oscillator, waveform
 from spreadclock.loop import Loop
 
 PROCESSES = 3
@@ -52,6 +52,7 @@ BAND_LOW, BAND_HIGH = 1e4, 6e7
 PLOT_LOW, PLOT_HIGH = 1e4, 1e8
 SUPPLY_DENSITY = 100e-9
 PUSH_STEP = 0.03
+TAIL_STEP = 50e-6
 RUNS = threading.BoundedSemaphore(PROCESSES)
 
 
@@ -296,37 +297,78 @@ def vco_noise(corner, fit, points, frequency):
             "coil": coil_white, "cpu_s": result.cpu_s}
 
 
-def oscillator_noise(spectra, sensitivity, points, carrier):
-    """Return the free-running VCO's phase noise from the bias points' spectra and the sensitivity."""
+def oscillator_noise(spectra, sensitivity, points, carrier, tail_gain):
+    """Return the free-running VCO's phase noise, its parts and the tail gain that the kicks predict.
+
+    The white noise near the carrier and the coil are weighted by the
+    sensitivity over the cycle, and the other devices' slow noise by its
+    square, a bound. The tail current reaches the tank all on one side for
+    most of the cycle, where the differential current is half the tail's,
+    so the tail current's slow noise is four times the largest density over
+    the points. It moves the frequency by the measured tail gain (Hz/A),
+    because the kicks' read-out misses the slow change of amplitude and
+    varactor bias that a lasting change of the tail current makes.
+    """
     sweep = spectra["frequency"]
     at_carrier = np.array([[noise.log_interpolate(sweep, row, [carrier])[0] for row in spectra[part]]
                            for part in ("total", "tail")])
     rest = spectra["total"] - spectra["tail"]
     excess = np.clip(rest - (at_carrier[0] - at_carrier[1])[:, None], 0.0, None)
     tail_excess = np.clip(spectra["tail"] - at_carrier[1][:, None], 0.0, None)
-    sides = np.sign([point["tank_p"] - point["tank_n"] for point in points])
-    coherent = sides[:, None] * np.sqrt(tail_excess)
+    tail_current = 4 * tail_excess.max(axis=0)
     phases = 2 * np.pi * np.arange(len(points)) / len(points)
     weights = sensitivity(phases)
-    total = noise.oscillator_phase_noise(sweep, weights, at_carrier[0], excess=excess, coherent=coherent,
-                                         stationary=spectra["coil"])
     parts = {"white": noise.oscillator_phase_noise(sweep, weights, at_carrier[0], stationary=spectra["coil"]),
              "bound": noise.oscillator_phase_noise(sweep, weights, np.zeros(len(points)), excess=excess),
-             "tail": noise.oscillator_phase_noise(sweep, weights, np.zeros(len(points)), coherent=coherent)}
-    return sweep, total, parts
+             "tail": noise.frequency_modulation(sweep, tail_gain, tail_current)}
+
+    # Tail gain that the kicks alone predict, with the sign of the side that conducts
+    sides = np.sign([point["tank_p"] - point["tank_n"] for point in points])
+    index = int(np.argmin(np.abs(sweep - 1e5)))
+    split = sides * np.sqrt(tail_excess[:, index] / tail_current[index])
+    predicted = abs(np.mean(weights * split)) / (2 * np.pi)
+    return sweep, sum(parts.values()), parts, predicted
 
 
-def pushing(corner, fit):
-    """Return the VCO's supply pushing at the lock point, 30 mV either side of the corner's supply."""
-    state = dict(fit["lock_state"], band=fit["band"], vtune=fit["vlock"])
-    def frequency_at(sign, name):
-        supply = replace(corner, vdd=corner.vdd + sign * PUSH_STEP)
-        return bench.vco_settle(supply, fit["band"], fit["vlock"], name, start=state)["frequency"]
+def settled_frequency(corner, fit, name, supply_step=0.0, sink=0.0):
+    """Settle the kicked deck's VCO, without kicks, at the lock point; return its frequency.
 
-    jobs = [lambda sign=sign, name=name: frequency_at(sign, name)
-            for sign, name in ((-1, "vco_push_low"), (1, "vco_push_high"))]
-    low, high = together(jobs)
-    return (high - low) / (2 * PUSH_STEP)
+    supply_step moves every supply, and sink draws a DC current from the
+    tail node, so that less of the tail current reaches the tank.
+    """
+    state = fit["lock_state"]
+    supply = replace(corner, vdd=corner.vdd + supply_step)
+    lines = vco_lines(supply, fit["band"], fit["vlock"], kicks=[])
+    if sink:
+        lines.append(f"isink xvco_tail 0 dc {sink:.4e}")
+    deck = flat_deck(corner, f"VCO at the lock point, {name}", lines, library(corner))
+    deck = deck[:2] + [f".include {ROOT / 'spice/coil.spice'}"] + deck[2:]
+    common, tail = state["common_mode"], corner.vdd - state["tail_drop"]
+    stop = bench.VCO_START_UP + 2.1 * oscillator.WINDOW_CYCLES / (0.9 * state["frequency"])
+    for attempt in range(bench.VCO_TRIES):
+        control = [f".ic v(tank_p)={common + bench.VCO_KICK:.5f} v(tank_n)={common - bench.VCO_KICK:.5f} "
+                   f"v(xvco_tail)={tail:.5f}", looplib.SOLVER, ".control",
+                   f"tran {bench.VCO_STEP:.3e} {stop:.4e}", "rusage tranpoints",
+                   "wrdata vco.txt v(tank_p) v(tank_n) v(xvco_tail)", ".endc", ".end"]
+        result = run(corner, name, deck + control)
+        settled = bench.settled_state(waveform.read_wrdata(result.folder / "vco.txt"), supply.vdd)
+        if abs(settled["change"]) <= oscillator.WINDOW_TOLERANCE:
+            break
+        stop += bench.VCO_EXTEND
+    else:
+        raise SystemExit(f"{name}: the VCO did not settle within {stop * 1e9:.0f} ns")
+    print(f"noise: {name} runs {settled['frequency'] / 1e9:.6f} GHz, windows within "
+          f"{settled['change'] * 100:+.4f} %", flush=True)
+    return settled["frequency"]
+
+
+def sensitivities(corner, fit):
+    """Return the VCO's supply pushing (Hz/V) and its frequency change with the tail current (Hz/A)."""
+    nominal, supply, tail = together([
+        lambda: settled_frequency(corner, fit, "vco_nominal"),
+        lambda: settled_frequency(corner, fit, "vco_supply", supply_step=PUSH_STEP),
+        lambda: settled_frequency(corner, fit, "vco_tail", sink=TAIL_STEP)])
+    return (supply - nominal) / PUSH_STEP, (nominal - tail) / TAIL_STEP
 
 
 # pump and filter
@@ -557,20 +599,23 @@ def main():
     # kicks, pushing, pump and filter, and the driven blocks
     common = fit["lock_state"]["common_mode"]
     jobs = [lambda part=part: isf_part(corner, fit, part, frequency, charge) for part in range(PARTS)]
-    jobs += [lambda: pushing(corner, fit),
+    jobs += [lambda: sensitivities(corner, fit),
              lambda: blocks.pump_current(corner, fit["vlock"]),
              lambda: pump_filter_noise(corner, fit["vlock"]),
              lambda: detector_edges(corner, fit["vlock"]),
              lambda: divider_edges(corner, frequency, common, amplitude),
              lambda: output_edges(corner, frequency, common, amplitude)]
-    (*parts, push, (up, down), (pump_filter, pump_cpu), detector, divider, output) = together(jobs)
+    (*parts, (push, tail_gain), (up, down), (pump_filter, pump_cpu), detector, divider, output) = together(jobs)
     sensitivity, linearity, residual = measure_isf(corner, fit, parts, charge)
     print(f"noise: impulse sensitivity rms {sensitivity.rms() * qmax:.4f}, dc {sensitivity.dc * qmax:+.4f} "
           f"(normalised by the charge swing); large kicks off the fit by {linearity * 100:.1f} % of the "
           f"rms, small kicks scatter {residual * 100:.1f} %", flush=True)
     points = bias_points(corner, parts[0])
     spectra_vco = vco_noise(corner, fit, points, frequency)
-    sweep, free_running, vco_parts = oscillator_noise(spectra_vco, sensitivity, points, frequency)
+    sweep, free_running, vco_parts, predicted = oscillator_noise(spectra_vco, sensitivity, points, frequency,
+                                                                 tail_gain)
+    print(f"noise: the VCO moves {tail_gain / 1e9:+.1f} MHz/mA with the tail current into the tank, against "
+          f"{predicted / 1e9:.1f} MHz/mA in size from the kicks and the tail's split over the cycle", flush=True)
     print(f"noise: VCO bias points took {spectra_vco['cpu_s']:.1f} s of CPU", flush=True)
     temperature = corner.temp + 273.15
     at_1mhz = {name: float(noise.single_sideband_dbc(noise.log_interpolate(sweep, value, [1e6])[0]))
@@ -633,6 +678,7 @@ def main():
     for name, value in vco_split.items():
         print(f"jitter_vco_{name}_fs = {value * 1e15:.3f}")
     print(f"pushing_mhz_v = {push / 1e6:.2f}")
+    print(f"tail_gain_mhz_ma = {tail_gain / 1e9:.3f}")
     print(f"isf_rms = {sensitivity.rms() * qmax:.5f}")
     print(f"isf_dc = {sensitivity.dc * qmax:.5f}")
     print(f"isf_linearity_pct = {linearity * 100:.3f}")

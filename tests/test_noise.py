@@ -279,3 +279,13 @@ def test_read_contributions_by_device(tmp_path):
         noise.read_contributions(path)
     with pytest.raises(FileNotFoundError):
         noise.read_contributions(tmp_path / "absent.txt")
+
+
+def test_frequency_modulation_of_a_slow_source():
+    # 1 MHz/mA on 1 nA/sqrt(Hz) moves the frequency by 1 Hz/sqrt(Hz), so the phase by 1/f
+    frequency = np.array([1e4, 1e6])
+    result = noise.frequency_modulation(frequency, 1e9, np.full(2, 1e-18))
+    assert result == pytest.approx(1.0 / frequency**2)
+    assert noise.frequency_modulation(frequency, -1e9, np.full(2, 1e-18)) == pytest.approx(result)
+    with pytest.raises(ValueError):
+        noise.frequency_modulation(frequency, 1e9, np.full(2, -1e-18))

@@ -175,6 +175,15 @@ def oscillator_phase_noise(frequency, sensitivity, white, excess=None, coherent=
     return rate / (2 * math.pi * frequency) ** 2
 
 
+def frequency_modulation(frequency, gain, density):
+    """Return the phase noise (rad^2/Hz) of a slow source that moves the frequency by gain (Hz per unit)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if np.any(frequency <= 0) or np.any(density < 0) or not math.isfinite(gain):
+        raise ValueError("frequencies must be positive, densities not negative and the gain finite")
+    return (gain / frequency) ** 2 * density
+
+
 # edges
 
 def edge_jitter(frequency, density, slope, swing):
