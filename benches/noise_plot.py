@@ -41,7 +41,7 @@ def main():
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Output phase noise at tt, {table['carrier_hz'] / 1e9:.3f} GHz "
-                   "(estimate from .noise and the VCO's impulse sensitivity)", fontsize=8)
+                   "(estimate from .noise, the VCO's impulse sensitivity and tail gain)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()

@@ -1104,28 +1104,39 @@ Noise estimate
 
 Tail current sets the VCO's phase noise
    Not fixed. The ``noise`` bench at tt gives the free-running VCO
-   -100.0 dBc/Hz at 1 MHz, of which the tail current's slow noise gives
-   -100.1 dBc/Hz and the white noise near the carrier -117.6 dBc/Hz
-   (``signoff sim`` run of the noise bench on commit 9a16ea9, schematic).
-   The VCO's share of the jitter is 779 fs against 150 fs in the
-   architecture's budget, while the whole estimate, 0.80 ps, meets the
-   specification's 2.5 ps. The tail is a 30:1 mirror of the bias block's
-   ``ib_vco`` with only wire capacitance on its gates, so the bias block's
-   noise reaches the tank 30 times larger. The sensitivity's zero lies about
-   20° before the tank's peak, where the tail current flows, so its slow
-   noise does not cancel over the cycle. An RC filter on the tail mirror's
-   gates, with its pole well below 10 kHz, would remove the bias block's
-   share and leave the tail devices' own flicker. It was not tried.
+   -91.4 dBc/Hz at 1 MHz, nearly all of it from the tail current's slow
+   noise, against -117.6 dBc/Hz from the white noise near the carrier
+   (``signoff sim`` run of the noise bench on commit a218d16, schematic).
+   The VCO's share of the jitter is 2.10 ps against 150 fs in the
+   architecture's budget, and the whole estimate, 2.11 ps, meets the
+   specification's 2.5 ps with little margin. The tail is a 30:1 mirror of
+   the bias block's ``ib_vco`` with only wire capacitance on its gates, so
+   the bias block's noise reaches the tank 30 times larger, and the
+   frequency moves by -46.9 MHz/mA with the tail current. An RC filter on the
+   tail mirror's gates, with its pole well below 10 kHz, would remove the
+   bias block's share and leave the tail devices' own flicker. It was not
+   tried.
+
+Kicks miss the tail current's slow effect
+   Read from the kicks, with the tail current flowing into the conducting
+   side, the tail gain came out 17.1 MHz/mA in size, and the tail's share of
+   the jitter 764 fs (``signoff sim`` run on commit 9a16ea9). Settled VCO runs
+   with 50 µA drawn from or added to the tail node gave -49.2 MHz/mA (hand
+   runs at tt). Each kick's shift is read 4 to 7 cycles after it, and a
+   lasting change of the tail current also moves the amplitude and the
+   AC-coupled varactor gates (13 ns), whose effect on the frequency the
+   read-out misses. The bench now measures the tail gain from a settled run
+   with 50 µA drawn from the tail, which holds below about 10 MHz.
 
 First bound on the VCO's slow noise
    The bench first weighted every device's noise near the offset frequency
    by the sensitivity's square over the cycle, a bound that holds whatever
    the noise's sign over the cycle. With the tail current in it the VCO read
-   -90 dBc/Hz at 1 MHz (hand run on one kicked part, tt), 9 dB above the
-   signed sum, because the tail's noise is largest at the tank's peaks,
-   where the sensitivity changes sign. The tail current's devices now count
-   as one source that flows into the conducting side, and only the other
-   devices keep the bound.
+   -90 dBc/Hz at 1 MHz (hand run on one kicked part, tt). The signed sum
+   over the cycle gave 9 dB less but missed the tail current's slow effect
+   (previous entry), and the measured tail gain gives -91.4 dBc/Hz. The tail
+   current now counts through its measured gain, and only the other devices
+   keep the bound.
 
 Kick on a zero crossing
    One kick whose centre fell 0.1° after a rising crossing read +0.47 mrad

@@ -21,7 +21,8 @@ Sources
      - Reaches the output through
    * - VCO
      - impulse sensitivity from charge kicks, ``.noise`` at 16 bias points of
-       one cycle, coil alone
+       one cycle, coil alone, and the frequency's change with the tail
+       current (50 µA drawn from the tail node)
      - the closed loop's high pass, abs(1 - H)²
    * - Pump
      - output noise current into vtune held at the lock voltage, both
@@ -39,7 +40,7 @@ Sources
      - directly
    * - Supply (kept apart)
      - an assumed 100 nV/√Hz, white, on the VCO supply through the pushing
-       measured at the lock point (vdd ± 30 mV)
+       measured at the lock point (every supply 30 mV up)
      - (Kpush/f)² abs(1 - H)²
 
 The loop takes Icp, R1, C1 and C2 from the model bench's decks, Kvco from the
@@ -79,12 +80,19 @@ coil, which does not change over the cycle, is analysed on its own nodes
 and weighted the same way.
 
 Noise near the offset frequency acts on a whole cycle with one value. The
-tail current's devices (the tail mirror and the bias block) reach the tank
-on the side that conducts, so their slow noise counts as one source whose
-sign follows the tank voltage, weighted by the cycle mean with the
-sensitivity. The sign of the other devices' slow noise over the cycle is not
-known, so it is weighted by the sensitivity's square, which bounds it from
-above.
+tail current (the tail mirror and the bias block) reaches the tank all on
+the conducting side for most of the cycle, where the differential current is
+half the tail's, so the tail current's noise is taken as four times the
+largest density of those devices over the points. It moves the frequency by
+the measured change of the settled frequency with a DC current drawn from
+the tail node. The kicks would predict that change from the sensitivity and
+the tail's split over the cycle, but their read-out, a few cycles after each
+kick, misses the slow change of amplitude and varactor bias that a lasting
+change of the tail current makes, and predicts about a third of it. The
+measured change holds below about 10 MHz, where the AC-coupled varactor gates
+follow (13 ns), and overstates the tail's share above. The sign of the other
+devices' slow noise over the cycle is not known, so it is weighted by the
+sensitivity's square, which bounds it from above.
 
 Driven blocks
 ~~~~~~~~~~~~~
@@ -103,12 +111,12 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/baispreadclock.toml noise
---corner tt`` on commit 9a16ea9 (schematic). The bench took 732 s of ngspice
-CPU and 410 s of wall time in three processes, above the 10 minutes of CPU
-aimed at. Of the CPU, the band choice and lock point that the model bench
-also runs took 219 s, the three kicked transients 260 s and the two pushing
-points 150 s, because each needed a second window to settle after the
-supply step.
+--corner tt`` on commit a218d16 (schematic), which met the specification's
+2.5 ps with 2.11 ps. The bench took 798 s of ngspice CPU and 453 s of wall
+time in three processes, above the 10 minutes of CPU aimed at, on a machine
+shared with other runs. Of the CPU, the band choice and lock point that the
+model bench also runs took 288 s, the three kicked transients 318 s and the
+nominal, supply and tail points 95 s.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +125,11 @@ supply step.
      - Estimate
      - Jitter, 10 kHz to 60 MHz (fs rms)
    * - VCO
-     - -100.0 dBc/Hz free-running at 1 MHz
-     - 779
+     - -91.4 dBc/Hz free-running at 1 MHz
+     - 2103
    * - of which the tail current's slow noise
-     - -100.1 dBc/Hz at 1 MHz
-     - 764
+     - -91.4 dBc/Hz at 1 MHz, through -46.9 MHz/mA
+     - 2097
    * - of which the white noise near the carrier and the coil
      - -117.6 dBc/Hz at 1 MHz
      - 112
@@ -148,19 +156,21 @@ supply step.
      - 3
    * - Device noise in total (``jitter_ps``)
      -
-     - 800
+     - 2111
    * - Supply, kept apart
-     - 100 nV/√Hz through -144.9 MHz/V
-     - 872
+     - 100 nV/√Hz through -141.9 MHz/V
+     - 854
 
 The VCO's three parts, and the sources, add in quadrature to their totals.
-The kicks gave an impulse sensitivity of
-0.733 rms and -0.006 mean, normalised by a charge swing of 0.934 pC (tank
-amplitude 0.755 V at 3.19978 GHz). The 20 small kicks scatter about the
-fitted series by 0.5 % of its rms, and the three large kicks lie within 1.1 %
-of it, so a kick of 18.7 fC is small. The loop had Icp 301.9 µA, Kvco
-84.9 MHz/V, R1 9.97 kΩ, C1 37.96 pF, C2 3.22 pF and N 25.598, with its unity
-gain at 1.470 MHz. The coil alone gives the noise of 380 Ω in parallel.
+The kicks gave an impulse sensitivity of 0.733 rms and -0.006 mean,
+normalised by a charge swing of 0.934 pC (tank amplitude 0.755 V at
+3.19978 GHz). The 20 small kicks scatter about the fitted series by 0.5 % of
+its rms, and the three large kicks lie within 1.1 % of it, so a kick of
+18.7 fC is small. From the kicks and the tail's split over the cycle the
+tail gain would be 17.1 MHz/mA in size, against the 46.9 MHz/mA measured. The
+loop had Icp 301.9 µA, Kvco 84.9 MHz/V, R1 9.97 kΩ, C1 37.96 pF, C2 3.22 pF
+and N 25.598, with its unity gain at 1.470 MHz. The coil alone gives the
+noise of 380 Ω in parallel.
 
 .. image:: plots/phase_noise.png
 

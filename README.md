@@ -34,7 +34,7 @@ The figures below are on the schematic. Unless a row says otherwise they come fr
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
 | Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
-| Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 0.800 | | | `noise` bench (sim), an estimate from `.noise` and the VCO's impulse sensitivity |
+| Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 2.111 | | | `noise` bench (sim), an estimate from `.noise`, the VCO's impulse sensitivity and its tail gain |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
@@ -102,7 +102,7 @@ The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench
 
 ![Output phase noise by source](doc/plots/phase_noise.png)
 
-The phase noise at the output, by source, comes from a `signoff sim` run of the `noise` bench at tt on commit 9a16ea9 (schematic) and is drawn by `benches/noise_plot.py`, which `make noise` runs. It is an estimate from `.noise` at the cycle's bias points and the VCO's impulse sensitivity, and `doc/noise.rst` describes it with its figures by source. The supply curve assumes 100 nV/√Hz on the VCO supply and is not part of the total.
+The phase noise at the output, by source, comes from a `signoff sim` run of the `noise` bench at tt on commit a218d16 (schematic) and is drawn by `benches/noise_plot.py`, which `make noise` runs. It is an estimate from `.noise` at the cycle's bias points, the VCO's impulse sensitivity and the VCO's frequency change with its tail current, and `doc/noise.rst` describes it with its figures by source. The VCO's tail current sets most of it. The supply curve assumes 100 nV/√Hz on the VCO supply and is not part of the total.
 
 ## Set-up
 
