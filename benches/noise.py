@@ -575,10 +575,10 @@ def main():
     looplib.PROCESSES[0] = PROCESSES
     started = time.time()
     print(f"noise: corner {corner.name}, {corner.vdd} V, {corner.temp} C; every figure is an estimate "
-          "from .noise at bias points and the oscillator's impulse sensitivity, not a noise transient",
-          flush=True)
+          "from .noise at bias points, the VCO's impulse sensitivity and its measured tail and supply "
+          "gains, not a noise transient", flush=True)
 
-    # VCO band and lock point, filter and detector edges alongside
+    # find the VCO band and lock point, with the filter alongside
     def oscillator():
         fit = bench.characterise_vco(corner)
         folder = corner.workdir / "vco_lock"
@@ -596,7 +596,7 @@ def main():
           f"tank amplitude {amplitude:.3f} V, charge swing {qmax * 1e12:.3f} pC, kicks of "
           f"{charge * 1e15:.2f} fC", flush=True)
 
-    # kicks, pushing, pump and filter, and the driven blocks
+    # run the kicks, the VCO's gains, the pump and filter and the driven blocks
     common = fit["lock_state"]["common_mode"]
     jobs = [lambda part=part: isf_part(corner, fit, part, frequency, charge) for part in range(PARTS)]
     jobs += [lambda: sensitivities(corner, fit),
@@ -605,7 +605,7 @@ def main():
              lambda: detector_edges(corner, fit["vlock"]),
              lambda: divider_edges(corner, frequency, common, amplitude),
              lambda: output_edges(corner, frequency, common, amplitude)]
-    (*parts, (push, tail_gain), (up, down), (pump_filter, pump_cpu), detector, divider, output) = together(jobs)
+    *parts, (push, tail_gain), (up, down), (pump_filter, _), detector, divider, output = together(jobs)
     sensitivity, linearity, residual = measure_isf(corner, fit, parts, charge)
     print(f"noise: impulse sensitivity rms {sensitivity.rms() * qmax:.4f}, dc {sensitivity.dc * qmax:+.4f} "
           f"(normalised by the charge swing); large kicks off the fit by {linearity * 100:.1f} % of the "
@@ -614,8 +614,9 @@ def main():
     spectra_vco = vco_noise(corner, fit, points, frequency)
     sweep, free_running, vco_parts, predicted = oscillator_noise(spectra_vco, sensitivity, points, frequency,
                                                                  tail_gain)
-    print(f"noise: the VCO moves {tail_gain / 1e9:+.1f} MHz/mA with the tail current into the tank, against "
-          f"{predicted / 1e9:.1f} MHz/mA in size from the kicks and the tail's split over the cycle", flush=True)
+    print(f"noise: the VCO moves {tail_gain / 1e9:+.1f} MHz/mA with the tail current into the tank, "
+          f"against {predicted / 1e9:.1f} MHz/mA in size from the kicks and the tail's split over the cycle",
+          flush=True)
     print(f"noise: VCO bias points took {spectra_vco['cpu_s']:.1f} s of CPU", flush=True)
     temperature = corner.temp + 273.15
     at_1mhz = {name: float(noise.single_sideband_dbc(noise.log_interpolate(sweep, value, [1e6])[0]))
@@ -625,8 +626,8 @@ def main():
           f"tail current {at_1mhz['tail']:.1f}, bound on the other devices' slow noise "
           f"{at_1mhz['bound']:.1f}", flush=True)
 
-    # loop from the blocks measured in this run
-    detector_figures, detector_cpu, (names, data) = detector
+    # build the loop from the blocks measured in this run
+    detector_figures, _, (names, data) = detector
     width = np.mean([pulse_width(names, data, net, corner.vdd, 1e-9 + DETECTOR_PERIOD - 0.2e-9)
                      for net in ("up", "dn")])
     duty = width / bench.T_REF
@@ -638,7 +639,7 @@ def main():
           f"{loop.unity_gain_hz() / 1e6:.3f} MHz; each pump source on for {width * 1e12:.0f} ps a cycle",
           flush=True)
 
-    # shape and integrate
+    # shape each source by the loop and integrate
     grid = np.geomspace(PLOT_LOW, PLOT_HIGH, 601)
     pump_sweep, pump_on = pump_filter["pump_on"]
     pump_off = pump_filter["pump_off"][1]

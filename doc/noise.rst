@@ -75,9 +75,8 @@ the differential short-circuit current of the tank, the same current that
 the kicks drive, with each device's share. The noise near the carrier is
 weighted by the sensitivity's square over the cycle (Hajimiri and Lee, "A
 General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of
-Solid-State Circuits, 1998). The
-coil, which does not change over the cycle, is analysed on its own nodes
-and weighted the same way.
+Solid-State Circuits, 1998). The coil, which does not change over the
+cycle, is analysed on its own nodes and weighted the same way.
 
 Noise near the offset frequency acts on a whole cycle with one value. The
 tail current (the tail mirror and the bias block) reaches the tank all on
@@ -185,6 +184,8 @@ quantization after error feedback (a model figure, 40 fs in the
 architecture's budget), the sign sampler and the LMS, the spread, and noise
 on any supply but the VCO's. Noise in the tank's common mode is not counted,
 and the reference-side edge jitter is taken as white up to half the
-reference rate, without aliasing. The VCO's slow noise outside the tail
-current is a bound. The bench runs at tt only, without mismatch, on the
-schematic.
+reference rate, without aliasing. The DTC pair is read at code 128 alone,
+although the modulator moves the code over the whole range, and the pump at
+the lock voltage alone. The VCO's slow noise outside the tail current is a
+bound, and the tail current's share is overstated above about 10 MHz. The
+bench runs at tt only, without mismatch, on the schematic.
