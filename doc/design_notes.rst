@@ -1106,7 +1106,7 @@ Tail current sets the VCO's phase noise
    Not fixed. The ``noise`` bench at tt gives the free-running VCO
    -91.4 dBc/Hz at 1 MHz, nearly all of it from the tail current's slow
    noise, against -117.6 dBc/Hz from the white noise near the carrier
-   (``signoff sim`` run of the noise bench on commit a218d16, schematic).
+   (``signoff sim`` run of the noise bench on commit e288f55, schematic).
    The VCO's share of the jitter is 2.10 ps against 150 fs in the
    architecture's budget, and the whole estimate, 2.11 ps, meets the
    specification's 2.5 ps with little margin. The tail is a 30:1 mirror of

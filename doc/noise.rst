@@ -110,12 +110,12 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/baispreadclock.toml noise
---corner tt`` on commit a218d16 (schematic), which met the specification's
-2.5 ps with 2.11 ps. The bench took 798 s of ngspice CPU and 453 s of wall
-time in three processes, above the 10 minutes of CPU aimed at, on a machine
-shared with other runs. Of the CPU, the band choice and lock point that the
-model bench also runs took 288 s, the three kicked transients 318 s and the
-nominal, supply and tail points 95 s.
+--corner tt`` on commit e288f55 (schematic), which met the specification's
+2.5 ps with 2.11 ps. The bench took 676 s of ngspice CPU and 377 s of wall
+time in three processes, above the 10 minutes of CPU aimed at. Of the CPU,
+the band choice and lock point that the model bench also runs took 227 s,
+the three kicked transients 255 s and the nominal, supply and tail points
+96 s. An earlier run of the same bench on a busier machine took 798 s.
 
 .. list-table::
    :header-rows: 1

@@ -102,7 +102,7 @@ The tuning curves of all 32 bands at tt, slow and fast come from the `vco` bench
 
 ![Output phase noise by source](doc/plots/phase_noise.png)
 
-The phase noise at the output, by source, comes from a `signoff sim` run of the `noise` bench at tt on commit a218d16 (schematic) and is drawn by `benches/noise_plot.py`, which `make noise` runs. It is an estimate from `.noise` at the cycle's bias points, the VCO's impulse sensitivity and the VCO's frequency change with its tail current, and `doc/noise.rst` describes it with its figures by source. The VCO's tail current sets most of it. The supply curve assumes 100 nV/√Hz on the VCO supply and is not part of the total.
+The phase noise at the output, by source, comes from a `signoff sim` run of the `noise` bench at tt on commit e288f55 (schematic) and is drawn by `benches/noise_plot.py`, which `make noise` runs. It is an estimate from `.noise` at the cycle's bias points, the VCO's impulse sensitivity and the VCO's frequency change with its tail current, and `doc/noise.rst` describes it with its figures by source. The VCO's tail current sets most of it. The supply curve assumes 100 nV/√Hz on the VCO supply and is not part of the total.
 
 ## Set-up
 
