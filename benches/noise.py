@@ -325,8 +325,11 @@ def oscillator_noise(spectra, sensitivity, points, carrier, tail_gain):
     # Tail gain that the kicks alone predict, with the sign of the side that conducts
     sides = np.sign([point["tank_p"] - point["tank_n"] for point in points])
     index = int(np.argmin(np.abs(sweep - 1e5)))
-    split = sides * np.sqrt(tail_excess[:, index] / tail_current[index])
-    predicted = abs(np.mean(weights * split)) / (2 * np.pi)
+    if tail_current[index] > 0:
+        split = sides * np.sqrt(tail_excess[:, index] / tail_current[index])
+        predicted = abs(np.mean(weights * split)) / (2 * np.pi)
+    else:
+        predicted = 0.0
     return sweep, sum(parts.values()), parts, predicted
 
 
