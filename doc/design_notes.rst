@@ -1199,3 +1199,57 @@ BLAS threads beside the rate script
    ``OPENBLAS_NUM_THREADS=1`` 1.52 million, in back-to-back runs on the
    same loaded machine. The script sets one BLAS thread before it imports
    numpy.
+Noise estimate
+--------------
+
+Tail current sets the VCO's phase noise
+   Not fixed. The ``noise`` bench at tt gives the free-running VCO
+   -91.4 dBc/Hz at 1 MHz, nearly all of it from the tail current's slow
+   noise, against -117.6 dBc/Hz from the white noise near the carrier
+   (``signoff sim`` run of the noise bench on commit e288f55, schematic).
+   The VCO's share of the jitter is 2.10 ps against 150 fs in the
+   architecture's budget, and the whole estimate, 2.11 ps, meets the
+   specification's 2.5 ps with little margin. The tail is a 30:1 mirror of
+   the bias block's ``ib_vco`` with only wire capacitance on its gates, so
+   the bias block's noise reaches the tank 30 times larger, and the
+   frequency moves by -46.9 MHz/mA with the tail current. An RC filter on the
+   tail mirror's gates, with its pole well below 10 kHz, would remove the
+   bias block's share and leave the tail devices' own flicker. It was not
+   tried.
+
+Kicks miss the tail current's slow effect
+   Read from the kicks, with the tail current flowing into the conducting
+   side, the tail gain came out 17.1 MHz/mA in size, and the tail's share of
+   the jitter 764 fs (``signoff sim`` run on commit 9a16ea9). Settled VCO runs
+   with 50 µA drawn from or added to the tail node gave -49.2 MHz/mA (hand
+   runs at tt). Each kick's shift is read 4 to 7 cycles after it, and a
+   lasting change of the tail current also moves the amplitude and the
+   AC-coupled varactor gates (13 ns), whose effect on the frequency the
+   read-out misses. The bench now measures the tail gain from a settled run
+   with 50 µA drawn from the tail, which holds below about 10 MHz.
+
+First bound on the VCO's slow noise
+   The bench first weighted every device's noise near the offset frequency
+   by the sensitivity's square over the cycle, a bound that holds whatever
+   the noise's sign over the cycle. With the tail current in it the VCO read
+   -90 dBc/Hz at 1 MHz (hand run on one kicked part, tt). The signed sum
+   over the cycle gave 9 dB less but missed the tail current's slow effect
+   (previous entry), and the measured tail gain gives -91.4 dBc/Hz. The tail
+   current now counts through its measured gain, and only the other devices
+   keep the bound.
+
+Kick on a zero crossing
+   One kick whose centre fell 0.1° after a rising crossing read +0.47 mrad
+   against about +20 mrad for its neighbours, because the crossing that the
+   kick had moved was taken as the last one before it. The fitted
+   sensitivity then scattered by 19 % and the large kicks missed it by 17 %
+   (``signoff sim`` run of the noise bench, tt). A crossing during a kick now
+   counts as the first after it, and the kick's phase comes from the line
+   fitted before it. The scatter fell to 0.5 % and the large kicks' error to
+   1.1 %.
+
+Kicks before the VCO had settled
+   From the lock point's running state the VCO had not settled after
+   8 cycles: the first kick's two crossings before it lay 0.35 and 0.13 ps
+   off the line of the settled period (hand run at tt). The kicks now start
+   after 12 cycles.
