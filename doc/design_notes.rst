@@ -1126,3 +1126,18 @@ Lock flag a period behind the monitor
    period after ``lor`` rose. It is now the monitor's lock state gated by
    the final stage, which is entered by one bit and never left, so the flag
    falls with ``lor`` and has no glitch.
+
+Loss of reference still a period late
+   The closed-loop logic bench measured ``cp_hold`` 1.28 to 1.34 and ``lor``
+   2.29 to 2.34 reference periods after the first missing edge, against the
+   specification's 2 periods for ``lor``. The monitor took the first flop's
+   count but registered its decision at the next falling edge of
+   ``clk_div``, one period after the flop had seen the empty period. One flop
+   in the sampler now samples the reference toggle and is itself the
+   decision that the period just ended was empty, and the monitor passes it
+   to ``cp_hold`` and ``lor`` combinationally. It is the only flop that
+   samples the toggle, so a marginal sample on a slip gives one decision. In
+   the sampler and monitor testbench ``cp_hold`` rises 0.31 and ``lor`` 1.31
+   reference periods after the missing edge. A toggle reads two edges in one
+   period as none, so ``lor`` also needs a zero synchronized count for the
+   first empty period.

@@ -31,7 +31,8 @@ the next ones. The registers run on ``pclk``.
      - ``en`` synchronizer, start timer, disable sequence
    * - ``spreadclock_reference_sampler``
      - ``clk_ref``, ``clk_div`` falling
-     - 4-bit Gray counter of the reference, two sampling flops, count of each period
+     - 4-bit Gray counter of the reference, two sampling flops, count of each period,
+       one-flop decision on the reference toggle
    * - ``spreadclock_control``
      - ``clk_div`` falling
      - sequence stages, disable seen through ``clk_div``
@@ -328,9 +329,17 @@ Before the first lock the reference is lost when the count stands still for
 when the reference has been seen in 8 periods in a row the band search
 starts again.
 
-From the first lock on, the monitor reads the count from the first sampling
-flop, because in lock the reference edge leads the falling edge of
-``clk_div`` by more than 2 ns. The rules are as follows.
+From the first lock on, the monitor decides from one flop that samples the
+reference toggle (the counter's lowest bit) on the falling edge of
+``clk_div``. The flop reads whether the period that has just ended held a
+reference edge, and no other flop samples the toggle. It needs no
+synchronizer because in lock the reference edge lies within a few ps of the
+divider's rising edge, 8 VCO periods (about 2.5 ns) before the falling edge.
+The toggle reads two edges in one period as none, so two empty periods are
+a lost reference only when the synchronized count of the first one is zero
+as well. The synchronized count still gives the lock count and the two-edge
+slip. The rules are as follows, where a flag that rises "at" a falling edge
+follows that edge combinationally and is registered at the next one.
 
 .. list-table::
    :header-rows: 1
@@ -338,20 +347,29 @@ flop, because in lock the reference edge leads the falling edge of
    * - Periods
      - Result
    * - one empty period
-     - ``cp_hold`` rises at the end of the next period
+     - ``cp_hold`` rises at the falling edge that ends it
    * - two empty periods in a row
-     - ``lor`` rises one period later, ``lock`` falls, holdover
+     - ``lor`` rises and ``lock`` falls at the falling edge that ends the
+       second, holdover from the next falling edge
    * - an empty period, then one with an edge
-     - slip: ``lol`` rises, ``cp_hold`` falls, relock
+     - slip: ``cp_hold`` falls at the falling edge that ends the second
+       period, ``lol`` rises at the next, relock
    * - two edges in one period
-     - slip
+     - slip (the pump is held for the period after it)
    * - 8 periods in a row with an edge, in holdover
-     - ``lor`` and ``cp_hold`` fall, relock
+     - ``lor`` and ``cp_hold`` fall at the next falling edge, relock
 
-In the whole-sequence testbench ``cp_hold`` rises 14.6 ns and ``lor``
-22.6 ns after the first missing reference edge, when the period that holds
-the missing edge ends 6.5 ns after it. The PFD watchdog, armed by
+In lock ``cp_hold`` therefore rises 0.31 and ``lor`` 1.31 reference periods
+after the first missing reference edge (2.5 ns and 10.5 ns in the sampler
+and monitor testbench). In the whole-sequence testbench, whose divider
+phase is arbitrary, they rise 6.6 ns and 14.6 ns after it, when the period
+that holds the missing edge ends 6.5 ns after it. The PFD watchdog, armed by
 ``pfd_guard``, has tri-stated the pump 1 ns after that edge.
+
+A reference edge that meets the falling edge of ``clk_div`` after an empty
+period is read once, by the decision flop. Read before the edge, it makes a
+slip and ``lol``, read after it, a lost reference and ``lor``, and the monitor
+reaches one of these two states in either case.
 
 Holdover freezes the band, the gain, the trim, the cubic coefficient, the
 word and the triangle. A relock, after holdover or a slip, runs the
@@ -697,10 +715,14 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
        and 0.9 of a band step and beyond either end
    * -
      - ``monitor_bench``
-     - lock after 256 single periods; an empty period holds, two raise
-       ``lor``, an empty period and an edge is a slip, two edges are a slip;
-       four still periods before lock; return after 8 periods and relock
-       without a second ``lor``; the first flop used only once armed
+     - sampler and monitor with ``clk_ref`` and ``clk_div`` edges: lock
+       after 256 single periods; ``cp_hold`` at the first and ``lor`` at the
+       second falling edge after the missing edge (0.31 and 1.31 reference
+       periods); an empty period and an edge is a slip, two edges are a
+       slip, two periods of two edges raise no ``lor``; four still periods
+       before lock; return after 8 periods and relock without a second
+       ``lor``; an edge 1 ps before, on and 1 ps after the falling edge that
+       ends an empty period settles to a slip or a lost reference
    * -
      - ``triangle_bench``
      - step, depth, period, ramp-in from the centre, freeze
@@ -715,7 +737,8 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
      - the whole automatic sequence with ideal clocks and a sampler model
        (DTC gain 60, sampler offset 10 ps, trim step 0.5 ps): band, stage
        order, calibrated gain within 1 % and trim within 2 codes, read-back,
-       spread step, holdover timing and frozen codes, relock without a second
+       spread step, ``cp_hold`` at the first and ``lor`` at the second
+       falling edge after the missing edge, frozen codes, relock without a second
        ``lor``, disable order
    * -
      - ``disable_bench``

@@ -68,7 +68,7 @@ module spreadclock_ctrl #(
   logic [2:0]  sequencer_state;
 
   logic [3:0]  delta;
-  logic [3:0]  delta_early;
+  logic        quiet;
   logic        delta_valid;
   logic        control_hold;
   logic        control_preset;
@@ -193,9 +193,9 @@ module spreadclock_ctrl #(
     .ref_rst_n (ref_rst_n),
     .clk_div   (clk_div),
     .div_rst_n (div_rst_n),
-    .delta       (delta),
-    .delta_early (delta_early),
-    .valid       (delta_valid)
+    .delta     (delta),
+    .quiet     (quiet),
+    .valid     (delta_valid)
   );
 
   // Sequence on the falling edge of clk_div
@@ -216,7 +216,7 @@ module spreadclock_ctrl #(
     .cubic_enable   (cubic_en),
     .en             (en),
     .delta          (delta),
-    .delta_early    (delta_early),
+    .quiet          (quiet),
     .valid          (delta_valid),
     .sign           (sign),
     .edge_error     (edge_error),

@@ -7,7 +7,7 @@ module spreadclock_reference_sampler (
   input  logic       clk_div,
   input  logic       div_rst_n,
   output logic [3:0] delta,
-  output logic [3:0] delta_early,
+  output logic       quiet,
   output logic       valid
 );
 
@@ -17,9 +17,11 @@ module spreadclock_reference_sampler (
   logic [3:0] stage1;
   logic [3:0] stage2;
   logic [3:0] sample;
-  logic [3:0] sample_early;
   logic [3:0] previous;
   logic [2:0] primed;
+  logic       ref_toggle;
+  logic       toggle_before;
+  logic       toggle_seen;
 
   // Count reference edges in Gray code
   assign ref_count_next = ref_count + 4'd1;
@@ -51,16 +53,28 @@ module spreadclock_reference_sampler (
     end
   end
 
-  // Convert to binary and take the count of this clk_div period
-  assign sample       = stage2 ^ (stage2 >> 1) ^ (stage2 >> 2) ^ (stage2 >> 3);
-  assign sample_early = stage1 ^ (stage1 >> 1) ^ (stage1 >> 2) ^ (stage1 >> 3);
+  // Convert to binary and take the count of the period before last
+  assign sample = stage2 ^ (stage2 >> 1) ^ (stage2 >> 2) ^ (stage2 >> 3);
+  assign delta  = sample - previous;
+  assign valid  = primed[2];
 
-  // Count the period that has just ended from the first flop as well
-  // In lock the reference edge leads the falling edge of clk_div by more
-  // than 2 ns, so the first flop is safe there and saves one period in the
-  // loss-of-reference rules. Before lock only the second flop is used.
-  assign delta       = sample - previous;
-  assign delta_early = sample_early - sample;
-  assign valid = primed[2];
+  // Track the reference toggle from the decision flop alone
+  assign ref_toggle  = ref_count[0];
+  assign toggle_seen = toggle_before ^ !quiet;
+
+  // Decide in one flop whether the period that has just ended held a reference edge
+  // No other flop samples ref_toggle, so a marginal sample on a slip reaches
+  // the monitor as one decision. The synchronizer is skipped because in lock
+  // the reference edge leads this falling edge by the 8 VCO periods of
+  // clk_div's high phase (about 2.5 ns), which is ample settling time.
+  always_ff @(negedge clk_div or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      quiet         <= 1'b1;
+      toggle_before <= 1'b0;
+    end else begin
+      quiet         <= ref_toggle == toggle_seen;
+      toggle_before <= toggle_seen;
+    end
+  end
 
 endmodule

@@ -8,17 +8,22 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
 
-from icarus import run_icarus  # noqa: E402
+from icarus import LOGIC_SOURCES, run_icarus  # noqa: E402
+
+DETECTOR_SOURCES = LOGIC_SOURCES + [ROOT / "tests" / "cocotb" / "reference_detector.sv"]
 
 UNITS = {
-    "monitor": ("spreadclock_reference_monitor", "monitor_bench", [
+    "monitor": ("reference_detector", "monitor_bench", [
         "lock_after_256_single_periods",
         "empty_period_holds_and_second_raises_lor",
         "empty_period_then_edge_is_a_slip",
         "double_edge_is_a_slip",
+        "two_double_periods_are_no_lor",
         "before_lock_only_four_still_periods_are_lor",
-        "first_flop_only_once_armed",
-    ]),
+        "marginal_slip_before_the_edge_is_lol",
+        "marginal_slip_after_the_edge_is_lor",
+        "marginal_slip_on_the_edge_settles",
+    ], DETECTOR_SOURCES),
     "triangle": ("spreadclock_triangle", "triangle_bench", [
         "triangle_from_the_centre",
         "frozen_while_not_advancing",
@@ -40,8 +45,8 @@ UNITS = {
 
 @pytest.mark.parametrize("unit", sorted(UNITS))
 def test_unit_bench(unit):
-    toplevel, module, expected = UNITS[unit]
-    names = run_icarus(toplevel, module, f"unit_{unit}")
+    toplevel, module, expected, *sources = UNITS[unit]
+    names = run_icarus(toplevel, module, f"unit_{unit}", *sources)
 
     # Refuse a run that skipped a case
     assert names == expected, names

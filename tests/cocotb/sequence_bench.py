@@ -169,7 +169,7 @@ async def sequence_to_lock(dut):
         words.append(int(dut.u_control.word.value))
     assert {abs(b - a) for a, b in zip(words, words[1:])} == {1049}
 
-    # Stop the reference in lock: hold within one period, lor on the second
+    # Stop the reference in lock: hold at the first falling edge after the missing edge, lor at the second
     await Timer(3, unit="ns")
     loop.reference_on = False
     missing = loop.last_reference + T_REF_PS
@@ -183,8 +183,8 @@ async def sequence_to_lock(dut):
     dut._log.info("reference stopped: cp_hold %.1f ns and lor %.1f ns after the missing edge, "
                   "whose period ends %.1f ns after it", (t_hold - missing) / 1000,
                   (t_lor - missing) / 1000, (first - missing) / 1000)
-    assert first + T_REF_PS - 100 <= t_hold <= first + T_REF_PS + 100
-    assert first + 2 * T_REF_PS - 100 <= t_lor <= first + 2 * T_REF_PS + 100
+    assert first <= t_hold <= first + 100
+    assert first + T_REF_PS - 100 <= t_lor <= first + T_REF_PS + 100
     assert int(dut.lock.value) == 0 and int(dut.lol.value) == 0 and int(dut.out_en.value) == 1
     frozen = (int(dut.band.value), int(dut.trim.value), int(dut.u_control.gain.value),
               int(dut.u_control.word.value))
