@@ -7,6 +7,9 @@ went into the design (or the reason for none) and the test or run that covers
 it. Where that test belongs to a part not built yet, the row says so, and the
 part stands in ``signoff/pending``.
 
+Figures of the ``logic`` bench come from its ``signoff sim`` runs at tt,
+which the logic bench guide lists with their commits.
+
 First review
 ------------
 
@@ -25,11 +28,12 @@ First review
      - Kvco 75 to 95 MHz/V over 0.3 V to vdd - 0.3 V at every corner. The
        search ends with a 1024-cycle refinement between two bands.
      - ``vco`` bench at tt, slow and fast (rows vco_low, vco_high,
-       vco_overlap, with Kvco and band step printed). The model case with the
-       target at 0.1, 0.5 and 0.9 of a band step is not built yet (the model
-       is pending). The logic's unit test checks the search's decisions
-       against scripted counts and a band model with the target at 0.1, 0.5
-       and 0.9 of a band step.
+       vco_overlap, with Kvco and band step printed). The logic's unit test
+       checks the search's decisions against scripted counts. The ``logic``
+       bench, closed around the event-driven model at typical parameters,
+       places the target at 0.1, 0.5 and 0.9 of a band step and ends on the
+       nearest band each time. The model run at slow and fast with the spread
+       on over a whole triangle is not built yet.
    * - DR2. Counting reference toggles sampled by clk_div misses one edge in
        every period that holds two, so each search step reads fast and the
        search ends on the lowest band.
@@ -38,8 +42,9 @@ First review
        the window count is the difference of two samples.
      - The logic's unit test reads every search window with clk_div at 0.94,
        0.97, 0.995, 1.005, 1.03 and 1.06 of clk_ref, within one edge of the
-       exact count. The logic
-       bench with the model VCO at 0.94 to 1.06 of the target is pending.
+       exact count. The ``logic`` bench with the model VCO at the same six
+       factors of the target judges every decision and ends on the nearest
+       band.
    * - DR3. "One clk_div period without a reference toggle" fires whenever
        the clocks differ, so loss of reference trips during search and
        relock and freezes the sequencer.
@@ -49,8 +54,10 @@ First review
        raises lor. One empty period followed by a toggle is a slip.
      - The logic's unit tests check each rule on scripted counts and, with
        ideal clocks, the hold and lor times, the frozen codes and the relock
-       without a second lor. The logic bench cases at 16 phases and ±1 %,
-       ±6 %, reference stopped and returned, forced slip are pending.
+       without a second lor. The ``logic`` bench starts at 16 phases with
+       the VCO at ±1 % and ±6 % (no lor before lock), stops the reference in
+       lock at 8 phases and returns it at 16 with ±0.3 %, and drops one
+       reference edge (lol, no lor).
    * - DR4. When the reference stops, dn stays high until the logic holds
        the pump, and 1.6 pC on C2 moves the frequency 0.7 to 1.3 %.
      - High
@@ -65,8 +72,9 @@ First review
      - The en synchroniser, bias enable and start timer run on clk_ref; the
        clk_div domain leaves reset only after 16 clk_div edges.
      - ``reset`` bench (Icarus, clk_div stopped): no unknown output, and the
-       sequencer leaves idle on en. The logic bench case with irregular
-       start-up edges is not built yet.
+       sequencer leaves idle on en. The ``logic`` bench gives no clk_div
+       while bias_pd is high and irregular edges for 1 µs after, and the
+       sequence reaches lock.
    * - DR6. Coding the residue r2 instead of the edge error
        E[n] = r2[n-1] - r2[n], or changing the code under the edges, leaves
        residuals worse than no DTC.
@@ -142,7 +150,8 @@ Second review
      - The logic's unit test: without clk_ref the status shows the missing
        reference; en falling in holdover closes the gate (17 ns) and powers
        the bias down (81 ns), and the sequence starts again when the
-       reference returns. The logic bench case is pending.
+       reference returns. The ``logic`` bench disables in lock and with the
+       reference stopped, and starts without a reference.
    * - The output gate's dynamic flip-flops lose their state while the VCO
        is stopped, so start-up runts can pass.
      - High
@@ -337,11 +346,12 @@ Review of the corner repairs
        so the sign averages zero. The loop decks hold the trim at its centre
        code 64.
      - ``bbpd`` bench own rows on the trim's range, largest step and
-       wrong-sign steps at tt, slow and fast. The logic bench case with
-       15 ps between the two zeros and the model's frac_spur after both
-       loops come with the model (pending). With ideal clocks and a sampler
-       10 ps off, the logic's unit test reaches the model's trim within 2
-       codes and its gain within 1 %.
+       wrong-sign steps at tt, slow and fast. With ideal clocks and a
+       sampler 10 ps off, the logic's unit test reaches the model's trim
+       within 2 codes and its gain within 1 %. The ``logic`` bench with 15 ps
+       between the two zeros ends with the gain 0.11 % from the value that
+       cancels E[n] and the sign's mean at 0.502. The model's frac_spur after
+       both loops is not built yet (pending).
    * - RV14. The output converter has no gain at ss, 1.14 V and -40 °C, so
        the output stops and the divider miscounts, and the constant-gm
        bias shrinks every CML swing there.
@@ -374,8 +384,10 @@ Review of the corner repairs
      - High on a shared supply
      - Not fixed. Three attempts are recorded in the design notes, and the
        row stays open until the rest is built.
-     - ``vco`` bench row vco_pushing. The noise bench's supply term comes
-       with the noise budget (pending).
+     - ``vco`` bench row vco_pushing. The ``noise`` bench prints the supply
+       term apart from the random jitter: 854 fs for an assumed 100 nV/√Hz
+       through the measured -141.9 MHz/V (``signoff sim`` at tt,
+       schematic).
    * - RV17. The pump's offset row is read on an error whose sign changes
        every cycle, which the loop never has.
      - Medium
@@ -410,7 +422,9 @@ Review of the answers to the corner repairs
      - 7 bits, and ``cal_fail`` also rises at either end of the trim.
      - ``bbpd`` bench rows on range, step and monotonicity. The logic's unit
        test drives the trim to both rails and to both gain limits and checks
-       ``cal_fail``.
+       ``cal_fail``. The ``logic`` bench puts the sampler's zero 1.5 times
+       the trim's reach from the pump's, and ``cal_fail`` rises with the trim
+       at 127.
    * - RC6. A cap taken from the nominal pole makes a healthy loop fail at
        slow.
      - Medium
@@ -439,8 +453,9 @@ Review of the answers to the corner repairs
        count.
      - The logic's unit test freezes the loops while they are not allowed to
        run and resumes them from the frozen values in the same gear. The
-       logic bench case with the reference stopped during calibration is
-       pending.
+       ``logic`` bench stops the reference half way through calibration, and
+       after the relock the trim (76) and the gain (13384) are those at the
+       stop.
    * - RC10. The fast-hot crossing row would use the cold coil.
      - Low
      - The crossing rows set coil_q in ``at`` (7.5 hot, 13 cold).
