@@ -28,7 +28,6 @@ module spreadclock_reference_monitor #(
   logic                 quiet_last;
   logic                 gap;
   logic                 gap_twice;
-  logic                 vacant;
   logic                 locked_flag;
   logic                 hold_flag;
   logic                 lor_flag;
@@ -44,22 +43,25 @@ module spreadclock_reference_monitor #(
   assign single  = delta == 4'd1;
   assign crowded = delta > 4'd1;
 
-  // Watch the period that has just ended through the sampler's decision flop once armed
+  // Watch the period that has just ended through the sampler's decision flop in lock
   // quiet also reads two edges in one period as none, so the count of the
   // first empty period must be zero as well before the reference is lost.
-  assign gap       = enable && armed && quiet;
+  // Out of lock (holdover and every relock) the reference edge may sit at the
+  // falling edge, where the divider's dither of one VCO period gives periods
+  // of 0 and 2 edges that quiet reads as two empty ones, so the synchronized
+  // count rules there as before the first lock.
+  assign gap       = enable && locked_flag && quiet;
   assign gap_twice = gap && quiet_last && empty;
-  assign vacant    = armed ? quiet : empty;
 
   // Classify this clk_div period
-  // Once armed, an empty period followed by a toggle, or two reference
-  // edges in one period, is a slip. Two empty periods in a row are a lost
-  // reference. Before lock only a count that stands still for STILL_CYCLES
+  // In lock, an empty period followed by a toggle, or two reference edges in
+  // one period, is a slip, and two empty periods in a row are a lost
+  // reference. Out of lock only a count that stands still for STILL_CYCLES
   // periods is a lost reference, because the clocks may differ by several
-  // per cent there.
-  assign slip  = armed && !holdover && ((quiet_last && !quiet) || crowded);
-  assign lost  = !holdover && gap_twice;
-  assign still = !armed && !holdover && empty && still_count == 3'(STILL_CYCLES - 1);
+  // per cent before the first lock and the phase is free in a relock.
+  assign slip  = locked_flag && ((quiet_last && !quiet) || crowded);
+  assign lost  = gap_twice;
+  assign still = !locked_flag && !holdover && empty && still_count == 3'(STILL_CYCLES - 1);
 
   // Hold the pump from the end of the first empty period, and flag lor at the end of the second
   assign hold   = hold_flag || gap;
@@ -92,7 +94,7 @@ module spreadclock_reference_monitor #(
       if (holdover) begin
 
         // Wait for RETURN_CYCLES periods in a row with a reference edge
-        if (vacant)
+        if (empty)
           return_count <= '0;
         else if (return_count == 4'(RETURN_CYCLES - 1)) begin
           return_count <= '0;

@@ -16,6 +16,8 @@ UNITS = {
     "monitor": ("reference_detector", "monitor_bench", [
         "lock_after_256_single_periods",
         "empty_period_holds_and_second_raises_lor",
+        "dithered_edge_at_the_falling_edge_in_a_relock",
+        "stop_in_a_relock_is_four_still_periods",
         "empty_period_then_edge_is_a_slip",
         "double_edge_is_a_slip",
         "two_double_periods_are_no_lor",

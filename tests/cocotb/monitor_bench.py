@@ -11,6 +11,7 @@ STILL_CYCLES = 4
 T_DIV_PS = 8000
 HIGH_PS = 2500
 LEAD_PS = 3
+VCO_PS = 312
 PULSE_PS = 1000
 FLAGS = ("locked", "armed", "hold", "holdover", "lol", "lor")
 
@@ -86,6 +87,16 @@ async def lock(clocks):
     raise AssertionError("no lock after 512 single periods")
 
 
+def edge_counts(clocks):
+    """Reference edges in each period that ends at a recorded falling edge of clk_div."""
+    counts = []
+    start = float("-inf")
+    for end in clocks.falling:
+        counts.append(sum(start < moment <= end for moment in clocks.reference))
+        start = end
+    return counts
+
+
 def consistent(flags):
     """A settled state flags either a slip or a lost reference, and holds the pump only in holdover."""
     return (flags["lol"] + flags["lor"] == 1 and flags["hold"] == flags["holdover"] == flags["lor"]
@@ -136,9 +147,9 @@ async def empty_period_holds_and_second_raises_lor(dut):
         flags, = await clocks.periods(1)
         if not flags["holdover"]:
             break
-    # The eighth period with an edge is counted at the falling edge after it
+    # The eighth period with an edge is counted from the synchronized count, two falling edges after it
     dut._log.info("holdover left at the falling edge %d after the reference returns", count)
-    assert count == RETURN_CYCLES + 1
+    assert count == RETURN_CYCLES + 2
     assert not flags["hold"] and not flags["lor"] and not flags["locked"]
 
     # Relock with the lock count again, and no second lor on the way
@@ -146,6 +157,69 @@ async def empty_period_holds_and_second_raises_lor(dut):
     assert count == LOCK_CYCLES
     flags, = await clocks.periods(1)
     assert not flags["lor"] and not flags["lol"]
+
+
+async def lose_and_return(clocks, offset):
+    """Lock, stop the reference and return it at `offset`; wait until holdover ends."""
+    await lock(clocks)
+    clocks.plan.extend([[]] * 4 + [[offset]] * 12)
+    flags, = await clocks.periods(1)
+    while not flags["holdover"]:
+        flags, = await clocks.periods(1)
+    while flags["holdover"]:
+        flags, = await clocks.periods(1)
+    return flags
+
+
+@cocotb.test()
+async def dithered_edge_at_the_falling_edge_in_a_relock(dut):
+    clocks = await start(dut)
+
+    # Return the reference 200 ps before the falling edge
+    offset = HIGH_PS - 200
+    await lose_and_return(clocks, offset)
+    released = len(clocks.flags)
+
+    # Move the edge across the falling edge by one VCO period
+    # The divider's dither gives periods of 1, 0 and 2 edges, and the toggle
+    # reads the 0 and the 2 as two empty periods.
+    for _ in range(6):
+        clocks.plan.extend([[offset]] * 5 + [[offset + VCO_PS]])
+    clocks.plan.extend([[offset]] * 5)
+    for flags in await clocks.periods(len(clocks.plan) + 4):
+        assert not flags["lor"] and not flags["hold"] and not flags["holdover"], flags
+
+    # Pull in and relock with the lock count from the last period of two edges
+    await lock(clocks)
+    flags, = await clocks.periods(1)
+    counts = edge_counts(clocks)
+    crowded = max(index for index, count in enumerate(counts) if count == 2)
+    relocked = next(index for index in range(released, len(clocks.flags)) if clocks.flags[index]["locked"])
+    dut._log.info("relocked %d falling edges after the last period of two edges", relocked - crowded)
+    assert relocked - crowded == LOCK_CYCLES + 2
+    assert not any(f["lor"] or f["hold"] or f["lol"] for f in clocks.flags[released:])
+    assert flags["locked"]
+
+
+@cocotb.test()
+async def stop_in_a_relock_is_four_still_periods(dut):
+    clocks = await start(dut)
+    await lose_and_return(clocks, -LEAD_PS)
+
+    # Relock has started: single empty periods neither hold nor flag
+    for edges in (1, 0, 1, 0, 0, 1):
+        clocks.plan.append([-LEAD_PS] if edges else [])
+    for flags in await clocks.periods(8):
+        assert not flags["hold"] and not flags["lor"] and not flags["lol"], flags
+
+    # Stop it again: lor after the count stands still
+    clocks.plan.extend([[]] * 8)
+    for count in range(1, 9):
+        flags, = await clocks.periods(1)
+        if flags["lor"]:
+            break
+    dut._log.info("lor in a relock at the falling edge %d after the reference stops", count)
+    assert count == STILL_CYCLES + 2 and flags["hold"] and flags["holdover"]
 
 
 @cocotb.test()
