@@ -1268,3 +1268,24 @@ Loss of reference still a period late
    reference periods after the missing edge. A toggle reads two edges in one
    period as none, so ``lor`` also needs a zero synchronized count for the
    first empty period.
+
+Second loss of reference in a relock
+   With the decision flop on the reference toggle, the logic bench's
+   ``reference_stop_and_return`` missed 3 of 96 checks (``signoff sim
+   signoff/baispreadclock.toml logic --corner tt`` on commit f3624eb). Three
+   returns at -0.3 % (events 5, 7 and 13) raised a second ``lor`` 0.30,
+   0.36 and 0.95 µs after the return, and event 7 relocked only 13.1 µs
+   after it. The monitor kept the decision flop after the return, while the
+   relock pulled the reference edge across the falling edge of ``clk_div``.
+   There the divider's dither of one VCO period gave periods of one, none
+   and two edges. The toggle reads both the empty period and the one with
+   two edges as empty, and the synchronized count of the first was zero, so
+   the monitor took the pair for a lost reference. The decision flop now
+   serves only while the monitor is in lock, and in holdover and every
+   relock the synchronized count rules as before the first lock: 4 still
+   periods for a loss, 8 periods with an edge for the return, and no slip.
+   The return is therefore counted one ``clk_div`` period later. The
+   monitor testbench now moves a returned edge one VCO period across the
+   falling edge during the relock, which raised ``lor`` on the old monitor.
+   The same bench run on commit 0d0660c counts no failed check, with the
+   relock 2.12 to 3.17 µs after the return.

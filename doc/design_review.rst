@@ -44,12 +44,14 @@ First review
        the clocks differ, so loss of reference trips during search and
        relock and freezes the sequencer.
      - High
-     - Before lock, the Gray count standing still for 4 clk_div periods.
-       From lock on, the first empty period holds the pump and the second
-       raises lor. One empty period followed by a toggle is a slip.
+     - Out of lock (before the first lock, in holdover and during every
+       relock), the Gray count standing still for 4 clk_div periods. In
+       lock, the first empty period holds the pump and the second raises
+       lor. One empty period followed by a toggle is a slip.
      - The logic's unit tests check each rule on scripted counts and, with
        ideal clocks, the hold and lor times, the frozen codes and the relock
-       without a second lor. The logic bench cases at 16 phases and ±1 %,
+       without a second lor, also with the returned edge moved one VCO
+       period across the falling edge of clk_div. The logic bench cases at 16 phases and ±1 %,
        ±6 %, reference stopped and returned, forced slip are pending.
    * - DR4. When the reference stops, dn stays high until the logic holds
        the pump, and 1.6 pC on C2 moves the frequency 0.7 to 1.3 %.

@@ -324,12 +324,7 @@ advances only while the loop is locked and the pump is not held.
 Loss of reference and holdover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the first lock the reference is lost when the count stands still for
-4 ``clk_div`` periods. ``lor`` and ``cp_hold`` rise, ``cp_preset`` rises, and
-when the reference has been seen in 8 periods in a row the band search
-starts again.
-
-From the first lock on, the monitor decides from one flop that samples the
+While the monitor is in lock, it decides from one flop that samples the
 reference toggle (the counter's lowest bit) on the falling edge of
 ``clk_div``. The flop reads whether the period that has just ended held a
 reference edge, and no other flop samples the toggle. It needs no
@@ -356,8 +351,6 @@ follows that edge combinationally and is registered at the next one.
        period, ``lol`` rises at the next, relock
    * - two edges in one period
      - slip (the pump is held for the period after it)
-   * - 8 periods in a row with an edge, in holdover
-     - ``lor`` and ``cp_hold`` fall at the next falling edge, relock
 
 In lock ``cp_hold`` therefore rises 0.31 and ``lor`` 1.31 reference periods
 after the first missing reference edge (2.5 ns and 10.5 ns in the sampler
@@ -370,6 +363,26 @@ A reference edge that meets the falling edge of ``clk_div`` after an empty
 period is read once, by the decision flop. Read before the edge, it makes a
 slip and ``lol``, read after it, a lost reference and ``lor``, and the monitor
 reaches one of these two states in either case.
+
+Out of lock the monitor uses the synchronized count alone. This holds before
+the first lock, in holdover and during every relock, after a return or a
+slip, until the relock's lock count ends. The reference is then lost when
+the count stands still for 4 ``clk_div`` periods, and ``lor`` and
+``cp_hold`` rise at the sixth falling edge after the first missing edge. A
+single empty period holds nothing, and no slip is counted. Out of lock the
+reference edge may lie anywhere in the period. Near the falling edge of
+``clk_div`` the fractional divider's dither of one VCO period then gives
+periods of none and of two edges in turn, which the toggle would read as two
+empty periods and a lost reference. The decision flop also has no
+synchronizer for an edge that meets the falling edge. During a relock the
+PFD watchdog, still armed by ``pfd_guard``, tri-states the pump 1 ns after a
+missing reference edge.
+
+The reference has returned when the synchronized count has shown an edge in
+8 periods in a row. ``lor`` and ``cp_hold`` then fall at the second falling
+edge after the eighth period. Before the first lock, a lost reference also
+raises ``cp_preset``, and the band search starts again once the reference
+has returned.
 
 Holdover freezes the band, the gain, the trim, the cubic coefficient, the
 word and the triangle. A relock, after holdover or a slip, runs the
@@ -721,8 +734,13 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
        periods); an empty period and an edge is a slip, two edges are a
        slip, two periods of two edges raise no ``lor``; four still periods
        before lock; return after 8 periods and relock without a second
-       ``lor``; an edge 1 ps before, on and 1 ps after the falling edge that
-       ends an empty period settles to a slip or a lost reference
+       ``lor``; a returned edge 200 ps before the falling edge and moved one
+       VCO period across it every sixth period, which raises no ``cp_hold``,
+       ``lol`` or ``lor`` in the relock, whose count ends 256 periods after
+       the last period of two edges; a stop during a relock is lost after
+       four still periods; an edge 1 ps before, on and 1 ps after the
+       falling edge that ends an empty period settles to a slip or a lost
+       reference
    * -
      - ``triangle_bench``
      - step, depth, period, ramp-in from the centre, freeze

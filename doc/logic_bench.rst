@@ -104,8 +104,9 @@ Results
 -------
 
 The run below is ``signoff sim signoff/baispreadclock.toml logic --corner
-tt`` on the merged logic and model, with the model's typical parameters. It
-took 193 s of CPU in one process and ran 23 cases.
+tt`` on commit 0d0660c, whose monitor uses its decision flop in lock only,
+with the model's typical parameters. It took 169 s of CPU in one process,
+ran 23 cases and counted no failed check.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +124,9 @@ took 193 s of CPU in one process and ran 23 cases.
    * - ``starts_vco_*``
      - no ``lor`` in 64 starts; lock 22.9 to 32.0 µs after ``en``
    * - ``reference_stop_and_return``
-     - **missed**: ``lor`` 2.29 to 2.34 periods after the first missing edge;
-       ``cp_hold`` 1.28 to 1.34 periods; relock 2.11 to 3.16 µs; no second
-       ``lor``
+     - ``cp_hold`` 0.29 to 0.35 and ``lor`` 1.28 to 1.34 periods after the
+       first missing edge; relock 2.12 to 3.17 µs after the return; no second
+       ``lor``, no ``lol`` after the relock
    * - ``start_without_divider_clock``
      - lock flag 54.64 µs after ``en``
    * - ``forced_slip``
@@ -133,12 +134,12 @@ took 193 s of CPU in one process and ran 23 cases.
    * - ``disable_locked``
      - ``out_en`` 20 ns after ``en`` falls, ``bias_pd`` 32 ns after ``out_en``
    * - ``disable_without_reference``
-     - ``out_en`` 22.7 ns, ``bias_pd`` 64.2 ns after ``out_en``; status 0x1f74
+     - ``out_en`` 23.0 ns, ``bias_pd`` 63.9 ns after ``out_en``; status 0x1f74
        after the disable, 0x0060 10 µs after a start without reference
    * - ``offset_between_zeros``
      - gain 13419 against 13434 (-0.11 %); sign mean 0.502; trim 67 to 91
    * - ``stop_during_calibration``
-     - trim 76 and gain 13384 at the stop and after the relock
+     - trim 76 and gain 13376 at the stop and after the relock
    * - ``trim_beyond_range``
      - ``cal_fail`` 36.1 µs after ``en`` with the trim at 127
 
