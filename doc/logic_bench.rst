@@ -144,6 +144,7 @@ ran 23 cases and counted no failed check.
      - ``cal_fail`` 36.1 µs after ``en`` with the trim at 127
 
 With the reversed LMS sign of ``tests/faults/logic_lms_sign.patch`` applied
-to a copy, the bench counts 19 failed checks instead of 16: ``cal_fail`` rises
-in ``lock_with_spread`` and ``offset_between_zeros``, and the gain reaches
+to a copy of commit 0d0660c, ``build/venv/bin/python benches/logic.py``
+counts 3 failed checks instead of none: ``cal_fail`` rises in
+``lock_with_spread`` and ``offset_between_zeros``, and the gain reaches
 32512 against 13434.
