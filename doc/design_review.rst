@@ -49,15 +49,18 @@ First review
        the clocks differ, so loss of reference trips during search and
        relock and freezes the sequencer.
      - High
-     - Before lock, the Gray count standing still for 4 clk_div periods.
-       From lock on, the first empty period holds the pump and the second
-       raises lor. One empty period followed by a toggle is a slip.
+     - Out of lock (before the first lock, in holdover and during every
+       relock), the Gray count standing still for 4 clk_div periods. In
+       lock, the first empty period holds the pump and the second raises
+       lor. One empty period followed by a toggle is a slip.
      - The logic's unit tests check each rule on scripted counts and, with
        ideal clocks, the hold and lor times, the frozen codes and the relock
-       without a second lor. The ``logic`` bench starts at 16 phases with
-       the VCO at ±1 % and ±6 % (no lor before lock), stops the reference in
-       lock at 8 phases and returns it at 16 with ±0.3 %, and drops one
-       reference edge (lol, no lor).
+       without a second lor, also with the returned edge moved one VCO
+       period across the falling edge of clk_div. The ``logic`` bench starts
+       at 16 phases with the VCO at ±1 % and ±6 % (no lor before lock), stops
+       the reference in lock at 8 phases and returns it at 16 with ±0.3 %
+       (lor 1.28 to 1.34 periods after the first missing edge, relock 2.12 to
+       3.17 µs, no second lor), and drops one reference edge (lol, no lor).
    * - DR4. When the reference stops, dn stays high until the logic holds
        the pump, and 1.6 pC on C2 moves the frequency 0.7 to 1.3 %.
      - High
