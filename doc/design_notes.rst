@@ -1268,3 +1268,36 @@ Loss of reference still a period late
    reference periods after the missing edge. A toggle reads two edges in one
    period as none, so ``lor`` also needs a zero synchronized count for the
    first empty period.
+
+Band order
+----------
+
+Band search and model ran the bands the wrong way round
+   The logic and the event-driven model took band 0 as the fastest VCO band.
+   The VCO runs faster as its band code rises (in the vco bench band 0 at the
+   lowest vtune is its lowest frequency, about 2.99 GHz at tt, and band 31 its
+   highest, about 3.40 GHz), and the logic's band output drives the VCO's band
+   input directly. The SAR would therefore have searched away from the target
+   on silicon, and the band register reset to band 31, the fastest band. The
+   SAR now clears a bit when its window reads fewer reference edges than its
+   length, that is when the VCO runs above the target there, and the
+   refinement measures the next lower code after a fast band and the next
+   higher one after a slow band. The band register and ``RESET_BAND`` reset
+   to 0, the lowest-frequency band. The model's band table rises with the
+   band code and a table that does not rise is refused. The unit testbenches'
+   band models and the logic bench's direction checks follow the same order,
+   and the search testbench fails on the old direction.
+
+Band search one band off after the reversal
+   The first reversed SAR kept a bit only when its window read more edges
+   than its length. In the logic bench's case with the target 0.9 of a band
+   step above band 16, band 16 ran 0.322 % slow, read exactly 256 edges and
+   lost its bit. The SAR ended on band 15, the refinement compared bands 15
+   and 16, and band 16 was kept against the nearest band 17 at +0.036 %
+   (``signoff sim`` run of the logic bench, tt). A window count is the true
+   count rounded either way, so exactly N edges can come from a band on
+   either side of the target. The SAR now keeps the bit on exactly N, so it
+   ends on the band just below the target or the one just above it, and the
+   refinement measures the other one. The old order had the same rule the
+   other way round (a bit kept on at most N edges), which is why it did not
+   show there.

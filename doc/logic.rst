@@ -142,7 +142,7 @@ Bus bits are listed MSB first. The ports are declared in this order.
    * - ``band``
      - out
      - 5
-     - VCO band, 0 the fastest
+     - VCO band, 0 the lowest frequency
    * - ``p``
      - out
      - 4
@@ -237,13 +237,16 @@ whichever clock is faster.
 During the search the modulator runs at the centre word (the ``FRAC`` top
 word minus 1024 triangle steps, 25.536 for the reset value), so a window of
 N periods reads N reference edges at the target frequency and fewer when
-the VCO is fast. The SAR starts from band 16 and tries each bit from the
-most significant down. A bit is kept when its window reads at most N edges,
-which means that the VCO still runs at or above the target there and a
-slower band is wanted. Each window follows 8 settling cycles on the new
-band. The refinement measures the chosen band on a 1024-cycle window, then
-its neighbour toward the target (the next slower band if the chosen band is
-fast, the next faster one if it is slow) and keeps the band whose count lies
+the VCO is fast. The VCO's frequency rises with the band code, so a VCO
+that is too fast lowers the code. The SAR starts from band 16 and tries each
+bit from the most significant down. A bit is cleared when its window reads
+fewer than N edges, which means that the VCO runs above the target there,
+and kept otherwise. A window that reads exactly N edges may come from a band
+just below or just above the target, so the SAR ends on one of the two bands
+around the target and the refinement measures the other. Each window follows
+8 settling cycles on the new band. The refinement measures the chosen band on a 1024-cycle window, then
+its neighbour toward the target (the next lower code if the chosen band is
+fast, the next higher one if it is slow) and keeps the band whose count lies
 nearer to 1024. On a tie the chosen band is kept. One edge in 1024 is 0.1 % of the frequency.
 
 Lock
@@ -468,8 +471,9 @@ domains without synchronization, so you must write them while ``en`` is low.
    * - 0x08
      - ``BAND``
      - 4:0
-     - ``RESET_BAND``
-     - VCO band in manual mode; a read returns the searched band
+     - ``RESET_BAND`` (0)
+     - VCO band in manual mode, 0 the lowest frequency; a read returns the
+       searched band
    * - 0x0A
      - ``STATUS``
      - 0 ``lock``, 1 ``lol``, 2 ``lor``, 3 ``cal_fail``, 4 ``running``,
@@ -528,8 +532,9 @@ or run a shorter sequence.
      - g = 52.34 codes a VCO period, from the pair's mid-code step of
        5.970 ps at tt (``dtc`` bench, schematic, with the code latches)
    * - ``RESET_BAND``
-     - 5'd31
-     - lowest-frequency band, taking a set band bit to switch its capacitor in
+     - 5'd0
+     - lowest-frequency band, so that the divider starts from the VCO's
+       lowest frequency
    * - ``RESET_MANUAL``
      - 0
      - automatic sequence; set 1 for the manual mode from reset
@@ -711,7 +716,8 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
    * -
      - ``search_bench``
      - SAR and refinement decisions against scripted counts, including
-       both ends of the band range; a band model with the target at 0.1, 0.5
+       windows that read exactly their length and both ends of the band
+       range; a band model, band 0 the slowest, with the target at 0.1, 0.5
        and 0.9 of a band step and beyond either end
    * -
      - ``monitor_bench``

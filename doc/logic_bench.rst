@@ -36,7 +36,9 @@ Cases
 Phases, offsets and seeds are set by rule. The VCO factor scales the model's
 band table so that band 16 runs at that factor of the target (25.536 times
 f_ref) with vtune at the preset voltage. The target fraction places the
-target that fraction of a band step above band 16.
+target that fraction of a band step above band 16, toward band 17. The band
+table rises with the band code, as the VCO does, so a band found slow must
+be followed by a higher code and a band found fast by a lower one.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +106,9 @@ Results
 -------
 
 The run below is ``signoff sim signoff/baispreadclock.toml logic --corner
-tt`` on the merged logic and model, with the model's typical parameters. It
-took 193 s of CPU in one process and ran 23 cases.
+tt`` with the model's typical parameters, its bands rising with the band
+code. It took 164 s of CPU in one process and ran 23 cases, and 8 checks
+failed, all in ``reference_stop_and_return``.
 
 .. list-table::
    :header-rows: 1
@@ -113,34 +116,35 @@ took 193 s of CPU in one process and ran 23 cases.
    * - Case
      - Result
    * - ``lock_with_spread``
-     - lock flag 54.64 µs after ``en``; span 0.1133, top 25.5938
+     - lock flag 54.33 µs after ``en``; span 0.1172, top 25.5938
    * - ``calibration_cannot_succeed``
-     - ``cal_fail`` 36.1 µs after ``en`` at either level
+     - ``cal_fail`` 35.8 µs after ``en`` at either level
    * - ``band_search_*``
-     - every judged decision right; final band the nearest in all nine; at
-       0.94 and 1.06 the target lies beyond band 0 and band 31 by 0.45 %,
-       because the model's band step is 0.359 %
+     - every judged decision right; final band the nearest in all nine,
+       within 1/1024 at 0.97 (band 25 at +0.180 % against band 24 at
+       -0.179 %) and at the target fraction 0.5; at 0.94 band 31 still runs
+       0.81 % slow, and at 1.06 band 0 runs 0.09 % fast
    * - ``starts_vco_*``
-     - no ``lor`` in 64 starts; lock 22.9 to 32.0 µs after ``en``
+     - no ``lor`` in 64 starts; lock 22.9 to 31.9 µs after ``en``
    * - ``reference_stop_and_return``
-     - **missed**: ``lor`` 2.29 to 2.34 periods after the first missing edge;
-       ``cp_hold`` 1.28 to 1.34 periods; relock 2.11 to 3.16 µs; no second
-       ``lor``
+     - **missed**: a second ``lor`` after 8 of the 16 returns (events 5, 7
+       to 11, 13 and 14); ``cp_hold`` 0.28 to 0.35 and ``lor`` 1.28 to 1.34
+       periods after the first missing edge; relock 2.11 to 3.22 µs
    * - ``start_without_divider_clock``
-     - lock flag 54.64 µs after ``en``
+     - lock flag 54.33 µs after ``en``
    * - ``forced_slip``
-     - ``lol`` 2.33 periods after the dropped edge, no ``lor``
+     - ``lol`` 2.35 periods after the dropped edge, no ``lor``
    * - ``disable_locked``
      - ``out_en`` 20 ns after ``en`` falls, ``bias_pd`` 32 ns after ``out_en``
    * - ``disable_without_reference``
-     - ``out_en`` 22.7 ns, ``bias_pd`` 64.2 ns after ``out_en``; status 0x1f74
+     - ``out_en`` 22.7 ns, ``bias_pd`` 63.9 ns after ``out_en``; status 0x1f74
        after the disable, 0x0060 10 µs after a start without reference
    * - ``offset_between_zeros``
-     - gain 13419 against 13434 (-0.11 %); sign mean 0.502; trim 67 to 91
+     - gain 13409 against 13434 (-0.19 %); sign mean 0.498; trim 64 to 91
    * - ``stop_during_calibration``
-     - trim 76 and gain 13384 at the stop and after the relock
+     - trim 76 and gain 13456 at the stop and after the relock
    * - ``trim_beyond_range``
-     - ``cal_fail`` 36.1 µs after ``en`` with the trim at 127
+     - ``cal_fail`` 35.8 µs after ``en`` with the trim at 127
 
 With the reversed LMS sign of ``tests/faults/logic_lms_sign.patch`` applied
 to a copy, the bench counts 19 failed checks instead of 16: ``cal_fail`` rises

@@ -43,7 +43,9 @@ up pulse.
        ``vtune_min`` to ``vtune_max``, where the pump holds it as long as
        it carries the current that R1 draws
    * - VCO
-     - f = band_frequency[band] + kvco[band] (vtune - vtune_reference)
+     - f = band_frequency[band] + kvco[band] (vtune - vtune_reference).
+       The frequency rises with the band code, as on the VCO, and a
+       ``band_frequency`` that does not rise is refused.
    * - Divider
      - counts ``ratio`` VCO periods from its last count; the output rises
        ``divider_delay`` after the count and falls ``high_cycles`` VCO
@@ -66,9 +68,11 @@ Use
 
 Build ``ModelParameters`` (SI units) or take ``typical_parameters()``,
 which holds the tt figures of the project's runs, each with its source
-in a comment. Give ``PhaseLoop`` the rising edges of ``clk_ref`` before the
-DTC, as a rising array. A stopped reference is a gap in the array, and a
-reference that returns off frequency is a change of its spacing.
+in a comment. Its bands run from 3.0101 GHz (band 0) to 3.3638 GHz
+(band 31) at the reference voltage of 0.6 V. Give ``PhaseLoop`` the
+rising edges of ``clk_ref`` before the DTC, as a rising array. A stopped
+reference is a gap in the array, and a reference that returns off
+frequency is a change of its spacing.
 
 .. list-table::
    :header-rows: 1

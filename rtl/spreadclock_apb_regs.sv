@@ -4,7 +4,7 @@
 module spreadclock_apb_regs #(
   parameter logic [23:0] RESET_FRAC    = 24'h99999A,
   parameter logic [15:0] RESET_GAIN    = 16'h3458,
-  parameter logic [4:0]  RESET_BAND    = 5'd31,
+  parameter logic [4:0]  RESET_BAND    = 5'd0,
   parameter bit          RESET_MANUAL  = 1'b0,
   parameter bit          RESET_DTC_EN  = 1'b1
 ) (

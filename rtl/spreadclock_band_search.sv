@@ -38,21 +38,23 @@ module spreadclock_band_search #(
   logic [COUNT_BITS-1:0] distance;
   logic                  refining;
   logic                  fast;
+  logic                  faster;
 
   assign refining   = step >= STEP_REFINE_CHOSEN;
   assign window     = refining ? COUNT_BITS'(REFINE_WINDOW) : COUNT_BITS'(SEARCH_WINDOW);
   assign count_next = count + COUNT_BITS'(delta);
 
   // A window that reads no more reference edges than its length ran at or
-  // above the target frequency
+  // above the target frequency, and one that reads fewer ran above it
   assign fast     = count_next <= window;
+  assign faster   = count_next < window;
   assign distance = fast ? window - count_next : count_next - window;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
       step            <= 3'd4;
-      band            <= 5'd31;
+      band            <= 5'd0;
       chosen          <= '0;
       cycles          <= '0;
       count           <= '0;
@@ -93,14 +95,18 @@ module spreadclock_band_search #(
             state  <= SETTLE;
             if (!refining) begin
 
-              // Keep the bit while the band still runs at or above the target
-              if (fast)
+              // Keep the bit unless the band runs above the target
+              // A window that reads exactly its length may come from a band on
+              // either side of the target. Keeping the bit then leaves the SAR on
+              // the band just below the target or the one just above it, and the
+              // refinement measures the other one.
+              if (!faster)
                 chosen <= band;
               if (step == 3'd0) begin
-                band <= fast ? band : chosen;
+                band <= faster ? chosen : band;
                 step <= STEP_REFINE_CHOSEN;
               end else begin
-                band <= (fast ? band : chosen) | (5'b00001 << (step - 1'b1));
+                band <= (faster ? chosen : band) | (5'b00001 << (step - 1'b1));
                 step <= step - 1'b1;
               end
 
@@ -109,11 +115,11 @@ module spreadclock_band_search #(
               // Measure the neighbour toward the target, if there is one
               chosen          <= band;
               chosen_distance <= distance;
-              if (fast && band != 5'd31) begin
-                band <= band + 1'b1;
-                step <= STEP_REFINE_NEIGHBOR;
-              end else if (!fast && band != 5'd0) begin
+              if (fast && band != 5'd0) begin
                 band <= band - 1'b1;
+                step <= STEP_REFINE_NEIGHBOR;
+              end else if (!fast && band != 5'd31) begin
+                band <= band + 1'b1;
                 step <= STEP_REFINE_NEIGHBOR;
               end else
                 state <= DONE;

@@ -113,13 +113,13 @@ def test_vco_frequency_from_edges_and_ratios():
 
 
 def test_search_decisions_follow_the_measured_side():
-    frequencies = 3.2e9 * (1 + 0.01 * (16 - np.arange(32)))
+    frequencies = 3.2e9 * (1 + 0.01 * (np.arange(32) - 16))
     target = frequencies[12] - 0.45 * (frequencies[12] - frequencies[13])
     right = [(16, 0, 300), (8, 300, 300), (12, 600, 300), (14, 900, 300), (13, 1200, 300),
              (12, 1500, 1100), (13, 2600, 1100)]
     decisions = schedule.search_decisions(right, lambda band: frequencies[band], target)
     print(decisions)
-    assert [side for _, _, side, _ in decisions] == ["slow", "fast", "fast", "slow", "slow", "fast"]
+    assert [side for _, _, side, _ in decisions] == ["fast", "slow", "slow", "fast", "fast", "slow"]
     assert all(ok for *_, ok in decisions)
 
     # A search that walks the wrong way after band 16 is caught
@@ -127,15 +127,35 @@ def test_search_decisions_follow_the_measured_side():
     assert not schedule.search_decisions(wrong, lambda band: frequencies[band], target)[0][3]
 
     # Short runs were never measured
-    short = [(31, 0, 20), (16, 20, 300), (8, 320, 300)]
+    short = [(0, 0, 20), (16, 20, 300), (8, 320, 300)]
     assert len(schedule.search_decisions(short, lambda band: frequencies[band], target)) == 1
 
     # A band within one count of its window is not judged, and the refinement counts finer
     close = frequencies[12] * (1 - 0.5 / 256)
-    near = [(12, 0, 300), (8, 300, 300)]
+    near = [(12, 0, 300), (16, 300, 300)]
     assert schedule.search_decisions(near, lambda band: frequencies[band], close)[0][3] is None
-    refined = [(12, 0, 1100), (8, 1100, 1100)]
+    refined = [(12, 0, 1100), (16, 1100, 1100)]
     assert schedule.search_decisions(refined, lambda band: frequencies[band], close)[0][3] is False
+
+
+def test_band_tables_place_the_target_above_band_16():
+    import harness
+
+    target = harness.CENTRE_WORD / PERIOD
+    typical = harness.typical_parameters()
+    for factor in (0.94, 1.06):
+        frequencies = harness.preset_frequencies(harness.band_table_for(typical, factor, target))
+        print(f"factor {factor}: band 16 at {frequencies[16] / target:.4f} of the target")
+        assert frequencies[16] == pytest.approx(factor * target, rel=1e-12)
+        assert np.all(np.diff(frequencies) > 0)
+    for fraction in (0.1, 0.9):
+        frequencies = harness.preset_frequencies(harness.band_table_between(typical, fraction, target))
+        placed = (target - frequencies[16]) / (frequencies[17] - frequencies[16])
+        nearest = int(np.argmin(np.abs(frequencies - target)))
+        print(f"fraction {fraction}: target at {placed:.4f} of the step above band 16, "
+              f"nearest band {nearest}")
+        assert placed == pytest.approx(fraction, rel=1e-9)
+        assert nearest == (16 if fraction < 0.5 else 17)
 
 
 def test_nearest_band_in_both_orders():

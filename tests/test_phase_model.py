@@ -264,7 +264,7 @@ def test_missing_reference_then_return_with_an_offset_relocks():
 def test_wrong_band_slips_on_the_rail_then_locks_on_the_right_one():
     parameters = ideal_parameters()
     band = band_for(parameters, 25 * F_REF)
-    slow = band + 5
+    slow = band - 5
     loop, _ = locked_loop(parameters, 25, band=slow, vtune=0.6, cycles=1200)
     errors, _, vtunes = run(loop, 25, slow, 400)
     slips = loop.slips
@@ -364,6 +364,7 @@ def test_sampler_sign_follows_the_error_the_trim_and_the_offset(error, trim, off
 @pytest.mark.parametrize("change", [
     dict(dtc_table=np.arange(255) * 3e-12),
     dict(band_frequency=np.full(31, 3.2e9)),
+    dict(band_frequency=np.linspace(3.4e9, 3.0e9, 32)),
     dict(kvco=np.full(33, 85e6)),
     dict(dtc_table=np.where(np.arange(256) == 7, np.nan, np.arange(256) * 3e-12)),
     dict(icp=math.nan),
@@ -400,11 +401,20 @@ def test_garbled_edges_and_controls_are_refused():
 
 def test_typical_parameters_match_the_plan():
     parameters = pm.typical_parameters()
-    steps = parameters.band_frequency[:-1] / parameters.band_frequency[1:] - 1
-    print(f"tt: band 16 {parameters.band_frequency[16] / 1e9:.5f} GHz, band step "
-          f"{steps.mean() * 100:.3f} %, tau {parameters.tau() * 1e9:.2f} ns")
-    assert parameters.band_frequency[16] == pytest.approx(3.18777e9)
+    frequencies = parameters.band_frequency
+    steps = frequencies[1:] / frequencies[:-1] - 1
+    kvco = parameters.kvco
+    lowest = frequencies[0] + kvco[0] * (0.3 - parameters.vtune_reference)
+    highest = frequencies[31] + kvco[31] * (0.9 - parameters.vtune_reference)
+    print(f"tt: band 0 {lowest / 1e9:.5f} GHz at 0.3 V, band 16 {frequencies[16] / 1e9:.5f} GHz, "
+          f"band 31 {highest / 1e9:.5f} GHz at 0.9 V, band step {steps.mean() * 100:.3f} %, "
+          f"tau {parameters.tau() * 1e9:.2f} ns")
+    assert frequencies[16] == pytest.approx(3.18777e9)
     assert np.all(steps > 0) and steps.max() <= 0.0045
+
+    # Band 0 is the vco bench's lowest frequency and band 31 its highest
+    assert lowest == pytest.approx(2.9945e9, rel=0.005)
+    assert highest == pytest.approx(3.4003e9, rel=0.005)
     assert parameters.tau() == pytest.approx(29.5e-9, rel=0.01)
     word_band = band_for(parameters, 25.536 * F_REF)
     assert 0.3 < parameters.vtune_for(word_band, 25.536 * F_REF) < 0.9

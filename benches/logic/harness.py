@@ -65,7 +65,7 @@ def band_table_for(parameters, factor, target, band=16):
 def band_table_between(parameters, fraction, target, band=16):
     """Scale the band table so that the target lies `fraction` of a band step above `band`."""
     frequencies = preset_frequencies(parameters)
-    step = frequencies[band - 1] - frequencies[band]
+    step = frequencies[band + 1] - frequencies[band]
     scale = target / (frequencies[band] + fraction * step)
     return replace(parameters, band_frequency=np.asarray(parameters.band_frequency) * scale,
                    kvco=np.asarray(parameters.kvco) * scale)

@@ -143,7 +143,7 @@ def search_decisions(segments, frequency_of, target, window=256, refine_window=1
     """Each measured band and whether the search then moved the right way.
 
     A band measured slower than the target must be followed by a faster one
-    (a lower code), a faster band by a slower one (a higher code). Segments
+    (a higher code), a faster band by a slower one (a lower code). Segments
     shorter than `shortest` divider cycles were not measured and are skipped.
     A band within one count of its window (1/window of the target, 1/refine_window
     for the refinement's longer windows) can read either way, and its
@@ -155,7 +155,7 @@ def search_decisions(segments, frequency_of, target, window=256, refine_window=1
         deviation = frequency_of(band) / target - 1
         resolution = 1 / (refine_window if length >= refine_window else window)
         slow = deviation < 0
-        right = following < band if slow else following > band
+        right = following > band if slow else following < band
         if abs(deviation) <= resolution:
             right = None
         decisions.append((band, following, "slow" if slow else "fast", right))

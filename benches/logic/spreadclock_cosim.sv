@@ -4,7 +4,7 @@
 module spreadclock_cosim #(
   parameter logic [23:0] RESET_FRAC    = 24'h89374C,
   parameter logic [15:0] RESET_GAIN    = 16'h4E00,
-  parameter logic [4:0]  RESET_BAND    = 5'd31,
+  parameter logic [4:0]  RESET_BAND    = 5'd0,
   parameter bit          RESET_MANUAL  = 1'b1,
   parameter bit          RESET_DTC_EN  = 1'b1,
   parameter int          RATIO_LEAD    = 0,

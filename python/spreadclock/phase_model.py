@@ -86,7 +86,8 @@ class ModelParameters:
 
     pump_mismatch is (I_up - I_dn) / Icp, pump_offset is added to the time
     error the pump sees, and a positive leakage discharges vtune. The VCO of
-    band b runs band_frequency[b] + kvco[b] * (vtune - vtune_reference).
+    band b runs band_frequency[b] + kvco[b] * (vtune - vtune_reference), and
+    band_frequency rises with b as the VCO's frequency rises with its band code.
     The reference path is delayed by dtc_table[code] and the divider path by
     dtc_table[255 - code].
     """
@@ -147,6 +148,8 @@ class ModelParameters:
         self.high_cycles = int(self.high_cycles)
         if not np.all(self.band_frequency > 0):
             raise ValueError("band_frequency holds a frequency that is not positive")
+        if not np.all(np.diff(self.band_frequency) > 0):
+            raise ValueError("band_frequency does not rise with the band code")
         if not np.all(self.kvco > 0):
             raise ValueError("kvco holds a gain that is not positive")
         if not np.all(self.dtc_table >= 0):
@@ -224,19 +227,20 @@ def typical_parameters():
     f_ref = 125e6
     vdd = 1.2
 
-    # Bands from the settled vco bench at tt (signoff sim, schematic): band 31
-    # runs 2.9945 GHz at 0.3 V and band 0 3.4003 GHz at 0.9 V. Band 16 runs
-    # 3.18777 GHz at 0.6 V in a settled run of the VCO with both buffers and
-    # converters at tt (schematic), the figure of the oscillator window
-    # tests. The repository keeps no per-band table, so the bands are a
-    # geometric series through band 16 whose span meets both ends, a step of
-    # 0.359 % (the budget allows 0.45 %).
+    # Bands from the settled vco bench at tt (signoff sim, schematic): band 0
+    # runs 2.9945 GHz at 0.3 V and band 31 3.4003 GHz at 0.9 V, the frequency
+    # rising with the band code. Band 16 runs 3.18777 GHz at 0.6 V in a
+    # settled run of the VCO with both buffers and converters at tt
+    # (schematic), the figure of the oscillator window tests. The repository
+    # keeps no per-band table, so the bands are a geometric series through
+    # band 16 whose span meets both ends, a step of 0.359 % (the budget
+    # allows 0.45 %).
     kvco_tt = 84.9e6
     vtune_reference = 0.6
     lowest = 2.9945e9 + (vtune_reference - 0.3) * kvco_tt
     highest = 3.4003e9 - (0.9 - vtune_reference) * kvco_tt
     step = (highest / lowest) ** (1 / (BANDS - 1))
-    band_frequency = 3.18777e9 * step ** (16 - np.arange(BANDS))
+    band_frequency = 3.18777e9 * step ** (np.arange(BANDS) - 16)
 
     # Kvco of band 16 from the loop bench's characterisation at tt (signoff
     # sim, schematic). Local slopes spread 73.3 to 97.7 MHz/V over the bands

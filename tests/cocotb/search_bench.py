@@ -52,12 +52,12 @@ def sar_path(windows):
     result, bands = 0, []
     for bit, (band, count, length) in zip(range(4, -1, -1), windows):
         bands.append(result | (1 << bit))
-        if count <= length:
+        if count >= length:
             result |= 1 << bit
     bands.append(result)
     chosen_count = windows[5][1]
     fast = chosen_count <= REFINE_WINDOW
-    neighbour = result + 1 if fast else result - 1
+    neighbour = result - 1 if fast else result + 1
     if not 0 <= neighbour <= 31:
         return bands, result
     bands.append(neighbour)
@@ -81,11 +81,13 @@ def scripted(counts):
 @cocotb.test()
 async def decisions_follow_scripted_counts(dut):
     cases = [
-        ([250, 260, 256, 257, 255, 1020, 1030], [16, 24, 20, 22, 21, 21, 22], 21),
-        ([250, 260, 256, 257, 255, 1020, 1026], [16, 24, 20, 22, 21, 21, 22], 22),
-        ([250, 260, 256, 257, 255, 1030, 1027], [16, 24, 20, 22, 21, 21, 20], 20),
-        ([257, 257, 257, 257, 257, 1030], [16, 8, 4, 2, 1, 0], 0),
-        ([200, 200, 200, 200, 200, 1000], [16, 24, 28, 30, 31, 31], 31),
+        ([262, 252, 255, 256, 257, 1028, 1018], [16, 24, 20, 18, 19, 19, 20], 19),
+        ([262, 252, 255, 256, 257, 1028, 1022], [16, 24, 20, 18, 19, 19, 20], 20),
+        ([262, 252, 255, 256, 257, 1028, 1020], [16, 24, 20, 18, 19, 19, 20], 19),
+        ([262, 252, 255, 256, 257, 1018, 1021], [16, 24, 20, 18, 19, 19, 18], 18),
+        ([257, 257, 257, 257, 257, 1030], [16, 24, 28, 30, 31, 31], 31),
+        ([256, 256, 256, 256, 256, 1024, 1024], [16, 24, 28, 30, 31, 31, 30], 31),
+        ([200, 200, 200, 200, 200, 1000], [16, 8, 4, 2, 1, 0], 0),
     ]
     await start(dut)
     for counts, bands, final in cases:
@@ -103,12 +105,12 @@ async def decisions_follow_scripted_counts(dut):
 
 @cocotb.test()
 async def band_model_ends_nearest(dut):
-    """Bands 0.45 % apart, band 0 fastest, the target at fractions of a step."""
+    """Bands 0.45 % apart, band 0 slowest, the target at fractions of a step."""
     await start(dut)
     step = 0.0045
     for target in (10.1, 10.5, 10.9, 3.2, 27.8, -0.7, 31.6):
         def ratio(band):
-            return 1 - step * (band - target)
+            return 1 + step * (band - target)
 
         phase = [0.0]
 

@@ -42,7 +42,7 @@ class IdealLoop:
         self.falling = []
 
     def ratio(self, band):
-        return 1 - BAND_STEP * (band - TARGET_BAND)
+        return 1 + BAND_STEP * (band - TARGET_BAND)
 
     async def reference(self):
         while True:
