@@ -147,6 +147,7 @@ failed, all in ``reference_stop_and_return``.
      - ``cal_fail`` 35.8 µs after ``en`` with the trim at 127
 
 With the reversed LMS sign of ``tests/faults/logic_lms_sign.patch`` applied
-to a copy, the bench counts 19 failed checks instead of 16: ``cal_fail`` rises
-in ``lock_with_spread`` and ``offset_between_zeros``, and the gain reaches
-32512 against 13434.
+to a copy, the bench counts 10 failed checks instead of 8. ``cal_fail``
+rises in ``lock_with_spread`` and ``offset_between_zeros`` and the gain
+reaches 32512 against 13434, while ``reference_stop_and_return`` misses a
+second ``lor`` after 7 returns instead of 8.
