@@ -106,9 +106,10 @@ Results
 -------
 
 The run below is ``signoff sim signoff/baispreadclock.toml logic --corner
-tt`` with the model's typical parameters, its bands rising with the band
-code. It took 164 s of CPU in one process and ran 23 cases, and 8 checks
-failed, all in ``reference_stop_and_return``.
+tt`` on commit cd9ba63, with the model's typical parameters, its bands
+rising with the band code, and the monitor deciding from its single flop in
+lock only. It took 192 s of CPU in one process, ran 23 cases and counted no
+failed check.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +128,9 @@ failed, all in ``reference_stop_and_return``.
    * - ``starts_vco_*``
      - no ``lor`` in 64 starts; lock 22.9 to 31.9 µs after ``en``
    * - ``reference_stop_and_return``
-     - **missed**: a second ``lor`` after 8 of the 16 returns (events 5, 7
-       to 11, 13 and 14); ``cp_hold`` 0.28 to 0.35 and ``lor`` 1.28 to 1.34
-       periods after the first missing edge; relock 2.11 to 3.22 µs
+     - ``cp_hold`` 0.28 to 0.35 and ``lor`` 1.29 to 1.34 periods after the
+       first missing edge; relock 2.12 to 3.20 µs after the return; no second
+       ``lor``, no ``lol`` after the relock
    * - ``start_without_divider_clock``
      - lock flag 54.33 µs after ``en``
    * - ``forced_slip``
@@ -147,7 +148,7 @@ failed, all in ``reference_stop_and_return``.
      - ``cal_fail`` 35.8 µs after ``en`` with the trim at 127
 
 With the reversed LMS sign of ``tests/faults/logic_lms_sign.patch`` applied
-to a copy, the bench counts 10 failed checks instead of 8. ``cal_fail``
-rises in ``lock_with_spread`` and ``offset_between_zeros`` and the gain
-reaches 32512 against 13434, while ``reference_stop_and_return`` misses a
-second ``lor`` after 7 returns instead of 8.
+to a copy of commit cd9ba63, ``build/venv/bin/python benches/logic.py``
+counts 3 failed checks instead of none. ``cal_fail`` rises in
+``lock_with_spread`` and ``offset_between_zeros``, and the gain reaches
+32512 against 13434.
