@@ -1,14 +1,32 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
+import json
+import resource
+import shutil
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from dataclasses import asdict, replace
+from pathlib import Path
+
 import numpy as np
 
 import loop as bench
-from looplib import SOLVER, buffered, corner_from_environment, deck_head, measured, run_ngspice
+from looplib import ROOT, SOLVER, buffered, corner_from_environment, deck_head, measured, run_ngspice
+from spreadclock import closed_loop
 from spreadclock.loop import Loop, worst_case
+from spreadclock.phase_model import BANDS, CODES, ModelParameters, typical_parameters
 
 # The spread's bottom, centre and top, where the local tuning slopes are taken
 SPREAD_WORDS = (25.472, 25.536, 25.6)
+LOGIC_BENCH = ROOT / "benches" / "logic"
+REFERENCE_PERIOD = 8e-9
+TRIANGLE_PERIOD = 4096 * REFERENCE_PERIOD
+SPREAD_DEPTH = 0.128 * bench.F_REF
+STOPS = 8
+HOLDOVER = 100e-6
+UNMEASURED = ("pump_offset", "sampler_offset", "trim_step", "reset_delay", "divider_delay")
 
 
 def pump_current(corner, vtune):
@@ -56,17 +74,20 @@ def filter_values(corner):
 
 
 def band_slopes(corner, fit):
-    """Return the local tuning slopes of every band that the search can choose.
+    """Return the local tuning slopes of every band that the search can choose, and each band's line.
 
     The search ends on the band nearest the spread's centre at mid-rail, or on
     its neighbour when the count cannot tell them apart, so the chosen band and
     both neighbours are measured at the tuning voltages of the spread's bottom,
     centre and top. A band that does not reach the whole spread within the
-    pump's output range cannot hold lock and is left out.
+    pump's output range cannot hold lock and is left out of the slopes. The
+    line of a band is its frequency at mid-rail and its gain: through the
+    spread's bottom and top for a band that reaches it, through its mid-rail
+    point with the chosen band's gain otherwise.
     """
     middle = corner.vdd / 2
     targets = np.array(SPREAD_WORDS) * bench.F_REF
-    slopes = {}
+    slopes, lines = {}, {}
     for band in (fit["band"] - 1, fit["band"], fit["band"] + 1):
         if not 0 <= band <= 31:
             continue
@@ -74,6 +95,7 @@ def band_slopes(corner, fit):
             centre = fit["frequencies"][1]
         else:
             centre = bench.vco_point(corner, band, middle, f"vco_band{band}_middle")
+        lines[band] = (centre, fit["kvco"])
         voltages = middle + (targets - centre) / fit["kvco"]
         if voltages.min() < 0.3 or voltages.max() > corner.vdd - 0.3:
             print(f"model: band {band} needs {voltages.min():.3f} to {voltages.max():.3f} V "
@@ -86,9 +108,185 @@ def band_slopes(corner, fit):
               f"{', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz, local Kvco "
               f"{', '.join(f'{k / 1e6:.1f}' for k in local)} MHz/V", flush=True)
         slopes[band] = local
+        gain = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+        lines[band] = (frequencies[0] + gain * (middle - voltages[0]), gain)
     if not slopes:
         raise SystemExit("no band reaches the whole spread within the pump's range")
-    return slopes
+    return slopes, lines
+
+
+def band_table(lines, chosen):
+    """Band frequencies at mid-rail and gains of all 32 bands.
+
+    The measured bands keep their lines. The others follow a geometric step
+    fitted to the measured bands' mid-rail frequencies, with the chosen
+    band's gain scaled by frequency.
+    """
+    bands = np.array(sorted(lines))
+    if bands.size < 2:
+        raise SystemExit("fewer than two bands measured, so no band step can be fitted")
+    logs = np.log([lines[band][0] for band in bands])
+    slope, intercept = np.polyfit(bands, logs, 1)
+    frequencies = np.exp(intercept + slope * np.arange(BANDS))
+    gains = lines[chosen][1] * frequencies / lines[chosen][0]
+    for band in bands:
+        frequencies[band], gains[band] = lines[band]
+    step = -np.expm1(slope)
+    if not step > 0:
+        raise SystemExit(f"the bands do not step down in frequency with the code ({step:+.4%} a band)")
+    return frequencies, gains, step
+
+
+def pump_leakage(corner, vtune):
+    """Return the held pump's current out of vtune (positive discharges it), the worst input state."""
+    vdd = corner.vdd
+    states = {"idle": (0, 0), "up": (1, 0), "down": (0, 1), "both": (1, 1)}
+    currents = {}
+    for name, (up, down) in states.items():
+        lines = deck_head(corner, f"Held pump leakage, {name}")
+        lines += [f"vdd vdd 0 {vdd}", f"vout vtune 0 {vtune:.4f}",
+                  f"vup up_in 0 {vdd * up}", f"vupb upb_in 0 {vdd * (1 - up)}",
+                  f"vdn dn_in 0 {vdd * down}", f"vdnb dnb_in 0 {vdd * (1 - down)}",
+                  f"vhold hold_in 0 {vdd}", "vpre pre_in 0 0"]
+        lines += buffered(["up_in", "upb_in", "dn_in", "dnb_in", "hold_in", "hold_in", "pre_in"],
+                          ["up", "upb", "dn", "dnb", "hold", "hold_fast", "preset"])
+        lines += ["xcp vdd 0 up upb dn dnb hold hold_fast preset vtune cp",
+                  ".op", SOLVER, ".control", "run",
+                  "let ileak = i(vout)", "print ileak", ".endc", ".end"]
+        run = run_ngspice(corner, f"pump_leakage_{name}", lines)
+        # ngspice counts current into the source's positive node, so a charging pump reads positive
+        currents[name] = -measured(run.log, "ileak")
+    worst = max(currents, key=lambda name: abs(currents[name]))
+    print("model: held pump leakage at " f"{vtune:.3f} V "
+          + ", ".join(f"{name} {value * 1e9:+.3f} nA" for name, value in currents.items())
+          + f"; the worst ({worst}) is taken", flush=True)
+    return currents[worst]
+
+
+def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_step):
+    """The phase model's parameters from this corner's measurements, the rest typical."""
+    typical = typical_parameters()
+    frequencies, gains, step = band_table(lines, fit["band"])
+    r1, c1, c2 = filter_parts
+    icp = (up + down) / 2
+    print(f"model: band table from bands {sorted(lines)} as measured, the others on a fitted "
+          f"geometric step of {step:.4%} a band", flush=True)
+    print(f"model: DTC table linear, {dtc_step / 2 * 1e12:.3f} ps a code in each path "
+          f"(pair {dtc_step * 1e12:.3f} ps a code)", flush=True)
+    print("model: not measured at this corner, typical figures taken: "
+          + ", ".join(f"{name} {getattr(typical, name) * 1e12:+.3f} ps" for name in UNMEASURED),
+          flush=True)
+    vdd = corner.vdd
+    return replace(typical, vdd=vdd, icp=icp, pump_mismatch=(up - down) / icp, leakage=leakage,
+                   r1=r1, c1=c1, c2=c2, vtune_min=0.3, vtune_max=vdd - 0.3, preset_voltage=vdd / 2,
+                   band_frequency=frequencies, kvco=gains, vtune_reference=vdd / 2,
+                   dtc_table=np.arange(CODES) * dtc_step / 2)
+
+
+def run_closed_loop(parameters, work):
+    """Run the logic around PhaseLoop at these parameters; return the records and the CPU time."""
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise SystemExit("closed loop: iverilog or vvp not found")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SystemExit("closed loop: no RTL sources")
+    work.mkdir(parents=True, exist_ok=True)
+    parameter_file = work / "model_parameters.json"
+    records_file = work / "model_records.json"
+    records_file.unlink(missing_ok=True)
+    data = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+            for key, value in asdict(parameters).items()}
+    parameter_file.write_text(json.dumps(data, indent=1))
+
+    # The runner hands this process's path to the simulator's Python
+    for folder in (ROOT / "python", LOGIC_BENCH):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    runner = get_runner("icarus")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
+    print(f"closed loop: compiling {len(sources)} files and running the logic around PhaseLoop",
+          flush=True)
+    try:
+        runner.build(sources=sources, hdl_toplevel="spreadclock_ctrl", build_dir=work / "build",
+                     timescale=("1ns", "1ps"), always=True)
+        results_xml = runner.test(hdl_toplevel="spreadclock_ctrl", test_module="model_bench",
+                                  build_dir=work / "build", test_dir=work,
+                                  extra_env={"MODEL_PARAMETERS": str(parameter_file),
+                                             "MODEL_RECORDS": str(records_file)})
+    except Exception as error:  # noqa: BLE001
+        raise SystemExit(f"closed loop: the cocotb run did not complete: {type(error).__name__}: {error}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime + used.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"closed loop: cocotb took {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
+
+    tests = list(ElementTree.parse(results_xml).getroot().iter("testcase"))
+    failed = [case.get("name") for case in tests if case.find("failure") is not None
+              or case.find("error") is not None]
+    if failed:
+        raise SystemExit(f"closed loop: cocotb tests failed: {', '.join(failed)}")
+    if not records_file.is_file():
+        raise SystemExit("closed loop: the run recorded nothing")
+    try:
+        records = json.loads(records_file.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"closed loop: the records are garbled: {error}")
+    return records
+
+
+def closed_loop_figures(records):
+    """Print the closed-loop figures from the run's records; fail on a missing or garbled record."""
+    lock = records.get("lock")
+    if not isinstance(lock, dict):
+        raise SystemExit("closed loop: no record of the lock run")
+    for key, value in records.items():
+        if isinstance(value, dict) and value.get("errors"):
+            raise SystemExit(f"closed loop: a driver of {key} stopped: {value['errors'][0]}")
+    if "locked" not in lock:
+        raise SystemExit("closed loop: the lock flag never rose")
+    lock_time = closed_loop.lock_time(lock["enabled"], lock["lock_rises"])
+    share, fitted = closed_loop.triangle_deviation(lock["rise"], lock["ratio"], TRIANGLE_PERIOD,
+                                                   SPREAD_DEPTH)
+    print(f"closed loop: lock flag {lock_time * 1e6:.2f} us after en; triangle fitted over one "
+          f"period after lock, depth {fitted / 1e6:.3f} MHz against {SPREAD_DEPTH / 1e6:.3f} MHz",
+          flush=True)
+    for name in ("lol_rises", "lor_rises", "cal_fail_rises"):
+        rises = [moment for moment in lock.get(name, []) if moment >= lock["locked"]]
+        if rises:
+            print(f"closed loop: {name.split('_rises')[0]} rose {(rises[0] - lock['locked']) * 1e6:.2f} us "
+                  "after lock in the lock run", flush=True)
+
+    # Stops, holdover and returns
+    stops = []
+    for point in range(STOPS):
+        stop = records.get(f"stop{point}")
+        if not isinstance(stop, dict) or "missing" not in stop:
+            raise SystemExit(f"closed loop: no record of stop {point}: {stop}")
+        if stop["lock_at_stop"] != 1:
+            raise SystemExit(f"closed loop: not locked at stop {point}")
+        stops.append(stop)
+    detection = {}
+    for name in ("cp_hold", "lor"):
+        delays = [closed_loop.worst_delay([stop["missing"]], stop[f"{name}_rises"], name,
+                                          REFERENCE_PERIOD)[0] for stop in stops]
+        detection[name] = delays
+    drifts = [closed_loop.holdover_drift(stop["fall"], stop["frequency"], stop["missing"], HOLDOVER)
+              for stop in stops]
+    relocks = [closed_loop.worst_delay([stop["back"]], stop["lock_rises"], "relock")[0]
+               for stop in stops]
+    for index, stop in enumerate(stops):
+        print(f"closed loop: stop {index} at triangle phase {stop['phase_at_stop']}/4096, "
+              f"cp_hold {detection['cp_hold'][index]:.2f} and lor {detection['lor'][index]:.2f} "
+              f"periods, holdover drift {drifts[index] * 100:.4f} %, return {stop['offset']:+.1%}, "
+              f"relock {relocks[index] * 1e6:.2f} us", flush=True)
+    print(f"lock_time_us = {lock_time * 1e6:.3f}")
+    print(f"lor_periods = {max(detection['lor']):.3f}")
+    print(f"cp_hold_periods = {max(detection['cp_hold']):.3f}")
+    print(f"holdover_pct = {max(drifts) * 100:.4f}")
+    print(f"relock_us = {max(relocks) * 1e6:.3f}")
+    print(f"triangle_rms_pct = {share * 100:.3f}")
 
 
 def main():
@@ -97,7 +295,7 @@ def main():
 
     # measure the blocks at this corner
     fit = bench.characterise_vco(corner)
-    slopes = band_slopes(corner, fit)
+    slopes, lines = band_slopes(corner, fit)
     up, down = pump_current(corner, fit["vlock"])
     icp = (up + down) / 2
     print(f"model: pump up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA", flush=True)
@@ -115,7 +313,14 @@ def main():
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"bands_measured = {len(slopes)}")
     print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"kvco_mhz_v = {fit['kvco'] / 1e6:.2f}")
+    print(f"kvco_mhz_v = {fit['kvco'] / 1e6:.2f}", flush=True)
+
+    # close the logic around the model at this corner's parameters
+    leakage = pump_leakage(corner, fit["vlock"])
+    dtc_step = bench.characterise_dtc(corner)["step"]
+    parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2), dtc_step)
+    records = run_closed_loop(parameters, corner.workdir / "closed_loop")
+    closed_loop_figures(records)
 
 
 if __name__ == "__main__":

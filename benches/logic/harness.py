@@ -153,7 +153,7 @@ class LoopBench:
         self.origin_ps = get_sim_time("ps")
         self.trace = {key: [] for key in (
             "fall", "rise", "ratio", "code", "band", "trim", "cp_hold", "cp_preset", "pfd_guard",
-            "sign", "vtune", "error")}
+            "sign", "vtune", "error", "frequency")}
         self.events = {name: [] for name in WATCHED}
         self.vco_starts = []
         self.divider_edges = []
@@ -284,6 +284,7 @@ class LoopBench:
             if int(dut.bias_pd.value) != 0:
                 return
             controls = self.controls()
+            frequency = self.loop.frequency
             rise, next_fall, sign = self.loop.divider_cycle(*controls)
             if self.sign_override is not None:
                 sign = self.sign_override
@@ -294,6 +295,7 @@ class LoopBench:
             trace["sign"].append(int(sign))
             trace["vtune"].append(self.loop.vtune)
             trace["error"].append(self.loop.last_error)
+            trace["frequency"].append(frequency)
             if not await self.edge_pair(rise, sign):
                 return
             await self.wait_until(next_fall)
