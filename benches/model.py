@@ -320,7 +320,10 @@ def main():
     dtc_step = bench.characterise_dtc(corner)["step"]
     parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2), dtc_step)
     records = run_closed_loop(parameters, corner.workdir / "closed_loop")
-    closed_loop_figures(records)
+    try:
+        closed_loop_figures(records)
+    except (ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"closed loop: the records are missing or garbled: {type(error).__name__}: {error}")
 
 
 if __name__ == "__main__":
