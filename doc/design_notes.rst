@@ -1268,3 +1268,16 @@ Loss of reference still a period late
    reference periods after the missing edge. A toggle reads two edges in one
    period as none, so ``lor`` also needs a zero synchronized count for the
    first empty period.
+
+Model bench at the corners
+--------------------------
+
+Band code order between the logic and the VCO
+   The VCO's bank runs faster as its code rises (3.0156 GHz at code 0 and
+   3.3720 GHz at code 31 at mid-rail, tt), while the logic's band search and
+   the model count band 0 as the fastest and reset the register to band 31
+   as the slowest. The top level passes the band bits to the VCO through
+   plain buffers, so in the chip the reset band would be the fastest and the
+   search would step the wrong way. The model bench maps model band m onto
+   the VCO's code 31 - m. The top level or the bank still needs the
+   inversion.

@@ -113,3 +113,79 @@ Rate
 ``benches/model_rate.py`` runs the standalone loop for a million reference
 cycles five times at 25.536 and prints the median and lowest rate in
 reference cycles a second. The aim is at least a million a second.
+
+Closed loop at a corner
+-----------------------
+
+The model bench (``signoff sim signoff/baispreadclock.toml model --corner
+C``) measures the blocks at corner C and prints ``bandwidth_mhz`` and
+``phase_margin_deg`` first. It then runs ``spreadclock_ctrl`` in Icarus
+under cocotb, closed around ``PhaseLoop`` through the logic bench's harness,
+with parameters taken from its own decks at that corner. The runs are in
+``benches/logic/model_bench.py`` and the figures are computed by
+``python/spreadclock/closed_loop.py``. The bench fails when the cocotb run
+does not complete, when it records nothing or when a record is missing or
+garbled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source at the corner
+   * - Icp, pump mismatch
+     - up and down currents into the lock voltage (pump deck)
+   * - leakage
+     - held pump at the lock voltage, each of the four input states, the
+       largest taken with its sign (four ``.op`` decks)
+   * - R1, C1, C2
+     - fit to the filter's impedance (``.ac``)
+   * - band table, Kvco
+     - the chosen band and its neighbours, each a line through the spread's
+       bottom and top (or through its mid-rail point with the chosen band's
+       gain where it cannot reach the spread); the other bands on a
+       geometric step fitted to their mid-rail frequencies
+   * - DTC table
+     - linear, half the pair's step per code in each path (``dtc_gain``
+       deck)
+   * - pump offset, sampler offset, trim step, PFD reset delay, divider
+       delay
+     - not measured at the corner; the typical figures of
+       ``typical_parameters()`` are used, and the bench says so
+
+The VCO's bank runs faster as its code rises, while the logic and the model
+count band 0 as the fastest band, so model band m takes the VCO's code
+31 - m.
+
+The reference runs at 125 MHz from 100 ns with a fixed seed. Each run
+starts from reset, raises ``en`` with the DTC and the spread on, and waits
+for the lock flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - ``lock_time_us``
+     - ``en`` to the first rise of the lock flag
+   * - ``lor_periods``, ``cp_hold_periods``
+     - first missing reference edge to the rise of ``lor`` (or
+       ``cp_hold``), in reference periods, the worst of eight stops
+   * - ``holdover_pct``
+     - largest |f - f_loss| / f_loss over the 100 µs after the first
+       missing edge, with f the model's VCO frequency at each falling edge
+       of ``clk_div`` and f_loss the last one before the loss, the worst of
+       eight stops
+   * - ``relock_us``
+     - return of the reference to the lock flag, the worst of eight stops
+   * - ``triangle_rms_pct``
+     - rms deviation of the mean VCO frequency of each divider period from
+       a least-squares triangle of period 4096 reference periods, over one
+       triangle period from the lock flag, as a share of the spread's depth
+       (0.128 f_ref, 16 MHz)
+
+The eight stops are eight runs of the same seed, each stopped at k/8 of the
+triangle's period (k = 0 to 7), at least 1024 cycles after the lock flag.
+The triangle's phase register is read at the lock flag of a first run, and
+the same seed repeats that run up to the stop. The reference stops at k/8
+of its period, stays away for 100.5 µs and returns at k/8 of the old grid,
+0.3 % fast for even k and 0.3 % slow for odd k.
