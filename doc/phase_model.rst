@@ -189,3 +189,79 @@ The triangle's phase register is read at the lock flag of a first run, and
 the same seed repeats that run up to the stop. The reference stops at k/8
 of its period, stays away for 100.5 µs and returns at k/8 of the old grid,
 0.3 % fast for even k and 0.3 % slow for odd k.
+
+The runs below are ``signoff sim signoff/baispreadclock.toml model --corner
+C`` on commit b7a1d59 (schematic), which holds the loss-of-reference monitor
+that decides on one flop. Every closed-loop row was met at the three
+corners. The closed-loop part added about 140 s of CPU a corner (80 to
+91 s of cocotb, 41 to 53 s of the DTC deck and 8 s of the four leakage
+decks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``bandwidth_mhz``
+     - 1.6541
+     - 1.4032
+     - 1.7737
+   * - ``phase_margin_deg``
+     - 58.647
+     - 57.982
+     - 57.763
+   * - Icp (µA), up / down
+     - 301.5 / 302.3
+     - 257.4 / 257.6
+     - 357.1 / 358.2
+   * - held pump leakage at lock (nA)
+     - 0.259
+     - 0.478
+     - 0.078
+   * - fitted band step
+     - 0.380 %
+     - 0.419 %
+     - 0.300 %
+   * - DTC pair step (ps a code)
+     - 6.024
+     - 9.426
+     - 3.655
+   * - ``lock_time_us``
+     - 54.243
+     - 54.171
+     - 54.411
+   * - ``cp_hold_periods``
+     - 0.337
+     - 0.344
+     - 0.344
+   * - ``lor_periods``
+     - 1.332
+     - 1.337
+     - 1.331
+   * - ``holdover_pct``
+     - 0.267
+     - 0.215
+     - 0.340
+   * - ``relock_us``
+     - 2.674
+     - 3.702
+     - 2.843
+   * - ``triangle_rms_pct``
+     - 0.152
+     - 0.175
+     - 0.128
+   * - wall time, CPU (s)
+     - 511, 556
+     - 427, 463
+     - 612, 661
+
+The worst holdover deviation comes at the first falling edge of ``clk_div``
+after the missing edge, 2.5 ns after it. The divider edge that finds no
+reference starts a down pulse, which the PFD watchdog cuts after 1 ns, and
+its charge lands on C2 before it spreads into C1. From 1 µs after the loss
+to the end of the 100 µs the frequency stays within 0.035 % (tt), 0.035 %
+(slow) and 0.038 % (fast) of its value at the loss. The triangle's stops
+came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
+each corner.
