@@ -287,6 +287,10 @@ def closed_loop_figures(records):
               f"cp_hold {detection['cp_hold'][index]:.2f} and lor {detection['lor'][index]:.2f} "
               f"periods, holdover drift {drifts[index] * 100:.4f} %, return {stop['offset']:+.1%}, "
               f"relock {relocks[index] * 1e6:.2f} us", flush=True)
+    second = [index for index, stop in enumerate(stops)
+              if any(moment >= stop["back"] for moment in stop["lor_rises"])]
+    if second:
+        print(f"closed loop: lor rose again after the return in stops {second}", flush=True)
     print(f"lock_time_us = {lock_time * 1e6:.3f}")
     print(f"lor_periods = {max(detection['lor']):.3f}")
     print(f"cp_hold_periods = {max(detection['cp_hold']):.3f}")
