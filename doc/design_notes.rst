@@ -1281,3 +1281,12 @@ Band code order between the logic and the VCO
    search would step the wrong way. The model bench maps model band m onto
    the VCO's code 31 - m. The top level or the bank still needs the
    inversion.
+
+Second loss of reference after the return
+   With the monitor that decides on one flop, ``lor`` rose a second time
+   0.3 to 1.5 µs after the reference returned 0.3 % off frequency, before
+   the lock flag rose again, in 1 of 8 stops at tt, 5 at slow and 3 at fast
+   (model bench), and in 3 of 16 events of the logic bench's
+   ``reference_stop_and_return`` at tt. ``cp_hold`` rose with it each time.
+   The relock times of the model bench include these second holds. The fix
+   in the monitor is still open.

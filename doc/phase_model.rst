@@ -262,6 +262,8 @@ after the missing edge, 2.5 ns after it. The divider edge that finds no
 reference starts a down pulse, which the PFD watchdog cuts after 1 ns, and
 its charge lands on C2 before it spreads into C1. From 1 µs after the loss
 to the end of the 100 µs the frequency stays within 0.035 % (tt), 0.035 %
-(slow) and 0.038 % (fast) of its value at the loss. The triangle's stops
+(slow) and 0.038 % (fast) of its value at the loss. In 1 of the 8 stops at tt, 5 at slow and 3 at fast, ``lor`` and
+``cp_hold`` rose again 0.3 to 1.5 µs after the return and before the lock
+flag, and the bench prints these stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.
