@@ -1321,3 +1321,24 @@ Band search one band off after the reversal
    refinement measures the other one. The old order had the same rule the
    other way round (a bit kept on at most N edges), which is why it did not
    show there.
+Model bench at the corners
+--------------------------
+
+Band code order between the logic and the VCO
+   The VCO's bank runs faster as its code rises (3.0156 GHz at code 0 and
+   3.3720 GHz at code 31 at mid-rail, tt), while the logic's band search and
+   the model count band 0 as the fastest and reset the register to band 31
+   as the slowest. The top level passes the band bits to the VCO through
+   plain buffers, so in the chip the reset band would be the fastest and the
+   search would step the wrong way. The model bench maps model band m onto
+   the VCO's code 31 - m. The top level or the bank still needs the
+   inversion.
+
+Second loss of reference after the return
+   With the monitor that decides on one flop, ``lor`` rose a second time
+   0.3 to 1.5 µs after the reference returned 0.3 % off frequency, before
+   the lock flag rose again, in 1 of 8 stops at tt, 5 at slow and 3 at fast
+   (model bench), and in 3 of 16 events of the logic bench's
+   ``reference_stop_and_return`` at tt. ``cp_hold`` rose with it each time.
+   The relock times of the model bench include these second holds. The fix
+   in the monitor is still open.
