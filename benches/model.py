@@ -118,14 +118,10 @@ def band_slopes(corner, fit):
 def band_table(lines, chosen):
     """Band frequencies at mid-rail and gains of all 32 bands, from lines keyed by the VCO's code.
 
-    The VCO's bank runs faster as its code rises, while the logic and the
-    model count band 0 as the fastest, so model band m takes the VCO's code
-    31 - m. The measured bands keep their lines. The others follow a geometric step
+    The measured bands keep their lines. The others follow a geometric step
     fitted to the measured bands' mid-rail frequencies, with the chosen
     band's gain scaled by frequency.
     """
-    lines = {BANDS - 1 - code: line for code, line in lines.items()}
-    chosen = BANDS - 1 - chosen
     bands = np.array(sorted(lines))
     if bands.size < 2:
         raise SystemExit("fewer than two bands measured, so no band step can be fitted")
@@ -135,9 +131,9 @@ def band_table(lines, chosen):
     gains = lines[chosen][1] * frequencies / lines[chosen][0]
     for band in bands:
         frequencies[band], gains[band] = lines[band]
-    step = -np.expm1(slope)
+    step = np.expm1(slope)
     if not step > 0:
-        raise SystemExit(f"the bands do not step down in frequency with the code ({step:+.4%} a band)")
+        raise SystemExit(f"the bands do not step up in frequency with the code ({step:+.4%} a band)")
     return frequencies, gains, step
 
 
@@ -173,10 +169,8 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
     frequencies, gains, step = band_table(lines, fit["band"])
     r1, c1, c2 = filter_parts
     icp = (up + down) / 2
-    print(f"model: band table from the VCO's codes {sorted(lines)} as measured, taken as model "
-          f"bands {sorted(BANDS - 1 - code for code in lines)} because the bank's frequency rises "
-          f"with its code and the model's falls, the others on a fitted geometric step of "
-          f"{step:.4%} a band", flush=True)
+    print(f"model: band table from bands {sorted(lines)} as measured, the others on a fitted "
+          f"geometric step of {step:.4%} a band", flush=True)
     print(f"model: DTC table linear, {dtc_step / 2 * 1e12:.3f} ps a code in each path "
           f"(pair {dtc_step * 1e12:.3f} ps a code)", flush=True)
     print("model: not measured at this corner, typical figures taken: "

@@ -1330,9 +1330,9 @@ Band code order between the logic and the VCO
    the model count band 0 as the fastest and reset the register to band 31
    as the slowest. The top level passes the band bits to the VCO through
    plain buffers, so in the chip the reset band would be the fastest and the
-   search would step the wrong way. The model bench maps model band m onto
-   the VCO's code 31 - m. The top level or the bank still needs the
-   inversion.
+   search would step the wrong way. The logic and the model now count the
+   band the VCO's way, band 0 the slowest, and the register resets to band 0
+   (see Band order), so the model bench takes the VCO's codes as they are.
 
 Second loss of reference after the return
    With the monitor that decides on one flop, ``lor`` rose a second time
@@ -1340,5 +1340,6 @@ Second loss of reference after the return
    the lock flag rose again, in 1 of 8 stops at tt, 5 at slow and 3 at fast
    (model bench), and in 3 of 16 events of the logic bench's
    ``reference_stop_and_return`` at tt. ``cp_hold`` rose with it each time.
-   The relock times of the model bench include these second holds. The fix
-   in the monitor is still open.
+   The relock times of the model bench include these second holds. The
+   monitor now uses its single flop in lock only and the Gray count in
+   every relock (see Second loss of reference in a relock).

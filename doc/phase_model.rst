@@ -156,9 +156,7 @@ garbled.
      - not measured at the corner; the typical figures of
        ``typical_parameters()`` are used, and the bench says so
 
-The VCO's bank runs faster as its code rises, while the logic and the model
-count band 0 as the fastest band, so model band m takes the VCO's code
-31 - m.
+The model's band m is the VCO's band code m; both run faster as the code rises.
 
 The reference runs at 125 MHz from 100 ns with a fixed seed. Each run
 starts from reset, raises ``en`` with the DTC and the spread on, and waits
