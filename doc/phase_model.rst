@@ -193,9 +193,13 @@ of its period, stays away for 100.5 µs and returns at k/8 of the old grid,
 0.3 % fast for even k and 0.3 % slow for odd k.
 
 The runs below are ``signoff sim signoff/baispreadclock.toml model --corner
-C`` on commit b7a1d59 (schematic), which holds the loss-of-reference monitor
-that decides on one flop. Every closed-loop row was met at the three
-corners. The closed-loop part added about 140 s of CPU a corner (80 to
+C`` (schematic). Slow and fast ran on commit b7a1d59, before the logic took
+the VCO's band order and before the monitor kept its single flop to lock,
+so a band map stood in the bench and some relocks held twice. tt ran again
+on commit 7b3fdd2 with both fixes, and gave the same figures within 0.04 µs
+of lock time and 0.02 µs of relock (lock 54.203 µs, relock 2.690 µs, the
+rest unchanged), with no second hold. Every closed-loop row was met at the
+three corners. The closed-loop part added about 140 s of CPU a corner (80 to
 91 s of cocotb, 41 to 53 s of the DTC deck and 8 s of the four leakage
 decks).
 
@@ -264,8 +268,9 @@ after the missing edge, 2.5 ns after it. The divider edge that finds no
 reference starts a down pulse, which the PFD watchdog cuts after 1 ns, and
 its charge lands on C2 before it spreads into C1. From 1 µs after the loss
 to the end of the 100 µs the frequency stays within 0.035 % (tt), 0.035 %
-(slow) and 0.038 % (fast) of its value at the loss. In 1 of the 8 stops at tt, 5 at slow and 3 at fast, ``lor`` and
-``cp_hold`` rose again 0.3 to 1.5 µs after the return and before the lock
-flag, and the bench prints these stops. The triangle's stops
+(slow) and 0.038 % (fast) of its value at the loss. On commit b7a1d59, in
+1 of the 8 stops at tt, 5 at slow and 3 at fast, ``lor`` and ``cp_hold``
+rose again 0.3 to 1.5 µs after the return and before the lock flag, and
+the bench prints such stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.

@@ -11,12 +11,12 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
   MMD <-- cml_buf <------------------ VCO (coil pi model, 5-bit band bank)
  (CML 2/3, TSPC 2/3 x3, retimer)            |
    ^  p[3:0]                                +--> cml_buf -> cml2cmos -> clkgate -> outdrv -> clk_out
- logic: MASH1-1, DTC code, registers, sequencer
+ logic: MASH1-1, DTC code, registers, sequencer, band search, offset loop and gain LMS, triangle, lock and loss of reference
 ```
 
 ## Results
 
-The figures below are on the schematic. Unless a row says otherwise they come from CI5, a `.ci/run` on a clean clone of commit 864f3ec with an empty HOME. CI5 was stopped after 96 minutes, once every bench but the last few had run, because its settled `vco` bench at fast was still running and the whole run would have passed CI's time. After CI5 the `vco` bench in CI went back to the start-up-window deck (the settled one runs by `make vco-settled`), and the `pfdcp` bench runs its sweep and its three held voltages as four ngspice processes. Rows marked "sim" come from `signoff sim` runs of those benches at that corner after the change. The final commit has not been run whole. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
+The figures below are on the schematic. Unless a row says otherwise they come from CI5, a `.ci/run` on a clean clone of commit 864f3ec with an empty HOME. CI5 was stopped after 96 minutes, once every bench but the last few had run, because its settled `vco` bench at fast was still running and the whole run would have passed CI's time. After CI5 the `vco` bench in CI went back to the start-up-window deck (the settled one runs by `make vco-settled`), and the `pfdcp` bench runs its sweep and its three held voltages as four ngspice processes. Rows marked "sim" come from `signoff sim` runs of those benches at that corner after the change. The `model` bench's slow and fast closed-loop figures come from commit b7a1d59 and its tt figures and the `logic` bench's from the merged tree (doc/phase_model.rst and doc/logic_bench.rst name the runs). The final commit has not been run whole. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -33,8 +33,15 @@ The figures below are on the schematic. Unless a row says otherwise they come fr
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
+| Enable to lock flag, DTC calibrated, spread on | at most 80 µs | 54.2 | 54.2 | 54.4 | `model` bench (sim), logic closed around the event-driven model with the corner's block figures |
+| Loss of reference flagged and pump held | at most 2 periods | 1.33 | 1.34 | 1.33 | `model` bench (sim), worst of 8 stops over the triangle |
+| Holdover drift over 100 µs | at most 0.5 % | 0.267 | 0.215 | 0.340 | `model` bench (sim), leakage from the held pump at the corner |
+| Relock after the reference returns | at most 20 µs | 2.69 | 3.70 | 2.84 | `model` bench (sim), returns at ±0.3 % |
+| Triangle rms deviation (stretch) | at most 2 % of depth | 0.152 | 0.175 | 0.128 | `model` bench (sim) |
 | Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
 | Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 2.111 | | | `noise` bench (sim), an estimate from `.noise`, the VCO's impulse sensitivity and its tail gain |
+| Logic bench failed checks | 0 | 0 | | | `logic` bench (sim), cocotb around the event-driven model |
+| Logic bench cases | at least 6 | 23 | | | `logic` bench (sim) |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
