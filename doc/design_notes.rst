@@ -1120,7 +1120,13 @@ Whole run past 60 minutes
    even perfect packing on 8 cores needs about 83 minutes. The settling run
    is serial in time and sets the loop bench's 57 minutes of wall time, so
    a run under 60 minutes needs the settling run itself cut by about half.
-   A third attempt is not made yet.
+   CI7, a clean clone of 7a72507 run here with the logic, model, noise and
+   logic benches added, then took 67 minutes with 470 minutes of CPU. Its
+   loop bench took 41 to 42 minutes of wall time a corner, with the same
+   time points as CI5 at about three quarters of the CPU, so on this
+   machine the run is bound by the total CPU on 8 cores, and the last
+   rows to start (the divider's crossing rows, about 9.5 minutes each)
+   end it. A third attempt is not made yet.
 Logic bench
 -----------
 

@@ -16,13 +16,13 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-The figures below are on the schematic. Unless a row says otherwise they come from CI5, a `.ci/run` on a clean clone of commit 864f3ec with an empty HOME. CI5 was stopped after 96 minutes, once every bench but the last few had run, because its settled `vco` bench at fast was still running and the whole run would have passed CI's time. After CI5 the `vco` bench in CI went back to the start-up-window deck (the settled one runs by `make vco-settled`), and the `pfdcp` bench runs its sweep and its three held voltages as four ngspice processes. Rows marked "sim" come from `signoff sim` runs of those benches at that corner after the change. The `model` bench's slow and fast closed-loop figures come from commit b7a1d59 and its tt figures and the `logic` bench's from the merged tree (doc/phase_model.rst and doc/logic_bench.rst name the runs). The final commit has not been run whole. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
+The figures below are on the schematic and come from CI7, a `.ci/run` on a clean clone of commit 7a72507 with an empty HOME, which took 67 minutes on 8 cores and ended SIGNOFF OPEN (everything that failed stands in `signoff/pending`). Where a row names another run, the figure is from that run. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO lowest frequency | at most 3.15 GHz | 2.986 | 2.906 | 3.037 | `vco` bench (sim) |
-| VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.407 | `vco` bench (sim) |
-| Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.3 | `vco` bench (sim) |
+| VCO lowest frequency | at most 3.15 GHz | 2.986 | 2.906 | 3.037 | `vco` bench |
+| VCO highest frequency | at least 3.23 GHz | 3.383 | 3.320 | 3.407 | `vco` bench |
+| Band overlap | at least 16 MHz | 32.7 | 27.5 | 37.3 | `vco` bench |
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
 | DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
 | Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.6 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
@@ -33,59 +33,59 @@ The figures below are on the schematic. Unless a row says otherwise they come fr
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
-| Enable to lock flag, DTC calibrated, spread on | at most 80 µs | 54.2 | 54.2 | 54.4 | `model` bench (sim), logic closed around the event-driven model with the corner's block figures |
-| Loss of reference flagged and pump held | at most 2 periods | 1.33 | 1.34 | 1.33 | `model` bench (sim), worst of 8 stops over the triangle |
-| Holdover drift over 100 µs | at most 0.5 % | 0.267 | 0.215 | 0.340 | `model` bench (sim), leakage from the held pump at the corner |
-| Relock after the reference returns | at most 20 µs | 2.69 | 3.70 | 2.84 | `model` bench (sim), returns at ±0.3 % |
-| Triangle rms deviation (stretch) | at most 2 % of depth | 0.152 | 0.175 | 0.128 | `model` bench (sim) |
+| Enable to lock flag, DTC calibrated, spread on | at most 80 µs | 54.2 | 54.1 | 54.0 | `model` bench, logic closed around the event-driven model with the corner's block figures |
+| Loss of reference flagged and pump held | at most 2 periods | 1.33 | 1.34 | 1.34 | `model` bench, worst of 8 stops over the triangle |
+| Holdover drift over 100 µs | at most 0.5 % | 0.267 | 0.215 | 0.318 | `model` bench, leakage from the held pump at the corner |
+| Relock after the reference returns | at most 20 µs | 2.69 | 3.65 | 2.32 | `model` bench, returns at ±0.3 % |
+| Triangle rms deviation (stretch) | at most 2 % of depth | 0.152 | 0.175 | 0.133 | `model` bench |
 | Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
-| Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 2.111 | | | `noise` bench (sim), an estimate from `.noise`, the VCO's impulse sensitivity and its tail gain |
-| Logic bench failed checks | 0 | 0 | | | `logic` bench (sim), cocotb around the event-driven model |
-| Logic bench cases | at least 6 | 23 | | | `logic` bench (sim) |
+| Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 2.111 | | | `noise` bench, an estimate from `.noise`, the VCO's impulse sensitivity and its tail gain |
+| Logic bench failed checks | 0 | 0 | | | `logic` bench, cocotb around the event-driven model |
+| Logic bench cases | at least 6 | 23 | | | `logic` bench |
 | Reset: unknown outputs | 0 | 0 | | | `reset` bench, Icarus |
 
 Rows of the project's own, from the architecture's budgets and the design review:
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.409 | `vco` bench (sim) |
-| VCO tank amplitude | at least 0.5 V | 0.788 | 0.669 | 0.859 | `vco` bench (sim) |
-| VCO supply pushing | within ±25 MHz/V | **-146** | **-111** | **-188** | `vco` bench (sim) |
+| VCO tail headroom | at least 0.25 V | 0.346 | 0.275 | 0.409 | `vco` bench |
+| VCO tank amplitude | at least 0.5 V | 0.788 | 0.669 | 0.859 | `vco` bench |
+| VCO supply pushing | within ±25 MHz/V | **-146** | **-111** | **-188** | `vco` bench |
 | VCO windows agree, settled bench | at most 0.01 % | 0.0074 | 0.0079 | did not finish | settled `vco` bench, CI5; not printed by CI's `vco` bench |
 | Loop bench VCO windows agree | at most 0.01 % | 0.0065 | 0.0035 | 0.0096 | `loop` bench, characterisation |
 | Transistor run drift | within ±2 ps a cycle | -0.97 | -1.52 | -1.46 | `loop` bench, transistor run |
 | Settling drift over the last 16 cycles | within ±3 ps | 2.89 | 1.64 | 2.51 | `loop` bench, settling run |
 | DTC extra edges on a code change | 0 | 0 | 0 | 0 | `dtc` bench |
-| Pump offset, held behind the DTC pair, worst of 0.3 V, mid-rail and vdd - 0.3 V | within ±5 ps | **6.87** | **-10.03** | 3.88 | `pfdcp` bench (sim) |
-| Switch gate width against the PFD's | at most 1 ps | 0.80 | 0.62 | 0.88 | `pfdcp` bench (sim) |
-| PFD and pump linearity | at most 1 % | 0.83 | 0.84 | **1.12** | `pfdcp` bench (sim) |
-| Pump mismatch | at most 1 % | 0.046 | 0.082 | 0.059 | `pump` bench (tt from a sim run) |
+| Pump offset, held behind the DTC pair, worst of 0.3 V, mid-rail and vdd - 0.3 V | within ±5 ps | **6.87** | **-10.03** | 3.88 | `pfdcp` bench |
+| Switch gate width against the PFD's | at most 1 ps | 0.80 | 0.62 | 0.88 | `pfdcp` bench |
+| PFD and pump linearity | at most 1 % | 0.83 | 0.84 | **1.12** | `pfdcp` bench |
+| Pump mismatch | at most 1 % | 0.046 | 0.082 | 0.059 | `pump` bench |
 | Pump current times R1 against typical, -40 and 125 °C | within ±7 % | -0.19 | -5.30 | 4.88 | `pump` bench |
 | Pump leakage, 125 °C | at most 40 nA | 6.4 | 1.1 | 20.0 | `pump` bench |
-| Sign sampler offset, trim at code 64 | within ±5 ps | -0.25 | -0.25 | 0.25 | `bbpd` bench (sim) |
-| Sampler trim range about code 64 | at least ±24 ps | 34.8 | 45.8 | 27.6 | `bbpd` bench (sim) |
-| Sampler trim step | at most 1 ps | 0.60 | 0.77 | 0.50 | `bbpd` bench (sim) |
-| Sampler trim steps of the wrong sign | 0 | 0 | 0 | 0 | `bbpd` bench (sim) |
+| Sign sampler offset, trim at code 64 | within ±5 ps | -0.25 | -0.25 | 0.25 | `bbpd` bench |
+| Sampler trim range about code 64 | at least ±24 ps | 34.8 | 45.8 | 27.6 | `bbpd` bench |
+| Sampler trim step | at most 1 ps | 0.60 | 0.77 | 0.50 | `bbpd` bench |
+| Sampler trim steps of the wrong sign | 0 | 0 | 0 | 0 | `bbpd` bench |
 | Divider delay change over the ratios | at most 2 ps | 1.41 | **2.71** | 1.36 | `divider` bench |
 | Retimer setup and hold margin | at least 30 ps | 121.0 | 70.7 | 112.3 | `divider` bench |
 | Output converter swing | at least 1.0 V | 1.294 | 1.177 | 1.364 | `outpath` bench |
-| Divider fmax at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C | at least 3.4 GHz | | 3.4 | 3.4 | `divider` bench at the crossings (sim) |
-| Shortest output phase at the same crossings | at least 125 ps | | 139.1 | 140.0 | `outpath` bench at the crossings (sim) |
+| Divider fmax at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C | at least 3.4 GHz | | 3.4 | 3.4 | `divider` bench at the crossings |
+| Shortest output phase at the same crossings | at least 125 ps | | 139.1 | 140.0 | `outpath` bench at the crossings |
 | Bias start-up | at most 1000 ns | 69.3 | 87.9 | 64.4 | `bias` bench |
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. CI's `vco` bench reads each point in a window from 2 ns after start-up, so its frequencies read up to 0.37 % low. The settled bench (`make vco-settled`) gave 2.9945 and 2.9062 GHz lowest, 3.3995 and 3.3281 GHz highest and 34.6 and 28.6 MHz of overlap at tt and slow in CI5, and did not finish at fast. The crossing rows' slow column is ss, 1.14 V and -40 °C with the cold coil, and their fast column ff, 1.14 V and 125 °C with the hot coil. The pump offset is read with the divider held 20 ps late and 20 ps early behind the DTC pair at each of three tuning voltages until each zero-charge error moves less than 0.2 ps over 8 cycles. The crossings are in `doc/crossings.rst` and the other settling cases in `doc/settling_cases.rst`.
 
 The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve from settled points, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The transistor run (every analog block on transistors, the coil's pi model aside) starts from a VCO settled at the lock voltage, with the reference placed from the whole loop's first cycle, and runs ten reference cycles.
 
-| Loop bench in CI5 | tt | slow | fast |
+| Loop bench in CI7 | tt | slow | fast |
 |---|---|---|---|
 | Settling: cycles run of the cap, slowest pole | 142 of 165, 219.6 ns | 162 of 249, 330.7 ns | 130 of 142, 188.6 ns |
 | Settling: mean error over the hold window | -14.9 ps | -16.0 ps | -5.4 ps |
-| Settling: time points, CPU | 83,654, 2,255 s | 82,735, 2,342 s | 81,964, 2,204 s |
-| Transistor: time points, CPU | 17,239, 1,061 s | 17,216, 912 s | 17,293, 1,114 s |
-| Reference placement and divider decks, CPU | 273 s, 125 s | 214 s, 121 s | 297 s, 129 s |
+| Settling: time points, CPU | 83,654, 1,706 s | 82,735, 1,730 s | 81,964, 1,665 s |
+| Transistor: time points, CPU | 17,239, 750 s | 17,216, 642 s | 17,293, 780 s |
+| Reference placement and divider decks, CPU | 210 s, 88 s | 168 s, 81 s | 228 s, 84 s |
 | Tuning step against PFD error, correlation | 0.23 | 0.67 | 0.26 |
-| Whole bench, CPU and wall | 4,076 s, 57 min | 3,937 s, 57 min | 4,181 s, 57 min |
+| Whole bench, CPU and wall | 3,017 s, 41 min | 2,884 s, 42 min | 3,067 s, 42 min |
 
 The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine.
 
@@ -97,6 +97,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI4 | 92e4ce1 | 59 min (58 min 56 s), the same figures as CI3 | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI5 | 864f3ec | stopped after 96 min, with the settled `vco` bench at fast still running (about 100 minutes of CPU) and the `pfdcp`, `bbpd` and crossing rows and the faults not finished | not reached |
 | CI6 | e84551e | 94 min (5,647 s, the landing run of the repairs of the corners) | green (exit 0, so nothing failed outside `signoff/pending`); its log is not kept here, so its figures are not quoted |
+| CI7 | 7a72507 | 67 min (4,029 s; 470 minutes of CPU) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 
 ## Plots
 
