@@ -1220,8 +1220,19 @@ Tail current sets the VCO's phase noise
    the bias block's noise reaches the tank 30 times larger, and the
    frequency moves by -46.9 MHz/mA with the tail current. An RC filter on the
    tail mirror's gates, with its pole well below 10 kHz, would remove the
-   bias block's share and leave the tail devices' own flicker. It was not
-   tried.
+   bias block's share and leave the tail devices' own flicker.
+
+   A first try put an rppd of about 52 kOhm (0.5 by 100 µm) between the
+   mirror's diode and the tail device's gate and a 9.6 pF cap_cmim (80 by
+   80 µm) from that gate to vdd, a pole near 320 kHz, by hand in a scratch
+   copy of the netlist and not in the schematic. The ``noise`` bench at tt
+   then gave 0.644 ps in all, the VCO's share 618 fs and the tail's 489 fs
+   (``signoff sim`` on commit 2c4c8bd with that netlist, schematic). It was
+   not taken in, because the filter's 0.5 µs time constant slows the tail's
+   start after the bias powers up: the output path bench strikes the tank
+   70 ns after the bias starts, and the sequencer's start timer allows 2 µs
+   for the bias and the VCO. No other bench was run with it. A filter that
+   is bypassed while the bias starts would keep both.
 
 Kicks miss the tail current's slow effect
    Read from the kicks, with the tail current flowing into the conducting
