@@ -7,11 +7,11 @@ import resource
 import shutil
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from looplib import run_cocotb
+
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "logic"
 RESULTS_NAME = "logic_results.json"
 
 
@@ -68,26 +68,8 @@ def report(summary):
 
 def run_bench(work):
     """Build and run the cocotb bench; return the names of the cocotb tests that ran."""
-    from cocotb_tools.runner import get_runner
-
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        fail("no RTL sources")
-    runner = get_runner("icarus")
-    build_dir = work / "build"
-    print(f"compiling {len(sources)} files", flush=True)
-    runner.build(sources=sources, hdl_toplevel="spreadclock_ctrl", build_dir=build_dir,
-                 timescale=("1ns", "1ps"), always=True)
-
-    # The runner hands this process's path to the simulator's Python
-    for folder in (ROOT / "python", BENCH):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
-    print("running the cases", flush=True)
-    results_xml = runner.test(hdl_toplevel="spreadclock_ctrl", test_module="logic_bench",
-                              build_dir=build_dir, test_dir=work,
-                              extra_env={"LOGIC_RESULTS": str(work / RESULTS_NAME)})
-    return [case.get("name") for case in ElementTree.parse(results_xml).getroot().iter("testcase")]
+    cases = run_cocotb(work, "logic_bench", {"LOGIC_RESULTS": str(work / RESULTS_NAME)})
+    return [case.get("name") for case in cases]
 
 
 def main():

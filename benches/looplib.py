@@ -7,8 +7,10 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass, field
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -131,6 +133,10 @@ class Run:
     wall_s: float = 0.0
 
 
+# No cap unless a bench sets one
+SLOTS = [None]
+
+
 def run_ngspice(corner, name, lines, limit_s=3600):
     """Write and run one deck in its own folder under the corner's; fail on any ngspice error."""
     folder = corner.workdir / name
@@ -142,14 +148,15 @@ def run_ngspice(corner, name, lines, limit_s=3600):
     print(f"loop: running {name}", flush=True)
 
     # Wait on this child alone, so that parallel runs each get their own CPU time
-    start = time.time()
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=stream, stderr=subprocess.STDOUT)
-        timer = threading.Timer(limit_s, process.kill)
-        timer.start()
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
+    with SLOTS[0] or nullcontext():
+        start = time.time()
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+            timer = threading.Timer(limit_s, process.kill)
+            timer.start()
+            _, status, usage = os.wait4(process.pid, 0)
+            timer.cancel()
     returncode = os.waitstatus_to_exitcode(status)
     process.returncode = returncode
     text = log.read_text(errors="replace")
@@ -177,11 +184,39 @@ def run_ngspice(corner, name, lines, limit_s=3600):
 PROCESSES = [2]
 
 
-def run_together(jobs):
+def limit_processes(count):
+    """Cap the ngspice processes that run at once, whichever thread starts them."""
+    SLOTS[0] = threading.BoundedSemaphore(count)
+
+
+def run_together(jobs, workers=None):
     """Run deck jobs as parallel ngspice processes and return their results in order."""
-    with ThreadPoolExecutor(max_workers=PROCESSES[0]) as pool:
+    with ThreadPoolExecutor(max_workers=workers or PROCESSES[0]) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def run_cocotb(work, test_module, extra_env):
+    """Build spreadclock_ctrl in Icarus, run a cocotb module of benches/logic in work, return its cases."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SystemExit("no RTL sources")
+    runner = get_runner("icarus")
+    build_dir = work / "build"
+    print(f"compiling {len(sources)} files", flush=True)
+    runner.build(sources=sources, hdl_toplevel="spreadclock_ctrl", build_dir=build_dir,
+                 timescale=("1ns", "1ps"), always=True)
+
+    # The runner hands this process's path to the simulator's Python
+    for folder in (ROOT / "python", ROOT / "benches" / "logic"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    print(f"running {test_module}", flush=True)
+    results = runner.test(hdl_toplevel="spreadclock_ctrl", test_module=test_module,
+                          build_dir=build_dir, test_dir=work, extra_env=extra_env)
+    return list(ElementTree.parse(results).getroot().iter("testcase"))
 
 
 def measured(log, name):

@@ -4,23 +4,21 @@
 import json
 import resource
 import shutil
-import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 
 import loop as bench
-from looplib import ROOT, SOLVER, buffered, corner_from_environment, deck_head, measured, run_ngspice
+from looplib import (ROOT, SOLVER, buffered, corner_from_environment, deck_head, measured, run_cocotb,
+                     run_ngspice)
 from spreadclock import closed_loop
 from spreadclock.loop import Loop, worst_case
 from spreadclock.phase_model import BANDS, CODES, ModelParameters, typical_parameters
 
 # The spread's bottom, centre and top, where the local tuning slopes are taken
 SPREAD_WORDS = (25.472, 25.536, 25.6)
-LOGIC_BENCH = ROOT / "benches" / "logic"
 REFERENCE_PERIOD = 8e-9
 TRIANGLE_PERIOD = 4096 * REFERENCE_PERIOD
 SPREAD_DEPTH = 0.128 * bench.F_REF
@@ -184,14 +182,9 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
 
 
 def run_closed_loop(parameters, work):
-    """Run the logic around PhaseLoop at these parameters; return the records and the CPU time."""
-    from cocotb_tools.runner import get_runner
-
+    """Run the logic around PhaseLoop at these parameters; return the records."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SystemExit("closed loop: iverilog or vvp not found")
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise SystemExit("closed loop: no RTL sources")
     work.mkdir(parents=True, exist_ok=True)
     parameter_file = work / "model_parameters.json"
     records_file = work / "model_records.json"
@@ -200,29 +193,18 @@ def run_closed_loop(parameters, work):
             for key, value in asdict(parameters).items()}
     parameter_file.write_text(json.dumps(data, indent=1))
 
-    # The runner hands this process's path to the simulator's Python
-    for folder in (ROOT / "python", LOGIC_BENCH):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
-    runner = get_runner("icarus")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    print(f"closed loop: compiling {len(sources)} files and running the logic around PhaseLoop",
-          flush=True)
+    print("closed loop: running the logic around PhaseLoop", flush=True)
     try:
-        runner.build(sources=sources, hdl_toplevel="spreadclock_ctrl", build_dir=work / "build",
-                     timescale=("1ns", "1ps"), always=True)
-        results_xml = runner.test(hdl_toplevel="spreadclock_ctrl", test_module="model_bench",
-                                  build_dir=work / "build", test_dir=work,
-                                  extra_env={"MODEL_PARAMETERS": str(parameter_file),
-                                             "MODEL_RECORDS": str(records_file)})
+        tests = run_cocotb(work, "model_bench", {"MODEL_PARAMETERS": str(parameter_file),
+                                                 "MODEL_RECORDS": str(records_file)})
     except Exception as error:  # noqa: BLE001
         raise SystemExit(f"closed loop: the cocotb run did not complete: {type(error).__name__}: {error}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"closed loop: cocotb took {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
 
-    tests = list(ElementTree.parse(results_xml).getroot().iter("testcase"))
     failed = [case.get("name") for case in tests if case.find("failure") is not None
               or case.find("error") is not None]
     if failed:

@@ -4,9 +4,7 @@
 import json
 import math
 import resource
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,7 +13,8 @@ import numpy as np
 import loop as bench
 import looplib
 import model as blocks
-from looplib import ROOT, STDCELLS, TRANSISTOR_SOLVER, bits, corner_from_environment, run_ngspice
+from looplib import (ROOT, STDCELLS, TRANSISTOR_SOLVER, bits, corner_from_environment, run_ngspice,
+                     run_together)
 from spreadclock import edges, netlist, noise, oscillator, waveform
 from spreadclock.loop import Loop
 
@@ -53,26 +52,11 @@ PLOT_LOW, PLOT_HIGH = 1e4, 1e8
 SUPPLY_DENSITY = 100e-9
 PUSH_STEP = 0.03
 TAIL_STEP = 50e-6
-RUNS = threading.BoundedSemaphore(PROCESSES)
-
-
-def limited(function):
-    """Hold every ngspice process to the bench's share of cores."""
-    def run(*args, **kwargs):
-        with RUNS:
-            return function(*args, **kwargs)
-    return run
-
-
-run = limited(run_ngspice)
-bench.run_ngspice = run
-blocks.run_ngspice = run
 
 
 def together(jobs):
-    """Run jobs in threads; the semaphore decides how many ngspice processes run at once."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        return [future.result() for future in [pool.submit(job) for job in jobs]]
+    """Run jobs in a thread each; the process cap decides how many ngspice runs go at once."""
+    return run_together(jobs, workers=len(jobs))
 
 
 # flattened decks
@@ -187,7 +171,7 @@ def isf_part(corner, fit, part, frequency, charge):
              ".control", "set wr_vecnames", "set wr_singlescale",
              f"tran {period / CYCLE_STEPS:.4e} {stop:.5e}", "rusage tranpoints",
              f"wrdata kicks.txt v(tank_p) v(tank_n) {held}", ".endc", ".end"]
-    result = run(corner, f"isf_part{part}", deck)
+    result = run_ngspice(corner, f"isf_part{part}", deck)
     data = waveform.read_wrdata(result.folder / "kicks.txt")
     return {"data": data, "kicks": kicks, "cpu_s": result.cpu_s}
 
@@ -281,7 +265,7 @@ def vco_noise(corner, fit, points, frequency):
         alterations += [f"alter vhold{number} dc = {point[net]:.6f}" for number, net in enumerate(order)]
         runs.append((alterations, "v(tank_current)", f"point{index}.txt"))
     runs.append(([], "v(coil_current)", "coil.txt"))
-    result = run(corner, "vco_noise", deck + noise_control(runs, detail=True))
+    result = run_ngspice(corner, "vco_noise", deck + noise_control(runs, detail=True))
 
     totals, tails = [], []
     for index in range(len(points)):
@@ -353,7 +337,7 @@ def settled_frequency(corner, fit, name, supply_step=0.0, sink=0.0):
                    f"v(xvco_tail)={tail:.5f}", looplib.SOLVER, ".control",
                    f"tran {bench.VCO_STEP:.3e} {stop:.4e}", "rusage tranpoints",
                    "wrdata vco.txt v(tank_p) v(tank_n) v(xvco_tail)", ".endc", ".end"]
-        result = run(corner, name, deck + control)
+        result = run_ngspice(corner, name, deck + control)
         settled = bench.settled_state(waveform.read_wrdata(result.folder / "vco.txt"), supply.vdd)
         if abs(settled["change"]) <= oscillator.WINDOW_TOLERANCE:
             break
@@ -393,7 +377,7 @@ def pump_filter_noise(corner, vlock):
     off += [f"alter v{net}_src dc = {vdd}" for net in ("upb", "dnb")]
     runs = [(on, "v(pump_current)", "pump_on.txt"), (off, "v(pump_current)", "pump_off.txt"),
             ([], "v(fvtune)", "filter.txt")]
-    result = run(corner, "pump_filter_noise", deck + noise_control(runs))
+    result = run_ngspice(corner, "pump_filter_noise", deck + noise_control(runs))
     return {name: noise.read_spectrum(result.folder / f"{name}.txt")
             for name in ("pump_on", "pump_off", "filter")}, result.cpu_s
 
@@ -410,7 +394,7 @@ def edge_noise(corner, name, lines, subcircuits, stop, step, probes, fixed):
     """
     deck = flat_deck(corner, f"{name} edges", lines, subcircuits)
     body = deck + [TRANSISTOR_SOLVER.replace(" xtrtol=7", "")]
-    result = run(corner, f"{name}_edges", body + write_raw_control(stop, step))
+    result = run_ngspice(corner, f"{name}_edges", body + write_raw_control(stop, step))
     names, data = netlist.read_raw(result.folder / "run.raw")
     time_axis = data[:, 0]
     keep = np.concatenate((np.diff(time_axis) > 0, [True]))
@@ -439,7 +423,7 @@ def edge_noise(corner, name, lines, subcircuits, stop, step, probes, fixed):
         net = probes[probe][0]
         held = held_lines(voltages, nets)
         deck_probe = deck + held + noise_control([([], f"v({net})", "edge.txt")])
-        outcome = run(corner, f"{name}_{probe}_noise", deck_probe)
+        outcome = run_ngspice(corner, f"{name}_{probe}_noise", deck_probe)
         sweep, density = noise.read_spectrum(outcome.folder / "edge.txt")
         sigma = noise.edge_jitter(sweep, density, slope, vdd)
         print(f"noise: {name} {probe} edge at {instant * 1e9:.4f} ns, slope {slope * 1e-9:.2f} V/ns, "
@@ -576,6 +560,7 @@ def plot(folder, frequency, shaped, total, carrier):
 def main():
     corner = corner_from_environment()
     looplib.PROCESSES[0] = PROCESSES
+    looplib.limit_processes(PROCESSES)
     started = time.time()
     print(f"noise: corner {corner.name}, {corner.vdd} V, {corner.temp} C; every figure is an estimate "
           "from .noise at bias points, the VCO's impulse sensitivity and its measured tail and supply "

@@ -14,6 +14,7 @@ from cocotb.utils import get_sim_time
 
 from spreadclock.phase_model import PhaseLoop, typical_parameters
 
+import apb
 import schedule
 
 PCLK_PERIOD_PS = 10000
@@ -393,30 +394,11 @@ class LoopBench:
 
     async def apb_write(self, address, data):
         async with self.bus:
-            await self.apb_cycle(address, data)
+            await apb.transfer(self.dut, address, data)
 
     async def apb_read(self, address):
         async with self.bus:
-            return await self.apb_cycle(address)
-
-    async def apb_cycle(self, address, data=None):
-        dut = self.dut
-        await RisingEdge(dut.pclk)
-        dut.psel.value = 1
-        dut.penable.value = 0
-        dut.pwrite.value = int(data is not None)
-        dut.paddr.value = address
-        if data is not None:
-            dut.pwdata.value = data
-        await RisingEdge(dut.pclk)
-        dut.penable.value = 1
-        await ReadOnly()
-        read = int(dut.prdata.value)
-        await RisingEdge(dut.pclk)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
-        return read
+            return await apb.transfer(self.dut, address)
 
     async def enable(self, control=None):
         """Program the control register if given, then raise en."""

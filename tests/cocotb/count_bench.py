@@ -6,7 +6,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from mash_bench import apb_write, hold_idle, start_reference
+from apb import apb_write
+from mash_bench import hold_idle, start_reference
 
 ADDR_CTRL = 0x00
 COUNT = 2

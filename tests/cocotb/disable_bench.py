@@ -4,7 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Timer
 
-from mash_bench import apb_read, apb_write, hold_idle
+from apb import apb_read, apb_write
+from mash_bench import hold_idle
 from sequence_bench import ADDR_CTRL, ADDR_STATUS, IdealLoop, start, wait_for
 
 MISSING_REFERENCE = 1 << 5

@@ -1,5 +1,6 @@
 """Icarus runs of the cocotb benches"""
 
+import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -16,6 +17,11 @@ def run_icarus(toplevel, test_module, build_name, sources=LOGIC_SOURCES, paramet
     from cocotb_tools.runner import get_runner
 
     build_dir = ROOT / "build" / "cocotb" / build_name
+
+    # The runner hands this process's path to the simulator's Python
+    shared = str(ROOT / "benches" / "logic")
+    if shared not in sys.path:
+        sys.path.insert(0, shared)
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build_dir,
                  parameters=parameters or {}, timescale=timescale, always=True)

@@ -8,6 +8,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from apb import apb_read, apb_write
 from mash_reference import MODULUS, edge_residual_steps, expected_sequences
 
 STEPS = 400
@@ -27,37 +28,6 @@ def word_to_frac(word):
 
 def gain_to_register(gain):
     return round(gain * 256.0)
-
-
-async def apb_write(dut, address, data):
-    await RisingEdge(dut.pclk)
-    dut.psel.value = 1
-    dut.penable.value = 0
-    dut.pwrite.value = 1
-    dut.paddr.value = address
-    dut.pwdata.value = data
-    await RisingEdge(dut.pclk)
-    dut.penable.value = 1
-    await RisingEdge(dut.pclk)
-    dut.psel.value = 0
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-
-
-async def apb_read(dut, address):
-    await RisingEdge(dut.pclk)
-    dut.psel.value = 1
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-    dut.paddr.value = address
-    await RisingEdge(dut.pclk)
-    dut.penable.value = 1
-    await ReadOnly()
-    data = int(dut.prdata.value)
-    await RisingEdge(dut.pclk)
-    dut.psel.value = 0
-    dut.penable.value = 0
-    return data
 
 
 def hold_idle(dut):

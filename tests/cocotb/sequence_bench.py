@@ -7,7 +7,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from mash_bench import apb_read, apb_write, hold_idle
+from apb import apb_read, apb_write
+from mash_bench import hold_idle
 
 ADDR_CTRL = 0x00
 ADDR_GAIN = 0x06
