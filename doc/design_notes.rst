@@ -1120,8 +1120,8 @@ Whole run past 60 minutes
    even perfect packing on 8 cores needs about 83 minutes. The settling run
    is serial in time and sets the loop bench's 57 minutes of wall time, so
    a run under 60 minutes needs the settling run itself cut by about half.
-   CI7, a clean clone of 7a72507 run here with the logic, model, noise and
-   logic benches added, then took 67 minutes with 470 minutes of CPU. Its
+   CI7, a clean clone of 7a72507 run here with the logic and noise benches
+   and the model bench's closed loop added, then took 67 minutes with 470 minutes of CPU. Its
    loop bench took 41 to 42 minutes of wall time a corner, with the same
    time points as CI5 at about three quarters of the CPU, so on this
    machine the run is bound by the total CPU on 8 cores, and the last
@@ -1142,8 +1142,9 @@ Loss of reference flagged late through the synchroniser
    signoff/baispreadclock.toml logic --corner tt``). The second empty
    period can't be seen before the falling edge after the second missing
    edge, 1.3 periods after the first, and ``lor`` is registered one edge
-   later, so ``lor`` still misses the 2 periods. The PFD watchdog
-   tri-states the pump 1 ns after the missing edge in either case.
+   later, so ``lor`` still missed the 2 periods (mended later, see Loss of
+   reference still a period late). The PFD watchdog tri-states the pump
+   1 ns after the missing edge in either case.
 
 Phase model stalls after its last reference edge
    ``PhaseLoop.divider_cycle`` did not return once the model had used the
@@ -1305,7 +1306,10 @@ Second loss of reference in a relock
    monitor testbench now moves a returned edge one VCO period across the
    falling edge during the relock, which raised ``lor`` on the old monitor.
    The same bench run on commit 0d0660c counts no failed check, with the
-   relock 2.12 to 3.17 µs after the return.
+   relock 2.12 to 3.17 µs after the return. The model bench saw the same
+   second ``lor`` in 1 of its 8 stops at tt, 5 at slow and 3 at fast
+   (``signoff sim`` runs on commit b7a1d59), and none at tt on commit
+   7b3fdd2 after the fix.
 Band order
 ----------
 
@@ -1338,25 +1342,3 @@ Band search one band off after the reversal
    refinement measures the other one. The old order had the same rule the
    other way round (a bit kept on at most N edges), which is why it did not
    show there.
-Model bench at the corners
---------------------------
-
-Band code order between the logic and the VCO
-   The VCO's bank runs faster as its code rises (3.0156 GHz at code 0 and
-   3.3720 GHz at code 31 at mid-rail, tt), while the logic's band search and
-   the model count band 0 as the fastest and reset the register to band 31
-   as the slowest. The top level passes the band bits to the VCO through
-   plain buffers, so in the chip the reset band would be the fastest and the
-   search would step the wrong way. The logic and the model now count the
-   band the VCO's way, band 0 the slowest, and the register resets to band 0
-   (see Band order), so the model bench takes the VCO's codes as they are.
-
-Second loss of reference after the return
-   With the monitor that decides on one flop, ``lor`` rose a second time
-   0.3 to 1.5 µs after the reference returned 0.3 % off frequency, before
-   the lock flag rose again, in 1 of 8 stops at tt, 5 at slow and 3 at fast
-   (model bench), and in 3 of 16 events of the logic bench's
-   ``reference_stop_and_return`` at tt. ``cp_hold`` rose with it each time.
-   The relock times of the model bench include these second holds. The
-   monitor now uses its single flop in lock only and the Gray count in
-   every relock (see Second loss of reference in a relock).
