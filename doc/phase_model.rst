@@ -35,8 +35,9 @@ up pulse.
    * - Pump
      - up Icp (1 + m/2), down Icp (1 - m/2) with m the mismatch; the
        offset shifts the reference edge that the pump sees, so the loop
-       settles at e = -pump_offset; leakage always flows; ``cp_hold``
-       tri-states the pump and ``cp_preset`` ties vtune and C1 to
+       settles at e = -pump_offset; ``cp_hold`` and the watchdog's cut
+       tri-state the pump, which then passes only its held current
+       (leakage), and ``cp_preset`` ties vtune and C1 to
        ``preset_voltage``
    * - Filter
      - R1 in series with C1, C2 in shunt; vtune stays inside

@@ -173,14 +173,15 @@ def test_pump_offset_holds_the_loop_at_minus_the_offset(offset):
     assert errors[-1] == pytest.approx(-offset, abs=0.01e-12)
 
 
-def test_leakage_is_made_up_by_an_up_pulse():
+def test_held_current_flows_only_while_held():
     leakage = 100e-9
-    parameters = ideal_parameters(leakage=leakage)
-    loop, band = locked_loop(parameters, 25)
+    without, band = locked_loop(ideal_parameters(), 25)
+    errors_without, _, _ = run(without, 25, band, 400)
+    loop, band = locked_loop(ideal_parameters(leakage=leakage), 25)
     errors, _, _ = run(loop, 25, band, 400)
-    expected = leakage * T_REF / parameters.icp
-    print(f"leakage: error {errors[-1] * 1e12:.3f} ps against {expected * 1e12:.3f} ps")
-    assert errors[-1] == pytest.approx(expected, rel=1e-3)
+    print(f"held current in lock: error {errors[-1] * 1e12:.4f} ps against "
+          f"{errors_without[-1] * 1e12:.4f} ps without it")
+    assert errors[-1] == pytest.approx(errors_without[-1], abs=1e-15)
 
 
 # Missing reference and the watchdog

@@ -85,7 +85,8 @@ class ModelParameters:
     """Loop parameters in SI units.
 
     pump_mismatch is (I_up - I_dn) / Icp, pump_offset is added to the time
-    error the pump sees, and a positive leakage discharges vtune. The VCO of
+    error the pump sees, and leakage is the held pump's current, which flows
+    while the pump is held or cut and discharges vtune when positive. The VCO of
     band b runs band_frequency[b] + kvco[b] * (vtune - vtune_reference), and
     band_frequency rises with b as the VCO's frequency rises with its band code.
     The reference path is delayed by dtc_table[code] and the divider path by
@@ -601,9 +602,11 @@ def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
             target = ratio + high_cycles
 
         while True:
-            current = -leakage
-            if not (hold or preset or cut == 1):
-                current += up * pump_up - down * pump_down
+            # The held pump's current flows only while it is held or cut
+            if hold or preset or cut == 1:
+                current = -leakage
+            else:
+                current = up * pump_up - down * pump_down
 
             # Let vtune leave a rail once the pump no longer carries R1's current there
             if clamp != 0:
