@@ -78,7 +78,7 @@ SETTLING_CASES := settling_negative settling_low_word
 settling-cases: venv netlist
 	signoff sim settling/baispreadclock_settling.toml $(SETTLING_CASES) --corner tt -j 2 \
 	  --out build/settling
-	grep -h "^loop: settling ran\|^phase_error_ps\|^hold_\|^settling_c\|^slowest" \
+	grep -h "^loop: settling ran\|^phase_error_ps\|^hold_\|^settling_c\|^slowest\|^step_error" \
 	  build/settling/spec/*/tt/command.log
 
 # settled VCO bench at every corner, outside CI

@@ -13,7 +13,7 @@ import numpy as np
 
 from looplib import (TRANSISTOR_SOLVER, PROCESSES, SOLVER, ROOT, bits, buffered,
                      corner_from_environment, deck_head, measured, run_ngspice, run_together)
-from spreadclock import counting, edges, oscillator, pfd, settling, waveform
+from spreadclock import agreement, counting, edges, oscillator, pfd, phase_model, settling, waveform
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -83,6 +83,10 @@ RATIO = [f"p{index}" for index in range(3, -1, -1)]
 BAND = [f"band{index}" for index in range(4, -1, -1)]
 TRIM = [f"trim{index}" for index in range(6, -1, -1)]
 TRIM_CENTRE = 64
+SETTLING_RATIO_COLUMN = 4
+SETTLING_CODE_COLUMN = 8
+MODEL_BAND_STEP = 1.004
+MODEL_LOG_EVERY = 10
 
 
 def fraction_of(word):
@@ -521,6 +525,14 @@ def ratios_before(data, times, vdd, first):
     return 16 + levels[0] * 8 + levels[1] * 4 + levels[2] * 2 + levels[3] * 1
 
 
+def codes_before(data, times, vdd, first):
+    """Return the DTC code that the logic holds just before each time."""
+    weights = 1 << np.arange(7, -1, -1)
+    levels = np.array([np.interp(np.asarray(times) - 0.1e-9, data.time, data.values[first + index]) > vdd / 2
+                       for index in range(8)])
+    return (weights[:, None] * levels).sum(axis=0)
+
+
 def code_before(data, time_at, vdd, first):
     """Return the DTC code that the logic holds just before a time."""
     levels = [np.interp(time_at - 0.1e-9, data.time, data.values[first + index]) > vdd / 2
@@ -749,17 +761,27 @@ def pump_filter_deck(corner, vtune):
     return lines
 
 
+def pump_filter_figures(log):
+    """Return the pump's up and down currents and R1, C1 and C2 from the pump and filter deck's log."""
+    up, down = measured(log, "icp_up"), measured(log, "icp_dn")
+    if up <= 0 or down <= 0:
+        raise SystemExit(f"the pump gave {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    low = complex(measured(log, "low_re"), measured(log, "low_im"))
+    high = complex(measured(log, "high_re"), measured(log, "high_im"))
+    try:
+        r1, c1, c2 = settling.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
+    except ValueError as error:
+        raise SystemExit(f"the fitted loop failed: {error}")
+    return {"up": up, "down": down, "r1": r1, "c1": c1, "c2": c2}
+
+
 def fitted_cap(corner, fit, case):
     """Return the settling cap from the linear loop with this corner's pump, filter and tuning curve."""
     vtune = tuning_voltage(corner, fit, case["word"])
     run = run_ngspice(corner, "pump_filter", pump_filter_deck(corner, vtune))
-    up, down = measured(run.log, "icp_up"), measured(run.log, "icp_dn")
-    if up <= 0 or down <= 0:
-        raise SystemExit(f"the pump gave {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
-    low = complex(measured(run.log, "low_re"), measured(run.log, "low_im"))
-    high = complex(measured(run.log, "high_re"), measured(run.log, "high_im"))
+    pump = pump_filter_figures(run.log)
+    up, down, r1, c1, c2 = (pump[key] for key in ("up", "down", "r1", "c1", "c2"))
     try:
-        r1, c1, c2 = settling.filter_from_admittance(FILTER_LOW, low, FILTER_HIGH, high)
         loops = settling.fitted_loops((up + down) / 2, r1, c1, c2, (fit["voltages"], fit["frequencies"]),
                                       [case["word"], case["step_word"]], F_REF)
         cap, tau = settling.settling_cap(loops, F_REF, CAP_POLES)
@@ -787,8 +809,8 @@ def fitted_cap(corner, fit, case):
     print(f"loop: slowest closed-loop pole {tau * 1e9:.1f} ns ({tau * F_REF:.1f} cycles), so the settling "
           f"cap is {cap} cycles; {tails}; the linear loop holds from cycle "
           f"{predicted if predicted else 'none within ' + str(2 * cap)}", flush=True)
-    return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "r1": r1, "c1": c1, "c2": c2,
-            "kvco": [loop.kvco for loop in loops], "tails_add": tails_add,
+    return {"cap": cap, "tau": tau, "icp": (up + down) / 2, "up": up, "down": down,
+            "r1": r1, "c1": c1, "c2": c2, "kvco": [loop.kvco for loop in loops], "tails_add": tails_add,
             "predicted": predicted}
 
 
@@ -815,14 +837,12 @@ def settling_run(corner, fit, vvp, reference, start_voltage, cap):
         raise SystemExit(f"the settling run's hold check failed; see {run.folder / 'settling.log'}")
     data = waveform.read_wrdata(run.folder / "settling.txt")
     vdd = corner.vdd
-    ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
-    div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
-    ref = complete_cycles(ref[ref > RELEASE], div)
+    response = settling_response(data, vdd)
+    ref, errors = response["ref"], response["errors"]
 
     # Note where the co-simulated detector saw the window hold
     flagged = data.time[data.values[3] > vdd / 2]
     detector = int(np.count_nonzero(ref + T_REF / 2 < flagged[0])) if flagged.size else None
-    errors = pfd.time_error(ref, div)
     cycles = np.arange(errors.size)
     np.savetxt(corner.workdir / "settling_errors.txt", np.column_stack([cycles, ref, errors]),
                header="cycle time_s error_s", fmt=["%d", "%.6e", "%.6e"])
@@ -844,10 +864,126 @@ def settling_run(corner, fit, vvp, reference, start_voltage, cap):
     if held != errors.size and errors.size < cap["cap"]:
         print(f"loop: the run's hold check stopped at cycle {errors.size}, which the bench's own "
               f"judgement does not confirm", flush=True)
-    return {"phase_error_ps": worst * 1e12, "hold_drift_ps": drift * 1e12, "hold_mean_ps": mean * 1e12,
-            "initial_error_ps": errors[0] * 1e12, "settling_cycles": errors.size,
-            "settling_cap_cycles": cap["cap"], "slowest_pole_ns": cap["tau"] * 1e9,
-            "settling_steps": run.steps, "settling_cpu_s": run.cpu_s, "settling_wall_s": run.wall_s}
+    figures = {"phase_error_ps": worst * 1e12, "hold_drift_ps": drift * 1e12, "hold_mean_ps": mean * 1e12,
+               "initial_error_ps": errors[0] * 1e12, "settling_cycles": errors.size,
+               "settling_cap_cycles": cap["cap"], "slowest_pole_ns": cap["tau"] * 1e9,
+               "settling_steps": run.steps, "settling_cpu_s": run.cpu_s, "settling_wall_s": run.wall_s}
+    return figures, response
+
+
+def settling_response(data, vdd):
+    """Return the settling run's PFD errors from the release, with each cycle's ratio and code.
+
+    Cycle k's ratio is the one that set the divider period ending at its
+    divider edge, and its code the one that both its edges passed the pair
+    with. Both were set at the falling edge of clk_div before that edge
+    (RATIO_LEAD = 0), and the code latches of the pair pass a code only
+    while their own input is low, so both are read just before the earlier
+    of the cycle's two edges at the PFD.
+    """
+    ref = edges.crossings(data.time, data.values[0], vdd / 2, rising=True)
+    div = edges.crossings(data.time, data.values[1], vdd / 2, rising=True)
+    ref = complete_cycles(ref[ref > RELEASE], div)
+    try:
+        errors = pfd.time_error(ref, div)
+    except ValueError as error:
+        raise SystemExit(f"the settling run's PFD edges do not pair: {error}")
+    earlier = np.minimum(ref, ref + errors)
+    return {"ref": ref, "errors": errors,
+            "ratios": ratios_before(data, earlier, vdd, SETTLING_RATIO_COLUMN),
+            "codes": codes_before(data, earlier, vdd, SETTLING_CODE_COLUMN)}
+
+
+# model against the settling run
+
+def model_parameters(vdd, fit, dtc, pump, case):
+    """Return the model's parameters from what the bench measured at the corner.
+
+    The pump's offset, the PFD's reset delay, the sampler's offset and trim
+    step and the leakage are the model's typical ones, since the bench does
+    not measure them at the corner.
+    """
+    typical = phase_model.typical_parameters()
+    low_word, high_word = sorted((case["word"], case["step_word"]))
+    try:
+        vtune_reference, frequency, kvco = agreement.word_line(
+            fit["voltages"], fit["frequencies"], low_word, high_word, F_REF)
+        table = agreement.pair_table(dtc["codes"], dtc["skew"])
+    except ValueError as error:
+        raise SystemExit(f"the model's parameters failed: {error}")
+
+    # Only the fitted band is run; the others keep the band step apart
+    bands = np.arange(phase_model.BANDS) - fit["band"]
+    icp = (pump["up"] + pump["down"]) / 2
+    try:
+        return phase_model.ModelParameters(
+            f_ref=F_REF, vdd=vdd, icp=icp, pump_mismatch=(pump["up"] - pump["down"]) / icp,
+            pump_offset=typical.pump_offset, leakage=typical.leakage,
+            r1=pump["r1"], c1=pump["c1"], c2=pump["c2"],
+            vtune_min=0.3, vtune_max=vdd - 0.3, preset_voltage=vdd / 2,
+            band_frequency=frequency * MODEL_BAND_STEP ** bands,
+            kvco=np.full(phase_model.BANDS, kvco), vtune_reference=vtune_reference,
+            divider_delay=float(np.mean(list(fit["delays"].values()))),
+            high_cycles=fit["high_cycles"], dtc_table=table,
+            sampler_offset=typical.sampler_offset, trim_step=typical.trim_step,
+            reset_delay=typical.reset_delay, watchdog=typical.watchdog)
+    except ValueError as error:
+        raise SystemExit(f"the model's parameters failed: {error}")
+
+
+def model_run(parameters, band, start_voltage, response):
+    """Run the model from the settling run's first error with its ratios and codes; return its errors.
+
+    The model's reference is periodic, and its first divider edge is placed
+    so that its first PFD error equals the transistor run's.
+    """
+    errors, ratios, codes = response["errors"], response["ratios"], response["codes"]
+    first = response["ref"][0] - parameters.dtc_table[codes[0]]
+    reference = first + np.arange(-2, errors.size + 4) * T_REF
+    try:
+        model = phase_model.PhaseLoop(parameters, reference)
+        model.start(model.start_time(reference[2], errors[0], int(codes[0])), band, start_voltage,
+                    code=int(codes[0]), trim=TRIM_CENTRE)
+        result = [model.last_error]
+        for ratio, code in zip(ratios[1:], codes[1:]):
+            model.divider_cycle(int(ratio), int(code), band, TRIM_CENTRE, False, False, False)
+            result.append(model.last_error)
+    except (ValueError, RuntimeError) as error:
+        raise SystemExit(f"the model run failed: {error}")
+    return np.array(result)
+
+
+def model_agreement(vdd, fit, dtc, pump, case, start_voltage, response):
+    """Compare the model's response with the settling run's, cycle by cycle; return the figure."""
+    parameters = model_parameters(vdd, fit, dtc, pump, case)
+    print(f"loop: model at the corner's pump ({pump['up'] * 1e6:.1f} uA up, {pump['down'] * 1e6:.1f} uA "
+          f"down), filter (R1 {pump['r1'] / 1e3:.2f} kOhm, C1 {pump['c1'] * 1e12:.2f} pF, C2 "
+          f"{pump['c2'] * 1e12:.2f} pF), VCO line ({parameters.kvco[0] / 1e6:.1f} MHz/V through both "
+          f"words of band {fit['band']}), divider delay {parameters.divider_delay * 1e12:.1f} ps (mean of "
+          f"the fitted ratios), DTC pair piecewise linear through codes "
+          + " ".join(str(code) for code in dtc["codes"])
+          + f" and start at {start_voltage:.4f} V; typical pump offset "
+          f"{parameters.pump_offset * 1e12:+.2f} ps, reset delay {parameters.reset_delay * 1e12:.0f} ps, "
+          f"sampler offset {parameters.sampler_offset * 1e12:.2f} ps and leakage "
+          f"{parameters.leakage * 1e9:.1f} nA", flush=True)
+    model = model_run(parameters, fit["band"], start_voltage, response)
+    transistor = response["errors"]
+
+    # Log both responses every few cycles
+    print("loop: cycle, ratio, code, transistor and model PFD error (ps)", flush=True)
+    for cycle in list(range(0, transistor.size, MODEL_LOG_EVERY)) + [transistor.size - 1]:
+        print(f"loop: {cycle:4d} {response['ratios'][cycle]:3d} {response['codes'][cycle]:4d} "
+              f"{transistor[cycle] * 1e12:8.1f} {model[cycle] * 1e12:8.1f}", flush=True)
+    try:
+        figure = agreement.step_error_pct(model, transistor)
+    except ValueError as error:
+        raise SystemExit(f"the model comparison failed: {error}")
+    worst = int(np.argmax(np.abs(model - transistor)))
+    difference = abs(model[worst] - transistor[worst])
+    print(f"loop: model and transistors differ by up to {difference * 1e12:.1f} ps (cycle {worst}) over "
+          f"{transistor.size} cycles, {figure:.2f} % of the transistor response's peak of "
+          f"{np.max(np.abs(transistor)) * 1e12:.1f} ps", flush=True)
+    return {"step_error_pct": figure}
 
 
 # transistor run: every analog block on transistors, from lock
@@ -1018,9 +1154,12 @@ def main():
     jobs = [lambda: settling_run(corner, fit, settling_vvp, reference, start_voltage, cap)]
     if not args.case:
         jobs.append(lambda: transistor_run(corner, fit, vvp, fit["reference"]))
-    figures = {}
-    for result in run_together(jobs):
+    (figures, response), *others = run_together(jobs)
+    for result in others:
         figures.update(result)
+
+    # run the model on the settling run's start, ratios and codes
+    figures.update(model_agreement(corner.vdd, fit, dtc, cap, case, start_voltage, response))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.update(divider_steps=fit["divider_steps"], divider_cpu_s=fit["divider_cpu_s"],
                    cpu_s=children.ru_utime + children.ru_stime, wall_s=time.time() - started)
