@@ -274,3 +274,112 @@ rose again 0.3 to 1.5 µs after the return and before the lock flag, and
 the bench prints such stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.
+
+Agreement with the transistors
+------------------------------
+
+The loop bench compares the model with its own settling run at each corner
+and prints ``step_error_pct``. The settling run has the detector (DTC pair,
+PFD, pump, filter and sampler) on transistors, a behavioural oscillator and
+divider fitted at the corner and the logic in co-simulation. It starts with
+the divider 320 ps late and the word stepping from 25.6 to 25.568 at the
+release. After it, the bench runs ``PhaseLoop`` from the same start with
+the same word step and takes the PFD error of every cycle from the release
+in both. The figure is the largest difference between the two responses,
+cycle by cycle, as a percentage of the transistor response's peak. It comes
+from the model and the schematic. The comparison is
+``python/spreadclock/agreement.py`` and its tests are
+``tests/test_agreement.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - Icp, pump mismatch
+     - up and down currents into the start voltage, measured at the corner
+       (``pump_filter`` deck)
+   * - R1, C1, C2
+     - fit to the filter's admittance at 10 kHz and 30 MHz, measured at
+       the corner (``pump_filter`` deck)
+   * - band frequency, Kvco
+     - the line through the fitted band's tuning curve at 25.568 and 25.6,
+       which the behavioural oscillator follows (piecewise linear through
+       the three settled points); it is the local slope where both words
+       lie on one segment
+   * - DTC table
+     - piecewise linear through the pair's skew at codes 32, 80, 128, 176
+       and 224 and along the end segments beyond them, half in each path
+       (``dtc_gain`` deck at the corner)
+   * - divider delay, high time
+     - mean of the divider deck's fitted delays of ratios 24 to 27, and its
+       high time, at the corner
+   * - start
+     - the settling run's start voltage on both filter capacitors, and the
+       first divider edge placed by ``start_time`` so that the first PFD
+       error equals the transistor run's
+   * - ratio and code of each cycle
+     - read from the settling run's ``p`` and ``code`` traces
+   * - pump offset, PFD reset delay, sampler offset, trim step, leakage
+     - typical figures of ``typical_parameters()``, not measured by the
+       loop bench
+
+Each cycle's ratio and code are read just before the earlier of its two
+PFD edges. That ratio was set at the falling edge of ``clk_div`` before the
+divider edge and set the period that ends there (``RATIO_LEAD`` = 0). The
+pair's code latches are transparent only while their own input is low, so
+both edges of the cycle passed the pair with the code set at that same
+falling edge. The model receives them in ``divider_cycle`` at that falling
+edge. At tt the difference between the two responses then moves by 2.1 ps
+rms from cycle to cycle. With the ratios or the codes one cycle early or
+late it moves by 385 to 389 ps, and the figure is 158 to 176 %.
+
+To compute the figure again from a loop bench's run folder of one corner,
+run ``benches/loop_agreement.py FOLDER``. It reads the folder's
+``characterisation.json``, ``header.spice``, ``pump_filter/pump_filter.log``
+and ``settling/settling.txt``, and fails if any is missing or garbled.
+
+The table gives the figure on CI8, a clean CI run of commit 6cc3f10,
+computed from its recorded run folders by ``benches/loop_agreement.py`` on
+commit 0836fc8. The specification allows 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``step_error_pct``
+     - 9.64
+     - 14.24
+     - 6.73
+   * - transistor response's peak (ps)
+     - 324.4
+     - 326.4
+     - 317.9
+   * - largest difference (ps), at cycle
+     - 31.3, 24
+     - 46.5, 26
+     - 21.4, 17
+   * - cycles compared
+     - 142
+     - 162
+     - 130
+   * - Kvco of the model's line (MHz/V)
+     - 86.4
+     - 89.3
+     - 85.0
+
+The largest differences come as the response swings through its negative
+peak, 17 to 30 cycles after the release. There the transistor response
+overshoots further than the model's (at tt -172.2 ps against -153.7 ps at
+cycle 30). At the end of the runs the transistor errors hold -12 to -16 ps
+at tt and slow and about -4 ps at fast, while the model settles towards
++6.9 ps, the typical pump offset. With the model's pump offset set to
+each run's own mean over its last 16 cycles the figures were 11.40, 18.98
+and 4.02 %, so the settled offset does not set the figure. In the settling
+run, vtune rises by 5.6 to 6.9 mV while the pump is held before the
+release. Shared over C1 and C2 as a start voltage of the model, this moved
+the figures by 0.3 to 0.4 % only, so the model keeps the run's start
+voltage.

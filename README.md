@@ -30,6 +30,7 @@ The figures below are on the schematic and come from CI7, a `.ci/run` on a clean
 | Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
 | Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 19.1 | 19.7 | 8.2 | `loop` bench, settling run |
+| Model against transistors on the word step | at most 20 % | 9.64 | 14.24 | 6.73 | `loop` bench, settling run against the event-driven model, CI8's runs recomputed by `benches/loop_agreement.py` |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
