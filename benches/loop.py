@@ -912,7 +912,7 @@ def model_parameters(vdd, fit, dtc, pump, case):
     except ValueError as error:
         raise SystemExit(f"the model's parameters failed: {error}")
 
-    # Only the fitted band is run; the others keep the band step apart
+    # Run the fitted band only, with the others a band step apart
     bands = np.arange(phase_model.BANDS) - fit["band"]
     icp = (pump["up"] + pump["down"]) / 2
     try:

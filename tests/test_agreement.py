@@ -80,7 +80,7 @@ def test_pair_table_follows_the_measured_codes_and_extends_the_ends():
     table = pair_table(codes, skews)
     differential = table - table[::-1]
 
-    # Odd part of the skew about mid-code, then the end segments
+    # Check the skew's odd part about mid-code, then the end segments
     assert differential[128] == pytest.approx(290 * PS / 48 / 2, rel=1e-9)
     assert differential[80] == pytest.approx((-290 * PS - 300 * PS * 47 / 48) / 2, rel=1e-9)
     assert table[0] == 0.0
@@ -137,7 +137,7 @@ def synthetic_settling(errors, ratios, codes, vdd=1.2):
                                      - np.clip((time - edge - 2e-9) / 50e-12 + 0.5, 0, 1))
     values[2] = 0.75
 
-    # Ratio and code of cycle k stand from the fall after divider edge k - 1
+    # Set cycle k's ratio and code at the fall after divider edge k - 1
     for k in range(len(errors)):
         after = time >= div_edges[k] + 2.5e-9
         for bit in range(4):

@@ -38,8 +38,8 @@ def pair_table(codes, skews, count=256):
     taken piecewise linear between the measured codes and along the end
     segments beyond them. Each path takes half of it, shifted so that the
     shortest delay is zero, so the model's pair (reference at code c,
-    divider at count - 1 - c) keeps the skew's odd part about mid-code; the
-    even part is a constant offset that the start placement absorbs.
+    divider at count - 1 - c) keeps the skew's odd part about mid-code. The
+    even part is a constant offset, which the start placement absorbs.
     """
     codes = np.asarray(codes, dtype=float)
     skews = np.asarray(skews, dtype=float)
