@@ -341,7 +341,12 @@ and ``settling/settling.txt``, and fails if any is missing or garbled.
 
 The table gives the figure on CI8, a clean CI run of commit 6cc3f10,
 computed from its recorded run folders by ``benches/loop_agreement.py`` on
-commit 0836fc8. The specification allows 20 %.
+commit 0836fc8. The specification allows 20 %. At tt the bench itself
+(``signoff sim signoff/baispreadclock.toml loop --corner tt`` on commit
+0836fc8, schematic) printed 9.63864 %, and every other figure of the
+bench as in CI8's tt run. That run took 41 minutes of wall time and 3,734 s
+of CPU with two ngspice processes. Slow and fast were not run by the bench
+on this commit.
 
 .. list-table::
    :header-rows: 1
