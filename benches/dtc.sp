@@ -68,7 +68,10 @@ xload_div div_load div_out div_out vdrive 0 sg13g2_nand2_1
 
 * Tighten the truncation error instead of the step.
 * A 50 ps step limit with trtol=1 keeps the edge times within about 0.3 ps rms
-* of a 5 ps run, at a third of its CPU time.
+* of a 5 ps run, at a third of its CPU time. The limit binds on the ramps as
+* well as between the edges: 200 and 500 ps limits, or a 500 ps limit with a
+* pacer through the edges, moved the INL peak by 0.37 to 0.56 ps and saved at
+* most about a tenth of the CPU.
 .options trtol=1
 .tran 50p {start+265*period}
 

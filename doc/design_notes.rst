@@ -1126,7 +1126,95 @@ Whole run past 60 minutes
    time points as CI5 at about three quarters of the CPU, so on this
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
-   end it. A third attempt is not made yet.
+   end it. The entries below are the third cut, on the numerics of the
+   block benches.
+
+Sweep deck of the PFD and pump bench held to 2.1 ps
+   The ``pfdcp`` sweep deck held its step to 2.1 ps over all 134 ns, so
+   most of its 64,194 time points fell in the 6 ns of each cycle after the
+   pump has turned off. Two 170 GHz sources in quadrature, each on a 1 pF
+   capacitor and gated on from 150 ps before each cycle's first edge to
+   1.5 ns after its last one, now hold the step between 1.9 and 2.0 ps
+   there, and the limit is 197.3 ps. Each source rides on ten times its
+   swing, which keeps the truncation error's tolerance and so the step
+   nearly even over the cycle. A single gated sine at 80 GHz, with a
+   47.1 ps limit, was tried first. The figures at tt and fast, with the
+   CPU of the deck alone (``signoff sim`` runs of the sweep deck on its
+   own, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2.1 ps
+        - tt, single pacer
+        - tt, quadrature pacer
+        - fast, 2.1 ps
+        - fast, quadrature pacer
+      * - gain_error_pct
+        - 0.82552
+        - 0.82579
+        - 0.82650
+        - 1.11755
+        - 1.11816
+      * - gate_width_error_ps
+        - 0.7968
+        - 0.7917
+        - 0.7945
+        - 0.8832
+        - 0.8837
+      * - sweep_offset_ps
+        - -6.4744
+        - -6.4804
+        - -6.5198
+        - -6.4828
+        - -6.4873
+      * - zero_gain_pct
+        - 8.2295
+        - 8.2191
+        - 8.2416
+        - 11.0286
+        - 11.0451
+      * - gain_ua
+        - 275.309
+        - 275.311
+        - 275.315
+        - 310.201
+        - 310.203
+      * - Time points
+        - 64,194
+        - 31,387
+        - 23,677
+        - 64,194
+        - 23,689
+      * - CPU
+        - 368 s
+        - 192 s
+        - 148 s
+        - 336 s
+        - 140 s
+
+   The quadrature pacer was taken. It moves pfd_linearity and
+   pump_gate_width by at most 0.0011 % and 0.0023 ps, against a tenth of
+   their margins at fast (0.012 % and 0.012 ps), and saves about 200 s of
+   CPU a corner.
+
+DTC bench step limit
+   Not taken. The ``dtc`` deck holds its step to 50 ps with trtol=1
+   (56,324 time points and about 435 s of CPU at tt), and the limit binds
+   in 32,816 of those steps, nearly all in the idle 1.5 to 4 ns and 5.5 to
+   8 ns of each 8 ns period. Those steps cost little, however. With the
+   limit at 200 ps the run took 40,108 time points and 434 s, and at
+   500 ps 35,966 and 388 s, while the differential delays moved by 1.38
+   and 1.42 ps rms (5.5 ps at worst), the INL peak from 5.23 to 4.86 and
+   4.82 ps, the cubic part from 4.84 to 2.50 and 2.43 ps and the spur from
+   -51.21 to -48.67 and -51.35 dBc. A pacer of two 3.4 GHz sources in
+   quadrature, gated on through the edges of each half period and the
+   step case, with a 500 ps limit between, took 54,882 time points and
+   458 s and moved the INL peak to 5.79 ps (0.42 ps rms). The ramps
+   themselves take 50 ps steps, so none of the three kept the INL within
+   0.1 ps (``signoff sim`` runs of the deck at tt with only the step
+   changed, schematic), and the deck keeps its 50 ps limit.
 Logic bench
 -----------
 
