@@ -1215,6 +1215,23 @@ DTC bench step limit
    themselves take 50 ps steps, so none of the three kept the INL within
    0.1 ps (``signoff sim`` runs of the deck at tt with only the step
    changed, schematic), and the deck keeps its 50 ps limit.
+
+Held decks of the PFD and pump bench
+   Not taken. The held decks hold their step to 10.3 ps through each 8 ns
+   cycle, while the pump conducts only from about 0.9 to 1.6 ns after the
+   source edge. A pacer of two 34 GHz sources in quadrature held the step
+   between 9.5 and 10.3 ps from 0.2 ns before each source edge to 2.8 ns
+   after it, with a 197.3 ps limit between. At tt the deck at 0.3 V then
+   took 6,217 time points and 271 s of CPU against 12,400 and 420 s, and
+   the one at mid-rail 5,183 and 187 s against 11,577 and 383 s. The
+   settled zero moved from -3.57 to -3.24 ps at 0.3 V and from -1.45 to
+   -1.07 ps at mid-rail, more than a tenth of their margins to the
+   specification's 5 ps (0.14 and 0.36 ps). The charge a cycle changed by
+   0.05 to 0.07 fC, all of it while the pump conducts, so the zero
+   depends on where the steps fall on the pulse as well as on their length
+   (see Held charge and the time step). These are ``signoff sim`` runs of
+   the held decks one after another at tt, schematic, and the deck at
+   vdd - 0.3 V was stopped once the first two had missed.
 Logic bench
 -----------
 
