@@ -22,7 +22,7 @@ STOP_LIMIT = 0.15e-12
 # On one held chain at tt the charge a cycle came out 0.57 fC low with 25 ps
 # steps and 0.17 fC high with 10 ps steps, against 2.1 ps steps. The zero moves
 # by that over the held gain (about 240 uA), so 10 ps steps, at twice the time
-# of 25 ps, leave about 0.7 ps. Steps of 9.5 to 10.3 ps through each pulse
+# of 25 ps, leave about 0.7 ps. Steps near 9.7 ps through each pulse
 # with 197 ps steps between moved the zero by 0.3 to 0.4 ps at tt, so the
 # whole cycle keeps this limit.
 HELD_STEP = "10.3p"

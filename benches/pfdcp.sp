@@ -50,8 +50,8 @@ xlpf vt_lpf 0 lpf
 
 * time step pacer
 * ngspice keeps one step limit for a whole run. Two 170 GHz sources in quadrature, each on 1 pF, hold the
-* step between 1.9 and 2.0 ps from 150 ps before each cycle's first edge to 1.5 ns after its last one, and the
-* 197.3 ps limit holds between. Their offset of ten times the swing keeps the step nearly even over the cycle.
+* step near 1.95 ps (2.2 ps at most) from 150 ps before each cycle's first edge to 1.5 ns after its last one,
+* and the 197.3 ps limit holds between. Their offset of ten times the swing keeps the step nearly even over the cycle.
 .param lead=150p tail=1500p
 vpace_gate pace_gate 0 pwl(0 0
 + {t0+0*period-lead} 0 {t0+0*period-lead+20p} 1 {t0+0*period+tail} 1 {t0+0*period+tail+20p} 0

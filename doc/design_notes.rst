@@ -1134,8 +1134,8 @@ Sweep deck of the PFD and pump bench held to 2.1 ps
    most of its 64,194 time points fell in the 6 ns of each cycle after the
    pump has turned off. Two 170 GHz sources in quadrature, each on a 1 pF
    capacitor and gated on from 150 ps before each cycle's first edge to
-   1.5 ns after its last one, now hold the step between 1.9 and 2.0 ps
-   there, and the limit is 197.3 ps. Each source rides on ten times its
+   1.5 ns after its last one, now hold the step near 1.95 ps (2.2 ps at
+   most) there, and the limit is 197.3 ps. Each source rides on ten times its
    swing, which keeps the truncation error's tolerance and so the step
    nearly even over the cycle. A single gated sine at 80 GHz, with a
    47.1 ps limit, was tried first. The figures at tt and fast, with the
@@ -1220,8 +1220,8 @@ Held decks of the PFD and pump bench
    Not taken. The held decks hold their step to 10.3 ps through each 8 ns
    cycle, while the pump conducts only from about 0.9 to 1.6 ns after the
    source edge. A pacer of two 34 GHz sources in quadrature held the step
-   between 9.5 and 10.3 ps from 0.2 ns before each source edge to 2.8 ns
-   after it, with a 197.3 ps limit between. At tt the deck at 0.3 V then
+   near 9.7 ps (10.6 ps at most) from 0.2 ns before each source edge to
+   2.8 ns after it, with a 197.3 ps limit between. At tt the deck at 0.3 V then
    took 6,217 time points and 271 s of CPU against 12,400 and 420 s, and
    the one at mid-rail 5,183 and 187 s against 11,577 and 383 s. The
    settled zero moved from -3.57 to -3.24 ps at 0.3 V and from -1.45 to
