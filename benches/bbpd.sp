@@ -68,6 +68,17 @@ xldivi ldivi div vdd_aux 0 sg13g2_inv_1
 xldivn ldivn div vdd_aux vdd_aux vdd_aux 0 sg13g2_nand3_1
 xlsign sign_load sign vdd_aux 0 sg13g2_inv_1
 
+* time step pacer
+* ngspice keeps one step limit for a whole run. In the offset run two 205 GHz sources in quadrature, each on
+* 1 pF, hold the step near 1.6 ps (1.8 ps at most) from 0.1 ns before each reference edge until the sampler
+* has decided, 1.05 ns after it, and a 47.3 ps limit holds between. The trim run starts the pacer after its
+* end, so its steps are those of the 19.7 ps limit alone.
+vpace_gate pace_gate 0 pulse(0 1 {sweep > 0.5 ? 1 : ref_at-0.1n} 20p 20p 1.15n {period})
+bpace_sin pace_sin 0 v = 1 + v(pace_gate)*sin(2*3.14159265*205e9*time)/10
+bpace_cos pace_cos 0 v = 1 + v(pace_gate)*cos(2*3.14159265*205e9*time)/10
+cpace_sin pace_sin 0 1p
+cpace_cos pace_cos 0 1p
+
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .control
@@ -81,9 +92,10 @@ let figures = 0 * vector(3)
 
 * run the slow sweep
 * The step limit stays off the 0.5 ps grid of the edges, because ngspice stalls when a run
-* of equal steps lands a rounding error short of a breakpoint.
+* of equal steps lands a rounding error short of a breakpoint. With the pacer the offset reads
+* as with a 1.7 ps limit throughout, with a fifth fewer iterations.
 save v(vdd_bbpd) i(vdut) v(sign)
-tran 1p $&tstop 0 1.7p
+tran 1p $&tstop 0 47.3p
 let supply_v = v(vdd_bbpd)
 let half = supply_v[0] / 2
 

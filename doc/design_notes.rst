@@ -1232,6 +1232,93 @@ Held decks of the PFD and pump bench
    (see Held charge and the time step). These are ``signoff sim`` runs of
    the held decks one after another at tt, schematic, and the deck at
    vdd - 0.3 V was stopped once the first two had missed.
+
+Offset run of the sampler bench held to 1.7 ps
+   The ``bbpd`` offset run held its step to 1.7 ps over all 41 cycles of
+   2 ns, and 49,227 of its 51,296 steps at tt took that limit. Two 205 GHz
+   sources in quadrature, gated on from 0.1 ns before each reference edge
+   to 1.05 ns after it, now hold the step near 1.6 ps (1.8 ps at most)
+   while the sampler decides, with a 47.3 ps limit between. The trim run
+   starts the pacer after its end and keeps its own steps, and its time
+   points and iterations came out the same as before at every corner. Between
+   the windows the falling edges still hold the steps near 1.7 ps, so the
+   saving is a fifth of the offset run's iterations (``signoff sim`` runs of
+   the bench at each corner, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 1.7 ps
+        - tt, paced
+        - slow, 1.7 ps
+        - slow, paced
+        - fast, 1.7 ps
+        - fast, paced
+      * - offset_ps
+        - -0.25
+        - -0.25
+        - -0.25
+        - -0.25
+        - 0.25
+        - 0.25
+      * - trim_range_ps
+        - 34.845
+        - 34.845
+        - 45.810
+        - 45.810
+        - 27.582
+        - 27.582
+      * - trim_step_ps
+        - 0.5953
+        - 0.5953
+        - 0.7664
+        - 0.7664
+        - 0.5023
+        - 0.5023
+      * - power_uw
+        - 173.57
+        - 173.86
+        - 149.50
+        - 149.61
+        - 199.68
+        - 202.11
+      * - Offset run, time points
+        - 51,296
+        - 41,453
+        - 51,296
+        - 41,490
+        - 51,296
+        - 41,493
+      * - Offset run, iterations
+        - 141,282
+        - 110,048
+        - 149,462
+        - 115,611
+        - 131,380
+        - 105,155
+      * - Offset run, CPU
+        - 206 s
+        - 177 s
+        - 210 s
+        - 181 s
+        - 193 s
+        - 137 s
+
+   trim_wrong_steps stayed 0 and sign_flips 1 everywhere. power_uw, which
+   no row reads, is the mean supply current over the offset run, and the
+   longer steps between the windows move it by up to 1.2 %. The CPU was
+   read on a loaded machine, where the trim run, with the same iterations,
+   took 112 s in the first runs and 152 s in the paced ones at tt and slow,
+   so the iterations are the better measure of the saving.
+
+Output path and divider benches
+   Not changed. The output path deck's pacer holds 4.3 to 4.9 ps from the
+   tank's strike at 69.9 ns to its end at 108 ns, which at that step is
+   about 85 % of the 9,733 time points of a run at tt, and the tank swings
+   through all of it, so no stretch idles. The divider deck takes 35 steps a VCO cycle through each
+   frequency step while the VCO and the divider run, and already sets
+   ``xtrtol=7`` for its XSPICE sequencer. Neither was run here.
 Logic bench
 -----------
 
