@@ -1314,11 +1314,19 @@ Offset run of the sampler bench held to 1.7 ps
 
 Output path and divider benches
    Not changed. The output path deck's pacer holds 4.3 to 4.9 ps from the
-   tank's strike at 69.9 ns to its end at 108 ns, which at that step is
-   about 85 % of the 9,733 time points of a run at tt, and the tank swings
-   through all of it, so no stretch idles. The divider deck takes 35 steps a VCO cycle through each
+   tank's strike at 69.9 ns to its end at 108 ns, and the tank swings
+   through all of it. Only the last 2.4 ns, after the bias powers down,
+   are read for nothing but the absence of output edges. A 1 Ω switch
+   that damped the pacer from 105.6 ns cut a run at tt from 14,169 to
+   13,615 time points and from 45,709 to 44,173 iterations (184 and
+   180 s of CPU). Its off resistance of 1 TΩ alone changed the steps from
+   the start, so min_phase_ps moved from 149.08 to 149.54 ps and
+   vtune_step_v from 0.1090 to 0.1092 V, with duty_pct at 51.601 % in both
+   (``signoff sim`` runs of the outpath bench at tt, schematic). A saving
+   of 3 % would have needed the ten duty samples rerun, and it was not
+   taken. The divider deck takes 35 steps a VCO cycle through each
    frequency step while the VCO and the divider run, and already sets
-   ``xtrtol=7`` for its XSPICE sequencer. Neither was run here.
+   ``xtrtol=7`` for its XSPICE sequencer, so it was not run here.
 Logic bench
 -----------
 
