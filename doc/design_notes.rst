@@ -1319,8 +1319,8 @@ Output path and divider benches
    are read for nothing but the absence of output edges. A 1 Ω switch
    that damped the pacer from 105.6 ns cut a run at tt from 14,169 to
    13,615 time points and from 45,709 to 44,173 iterations (184 and
-   180 s of CPU). Its off resistance of 1 TΩ alone changed the steps from
-   the start, so min_phase_ps moved from 149.08 to 149.54 ps and
+   180 s of CPU). The switch changed the steps from the start, through its
+   1 TΩ off resistance or its own step control, so min_phase_ps moved from 149.08 to 149.54 ps and
    vtune_step_v from 0.1090 to 0.1092 V, with duty_pct at 51.601 % in both
    (``signoff sim`` runs of the outpath bench at tt, schematic). A saving
    of 3 % would have needed the ten duty samples rerun, and it was not
