@@ -1126,7 +1126,207 @@ Whole run past 60 minutes
    time points as CI5 at about three quarters of the CPU, so on this
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
-   end it. A third attempt is not made yet.
+   end it. The entries below are the third cut, on the numerics of the
+   block benches.
+
+Sweep deck of the PFD and pump bench held to 2.1 ps
+   The ``pfdcp`` sweep deck held its step to 2.1 ps over all 134 ns, so
+   most of its 64,194 time points fell in the 6 ns of each cycle after the
+   pump has turned off. Two 170 GHz sources in quadrature, each on a 1 pF
+   capacitor and gated on from 150 ps before each cycle's first edge to
+   1.5 ns after its last one, now hold the step near 1.95 ps (2.2 ps at
+   most) there, and the limit is 197.3 ps. Each source rides on ten times its
+   swing, which keeps the truncation error's tolerance and so the step
+   nearly even over the cycle. A single gated sine at 80 GHz, with a
+   47.1 ps limit, was tried first. The figures at tt and fast, with the
+   CPU of the deck alone (``signoff sim`` runs of the sweep deck on its
+   own, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 2.1 ps
+        - tt, single pacer
+        - tt, quadrature pacer
+        - fast, 2.1 ps
+        - fast, quadrature pacer
+      * - gain_error_pct
+        - 0.82552
+        - 0.82579
+        - 0.82650
+        - 1.11755
+        - 1.11816
+      * - gate_width_error_ps
+        - 0.7968
+        - 0.7917
+        - 0.7945
+        - 0.8832
+        - 0.8837
+      * - sweep_offset_ps
+        - -6.4744
+        - -6.4804
+        - -6.5198
+        - -6.4828
+        - -6.4873
+      * - zero_gain_pct
+        - 8.2295
+        - 8.2191
+        - 8.2416
+        - 11.0286
+        - 11.0451
+      * - gain_ua
+        - 275.309
+        - 275.311
+        - 275.315
+        - 310.201
+        - 310.203
+      * - Time points
+        - 64,194
+        - 31,387
+        - 23,677
+        - 64,194
+        - 23,689
+      * - CPU
+        - 368 s
+        - 192 s
+        - 148 s
+        - 336 s
+        - 140 s
+
+   The quadrature pacer was taken. It moves pfd_linearity and
+   pump_gate_width by at most 0.0011 % and 0.0023 ps, against a tenth of
+   their margins at fast (0.012 % and 0.012 ps), and saves about 200 s of
+   CPU a corner.
+
+DTC bench step limit
+   Not taken. The ``dtc`` deck holds its step to 50 ps with trtol=1
+   (56,324 time points and about 435 s of CPU at tt), and the limit binds
+   in 32,816 of those steps, nearly all in the idle 1.5 to 4 ns and 5.5 to
+   8 ns of each 8 ns period. Those steps cost little, however. With the
+   limit at 200 ps the run took 40,108 time points and 434 s, and at
+   500 ps 35,966 and 388 s, while the differential delays moved by 1.38
+   and 1.42 ps rms (5.5 ps at worst), the INL peak from 5.23 to 4.86 and
+   4.82 ps, the cubic part from 4.84 to 2.50 and 2.43 ps and the spur from
+   -51.21 to -48.67 and -51.35 dBc. A pacer of two 3.4 GHz sources in
+   quadrature, gated on through the edges of each half period and the
+   step case, with a 500 ps limit between, took 54,882 time points and
+   458 s and moved the INL peak to 5.79 ps (0.42 ps rms). The ramps
+   themselves take 50 ps steps, so none of the three kept the INL within
+   0.1 ps (``signoff sim`` runs of the deck at tt with only the step
+   changed, schematic), and the deck keeps its 50 ps limit.
+
+Held decks of the PFD and pump bench
+   Not taken. The held decks hold their step to 10.3 ps through each 8 ns
+   cycle, while the pump conducts only from about 0.9 to 1.6 ns after the
+   source edge. A pacer of two 34 GHz sources in quadrature held the step
+   near 9.7 ps (10.6 ps at most) from 0.2 ns before each source edge to
+   2.8 ns after it, with a 197.3 ps limit between. At tt the deck at 0.3 V then
+   took 6,217 time points and 271 s of CPU against 12,400 and 420 s, and
+   the one at mid-rail 5,183 and 187 s against 11,577 and 383 s. The
+   settled zero moved from -3.57 to -3.24 ps at 0.3 V and from -1.45 to
+   -1.07 ps at mid-rail, more than a tenth of their margins to the
+   specification's 5 ps (0.14 and 0.36 ps). The charge a cycle changed by
+   0.05 to 0.07 fC, all of it while the pump conducts, so the zero
+   depends on where the steps fall on the pulse as well as on their length
+   (see Held charge and the time step). These are ``signoff sim`` runs of
+   the held decks one after another at tt, schematic, and the deck at
+   vdd - 0.3 V was stopped once the first two had missed.
+
+Offset run of the sampler bench held to 1.7 ps
+   The ``bbpd`` offset run held its step to 1.7 ps over all 41 cycles of
+   2 ns, and 49,227 of its 51,296 steps at tt took that limit. Two 205 GHz
+   sources in quadrature, gated on from 0.1 ns before each reference edge
+   to 1.05 ns after it, now hold the step near 1.6 ps (1.8 ps at most)
+   while the sampler decides, with a 47.3 ps limit between. The trim run
+   starts the pacer after its end and keeps its own steps, and its time
+   points and iterations came out the same as before at every corner. Between
+   the windows the falling edges still hold the steps near 1.7 ps, so the
+   saving is a fifth of the offset run's iterations (``signoff sim`` runs of
+   the bench at each corner, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 1.7 ps
+        - tt, paced
+        - slow, 1.7 ps
+        - slow, paced
+        - fast, 1.7 ps
+        - fast, paced
+      * - offset_ps
+        - -0.25
+        - -0.25
+        - -0.25
+        - -0.25
+        - 0.25
+        - 0.25
+      * - trim_range_ps
+        - 34.845
+        - 34.845
+        - 45.810
+        - 45.810
+        - 27.582
+        - 27.582
+      * - trim_step_ps
+        - 0.5953
+        - 0.5953
+        - 0.7664
+        - 0.7664
+        - 0.5023
+        - 0.5023
+      * - power_uw
+        - 173.57
+        - 173.86
+        - 149.50
+        - 149.61
+        - 199.68
+        - 202.11
+      * - Offset run, time points
+        - 51,296
+        - 41,453
+        - 51,296
+        - 41,490
+        - 51,296
+        - 41,493
+      * - Offset run, iterations
+        - 141,282
+        - 110,048
+        - 149,462
+        - 115,611
+        - 131,380
+        - 105,155
+      * - Offset run, CPU
+        - 206 s
+        - 177 s
+        - 210 s
+        - 181 s
+        - 193 s
+        - 137 s
+
+   trim_wrong_steps stayed 0 and sign_flips 1 everywhere. power_uw, which
+   no row reads, is the mean supply current over the offset run, and the
+   longer steps between the windows move it by up to 1.2 %. The CPU was
+   read on a loaded machine, where the trim run, with the same iterations,
+   took 112 s in the first runs and 152 s in the paced ones at tt and slow,
+   so the iterations are the better measure of the saving.
+
+Output path and divider benches
+   Not changed. The output path deck's pacer holds 4.3 to 4.9 ps from the
+   tank's strike at 69.9 ns to its end at 108 ns, and the tank swings
+   through all of it. Only the last 2.4 ns, after the bias powers down,
+   are read for nothing but the absence of output edges. A 1 Ω switch
+   that damped the pacer from 105.6 ns cut a run at tt from 14,169 to
+   13,615 time points and from 45,709 to 44,173 iterations (184 and
+   180 s of CPU). The switch changed the steps from the start, through its
+   1 TΩ off resistance or its own step control, so min_phase_ps moved from 149.08 to 149.54 ps and
+   vtune_step_v from 0.1090 to 0.1092 V, with duty_pct at 51.601 % in both
+   (``signoff sim`` runs of the outpath bench at tt, schematic). A saving
+   of 3 % would have needed the ten duty samples rerun, and it was not
+   taken. The divider deck takes 35 steps a VCO cycle through each
+   frequency step while the VCO and the divider run, and already sets
+   ``xtrtol=7`` for its XSPICE sequencer, so it was not run here.
 Logic bench
 -----------
 
