@@ -27,10 +27,13 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # decks with the transistor VCO and divider keep 100 MOhm, because their
 # operating point fails at fast with the weaker shunt; their counts, tuning
 # steps and power do not rest on the pump's offset.
-# ngspice takes trtol=1 for decks with XSPICE models. xtrtol=7 collapsed vtune
-# mid-settling at fast when the settling deck took 100 ps steps, so that deck
-# keeps trtol=1. The transistor decks hold their step to 6 ps, where trtol=7
-# gave the same counts and power at tt with half the time points.
+# ngspice takes trtol=1 for decks with XSPICE models, and the settling deck
+# keeps it. At its 25 ps step limit, xtrtol=3 and 7 cut its time points by 22
+# to 40 % but moved single cycles' PFD errors by up to 7.7 and 10.6 ps and the
+# last window's figures by up to 3 ps at tt and fast. With 100 ps steps,
+# xtrtol=7 collapsed vtune mid-settling at fast. The transistor decks hold
+# their step to 6 ps, where trtol=7 gave the same counts and power at tt with
+# half the time points.
 SOLVER = ".options method=trap rshunt=1e11"
 TRANSISTOR_SOLVER = ".options method=trap rshunt=1e8 xtrtol=7"
 

@@ -1127,6 +1127,91 @@ Whole run past 60 minutes
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
    end it. A third attempt is not made yet.
+
+Truncation tolerance on the settling run
+   The third attempt raised the settling deck's truncation tolerance and
+   left its 25 ps step limit and everything else unchanged. ngspice takes
+   trtol=1 in a deck with XSPICE models, so the deck takes about 600 time
+   points a reference cycle where the step limit alone would give 320. The
+   change was to be taken only if every cycle's PFD error stayed within
+   1 ps of the trtol=1 run, and the last window's worst error, drift and
+   mean within 1 ps, at every corner. ``xtrtol=3`` and ``xtrtol=7`` both
+   missed at tt and at fast, so slow was not run and the deck keeps
+   trtol=1. With 25 ps steps ``xtrtol=7`` did not collapse vtune at fast,
+   as it had with 100 ps steps, but it moved the errors by up to 10.6 ps
+   a cycle and ended the run 10 cycles earlier.
+
+   The trtol=1 figures are those of CI8, a clean clone of 6cc3f10. The
+   others come from ``signoff sim`` runs of the sign-off case alone in the
+   settling configuration at the same commit with only the deck's options
+   line changed, two runs at once beside other work on this machine. Their
+   characterisation printed the same figures as CI8. The largest change is
+   the largest difference of one cycle's PFD error from the trtol=1 run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and tolerance
+        - Time points
+        - CPU (s)
+        - Held from cycle
+        - Worst (ps)
+        - Drift (ps)
+        - Mean (ps)
+        - Largest change (ps)
+      * - tt, trtol=1
+        - 83,654
+        - 1,796
+        - 142
+        - 19.1
+        - +2.89
+        - -14.9
+        - 0
+      * - tt, ``xtrtol=3``
+        - 64,998
+        - 1,599
+        - 146
+        - 17.4
+        - +2.89
+        - -12.9
+        - 7.7
+      * - tt, ``xtrtol=7``
+        - 55,955
+        - 1,429
+        - 143
+        - 17.6
+        - +1.86
+        - -13.3
+        - 6.9
+      * - fast, trtol=1
+        - 81,964
+        - 1,737
+        - 130
+        - 8.2
+        - +2.51
+        - -5.4
+        - 0
+      * - fast, ``xtrtol=3``
+        - 61,513
+        - 1,498
+        - 130
+        - 6.1
+        - +1.87
+        - -2.8
+        - 6.7
+      * - fast, ``xtrtol=7``
+        - 49,385
+        - 1,213
+        - 120
+        - 11.2
+        - +2.54
+        - -6.4
+        - 10.6
+
+   The tolerance cut the time points by 22 to 40 % and the CPU by 11 to
+   30 %. The settling run keeps its 29 to 30 minutes of CPU a corner, and
+   the whole run is still bound by its total CPU on 8 cores.
+
 Logic bench
 -----------
 
