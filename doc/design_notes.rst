@@ -1126,22 +1126,7 @@ Whole run past 60 minutes
    time points as CI5 at about three quarters of the CPU, so on this
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
-   end it. The entries below are the third cut, on the numerics of the
-   block benches.
-
-Sweep deck of the PFD and pump bench held to 2.1 ps
-   The ``pfdcp`` sweep deck held its step to 2.1 ps over all 134 ns, so
-   most of its 64,194 time points fell in the 6 ns of each cycle after the
-   pump has turned off. Two 170 GHz sources in quadrature, each on a 1 pF
-   capacitor and gated on from 150 ps before each cycle's first edge to
-   1.5 ns after its last one, now hold the step near 1.95 ps (2.2 ps at
-   most) there, and the limit is 197.3 ps. Each source rides on ten times its
-   swing, which keeps the truncation error's tolerance and so the step
-   nearly even over the cycle. A single gated sine at 80 GHz, with a
-   47.1 ps limit, was tried first. The figures at tt and fast, with the
-   CPU of the deck alone (``signoff sim`` runs of the sweep deck on its
-   own, schematic):
-   end it. A third attempt is not made yet.
+   end it. The entries below are the third cut.
 
 Truncation tolerance on the settling run
    The third attempt raised the settling deck's truncation tolerance and
@@ -1162,6 +1147,83 @@ Truncation tolerance on the settling run
    line changed, two runs at once beside other work on this machine. Their
    characterisation printed the same figures as CI8. The largest change is
    the largest difference of one cycle's PFD error from the trtol=1 run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and tolerance
+        - Time points
+        - CPU (s)
+        - Held from cycle
+        - Worst (ps)
+        - Drift (ps)
+        - Mean (ps)
+        - Largest change (ps)
+      * - tt, trtol=1
+        - 83,654
+        - 1,796
+        - 142
+        - 19.1
+        - +2.89
+        - -14.9
+        - 0
+      * - tt, ``xtrtol=3``
+        - 64,998
+        - 1,599
+        - 146
+        - 17.4
+        - +2.89
+        - -12.9
+        - 7.7
+      * - tt, ``xtrtol=7``
+        - 55,955
+        - 1,429
+        - 143
+        - 17.6
+        - +1.86
+        - -13.3
+        - 6.9
+      * - fast, trtol=1
+        - 81,964
+        - 1,737
+        - 130
+        - 8.2
+        - +2.51
+        - -5.4
+        - 0
+      * - fast, ``xtrtol=3``
+        - 61,513
+        - 1,498
+        - 130
+        - 6.1
+        - +1.87
+        - -2.8
+        - 6.7
+      * - fast, ``xtrtol=7``
+        - 49,385
+        - 1,213
+        - 120
+        - 11.2
+        - +2.54
+        - -6.4
+        - 10.6
+
+   The tolerance cut the time points by 22 to 40 % and the CPU by 11 to
+   30 %. The settling run keeps its 29 to 30 minutes of CPU a corner, and
+   the whole run is still bound by its total CPU on 8 cores.
+
+Sweep deck of the PFD and pump bench held to 2.1 ps
+   The ``pfdcp`` sweep deck held its step to 2.1 ps over all 134 ns, so
+   most of its 64,194 time points fell in the 6 ns of each cycle after the
+   pump has turned off. Two 170 GHz sources in quadrature, each on a 1 pF
+   capacitor and gated on from 150 ps before each cycle's first edge to
+   1.5 ns after its last one, now hold the step near 1.95 ps (2.2 ps at
+   most) there, and the limit is 197.3 ps. Each source rides on ten times its
+   swing, which keeps the truncation error's tolerance and so the step
+   nearly even over the cycle. A single gated sine at 80 GHz, with a
+   47.1 ps limit, was tried first. The figures at tt and fast, with the
+   CPU of the deck alone (``signoff sim`` runs of the sweep deck on its
+   own, schematic):
 
    .. list-table::
       :header-rows: 1
@@ -1348,67 +1410,6 @@ Output path and divider benches
    taken. The divider deck takes 35 steps a VCO cycle through each
    frequency step while the VCO and the divider run, and already sets
    ``xtrtol=7`` for its XSPICE sequencer, so it was not run here.
-      * - Corner and tolerance
-        - Time points
-        - CPU (s)
-        - Held from cycle
-        - Worst (ps)
-        - Drift (ps)
-        - Mean (ps)
-        - Largest change (ps)
-      * - tt, trtol=1
-        - 83,654
-        - 1,796
-        - 142
-        - 19.1
-        - +2.89
-        - -14.9
-        - 0
-      * - tt, ``xtrtol=3``
-        - 64,998
-        - 1,599
-        - 146
-        - 17.4
-        - +2.89
-        - -12.9
-        - 7.7
-      * - tt, ``xtrtol=7``
-        - 55,955
-        - 1,429
-        - 143
-        - 17.6
-        - +1.86
-        - -13.3
-        - 6.9
-      * - fast, trtol=1
-        - 81,964
-        - 1,737
-        - 130
-        - 8.2
-        - +2.51
-        - -5.4
-        - 0
-      * - fast, ``xtrtol=3``
-        - 61,513
-        - 1,498
-        - 130
-        - 6.1
-        - +1.87
-        - -2.8
-        - 6.7
-      * - fast, ``xtrtol=7``
-        - 49,385
-        - 1,213
-        - 120
-        - 11.2
-        - +2.54
-        - -6.4
-        - 10.6
-
-   The tolerance cut the time points by 22 to 40 % and the CPU by 11 to
-   30 %. The settling run keeps its 29 to 30 minutes of CPU a corner, and
-   the whole run is still bound by its total CPU on 8 cores.
-
 Logic bench
 -----------
 
