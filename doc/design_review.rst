@@ -32,8 +32,11 @@ First review
        checks the search's decisions against scripted counts. The ``logic``
        bench, closed around the event-driven model at typical parameters,
        places the target at 0.1, 0.5 and 0.9 of a band step and ends on the
-       nearest band each time. The model run at slow and fast with the spread
-       on over a whole triangle is not built yet.
+       nearest band each time. The ``model`` bench runs the logic around the
+       model with each corner's measured bands from enable to lock with the
+       spread on, and over a whole triangle after it, at tt, slow and fast
+       (lock 54.2, 54.1 and 54.0 µs, triangle rms 0.152, 0.175 and 0.133 %
+       of the depth; CI7, schematic).
    * - DR2. Counting reference toggles sampled by clk_div misses one edge in
        every period that holds two, so each search step reads fast and the
        search ends on the lowest band.
@@ -103,7 +106,11 @@ First review
      - The pump current is a fraction of vdd across an rppd resistor matched
        to R1, so Icp·R1 holds within ±7 %.
      - ``pump`` bench prints Icp·R1 against its typical value from -40 to
-       125 °C. The model's bandwidth and phase margin rows are not built yet.
+       125 °C. The ``model`` bench prints the unity-gain frequency and phase
+       margin, worst over the bands the search can choose and the spread's
+       tuning voltages, at tt, slow and fast (1.654, 1.403 and 1.774 MHz;
+       58.6, 58.0 and 57.8°; CI7, schematic). The crossings are not run by
+       the ``model`` bench.
    * - DR9. The whole transistor loop may take 27 to 53 minutes a corner.
      - Medium
      - The loop bench settles with a behavioural oscillator and divider
@@ -316,8 +323,14 @@ Review of the changed plan
      - Medium
      - The word step is applied with the phase error at the start of the
        one settling run. The code latches are transistors, not kit cells.
-     - ``loop`` bench; its settling run writes the error sequence for the
-       model comparison.
+     - ``loop`` bench. After its settling run it runs the event-driven
+       model on the same start, ratios and codes with the corner's pump,
+       filter, oscillator, DTC and divider figures, and prints
+       step_error_pct, the largest difference of the two error responses
+       over the transistor response's peak: 9.64 % at tt (the bench's own
+       run on 0836fc8), 14.24 % at slow and 6.73 % at fast (CI8's runs,
+       recomputed by ``benches/loop_agreement.py``), from the model and
+       the schematic.
    * - RC3. A 2 % pump mismatch breaks the 5 ps offset row.
      - Medium
      - Mismatch at most 1 % over the output range.
