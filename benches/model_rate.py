@@ -26,7 +26,8 @@ def main():
     pair_step = parameters.dtc_table[1] - parameters.dtc_table[0]
     gain = 1 / frequency / (2 * pair_step)
     arguments = (parameters.packed(), parameters.band_frequency, parameters.kvco,
-                 parameters.dtc_table, band, round((WORD - 25) * (1 << 24)), gain)
+                 parameters.dtc_table, parameters.divider_table(), band,
+                 round((WORD - 25) * (1 << 24)), gain)
 
     # Compile, or load the cached machine code, outside the timing
     print(f"model_rate: word {WORD}, band {band}, DTC gain {gain:.2f} codes a VCO period",

@@ -23,9 +23,9 @@ up pulse.
      - Model
    * - DTC pair
      - the reference edge is delayed by ``dtc_table[c]``, the divider edge
-       by ``dtc_table[255 - c]``; a code set at a falling edge of
-       ``clk_div`` applies to the reference edges after it and to the next
-       divider edge
+       by ``dtc_divider_table[c]``, which defaults to ``dtc_table[255 - c]``;
+       a code set at a falling edge of ``clk_div`` applies to the reference
+       edges after it and to the next divider edge
    * - PFD
      - tri-state; the first edge sets its flip-flop, the second starts a
        reset pulse of ``reset_delay`` with both currents on, and an edge
@@ -105,11 +105,18 @@ frequency is a change of its spacing.
      -
      - edges lost by the PFD so far
 
-``fractional_loop(pars, band_frequency, kvco, dtc_table, band, fraction,
-gain, cycles)`` runs the loop from lock on a fixed 24-bit fraction through
+``fractional_loop(pars, band_frequency, kvco, dtc_table, divider_table,
+band, fraction, gain, cycles)`` runs the loop from lock on a fixed 24-bit fraction through
 MASH1-1, with the code 128 + gain E[n] rounded by first-order error
 feedback, and returns the error and sign of every divider edge. Pass
-``parameters.packed()`` and the parameters' tables.
+``parameters.packed()``, the parameters' tables and
+``parameters.divider_table()``.
+
+A single ``dtc_table`` read in reverse for the divider path holds only the
+odd part of the pair's differential delay about mid-code. Give
+``dtc_divider_table`` as well when the pair's two paths are measured, so
+that an even part (a bow common to both ends of the code range) reaches the
+PFD.
 
 Rate
 ----

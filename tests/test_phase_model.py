@@ -35,8 +35,8 @@ def locked_loop(parameters, ratio, error=0.0, edges=None, cycles=600, vtune=None
         band = band_for(parameters, ratio * F_REF)
     if vtune is None:
         vtune = parameters.vtune_for(band, ratio * F_REF)
-    time = pm.lock_time(parameters.packed(), parameters.dtc_table, reference[1] + error,
-                        pm.CODE_CENTRE)
+    time = pm.lock_time(parameters.packed(), parameters.dtc_table, parameters.divider_table(),
+                        reference[1] + error, pm.CODE_CENTRE)
     loop.start(time, band, vtune, pfd_guard=guard)
     return loop, band
 
@@ -304,7 +304,7 @@ def test_fractional_loop_cancels_the_quantization_error_and_catches_a_swapped_si
     band = band_for(parameters, word * F_REF)
     gain = ideal_gain(parameters, word)
     arguments = (parameters.packed(), parameters.band_frequency, parameters.kvco,
-                 parameters.dtc_table, band, fraction)
+                 parameters.dtc_table, parameters.divider_table(), band, fraction)
     corrected = residual_ps(pm.fractional_loop(*arguments, gain, 6000)[0])
     uncorrected = residual_ps(pm.fractional_loop(*arguments, 0.0, 6000)[0])
     swapped = residual_ps(pm.fractional_loop(*arguments, -gain, 6000)[0])
@@ -332,6 +332,39 @@ def test_phase_loop_with_the_logic_codes_and_swapped_paths():
           f"{results['swapped']:.1f} ps rms")
     assert results["logic"] < 5
     assert results["swapped"] > 20 * results["logic"]
+
+
+def test_divider_table_defaults_to_the_reversed_reference_table():
+    parameters = pm.typical_parameters()
+    assert np.array_equal(parameters.divider_table(), parameters.dtc_table[::-1])
+    changed = replace(parameters, dtc_table=np.arange(pm.CODES) * 2e-12)
+    assert np.array_equal(changed.divider_table(), changed.dtc_table[::-1])
+
+
+def test_even_differential_inl_reaches_the_pfd():
+    # Bow the divider path only, so the differential carries an even part
+    # that a single reversed table cannot hold
+    codes = np.arange(pm.CODES)
+    base = ideal_parameters()
+    bow = 10e-12 * ((codes - 128) / 64.0) ** 2
+    reference_table = base.dtc_table
+    divider_table = base.dtc_table[::-1] + bow
+    parameters = replace(base, dtc_divider_table=divider_table)
+    differential = reference_table - divider_table
+    errors = {}
+    for code in (64, 100, 128, 156, 192):
+        loop, band = locked_loop(parameters, 25)
+        loop.divider_cycle(25, code, band, pm.TRIM_CENTRE, True, False, False)
+        errors[code] = loop.last_error
+        expected = differential[128] - differential[code]
+        print(f"code {code}: PFD error {errors[code] * 1e12:+.4f} ps, expected "
+              f"{expected * 1e12:+.4f} ps, of which the bow {bow[code] * 1e12:.2f} ps")
+        assert errors[code] == pytest.approx(expected, abs=1e-15)
+
+    # The bow makes codes 64 and 192 late alike, where the odd part alone would cancel
+    odd = (errors[64] + errors[192]) - 2 * errors[128]
+    print(f"codes 64 and 192 together {odd * 1e12:+.3f} ps late against code 128")
+    assert odd == pytest.approx(2 * 10e-12, abs=1e-15)
 
 
 def test_start_time_places_the_first_error():
@@ -367,6 +400,8 @@ def test_sampler_sign_follows_the_error_the_trim_and_the_offset(error, trim, off
     dict(band_frequency=np.linspace(3.4e9, 3.0e9, 32)),
     dict(kvco=np.full(33, 85e6)),
     dict(dtc_table=np.where(np.arange(256) == 7, np.nan, np.arange(256) * 3e-12)),
+    dict(dtc_divider_table=np.arange(255) * 3e-12),
+    dict(dtc_divider_table=np.arange(256) * -3e-12),
     dict(icp=math.nan),
     dict(icp=-305e-6),
     dict(r1=0.0),

@@ -82,8 +82,8 @@ def preset_frequencies(parameters):
 def ideal_gain(parameters, vco_frequency):
     """Gain register (codes per VCO period times 256) that cancels E[n] through the pair."""
     codes = np.arange(256)
-    table = np.asarray(parameters.dtc_table, dtype=float)
-    differential = table[codes] - table[255 - codes]
+    differential = (np.asarray(parameters.dtc_table, dtype=float)
+                    - np.asarray(parameters.divider_table(), dtype=float))
     slope = np.polyfit(codes, differential, 1)[0]
     return 256.0 / (vco_frequency * slope)
 

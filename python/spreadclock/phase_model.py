@@ -89,7 +89,9 @@ class ModelParameters:
     band b runs band_frequency[b] + kvco[b] * (vtune - vtune_reference), and
     band_frequency rises with b as the VCO's frequency rises with its band code.
     The reference path is delayed by dtc_table[code] and the divider path by
-    dtc_table[255 - code].
+    dtc_divider_table[code]. Without a divider table the divider path takes
+    dtc_table[255 - code], which holds only the odd part of the pair's
+    differential delay.
     """
 
     f_ref: float
@@ -114,14 +116,17 @@ class ModelParameters:
     trim_step: float
     reset_delay: float
     watchdog: float = 1e-9
+    dtc_divider_table: np.ndarray = None
 
     def __post_init__(self):
         self.band_frequency = _table(self.band_frequency, BANDS, "band_frequency")
         self.kvco = _table(self.kvco, BANDS, "kvco")
         self.dtc_table = _table(self.dtc_table, CODES, "dtc_table")
+        if self.dtc_divider_table is not None:
+            self.dtc_divider_table = _table(self.dtc_divider_table, CODES, "dtc_divider_table")
         for item in fields(self):
             value = getattr(self, item.name)
-            if isinstance(value, np.ndarray):
+            if isinstance(value, np.ndarray) or item.name == "dtc_divider_table":
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
                 raise ValueError(f"{item.name} = {value!r} is not a number")
@@ -154,16 +159,24 @@ class ModelParameters:
             raise ValueError("kvco holds a gain that is not positive")
         if not np.all(self.dtc_table >= 0):
             raise ValueError("dtc_table holds a negative delay")
+        if not np.all(self.divider_table() >= 0):
+            raise ValueError("dtc_divider_table holds a negative delay")
 
         # The divider edge must reach the PFD before clk_div falls
         fastest = np.max(self.band_frequency + self.kvco * (self.vtune_max - self.vtune_reference))
-        if self.divider_delay + self.dtc_table.max() >= self.high_cycles / fastest:
-            raise ValueError(f"the divider path's delay of up to "
-                             f"{(self.divider_delay + self.dtc_table.max()) * 1e12:.0f} ps "
+        longest = self.divider_delay + self.divider_table().max()
+        if longest >= self.high_cycles / fastest:
+            raise ValueError(f"the divider path's delay of up to {longest * 1e12:.0f} ps "
                              f"outlasts clk_div's high time of {self.high_cycles / fastest * 1e12:.0f} ps")
         if self.watchdog <= self.reset_delay:
             raise ValueError(f"watchdog = {self.watchdog} s must outlast the PFD reset of "
                              f"{self.reset_delay} s")
+
+    def divider_table(self):
+        """Return the divider path's delay at each code register value."""
+        if self.dtc_divider_table is None:
+            return np.ascontiguousarray(self.dtc_table[::-1])
+        return self.dtc_divider_table
 
     def pump_up_current(self):
         return self.icp * (1 + self.pump_mismatch / 2)
@@ -509,7 +522,7 @@ CONTROL_COUNT = 7
 
 
 @njit(cache=True)
-def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
+def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, dtc_divider, reference,
                reference_delayed, controls, first, results):
     """Integrate the loop over divider periods, one column of controls each.
 
@@ -595,7 +608,7 @@ def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
         target = float(ratio)
         if first and cycle == 0:
             rise = time + delay
-            divider_edge = rise + dtc[CODES - 1 - code]
+            divider_edge = rise + dtc_divider[code]
             stage = 1
             phase += ratio
             target = ratio + high_cycles
@@ -647,7 +660,7 @@ def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
             if kind == CROSSED:
                 if stage == 0:
                     rise = time + span + delay
-                    divider_edge = rise + dtc[CODES - 1 - code]
+                    divider_edge = rise + dtc_divider[code]
                     stage = 1
                     target = ratio + high_cycles
                 else:
@@ -720,7 +733,7 @@ def run_cycles(state, istate, pars, band_frequency, kvco_table, dtc, reference,
         results[cycle, 0] = rise
         results[cycle, 1] = fall
         results[cycle, 2] = sign
-        results[cycle, 3] = error if paired_divider == rise + dtc[CODES - 1 - code] else np.nan
+        results[cycle, 3] = error if paired_divider == rise + dtc_divider[code] else np.nan
 
     # Store the state
     state[S_TIME] = time
@@ -774,11 +787,11 @@ def start_state(state, istate, pars, dtc, reference, time, vtune, code):
 # Standalone fractional loop
 
 @njit(cache=True)
-def lock_time(pars, dtc, reference_edge, code):
+def lock_time(pars, dtc, dtc_divider, reference_edge, code):
     """Return the VCO count time at which the divider edge meets reference_edge at the PFD,
     shifted by the pump's offset to where the pump's charge is zero."""
     return (reference_edge + dtc[code] - pars[P_PUMP_OFFSET] - pars[P_DIVIDER_DELAY]
-            - dtc[CODES - 1 - code])
+            - dtc_divider[code])
 
 
 @njit(cache=True)
@@ -819,7 +832,7 @@ def mash_controls(modulator, fraction, gain, controls):
 
 
 @njit(cache=True)
-def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycles):
+def fractional_loop(pars, band_frequency, kvco, dtc, dtc_divider, band, fraction, gain, cycles):
     """Run the loop on a fixed 24-bit fraction through MASH1-1 with a fixed DTC gain.
 
     The loop starts in lock at the word's frequency. Returns the PFD error
@@ -836,7 +849,7 @@ def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycle
     # Start in lock at the word
     word = INTEGER_PART + fraction / (1 << FRACTION_BITS)
     vtune = pars[P_VTUNE_REFERENCE] + (word * f_ref - band_frequency[band]) / kvco[band]
-    time = lock_time(pars, dtc, reference[1], CODE_CENTRE)
+    time = lock_time(pars, dtc, dtc_divider, reference[1], CODE_CENTRE)
     start_state(state, istate, pars, dtc, reference, time, vtune, CODE_CENTRE)
     opening = np.zeros((CONTROL_COUNT, 1), dtype=np.int64)
     opening[C_RATIO, 0] = INTEGER_PART
@@ -844,8 +857,8 @@ def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycle
     opening[C_BAND, 0] = band
     opening[C_TRIM, 0] = TRIM_CENTRE
     results = np.zeros((1, 4))
-    run_cycles(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
-               opening, True, results)
+    run_cycles(state, istate, pars, band_frequency, kvco, dtc, dtc_divider, reference,
+               reference_delayed, opening, True, results)
 
     # Modulate and close the loop in blocks
     block = 4096
@@ -857,8 +870,8 @@ def fractional_loop(pars, band_frequency, kvco, dtc, band, fraction, gain, cycle
     for begin in range(0, cycles, block):
         size = min(block, cycles - begin)
         mash_controls(modulator, fraction, gain, controls[:, :size])
-        run_cycles(state, istate, pars, band_frequency, kvco, dtc, reference, reference_delayed,
-                   controls[:, :size], False, results[:size])
+        run_cycles(state, istate, pars, band_frequency, kvco, dtc, dtc_divider, reference,
+                   reference_delayed, controls[:, :size], False, results[:size])
         errors[begin:begin + size] = results[:size, 3]
         for n in range(size):
             signs[begin + n] = int(results[n, 2])
@@ -883,6 +896,7 @@ class PhaseLoop:
         self.parameters = parameters
         self.reference_edges = edges
         self._packed = parameters.packed()
+        self._divider_table = parameters.divider_table()
         self._reference_delayed = np.full(edges.size, np.nan)
         self._state = np.zeros(STATE_COUNT)
         self._istate = np.zeros(ISTATE_COUNT, dtype=np.int64)
@@ -896,7 +910,7 @@ class PhaseLoop:
         against reference_edge, both behind the pair at code (error as last_error gives it)."""
         p = self.parameters
         return float(reference_edge + error + p.dtc_table[code] - p.divider_delay
-                     - p.dtc_table[CODES - 1 - code])
+                     - self._divider_table[code])
 
     def start(self, time, band, vtune, code=CODE_CENTRE, trim=TRIM_CENTRE, cp_hold=False,
               cp_preset=False, pfd_guard=False):
@@ -940,8 +954,8 @@ class PhaseLoop:
         self._controls[:, 0] = (int(ratio), int(code), int(band), int(trim), bool(cp_hold),
                                 bool(cp_preset), bool(pfd_guard))
         run_cycles(self._state, self._istate, self._packed, p.band_frequency, p.kvco, p.dtc_table,
-                   self.reference_edges, self._reference_delayed, self._controls, first,
-                   self._result)
+                   self._divider_table, self.reference_edges, self._reference_delayed,
+                   self._controls, first, self._result)
         rise, fall, sign, error = self._result[0]
         self.last_error = float(error)
         return float(rise), float(fall), int(sign)
