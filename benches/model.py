@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+import dtc_table
 import loop as bench
-from looplib import (ROOT, SOLVER, buffered, corner_from_environment, deck_head, measured, run_cocotb,
-                     run_ngspice)
+from looplib import (ROOT, SOLVER, bits, buffered, corner_from_environment, deck_head, measured,
+                     run_cocotb, run_ngspice)
 from spreadclock import closed_loop
 from spreadclock.loop import Loop, worst_case
-from spreadclock.phase_model import BANDS, CODES, ModelParameters, typical_parameters
+from spreadclock.phase_model import BANDS, CODE_CENTRE, CODES, ModelParameters, typical_parameters
 
 # The spread's bottom, centre and top, where the local tuning slopes are taken
 SPREAD_WORDS = (25.472, 25.536, 25.6)
@@ -25,6 +26,13 @@ SPREAD_DEPTH = 0.128 * bench.F_REF
 STOPS = 8
 HOLDOVER = 100e-6
 UNMEASURED = ("pump_offset", "sampler_offset", "trim_step", "reset_delay", "divider_delay")
+
+# Codes of the pair's table deck, the rest interpolated
+TABLE_CODES = tuple(range(0, CODES, 4)) + (CODES - 1,)
+TABLE_PERIOD = 8e-9
+TABLE_START = 5e-9
+TABLE_EDGE = 50e-12
+TABLE_UPDATE = 4.5e-9
 
 
 def pump_current(corner, vtune):
@@ -133,6 +141,97 @@ def band_table(lines, chosen):
     if not step > 0:
         raise SystemExit(f"the bands do not step up in frequency with the code ({step:+.4%} a band)")
     return frequencies, gains, step
+
+
+def dtc_pair_table(corner, codes=TABLE_CODES):
+    """Return the pair's reference and divider path delays at every code, and the deck's CPU.
+
+    The deck drives the pair as the dtc bench does and reads both paths at
+    the given codes, one 8 ns period each after a lead-in period. The
+    256-code tables are interpolated linearly between the measured codes,
+    and the delay common to both paths is taken out.
+    """
+    vdd = corner.vdd
+    codes = list(codes)
+    if codes[0] != 0 or codes[-1] != CODES - 1 or np.any(np.diff(codes) <= 0):
+        raise SystemExit("the table codes must rise from 0 to 255")
+    periods = len(codes) + 1
+    lines = deck_head(corner, "DTC pair table", ["dtc_pair"], bench.BEHAVIOURAL)
+    high = TABLE_PERIOD / 2 - TABLE_EDGE
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vclock clock 0 pulse(0 {vdd} {TABLE_START:.4e} {TABLE_EDGE:.4e} {TABLE_EDGE:.4e} "
+              f"{high:.4e} {TABLE_PERIOD:.4e})",
+              "xbuf_ref ref_in clock vdd 0 sg13g2_buf_1", "xbuf_div div_in clock vdd 0 sg13g2_buf_1"]
+
+    # Change each code 0.5 ns after the inputs fall, through kit inverters
+    sequence = [codes[0]] + codes
+    for index, net in enumerate(bench.CODE):
+        levels = [vdd * (1 - bits(code, 8)[index]) for code in sequence]
+        points = [f"0 {levels[0]}"]
+        for period in range(1, periods):
+            change = TABLE_START + (period - 1) * TABLE_PERIOD + TABLE_UPDATE
+            points += [f"{change:.4e} {levels[period - 1]}",
+                       f"{change + TABLE_EDGE:.4e} {levels[period]}"]
+        lines.append(f"v{net}_in {net}_in 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"xdrive_{net} {net} {net}_in vdd 0 sg13g2_inv_1")
+
+    # Load each output with two NAND inputs, as the PFD and the sampler
+    stop = TABLE_START + periods * TABLE_PERIOD
+    lines += ["xpair vdd 0 ref_in div_in " + " ".join(bench.CODE) + " ref_out div_out dtc_pair",
+              "xload_ref ref_load ref_out ref_out vdd 0 sg13g2_nand2_1",
+              "xload_div div_load div_out div_out vdd 0 sg13g2_nand2_1",
+              # A 50 ps step limit with trtol=1, as in the dtc bench, keeps the
+              # edges within about 0.3 ps rms of a 5 ps run at a third of its CPU
+              SOLVER, ".options trtol=1", f".tran 50p {stop:.4e}",
+              ".save v(ref_in) v(ref_out) v(div_in) v(div_out)",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              "wrdata dtc_table_wave.txt v(ref_in) v(ref_out) v(div_in) v(div_out)",
+              ".endc", ".end"]
+    run = run_ngspice(corner, "dtc_table", lines)
+
+    # Read the first output edge of every input period on each path
+    data = np.loadtxt(run.folder / "dtc_table_wave.txt", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"the pair table's waveform is garbled ({data.shape} values)")
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    time = data[:, 0]
+    delays = {}
+    for name, source, output in (("reference", 1, 2), ("divider", 3, 4)):
+        starts = dtc_table.rising_crossings(time, data[:, source], vdd / 2)
+        if starts.size != periods:
+            raise SystemExit(f"pair table: {starts.size} {name} input edges, expected {periods}")
+        ends = dtc_table.edges_per_period(starts, dtc_table.rising_crossings(
+            time, data[:, output], vdd / 2), time[-1])
+        if any(edges.size != 1 for edges in ends):
+            counts = [edges.size for edges in ends]
+            raise SystemExit(f"pair table: the {name} path gave {counts} output edges a period, "
+                             "not one each")
+        measured_delays = np.array([edges[0] for edges in ends]) - starts
+        if not np.all((measured_delays > 0) & (measured_delays < TABLE_PERIOD / 2)):
+            raise SystemExit(f"pair table: a {name} path delay lies outside 0 to 4 ns")
+        delays[name] = np.interp(np.arange(CODES), codes, measured_delays[1:])
+    common = min(delays["reference"].min(), delays["divider"].min())
+    reference, divider = delays["reference"] - common, delays["divider"] - common
+    differential = reference - divider
+    if not np.all(np.diff(differential) > 0):
+        raise SystemExit("pair table: the differential delay does not rise with the code")
+    print(f"model: DTC pair table from {len(codes)} codes at {corner.name} (every "
+          f"{codes[1] - codes[0]} codes, 0 to 255), the other codes interpolated linearly; "
+          f"{run.cpu_s:.1f} s of CPU", flush=True)
+    return reference, divider, run.cpu_s
+
+
+def pair_figures(reference, divider):
+    """Mid-code step, INL about a fitted line and the peak of the even part, of the differential."""
+    codes = np.arange(CODES)
+    differential = reference - divider
+    middle = slice(32, 225)
+    step = np.polyfit(codes[middle], differential[middle], 1)[0]
+    line = np.polyval(np.polyfit(codes, differential, 1), codes)
+    offsets = np.arange(1, CODE_CENTRE)
+    even = 0.5 * (differential[CODE_CENTRE + offsets] + differential[CODE_CENTRE - offsets]) \
+        - differential[CODE_CENTRE]
+    return step, float(np.max(np.abs(differential - line))), float(np.max(np.abs(even)))
 
 
 def pump_leakage(corner, vtune):

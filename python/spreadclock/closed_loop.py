@@ -5,6 +5,11 @@ import math
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from spreadclock import spur
+
+# Shortest record of divider edges that the phase tone measurement takes
+MINIMUM_RECORD = 1024
+
 
 def _times(values, name):
     array = np.asarray(values, dtype=float)
@@ -141,3 +146,67 @@ def triangle_deviation(rise_times, ratios, period, depth):
     middles, frequencies = period_frequencies(rise_times, ratios)
     _, amplitude, _, rms = fit_triangle(middles, frequencies, period)
     return rms / depth, 2 * amplitude
+
+
+def phase_deviation(rise_times, ratios, carrier_hz):
+    """VCO phase deviation (rad) at each divider rising edge.
+
+    The VCO has run the sum of the ratios up to rise_times[k] when that edge
+    comes, so its phase there is that count less carrier_hz times the edge's
+    time. The mean and a linear trend are taken out against the edge's
+    index, the sample grid of the tone measurement, which also removes a
+    carrier that is off the loop's mean frequency.
+    """
+    rise_times = _times(rise_times, "rise times")
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.shape != rise_times.shape:
+        raise ValueError(f"{ratios.size} ratios for {rise_times.size} rising edges")
+    if rise_times.size < MINIMUM_RECORD:
+        raise ValueError(f"a record of {rise_times.size} edges is shorter than {MINIMUM_RECORD}")
+    if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ValueError("the ratios hold a value that is not a positive number")
+    if np.any(np.diff(rise_times) <= 0):
+        raise ValueError("rise times must rise strictly")
+    if not (isinstance(carrier_hz, (int, float, np.floating)) and math.isfinite(carrier_hz)
+            and carrier_hz > 0):
+        raise ValueError(f"carrier {carrier_hz!r} is not a positive frequency")
+
+    # Count from the first edge, so the sum stays small against the carrier term
+    cycles = np.cumsum(ratios) - ratios[0]
+    deviation = cycles - carrier_hz * (rise_times - rise_times[0])
+    index = np.arange(deviation.size)
+    deviation -= np.polyval(np.polyfit(index, deviation, 1), index)
+    return 2 * math.pi * deviation
+
+
+def largest_phase_tone(rise_times, ratios, carrier_hz, sample_rate_hz, tones_hz=()):
+    """Largest tone (dBc, Hz) of the VCO phase over the band that the record resolves.
+
+    Every FFT bin from spur.RESOLUTION_BINS bins above zero to as far below
+    half the sample rate is a candidate, with the listed tones beside them.
+    The largest is then measured at its exact frequency within a bin either
+    side, so a tone between bins keeps its level.
+    """
+    deviation = phase_deviation(rise_times, ratios, carrier_hz)
+    if not sample_rate_hz > 0:
+        raise ValueError(f"sample rate {sample_rate_hz} is not positive")
+    size = deviation.size
+    bin_hz = sample_rate_hz / size
+    lowest = spur.RESOLUTION_BINS * bin_hz
+    highest = sample_rate_hz / 2 - lowest
+    tones = np.arange(spur.RESOLUTION_BINS, size // 2 - spur.RESOLUTION_BINS + 1) * bin_hz
+    listed = np.asarray(tones_hz, dtype=float)
+    if listed.size and not np.all(np.isfinite(listed)):
+        raise ValueError("a listed tone frequency is not finite")
+    listed = listed[(listed >= lowest) & (listed <= highest)]
+    level, frequency = spur.largest_tone_dbc(deviation, sample_rate_hz,
+                                             np.concatenate((tones, listed)))
+
+    # Refine the frequency within a bin either side
+    low, high = max(frequency - bin_hz, lowest), min(frequency + bin_hz, highest)
+    refined = minimize_scalar(lambda tone: -spur.tone_dbc(deviation, sample_rate_hz, tone),
+                              bounds=(low, high), method="bounded",
+                              options={"xatol": 1e-4 * bin_hz})
+    if -refined.fun > level:
+        level, frequency = -float(refined.fun), float(refined.x)
+    return level, frequency
