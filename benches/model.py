@@ -14,7 +14,7 @@ import dtc_table
 import loop as bench
 from looplib import (ROOT, SOLVER, bits, buffered, corner_from_environment, deck_head, measured,
                      run_cocotb, run_ngspice)
-from spreadclock import closed_loop
+from spreadclock import closed_loop, spur
 from spreadclock.loop import Loop, worst_case
 from spreadclock.phase_model import BANDS, CODE_CENTRE, CODES, ModelParameters, typical_parameters
 
@@ -27,12 +27,16 @@ STOPS = 8
 HOLDOVER = 100e-6
 UNMEASURED = ("pump_offset", "sampler_offset", "trim_step", "reset_delay", "divider_delay")
 
-# Codes of the pair's table deck, the rest interpolated
-TABLE_CODES = tuple(range(0, CODES, 4)) + (CODES - 1,)
+# Codes of the pair's table deck, the rest interpolated. Every fourth code
+# from 36 to 220 covers 128 +- (g + 1) up to g = 91 codes a VCO period (85 at
+# fast), and the ends only anchor the table, to hold the deck near two
+# minutes of CPU.
+TABLE_CODES = (0,) + tuple(range(36, 221, 4)) + (CODES - 1,)
 TABLE_PERIOD = 8e-9
 TABLE_START = 5e-9
 TABLE_EDGE = 50e-12
 TABLE_UPDATE = 4.5e-9
+SWEEP_RECORD = 1 << 13
 
 
 def pump_current(corner, vtune):
@@ -216,8 +220,8 @@ def dtc_pair_table(corner, codes=TABLE_CODES):
     if not np.all(np.diff(differential) > 0):
         raise SystemExit("pair table: the differential delay does not rise with the code")
     print(f"model: DTC pair table from {len(codes)} codes at {corner.name} (every "
-          f"{codes[1] - codes[0]} codes, 0 to 255), the other codes interpolated linearly; "
-          f"{run.cpu_s:.1f} s of CPU", flush=True)
+          f"{codes[2] - codes[1]} codes from {codes[1]} to {codes[-2]}, with 0 and 255), the "
+          f"other codes interpolated linearly; {run.cpu_s:.1f} s of CPU", flush=True)
     return reference, divider, run.cpu_s
 
 
@@ -260,7 +264,7 @@ def pump_leakage(corner, vtune):
     return currents[worst]
 
 
-def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_step):
+def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, pair):
     """The phase model's parameters from this corner's measurements, the rest typical."""
     typical = typical_parameters()
     frequencies, gains, step = band_table(lines, fit["band"])
@@ -268,8 +272,10 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
     icp = (up + down) / 2
     print(f"model: band table from bands {sorted(lines)} as measured, the others on a fitted "
           f"geometric step of {step:.4%} a band", flush=True)
-    print(f"model: DTC table linear, {dtc_step / 2 * 1e12:.3f} ps a code in each path "
-          f"(pair {dtc_step * 1e12:.3f} ps a code)", flush=True)
+    reference, divider = pair
+    step, inl, even = pair_figures(reference, divider)
+    print(f"model: DTC pair {step * 1e12:.3f} ps a code at mid-code, INL {inl * 1e12:.2f} ps "
+          f"about a line, even part {even * 1e12:.2f} ps peak, both paths as measured", flush=True)
     print("model: not measured at this corner, typical figures taken: "
           + ", ".join(f"{name} {getattr(typical, name) * 1e12:+.3f} ps" for name in UNMEASURED),
           flush=True)
@@ -277,7 +283,7 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
     return replace(typical, vdd=vdd, icp=icp, pump_mismatch=(up - down) / icp, leakage=leakage,
                    r1=r1, c1=c1, c2=c2, vtune_min=0.3, vtune_max=vdd - 0.3, preset_voltage=vdd / 2,
                    band_frequency=frequencies, kvco=gains, vtune_reference=vdd / 2,
-                   dtc_table=np.arange(CODES) * dtc_step / 2)
+                   dtc_table=reference, dtc_divider_table=divider)
 
 
 def run_closed_loop(parameters, work):
@@ -303,6 +309,9 @@ def run_closed_loop(parameters, work):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"closed loop: cocotb took {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    for case in tests:
+        print(f"closed loop: {case.get('name')} took {float(case.get('time', 'nan')):.1f} s",
+              flush=True)
 
     failed = [case.get("name") for case in tests if case.find("failure") is not None
               or case.find("error") is not None]
@@ -374,6 +383,56 @@ def closed_loop_figures(records):
     print(f"triangle_rms_pct = {share * 100:.3f}")
 
 
+def spur_figures(sweep, parameters):
+    """Print the largest VCO phase tone of each word of the sweep and the worst of them."""
+    if not isinstance(sweep, dict):
+        raise SystemExit("spur sweep: no record of the sweep")
+    if sweep.get("errors"):
+        raise SystemExit(f"spur sweep: a driver stopped: {sweep['errors'][0]}")
+    if "locked" not in sweep:
+        raise SystemExit("spur sweep: the lock flag never rose")
+
+    # The loop must hold lock through every word
+    during = [(name, moment) for name in ("lol_rises", "lor_rises", "cp_hold_rises", "lock_falls")
+              for moment in sweep[name] if moment > sweep["locked"]]
+    if during or sweep["slips"]:
+        raise SystemExit(f"spur sweep: lock was lost during the sweep ({sweep['slips']} PFD slips, "
+                         f"{', '.join(f'{name} at {moment * 1e6:.2f} us' for name, moment in during)})")
+    words = sweep["words"]
+    print(f"spur sweep: gain {sweep['gain']:.3f} codes a VCO period and trim {sweep['trim']} "
+          f"after the gears, {len(words)} words, lock held with no slip", flush=True)
+    if len(words) < 5:
+        raise SystemExit(f"spur sweep: only {len(words)} words recorded")
+
+    worst = None
+    f_ref = parameters.f_ref
+    for entry in words:
+        word = entry["word"]
+        ratios = np.asarray(entry["ratio"], dtype=float)
+        if ratios.size != SWEEP_RECORD:
+            raise SystemExit(f"spur sweep: word {word:.7f} has {ratios.size} edges")
+        if entry["code_low"] < TABLE_CODES[1] or entry["code_high"] > TABLE_CODES[-2]:
+            raise SystemExit(f"spur sweep: word {word:.7f} used codes {entry['code_low']} to "
+                             f"{entry['code_high']}, beyond the table's measured {TABLE_CODES[1]} "
+                             f"to {TABLE_CODES[-2]}")
+        mean = ratios.mean()
+        if abs(mean - word) * ratios.size > 4:
+            raise SystemExit(f"spur sweep: word {word:.7f} divided by {mean:.7f} on average")
+        tones = spur.fractional_tones(word, f_ref, f_ref / 2)
+        level, frequency = closed_loop.largest_phase_tone(entry["rise"], ratios, word * f_ref,
+                                                          f_ref, tones)
+        print(f"spur sweep: word {word:.7f}, codes {entry['code_low']} to {entry['code_high']}, "
+              f"gain {entry['gain']:.3f}, trim {entry['trim']}: largest tone {level:.2f} dBc "
+              f"at {frequency / 1e6:.4f} MHz", flush=True)
+        if worst is None or level > worst[0]:
+            worst = (level, word, frequency)
+    level, word, frequency = worst
+    print(f"spur sweep: worst {level:.2f} dBc at word {word:.7f}, {frequency / 1e6:.4f} MHz")
+    print(f"frac_spur_dbc = {level:.3f}")
+    print(f"frac_spur_word = {word:.7f}")
+    print(f"frac_spur_tone_mhz = {frequency / 1e6:.4f}", flush=True)
+
+
 def main():
     corner = corner_from_environment()
     print(f"model: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
@@ -402,11 +461,13 @@ def main():
 
     # close the logic around the model at this corner's parameters
     leakage = pump_leakage(corner, fit["vlock"])
-    dtc_step = bench.characterise_dtc(corner)["step"]
-    parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2), dtc_step)
+    reference, divider, _ = dtc_pair_table(corner)
+    parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2),
+                                   (reference, divider))
     records = run_closed_loop(parameters, corner.workdir / "closed_loop")
     try:
         closed_loop_figures(records)
+        spur_figures(records.get("sweep"), parameters)
     except (ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"closed loop: the records are missing or garbled: {type(error).__name__}: {error}")
 

@@ -1206,6 +1206,20 @@ BLAS threads beside the rate script
    ``OPENBLAS_NUM_THREADS=1`` 1.52 million, in back-to-back runs on the
    same loaded machine. The script sets one BLAS thread before it imports
    numpy.
+One DTC table held only the odd part of the pair
+   The model delayed the reference edge by ``dtc_table[c]`` and the divider
+   edge by ``dtc_table[255 - c]``, so the differential delay at c and at
+   255 - c were always equal and opposite about mid-code. An even error of
+   the pair, such as a bow that is common to both ends of the code range
+   and gives the second harmonic of the quantization error, could not be
+   given to the model at all. The model bench also gave it a linear table
+   from five codes of a gain deck, so the fractional spur row could not see
+   the pair's INL. The model now takes a divider-path table
+   (``dtc_divider_table``, indexed by the code register), which defaults to
+   the reversed reference table, and the model bench fills both tables from
+   its own code sweep of the pair at the corner. A test puts a 10 ps bow on
+   the divider path and checks the PFD error edge by edge.
+
 Noise estimate
 --------------
 

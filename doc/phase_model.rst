@@ -155,9 +155,9 @@ garbled.
        bottom and top (or through its mid-rail point with the chosen band's
        gain where it cannot reach the spread); the other bands on a
        geometric step fitted to their mid-rail frequencies
-   * - DTC table
-     - linear, half the pair's step per code in each path (``dtc_gain``
-       deck)
+   * - DTC tables
+     - both paths of the pair at every fourth code (``dtc_table`` deck,
+       below), the codes between them interpolated
    * - pump offset, sampler offset, trim step, PFD reset delay, divider
        delay
      - not measured at the corner; the typical figures of

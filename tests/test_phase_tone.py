@@ -112,3 +112,26 @@ def test_garbled_carrier_fails(carrier):
     rises, ratios, _ = edge_train([(-46.0, 0.61e6)])
     with pytest.raises(ValueError):
         closed_loop.phase_deviation(rises, ratios, carrier)
+
+
+@pytest.mark.parametrize("gain", [33.6, 52.3, 85.9])
+def test_sweep_words_hold_every_rounding_point(gain):
+    whole = math.floor(gain)
+    words = closed_loop.sweep_words(gain)
+    points = [k for k in range(whole) if 0.472 <= k / whole <= 0.6]
+    print(f"gain {gain}: {len(words)} words for rounding points k = {points}")
+    assert words == sorted(words)
+    assert min(words) >= 25.472 - 1e-7 and max(words) <= 25.6 + 1e-7
+    # A point whose offset word passes the top of the range is left out
+    for k in points:
+        for offset in (0.003, 0.008):
+            if (k + offset) / whole <= 0.6:
+                assert min(abs(word - 25 - (k + offset) / whole) for word in words) < 1e-7
+    for word in (25.472, 25.536, 25.6, 25.501, 25.504):
+        assert min(abs(w - word) for w in words) < 1e-7
+
+
+@pytest.mark.parametrize("gain", [0.5, math.nan, None])
+def test_sweep_words_refuse_a_garbled_gain(gain):
+    with pytest.raises(ValueError):
+        closed_loop.sweep_words(gain)

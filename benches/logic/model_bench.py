@@ -10,6 +10,7 @@ import cocotb
 import harness
 import schedule
 from harness import LoopBench
+from spreadclock import closed_loop, spur
 from spreadclock.phase_model import ModelParameters
 
 PERIOD = schedule.REFERENCE_PERIOD
@@ -126,3 +127,78 @@ def stop_case(point):
 
 for number in range(STOPS):
     globals()[f"stop_{number}"] = cocotb.test(name=f"stop_{number}")(stop_case(number))
+
+
+# Fractional spur sweep with the spread off
+SWEEP_SETTLE = 1024
+SWEEP_RECORD = 1 << 13
+SWEEP_WORDS_MOST = 40
+WALK_STEP = round(0.004 * (1 << 24))
+WALK_CYCLES = 64
+COPY_WAIT = 160
+# With the spread off the modulator runs the FRAC word less the triangle's half depth
+HALF_DEPTH = 1024 * 1049
+
+
+async def write_fraction(bench, fraction):
+    """Set the modulator's fraction through FRAC, low half first."""
+    value = fraction + HALF_DEPTH
+    await bench.apb_write(harness.ADDR_FRAC_LO, value & 0xFFFF)
+    await bench.apb_write(harness.ADDR_FRAC_HI, value >> 16)
+
+
+@cocotb.test()
+async def fractional_sweep(dut):
+    parameters = load_parameters()
+    cycles = SWEEP_WORDS_MOST * (SWEEP_SETTLE + SWEEP_RECORD + 20 * WALK_CYCLES)
+    bench = LoopBench(dut, parameters=parameters, seed=SEED, first_edge=FIRST_EDGE,
+                      end=LOCK_LIMIT + cycles * PERIOD)
+    await bench.start()
+    enabled = await bench.enable(harness.CONTROL_DTC)
+    locked = await bench.wait_for_level("lock", 1, enabled + LOCK_LIMIT)
+    result = {"enabled": enabled, "errors": bench.errors, "words": []}
+    if locked is None:
+        bench.stop()
+        record("sweep", result)
+        return
+
+    # Read the calibrated gain once a fresh copy has crossed
+    await bench.wait_until(locked + COPY_WAIT * PERIOD)
+    gain = await bench.apb_read(harness.ADDR_GAIN) / 256
+    result.update(locked=locked, gain=gain, trim=await bench.apb_read(harness.ADDR_TRIM))
+    words = closed_loop.sweep_words(gain)
+    if len(words) > SWEEP_WORDS_MOST:
+        raise RuntimeError(f"{len(words)} sweep words overrun the reference schedule")
+    cocotb.log.info(f"sweep: gain {gain:.3f} codes a VCO period, {len(words)} words")
+
+    # Walk the word in small steps, then settle and record at each word
+    fraction = (await bench.apb_read(harness.ADDR_FRAC_HI) << 16
+                | await bench.apb_read(harness.ADDR_FRAC_LO)) - HALF_DEPTH
+    slips = bench.loop.slips
+    for word in words:
+        target = spur.word_fraction(word)
+        while fraction != target:
+            fraction += max(-WALK_STEP, min(WALK_STEP, target - fraction))
+            await write_fraction(bench, fraction)
+            if fraction != target:
+                await bench.wait_for(WALK_CYCLES * PERIOD)
+        start = bench.now() + (SWEEP_SETTLE + 2) * PERIOD
+        await bench.wait_until(start + (SWEEP_RECORD + 2) * PERIOD)
+        first = bench.cycle_index(start)
+        last = first + SWEEP_RECORD
+        entry = {"word": 25 + target / (1 << 24), "fraction": target, "start": start,
+                 "rise": [float(value) for value in bench.trace["rise"][first:last]],
+                 "ratio": [int(value) for value in bench.trace["ratio"][first:last]],
+                 "code_low": int(min(bench.trace["code"][first:last])),
+                 "code_high": int(max(bench.trace["code"][first:last])),
+                 "gain": await bench.apb_read(harness.ADDR_GAIN) / 256,
+                 "trim": await bench.apb_read(harness.ADDR_TRIM)}
+        result["words"].append(entry)
+        cocotb.log.info(f"sweep: word {entry['word']:.7f} recorded, codes {entry['code_low']} to "
+                        f"{entry['code_high']}, gain {entry['gain']:.3f}, trim {entry['trim']}")
+
+    result.update(end=bench.now(), slips=bench.loop.slips - slips, lock_rises=bench.rises("lock"),
+                  lock_falls=bench.falls("lock"), lol_rises=bench.rises("lol"),
+                  cp_hold_rises=bench.rises("cp_hold"), lor_rises=bench.rises("lor"))
+    bench.stop()
+    record("sweep", result)

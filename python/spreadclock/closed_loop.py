@@ -210,3 +210,23 @@ def largest_phase_tone(rise_times, ratios, carrier_hz, sample_rate_hz, tones_hz=
     if -refined.fun > level:
         level, frequency = -float(refined.fun), float(refined.x)
     return level, frequency
+
+
+def sweep_words(gain, low=spur.WORD_MIN, high=spur.WORD_MAX):
+    """Fractional words of the spur sweep for a calibrated gain (codes a VCO period), rising.
+
+    The spread's bottom, centre and top; two words just above 25.5, whose
+    even harmonics fall in band; and, with G the whole part of the gain,
+    (k + 0.003)/G and (k + 0.008)/G for every k with k/G inside the range,
+    where plain rounding of the code would make a tone.
+    """
+    if not (isinstance(gain, (int, float, np.floating)) and math.isfinite(gain) and gain >= 1):
+        raise ValueError(f"gain {gain!r} is not a number of codes a VCO period")
+    whole = math.floor(gain)
+    words = {low, 0.5 * (low + high), high, 25.501, 25.504}
+    for k in range(math.ceil(whole * (low - 25)), math.floor(whole * (high - 25)) + 1):
+        for offset in (0.003, 0.008):
+            words.add(25 + (k + offset) / whole)
+    fractions = sorted({spur.word_fraction(word) for word in words})
+    return [25 + fraction / spur.MODULUS for fraction in fractions
+            if low <= 25 + fraction / spur.MODULUS <= high + 0.5 / spur.MODULUS]
