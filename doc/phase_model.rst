@@ -281,3 +281,153 @@ rose again 0.3 to 1.5 µs after the return and before the lock flag, and
 the bench prints such stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.
+
+Fractional spur sweep
+---------------------
+
+The model bench measures the fractional spur with the logic in the loop,
+the spread off and both calibration loops running, at the DTC pair's own
+delays at the corner.
+
+Pair table
+~~~~~~~~~~
+
+The ``dtc_table`` deck drives ``dtc_pair`` as the ``dtc`` bench does: kit
+buffers on both inputs, the code lines through kit inverters that change
+0.5 ns after the inputs fall, and each output loaded by two NAND inputs. It
+holds one code for each 8 ns period after a lead-in period, at every fourth
+code from 36 to 220 and at 0 and 255, and reads the first output edge of
+each path in each period. The 256-code tables are built by linear
+interpolation between the measured codes, and the delay common to both
+paths is taken out. The reference path's delay at code c becomes
+``dtc_table[c]`` and the divider path's ``dtc_divider_table[c]``, so the
+model carries the pair's real differential delay with its even part. The
+loop uses the codes 128 ± (g + 1), which lie inside the measured span for a
+gain of up to 91 codes a VCO period, and the sweep fails when a word uses a
+code outside it. Every closed-loop run of the bench uses these tables.
+
+Sweep
+~~~~~
+
+The ``fractional_sweep`` case raises ``en`` with ``CONTROL_DTC`` alone. The
+lock flag then rises after the three gears of the gain LMS, and the bench
+reads the calibrated gain from ``GAIN`` 160 cycles later. With G the whole
+part of that gain, the words are:
+
+* the spread's bottom, centre and top (25.472, 25.536 and 25.6);
+* 25.501 and 25.504, whose even harmonics fall in band at 250 kHz and
+  1 MHz;
+* 25 + (k + 0.003)/G and 25 + (k + 0.008)/G for every k with k/G inside
+  the range, where plain rounding of the code would put a tone at about
+  375 kHz and 1 MHz.
+
+The words are taken in rising order from the centre word of the lock. The
+bench walks ``FRAC`` to each word in steps of at most 0.004, 64 cycles
+apart, so the loop stays locked. With the spread off the modulator runs the
+``FRAC`` word less the triangle's half depth (1024 × 1049), so the bench
+writes the fraction plus that offset. Note that the bench writes ``FRAC``
+while ``en`` is high, which the register description forbids in use. In
+the RTL simulation the unsynchronized crossing cannot go metastable, and
+the word torn between the two halves lasts one transfer, well inside a
+walk step. The sweep fails on a rise of ``lol``, ``lor`` or ``cp_hold``, a
+fall of ``lock`` or a PFD slip, and on a word whose mean ratio over the
+record is off the written word.
+
+At each word the bench waits 1024 cycles after the last write and then
+records 8192 divider periods. The VCO phase at divider rising edge k is
+
+   phi[k] = 2 pi (sum of the ratios up to edge k - f_c t[k])
+
+with f_c the word times 125 MHz. The mean and a linear trend against k
+are removed. ``closed_loop.largest_phase_tone`` then measures the largest
+tone of phi with a Blackman-Harris window over the band that the record
+resolves (8 bins above zero to 8 bins below 62.5 MHz, 122 kHz to 62.4
+MHz). Every bin and each of the word's fractional harmonics is a
+candidate, and the largest is refined within a bin either side. A tone of
+phase amplitude phi is 20 log10(phi/2) dBc. ``frac_spur_dbc`` is the worst
+over the words, printed with ``frac_spur_word`` and ``frac_spur_tone_mhz``.
+The records stay in the run folder (``closed_loop/model_records.json``).
+
+Results
+~~~~~~~
+
+The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DTC pair step at mid-code (ps a code)
+     - 6.013
+     - 9.393
+     - 3.647
+   * - INL about a line, even part (ps peak)
+     - 5.10, 0.61
+     - 8.98, 0.58
+     - 2.78, 0.31
+   * - calibrated gain (codes a VCO period)
+     - 52.402
+     - 33.797
+     - 86.141
+   * - words, codes used
+     - 19, 76 to 181
+     - 13, 94 to 162
+     - 27, 42 to 215
+   * - ``frac_spur_dbc``
+     - -63.14
+     - -55.75
+     - -50.40
+   * - word, tone
+     - 25.504, 1.9923 MHz
+     - 25.504, 0.9995 MHz
+     - 25.504, 1.0000 MHz
+   * - ``dtc_table`` deck CPU (s)
+     - 68.5
+     - 69.1
+     - 93.3
+   * - ``fractional_sweep`` CPU (s)
+     - 95.2
+     - 69.3
+     - 127.5
+
+The worst word is 25.504 at every corner. Its largest tone is the second
+harmonic of the quantization error at 1 MHz at slow and fast and the fourth
+at 2 MHz at tt, both made by the pair's INL, and 25.501 follows within
+1.2 dB. At the words near the rounding points the tone at the rounding
+offset (0.003 or 0.008 of 125 MHz) reads -76.8 dBc or lower at tt and
+-77.2 dBc or lower at slow, so the first-order error feedback keeps the
+rounding tone far below the row. Lock held with no PFD slip at every word
+of every corner. The gain moved by at most 1 % and the trim by one code over
+each sweep. Tones closer to the carrier than 122 kHz are not resolved by the
+8192-period record and are not measured.
+
+The deck's CPU was 69 to 93 s a corner, and the sweep's 69 to 128 s (it
+grows with the number of words). The ``dtc_gain`` deck that the bench ran
+before took 41 to 53 s. The other figures of the bench moved by at most
+0.03 against the CI figures in the README (tt 54.203 µs, 1.332 periods,
+0.2671 %, 2.674 µs, 0.152 %; slow 54.123, 1.337, 0.2149, 3.646, 0.176;
+fast 53.979, 1.337, 0.318, 2.426, 0.137 for ``lock_time_us``,
+``lor_periods``, ``holdover_pct``, ``relock_us`` and ``triangle_rms_pct``),
+except relock at fast, which moved from 2.32 to 2.43 µs because the
+closed-loop runs now take the pair's measured tables in place of a linear
+one. ``bandwidth_mhz`` and ``phase_margin_deg`` did not change. A first tt
+run measured every fourth code from 0 to 252 and 255 and gave the same
+sweep to the last digit, because the deck gives the same delays to within
+2 fs at the codes that the loop uses.
+
+The chain was checked once outside the bench by the ``fractional_sweep``
+case at ``typical_parameters()``. With the linear table the worst tone was
+-76.8 dBc (25.472). With a quadratic bow of 10 ps at mid-code on the
+divider path (zero at E = ±1), 25.501 read -52.9 dBc at 246 kHz, against
+-53.5 dBc from the linear loop and the cleared modulator of
+``spur.fractional_spur_dbc``. In that run 25.6 read -38.3 dBc at
+1.69 MHz. At a word this close to 3/5 the first residue repeats every five
+cycles with an offset d that the modulator's history leaves, so the
+pattern of the second residue drifts at d times the reference frequency
+and puts a tone wherever d sets it. A cleared modulator has d = 0 and does
+not show it. The corners' tables are far straighter than that bow, and
+25.6 read -67 dBc or lower there.
