@@ -226,15 +226,15 @@ def dtc_pair_table(corner, codes=TABLE_CODES):
 
 
 def pair_figures(reference, divider):
-    """Mid-code step, INL about a fitted line and the peak of the even part, of the differential."""
+    """Mid-code step, and INL about a line and peak even part over all 256 codes, of the differential."""
     codes = np.arange(CODES)
     differential = reference - divider
     middle = slice(32, 225)
     step = np.polyfit(codes[middle], differential[middle], 1)[0]
     line = np.polyval(np.polyfit(codes, differential, 1), codes)
     offsets = np.arange(1, CODE_CENTRE)
-    even = 0.5 * (differential[CODE_CENTRE + offsets] + differential[CODE_CENTRE - offsets]) \
-        - differential[CODE_CENTRE]
+    even = (0.5 * (differential[CODE_CENTRE + offsets] + differential[CODE_CENTRE - offsets])
+            - differential[CODE_CENTRE])
     return step, float(np.max(np.abs(differential - line))), float(np.max(np.abs(even)))
 
 

@@ -365,7 +365,8 @@ The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
      - 6.013
      - 9.393
      - 3.647
-   * - INL about a line, even part (ps peak)
+   * - INL about a line, even part, over the 256 interpolated codes (ps
+       peak)
      - 5.10, 0.61
      - 8.98, 0.58
      - 2.78, 0.31
