@@ -37,6 +37,7 @@ TABLE_START = 5e-9
 TABLE_EDGE = 50e-12
 TABLE_UPDATE = 4.5e-9
 SWEEP_RECORD = 1 << 13
+STAGE_RUN = 7
 
 
 def pump_current(corner, vtune):
@@ -389,20 +390,30 @@ def spur_figures(sweep, parameters):
         raise SystemExit("spur sweep: no record of the sweep")
     if sweep.get("errors"):
         raise SystemExit(f"spur sweep: a driver stopped: {sweep['errors'][0]}")
-    if "locked" not in sweep:
-        raise SystemExit("spur sweep: the lock flag never rose")
-
-    # The loop must hold lock through every word
-    during = [(name, moment) for name in ("lol_rises", "lor_rises", "cp_hold_rises", "lock_falls")
-              for moment in sweep[name] if moment > sweep["locked"]]
-    if during or sweep["slips"]:
-        raise SystemExit(f"spur sweep: lock was lost during the sweep ({sweep['slips']} PFD slips, "
-                         f"{', '.join(f'{name} at {moment * 1e6:.2f} us' for name, moment in during)})")
     words = sweep["words"]
-    print(f"spur sweep: gain {sweep['gain']:.3f} codes a VCO period and trim {sweep['trim']} "
-          f"after the gears, {len(words)} words, lock held with no slip", flush=True)
+    if not words or words[0]["locked"] is None:
+        raise SystemExit("spur sweep: the first word never locked")
+    print(f"spur sweep: gain {sweep['gain']:.3f} codes a VCO period at the first lock, "
+          f"{len(words)} words, each from en low with FRAC written while idle", flush=True)
     if len(words) < 5:
         raise SystemExit(f"spur sweep: only {len(words)} words recorded")
+
+    # Every word must lock, finish its gears and hold lock to the record's end
+    misses = []
+    for entry in words:
+        word = entry["word"]
+        if entry["locked"] is None:
+            misses.append(f"word {word:.7f} never locked")
+            continue
+        if entry["stage"] != STAGE_RUN:
+            misses.append(f"word {word:.7f} showed stage {entry['stage']} after lock")
+        during = closed_loop.events_between(sweep["events"], entry["locked"], entry["end"])
+        if during or entry["slips"]:
+            misses.append(f"word {word:.7f} lost lock ({entry['slips']} PFD slips"
+                          + "".join(f", {name} at {moment * 1e6:.2f} us" for moment, name in during)
+                          + ")")
+    if misses:
+        raise SystemExit("spur sweep: " + "; ".join(misses))
 
     worst = None
     f_ref = parameters.f_ref
@@ -415,15 +426,17 @@ def spur_figures(sweep, parameters):
             raise SystemExit(f"spur sweep: word {word:.7f} used codes {entry['code_low']} to "
                              f"{entry['code_high']}, beyond the table's measured {TABLE_CODES[1]} "
                              f"to {TABLE_CODES[-2]}")
-        mean = ratios.mean()
-        if abs(mean - word) * ratios.size > 4:
-            raise SystemExit(f"spur sweep: word {word:.7f} divided by {mean:.7f} on average")
+        error = closed_loop.count_error(ratios, word)
+        if abs(error) > 4:
+            raise SystemExit(f"spur sweep: word {word:.7f} divided by {ratios.mean():.7f} on "
+                             f"average, {error:+.1f} VCO periods over the record")
         tones = spur.fractional_tones(word, f_ref, f_ref / 2)
         level, frequency = closed_loop.largest_phase_tone(entry["rise"], ratios, word * f_ref,
                                                           f_ref, tones)
-        print(f"spur sweep: word {word:.7f}, codes {entry['code_low']} to {entry['code_high']}, "
-              f"gain {entry['gain']:.3f}, trim {entry['trim']}: largest tone {level:.2f} dBc "
-              f"at {frequency / 1e6:.4f} MHz", flush=True)
+        print(f"spur sweep: word {word:.7f}, lock {(entry['locked'] - entry['enabled']) * 1e6:.2f} us "
+              f"after en, codes {entry['code_low']} to {entry['code_high']}, gain "
+              f"{entry['gain']:.3f}, trim {entry['trim']}: largest tone {level:.2f} dBc at "
+              f"{frequency / 1e6:.4f} MHz", flush=True)
         if worst is None or level > worst[0]:
             worst = (level, word, frequency)
     level, word, frequency = worst

@@ -309,10 +309,21 @@ code outside it. Every closed-loop run of the bench uses these tables.
 Sweep
 ~~~~~
 
-The ``fractional_sweep`` case raises ``en`` with ``CONTROL_DTC`` alone. The
-lock flag then rises after the three gears of the gain LMS, and the bench
-reads the calibrated gain from ``GAIN`` 160 cycles later. With G the whole
-part of that gain, the words are:
+The ``fractional_sweep`` case reaches every word as you would in use, with
+the loop disabled while ``FRAC`` is written. For each word the bench lowers
+``en`` and reads ``STATUS`` until the sequencer state is idle and the
+running bit is clear, which shows that the disable sequence has finished.
+It then writes ``FRAC`` (low half first), writes ``CTRL`` with ``dtc_en``
+alone and raises ``en``. The logic runs its whole automatic sequence at the
+new word: start timer, band search, lock count and the three gears of the
+gain LMS. With the spread off there is no ramp-in, so the lock flag rises
+after the gears, about 46 µs after ``en``. With the spread off the
+modulator runs the ``FRAC`` word less the triangle's half depth
+(1024 × 1049), so the bench writes the fraction plus that offset.
+
+The first word is the spread's bottom, 25.472, which is the lowest word of
+every sweep. 160 cycles after its lock the bench reads the calibrated gain
+from ``GAIN``. With G the whole part of that gain, the words are:
 
 * the spread's bottom, centre and top (25.472, 25.536 and 25.6);
 * 25.501 and 25.504, whose even harmonics fall in band at 250 kHz and
@@ -321,20 +332,16 @@ part of that gain, the words are:
   the range, where plain rounding of the code would put a tone at about
   375 kHz and 1 MHz.
 
-The words are taken in rising order from the centre word of the lock. The
-bench walks ``FRAC`` to each word in steps of at most 0.004, 64 cycles
-apart, so the loop stays locked. With the spread off the modulator runs the
-``FRAC`` word less the triangle's half depth (1024 × 1049), so the bench
-writes the fraction plus that offset. Note that the bench writes ``FRAC``
-while ``en`` is high, which the register description forbids in use. In
-the RTL simulation the unsynchronized crossing cannot go metastable, and
-the word torn between the two halves lasts one transfer, well inside a
-walk step. The sweep fails on a rise of ``lol``, ``lor`` or ``cp_hold``, a
-fall of ``lock`` or a PFD slip, and on a word whose mean ratio over the
-record is off the written word.
+The words are taken in rising order, each from its own disable. The gain
+and the trim start from their presets at each enable and are calibrated
+again. The sweep fails on a word that does not lock within 150 µs of
+``en``, on a stage other than running after the lock, and, from the lock to
+the end of the record, on a rise of ``lol``, ``lor`` or ``cp_hold``, a fall
+of ``lock`` or a PFD slip. It also fails on a word whose ratios over the
+record count more than 4 VCO periods off the written word.
 
-At each word the bench waits 1024 cycles after the last write and then
-records 8192 divider periods. The VCO phase at divider rising edge k is
+At each word the bench waits 1024 cycles after the lock and then records
+8192 divider periods. The VCO phase at divider rising edge k is
 
    phi[k] = 2 pi (sum of the ratios up to edge k - f_c t[k])
 

@@ -1,9 +1,11 @@
 """Closed-loop figures of the model bench"""
 
+import math
+
 import numpy as np
 import pytest
 
-from spreadclock import closed_loop
+from spreadclock import closed_loop, spur
 
 PERIOD = 8e-9
 
@@ -174,3 +176,59 @@ def test_triangle_fit_short_or_garbled_fails():
         closed_loop.triangle_deviation(rises, ratios, 4096 * PERIOD, depth)
     with pytest.raises(ValueError):
         closed_loop.triangle_deviation(rises[::-1], ratios, 4096 * PERIOD, depth)
+
+
+def test_events_between_keeps_the_window_in_time_order():
+    events = {"lol": [1e-6, 5e-6], "lock_fall": [3e-6], "cp_hold": [0.5e-6, 9e-6]}
+    found = closed_loop.events_between(events, 1e-6, 5e-6)
+    print(found)
+    assert found == [(1e-6, "lol"), (3e-6, "lock_fall"), (5e-6, "lol")]
+
+
+def test_events_between_in_either_order_of_names():
+    forward = {"lor": [2e-6], "lol": [4e-6]}
+    backward = {"lol": [4e-6], "lor": [2e-6]}
+    assert (closed_loop.events_between(forward, 0.0, 10e-6)
+            == closed_loop.events_between(backward, 0.0, 10e-6)
+            == [(2e-6, "lor"), (4e-6, "lol")])
+
+
+def test_events_between_with_none_inside():
+    assert closed_loop.events_between({"lol": [1e-6, 8e-6], "lor": []}, 2e-6, 7e-6) == []
+
+
+@pytest.mark.parametrize("events, first, last", [
+    ({"lol": [math.nan]}, 0.0, 1e-6),
+    ({"lol": None}, 0.0, 1e-6),
+    ([1e-6], 0.0, 1e-6),
+    ({"lol": [1e-6]}, 2e-6, 1e-6),
+    ({"lol": [1e-6]}, None, 1e-6),
+])
+def test_events_between_garbled_input_fails(events, first, last):
+    with pytest.raises(ValueError):
+        closed_loop.events_between(events, first, last)
+
+
+def test_count_error_of_a_mash_record_is_small():
+    ratios, _ = spur.mash11(spur.word_fraction(25.5371), 8192)
+    word = 25 + spur.word_fraction(25.5371) / spur.MODULUS
+    error = closed_loop.count_error(ratios, word)
+    print(f"count error {error:.4f} VCO periods")
+    assert abs(error) < 2
+
+
+def test_count_error_sign_and_size():
+    ratios = np.array([25, 26] * 512)
+    assert closed_loop.count_error(ratios, 25.5) == pytest.approx(0.0)
+    assert closed_loop.count_error(ratios, 25.498) == pytest.approx(0.002 * 1024)
+    assert closed_loop.count_error(ratios, 25.502) == pytest.approx(-0.002 * 1024)
+    assert closed_loop.count_error(np.append(ratios, 27), 25.5) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("ratios, word", [
+    ([], 25.5), ([25, math.nan], 25.5), ([25, 0], 25.5), ([25, 25.5], 25.5),
+    ([[25, 26]], 25.5), ([25, 26], math.nan), ([25, 26], None),
+])
+def test_count_error_garbled_input_fails(ratios, word):
+    with pytest.raises(ValueError):
+        closed_loop.count_error(ratios, word)

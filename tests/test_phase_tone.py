@@ -135,3 +135,10 @@ def test_sweep_words_hold_every_rounding_point(gain):
 def test_sweep_words_refuse_a_garbled_gain(gain):
     with pytest.raises(ValueError):
         closed_loop.sweep_words(gain)
+
+
+@pytest.mark.parametrize("gain", [33.6, 52.3, 85.9])
+def test_sweep_starts_at_the_spread_bottom(gain):
+    # The sweep's first lock is taken at this word, before the gain is known
+    first = closed_loop.sweep_words(gain)[0]
+    assert first == 25 + spur.word_fraction(25.472) / spur.MODULUS

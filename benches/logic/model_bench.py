@@ -133,11 +133,17 @@ for number in range(STOPS):
 SWEEP_SETTLE = 1024
 SWEEP_RECORD = 1 << 13
 SWEEP_WORDS_MOST = 40
-WALK_STEP = round(0.004 * (1 << 24))
-WALK_CYCLES = 64
 COPY_WAIT = 160
+IDLE_POLL = 0.1e-6
+IDLE_LIMIT = 5e-6
+STATUS_RUNNING = 0x10
+STATE_SHIFT = 11
+STATE_MASK = 0x7
+STAGE_RUN = 7
+WORD_TIME = IDLE_LIMIT + LOCK_LIMIT + (SWEEP_SETTLE + SWEEP_RECORD + 8) * PERIOD
 # With the spread off the modulator runs the FRAC word less the triangle's half depth
 HALF_DEPTH = 1024 * 1049
+SWEEP_EVENTS = (("lol", "rises"), ("lor", "rises"), ("cp_hold", "rises"), ("lock", "falls"))
 
 
 async def write_fraction(bench, fraction):
@@ -147,58 +153,83 @@ async def write_fraction(bench, fraction):
     await bench.apb_write(harness.ADDR_FRAC_HI, value >> 16)
 
 
+async def disable(bench):
+    """Lower en and wait until the status shows the sequencer idle; return the time."""
+    bench.dut.en.value = 0
+    limit = bench.now() + IDLE_LIMIT
+    while bench.now() < limit:
+        status = await bench.apb_read(harness.ADDR_STATUS)
+        if (status >> STATE_SHIFT) & STATE_MASK == 0 and not status & STATUS_RUNNING:
+            return bench.now()
+        await bench.wait_for(IDLE_POLL)
+    raise RuntimeError(f"the sequencer was not idle {IDLE_LIMIT * 1e6:.0f} us after en fell")
+
+
+async def sweep_word(bench, fraction):
+    """Reach one word as a user does, from a disabled loop, and record its divider edges."""
+    idle = await disable(bench)
+    await write_fraction(bench, fraction)
+    enabled = await bench.enable(harness.CONTROL_DTC)
+    entry = {"word": 25 + fraction / (1 << 24), "fraction": fraction, "idle": idle,
+             "enabled": enabled}
+    locked = await bench.wait_for_level("lock", 1, enabled + LOCK_LIMIT)
+    if locked is None:
+        entry["locked"] = None
+        cocotb.log.info(f"sweep: word {entry['word']:.7f} never locked")
+        return entry
+
+    # Lock comes only after the calibration stage, so the gears have finished
+    await bench.wait_until(locked + COPY_WAIT * PERIOD)
+    status = await bench.apb_read(harness.ADDR_STATUS)
+    entry.update(locked=locked, stage=(status >> harness.STAGE_SHIFT) & harness.STAGE_MASK,
+                 gain=await bench.apb_read(harness.ADDR_GAIN) / 256,
+                 trim=await bench.apb_read(harness.ADDR_TRIM))
+
+    # Settle, then record
+    start = locked + (SWEEP_SETTLE + 2) * PERIOD
+    await bench.wait_until(start)
+    slips = bench.loop.slips
+    await bench.wait_until(start + (SWEEP_RECORD + 2) * PERIOD)
+    first = bench.cycle_index(start)
+    last = first + SWEEP_RECORD
+    entry.update(start=start, end=bench.now(), slips=bench.loop.slips - slips,
+                 rise=[float(value) for value in bench.trace["rise"][first:last]],
+                 ratio=[int(value) for value in bench.trace["ratio"][first:last]],
+                 code_low=int(min(bench.trace["code"][first:last])),
+                 code_high=int(max(bench.trace["code"][first:last])))
+    cocotb.log.info(f"sweep: word {entry['word']:.7f} locked {(locked - enabled) * 1e6:.2f} us "
+                    f"after en, codes {entry['code_low']} to {entry['code_high']}, gain "
+                    f"{entry['gain']:.3f}, trim {entry['trim']}")
+    return entry
+
+
 @cocotb.test()
 async def fractional_sweep(dut):
     parameters = load_parameters()
-    cycles = SWEEP_WORDS_MOST * (SWEEP_SETTLE + SWEEP_RECORD + 20 * WALK_CYCLES)
     bench = LoopBench(dut, parameters=parameters, seed=SEED, first_edge=FIRST_EDGE,
-                      end=LOCK_LIMIT + cycles * PERIOD)
+                      end=SWEEP_WORDS_MOST * WORD_TIME + 10e-6)
     await bench.start()
-    enabled = await bench.enable(harness.CONTROL_DTC)
-    locked = await bench.wait_for_level("lock", 1, enabled + LOCK_LIMIT)
-    result = {"enabled": enabled, "errors": bench.errors, "words": []}
-    if locked is None:
+    result = {"errors": bench.errors, "words": []}
+
+    # Lock first at the spread's bottom, the lowest word of every sweep
+    first = await sweep_word(bench, spur.word_fraction(spur.WORD_MIN))
+    result["words"].append(first)
+    if first["locked"] is None:
         bench.stop()
         record("sweep", result)
         return
-
-    # Read the calibrated gain once a fresh copy has crossed
-    await bench.wait_until(locked + COPY_WAIT * PERIOD)
-    gain = await bench.apb_read(harness.ADDR_GAIN) / 256
-    result.update(locked=locked, gain=gain, trim=await bench.apb_read(harness.ADDR_TRIM))
-    words = closed_loop.sweep_words(gain)
+    words = closed_loop.sweep_words(first["gain"])
+    if spur.word_fraction(words[0]) != first["fraction"]:
+        raise RuntimeError(f"the sweep starts at {words[0]:.7f}, not at the first lock's word")
     if len(words) > SWEEP_WORDS_MOST:
         raise RuntimeError(f"{len(words)} sweep words overrun the reference schedule")
-    cocotb.log.info(f"sweep: gain {gain:.3f} codes a VCO period, {len(words)} words")
+    result["gain"] = first["gain"]
+    cocotb.log.info(f"sweep: gain {first['gain']:.3f} codes a VCO period, {len(words)} words")
 
-    # Walk the word in small steps, then settle and record at each word
-    fraction = (await bench.apb_read(harness.ADDR_FRAC_HI) << 16
-                | await bench.apb_read(harness.ADDR_FRAC_LO)) - HALF_DEPTH
-    slips = bench.loop.slips
-    for word in words:
-        target = spur.word_fraction(word)
-        while fraction != target:
-            fraction += max(-WALK_STEP, min(WALK_STEP, target - fraction))
-            await write_fraction(bench, fraction)
-            if fraction != target:
-                await bench.wait_for(WALK_CYCLES * PERIOD)
-        start = bench.now() + (SWEEP_SETTLE + 2) * PERIOD
-        await bench.wait_until(start + (SWEEP_RECORD + 2) * PERIOD)
-        first = bench.cycle_index(start)
-        last = first + SWEEP_RECORD
-        entry = {"word": 25 + target / (1 << 24), "fraction": target, "start": start,
-                 "rise": [float(value) for value in bench.trace["rise"][first:last]],
-                 "ratio": [int(value) for value in bench.trace["ratio"][first:last]],
-                 "code_low": int(min(bench.trace["code"][first:last])),
-                 "code_high": int(max(bench.trace["code"][first:last])),
-                 "gain": await bench.apb_read(harness.ADDR_GAIN) / 256,
-                 "trim": await bench.apb_read(harness.ADDR_TRIM)}
-        result["words"].append(entry)
-        cocotb.log.info(f"sweep: word {entry['word']:.7f} recorded, codes {entry['code_low']} to "
-                        f"{entry['code_high']}, gain {entry['gain']:.3f}, trim {entry['trim']}")
+    for word in words[1:]:
+        result["words"].append(await sweep_word(bench, spur.word_fraction(word)))
 
-    result.update(end=bench.now(), slips=bench.loop.slips - slips, lock_rises=bench.rises("lock"),
-                  lock_falls=bench.falls("lock"), lol_rises=bench.rises("lol"),
-                  cp_hold_rises=bench.rises("cp_hold"), lor_rises=bench.rises("lor"))
+    await disable(bench)
+    result["events"] = {f"{name}_{edge}": getattr(bench, edge)(name) for name, edge in SWEEP_EVENTS}
     bench.stop()
     record("sweep", result)

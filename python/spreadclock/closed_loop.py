@@ -230,3 +230,32 @@ def sweep_words(gain, low=spur.WORD_MIN, high=spur.WORD_MAX):
     fractions = sorted({spur.word_fraction(word) for word in words})
     return [25 + fraction / spur.MODULUS for fraction in fractions
             if low <= 25 + fraction / spur.MODULUS <= high + 0.5 / spur.MODULUS]
+
+
+def events_between(events, first, last):
+    """Events of a record that lie from `first` to `last`, as (time, name) in time order.
+
+    events maps each name to the list of times at which it happened.
+    """
+    first, last = _moment(first, "window start"), _moment(last, "window end")
+    if not last > first:
+        raise ValueError(f"window from {first * 1e6:.3f} us to {last * 1e6:.3f} us is empty")
+    if not isinstance(events, dict):
+        raise ValueError("events must map each name to its times")
+    found = []
+    for name, times in events.items():
+        times = _times(times, f"{name} times")
+        found += [(float(moment), name) for moment in times if first <= moment <= last]
+    return sorted(found)
+
+
+def count_error(ratios, word):
+    """VCO periods that a record of ratios counted beyond `word` times its length."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0:
+        raise ValueError("the ratios must be a list of one or more counts")
+    if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0) or np.any(ratios != np.round(ratios)):
+        raise ValueError("the ratios hold a value that is not a whole positive count")
+    if not (isinstance(word, (int, float, np.floating)) and math.isfinite(word) and word > 0):
+        raise ValueError(f"word {word!r} is not a positive number")
+    return float(ratios.sum() - word * ratios.size)
