@@ -1219,6 +1219,16 @@ One DTC table held only the odd part of the pair
    the reversed reference table, and the model bench fills both tables from
    its own code sweep of the pair at the corner. A test puts a 10 ps bow on
    the divider path and checks the PFD error edge by edge.
+The spur sweep wrote FRAC while the loop ran
+   The ``fractional_sweep`` case walked ``FRAC`` over APB in steps of 0.004
+   with ``en`` high, but ``FRAC`` crosses into the ``clk_div`` domain
+   without a synchronizer and must be written only while ``en`` is low. The
+   RTL simulation cannot show the metastability that this risks, so the
+   sweep measured the IP in a way that its user may not run it. Each word
+   is now reached from a disabled loop. The bench lowers ``en``, reads
+   ``STATUS`` until the sequencer is idle, writes ``FRAC`` and enables the
+   loop with ``dtc_en`` alone, and the record starts 1024 cycles after the
+   lock. Each word then costs a full lock (about 46 µs) instead of a walk.
 
 Noise estimate
 --------------
