@@ -358,7 +358,7 @@ Results
 ~~~~~~~
 
 The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
-(schematic).
+(schematic) at commit 10b7dbe, with each word reached from a disabled loop.
 
 .. list-table::
    :header-rows: 1
@@ -376,65 +376,68 @@ The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
      - 5.10, 0.61
      - 8.98, 0.58
      - 2.78, 0.31
-   * - calibrated gain (codes a VCO period)
-     - 52.402
-     - 33.797
-     - 86.141
+   * - calibrated gain at the first lock (codes a VCO period)
+     - 52.602
+     - 33.820
+     - 86.430
    * - words, codes used
-     - 19, 76 to 181
+     - 19, 75 to 180
      - 13, 94 to 162
      - 27, 42 to 215
    * - ``frac_spur_dbc``
-     - -63.14
-     - -55.75
-     - -50.40
+     - -61.99
+     - -54.77
+     - -50.65
    * - word, tone
-     - 25.504, 1.9923 MHz
-     - 25.504, 0.9995 MHz
-     - 25.504, 1.0000 MHz
+     - 25.504, 0.9952 MHz
+     - 25.504, 0.9985 MHz
+     - 25.504, 1.0001 MHz
    * - ``dtc_table`` deck CPU (s)
-     - 68.5
-     - 69.1
-     - 93.3
+     - 106.6
+     - 82.5
+     - 117.1
    * - ``fractional_sweep`` CPU (s)
-     - 95.2
-     - 69.3
-     - 127.5
+     - 142.3
+     - 91.2
+     - 159.8
 
-The worst word is 25.504 at every corner. Its largest tone is the second
-harmonic of the quantization error at 1 MHz at slow and fast and the fourth
-at 2 MHz at tt, both made by the pair's INL, and 25.501 follows within
-1.2 dB. At the words near the rounding points the tone at the rounding
-offset (0.003 or 0.008 of 125 MHz) reads -76.8 dBc or lower at tt and
--77.2 dBc or lower at slow, so the first-order error feedback keeps the
-rounding tone far below the row. Lock held with no PFD slip at every word
-of every corner. The gain moved by at most 1 % and the trim by one code over
-each sweep. Tones closer to the carrier than 122 kHz are not resolved by the
-8192-period record and are not measured.
+The worst word is 25.504 at every corner, and its largest tone is the
+second harmonic of the quantization error at 1 MHz, made by the pair's
+INL. 25.501 follows within 1.1 dB, with its tone at 250 kHz at slow and
+fast and at 500 kHz at tt.
+At the words near the rounding points the tone at the rounding offset
+(0.003 or 0.008 of 125 MHz) reads -79.1 dBc or lower at tt, -76.2 dBc or
+lower at slow and -80.4 dBc or lower at fast, so the first-order error
+feedback keeps the rounding tone far below the row. Every word locked 45.7
+to 46.4 µs after ``en`` and held lock with no PFD slip to the end of its
+record. The gain that each enable calibrated stayed within 1.1 % of the
+first lock's and the trim within one code. Tones closer to the carrier than
+122 kHz are not resolved by the 8192-period record and are not measured.
 
-The deck's CPU was 69 to 93 s a corner, and the sweep's 69 to 128 s (it
-grows with the number of words). The ``dtc_gain`` deck that the bench ran
-before took 41 to 53 s. The other figures of the bench moved by at most
-0.03 against the CI figures in the README (tt 54.203 µs, 1.332 periods,
-0.2671 %, 2.674 µs, 0.152 %; slow 54.123, 1.337, 0.2149, 3.646, 0.176;
-fast 53.979, 1.337, 0.318, 2.426, 0.137 for ``lock_time_us``,
-``lor_periods``, ``holdover_pct``, ``relock_us`` and ``triangle_rms_pct``),
-except relock at fast, which moved from 2.32 to 2.43 µs because the
-closed-loop runs now take the pair's measured tables in place of a linear
-one. ``bandwidth_mhz`` and ``phase_margin_deg`` did not change. A first tt
-run measured every fourth code from 0 to 252 and 255 and gave the same
-sweep to the last digit, because the deck gives the same delays to within
-2 fs at the codes that the loop uses.
+A word costs about 15,000 reference cycles (the lock, 1024 settling cycles
+and the record), so the sweep took 6 to 7.5 s of CPU a word and 91 to
+160 s a corner. The walk that it replaces, which wrote ``FRAC`` with
+``en`` high, took 69 to 128 s. The
+``dtc_table`` deck ran 69 to 93 s a corner on a quieter machine before, and
+the CPU figures above were read with other runs loading the machine. The
+other figures of the bench did not change with the sweep (tt 54.203 µs,
+1.332 periods, 0.2671 %, 2.674 µs, 0.152 %, 1.6541 MHz, 58.647°; slow
+54.123, 1.337, 0.2149, 3.646, 0.176, 1.4032, 57.982; fast 53.979, 1.337,
+0.318, 2.426, 0.137, 1.7737, 57.763 for ``lock_time_us``, ``lor_periods``,
+``holdover_pct``, ``relock_us``, ``triangle_rms_pct``, ``bandwidth_mhz`` and
+``phase_margin_deg``). Against the CI figures in the README only relock at
+fast moved, from 2.32 to 2.43 µs, because the closed-loop runs take the
+pair's measured tables in place of a linear one.
 
-The chain was checked once outside the bench by the ``fractional_sweep``
-case at ``typical_parameters()``. With the linear table the worst tone was
--76.8 dBc (25.472). With a quadratic bow of 10 ps at mid-code on the
+The present sweep at ``typical_parameters()``, outside the bench, read
+-73.4 dBc at 25.6 (2.06 MHz) as its worst. At a word this close to 3/5 the
+first residue repeats every five cycles with an offset d that the
+modulator's history leaves, so the pattern of the second residue drifts at
+d times the reference frequency and puts a tone wherever d sets it. Each
+enable now starts the modulator from its reset, which sets d as in use.
+The chain was also checked once with the earlier walk at
+``typical_parameters()``. With a quadratic bow of 10 ps at mid-code on the
 divider path (zero at E = ±1), 25.501 read -52.9 dBc at 246 kHz, against
 -53.5 dBc from the linear loop and the cleared modulator of
-``spur.fractional_spur_dbc``. In that run 25.6 read -38.3 dBc at
-1.69 MHz. At a word this close to 3/5 the first residue repeats every five
-cycles with an offset d that the modulator's history leaves, so the
-pattern of the second residue drifts at d times the reference frequency
-and puts a tone wherever d sets it. A cleared modulator has d = 0 and does
-not show it. The corners' tables are far straighter than that bow, and
-25.6 read -67 dBc or lower there.
+``spur.fractional_spur_dbc``. That check was not repeated with the present
+sweep.
