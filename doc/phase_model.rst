@@ -316,9 +316,10 @@ running bit is clear, which shows that the disable sequence has finished.
 It then writes ``FRAC`` (low half first), writes ``CTRL`` with ``dtc_en``
 alone and raises ``en``. The logic runs its whole automatic sequence at the
 new word: start timer, band search, lock count and the three gears of the
-gain LMS. With the spread off there is no ramp-in, so the lock flag rises
-after the gears, about 46 µs after ``en``. The modulator then runs the ``FRAC`` word less the triangle's half depth
-(1024 × 1049), so the bench writes the fraction plus that offset.
+gain LMS. There is no ramp-in, so the lock flag rises after the gears,
+about 46 µs after ``en``. With the spread off the modulator runs the
+``FRAC`` word less the triangle's half depth (1024 × 1049), so the bench
+writes the fraction plus that offset.
 
 The first word is the spread's bottom, 25.472, which is the lowest word of
 every sweep. 160 cycles after its lock the bench reads the calibrated gain
