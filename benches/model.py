@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+import dtc_table
 import loop as bench
-from looplib import (ROOT, SOLVER, buffered, corner_from_environment, deck_head, measured, run_cocotb,
-                     run_ngspice)
-from spreadclock import closed_loop
+from looplib import (ROOT, SOLVER, bits, buffered, corner_from_environment, deck_head, measured,
+                     run_cocotb, run_ngspice)
+from spreadclock import closed_loop, spur
 from spreadclock.loop import Loop, worst_case
-from spreadclock.phase_model import BANDS, CODES, ModelParameters, typical_parameters
+from spreadclock.phase_model import BANDS, CODE_CENTRE, CODES, ModelParameters, typical_parameters
 
 # The spread's bottom, centre and top, where the local tuning slopes are taken
 SPREAD_WORDS = (25.472, 25.536, 25.6)
@@ -25,6 +26,18 @@ SPREAD_DEPTH = 0.128 * bench.F_REF
 STOPS = 8
 HOLDOVER = 100e-6
 UNMEASURED = ("pump_offset", "sampler_offset", "trim_step", "reset_delay", "divider_delay")
+
+# Codes of the pair's table deck, the rest interpolated. Every fourth code
+# from 36 to 220 covers 128 +- (g + 1) up to g = 91 codes a VCO period (85 at
+# fast), and the ends only anchor the table, to hold the deck near two
+# minutes of CPU.
+TABLE_CODES = (0,) + tuple(range(36, 221, 4)) + (CODES - 1,)
+TABLE_PERIOD = 8e-9
+TABLE_START = 5e-9
+TABLE_EDGE = 50e-12
+TABLE_UPDATE = 4.5e-9
+SWEEP_RECORD = 1 << 13
+STAGE_RUN = 7
 
 
 def pump_current(corner, vtune):
@@ -135,6 +148,97 @@ def band_table(lines, chosen):
     return frequencies, gains, step
 
 
+def dtc_pair_table(corner, codes=TABLE_CODES):
+    """Return the pair's reference and divider path delays at every code, and the deck's CPU.
+
+    The deck drives the pair as the dtc bench does and reads both paths at
+    the given codes, one 8 ns period each after a lead-in period. The
+    256-code tables are interpolated linearly between the measured codes,
+    and the delay common to both paths is taken out.
+    """
+    vdd = corner.vdd
+    codes = list(codes)
+    if codes[0] != 0 or codes[-1] != CODES - 1 or np.any(np.diff(codes) <= 0):
+        raise SystemExit("the table codes must rise from 0 to 255")
+    periods = len(codes) + 1
+    lines = deck_head(corner, "DTC pair table", ["dtc_pair"], bench.BEHAVIOURAL)
+    high = TABLE_PERIOD / 2 - TABLE_EDGE
+    lines += [f"vdd vdd 0 {vdd}",
+              f"vclock clock 0 pulse(0 {vdd} {TABLE_START:.4e} {TABLE_EDGE:.4e} {TABLE_EDGE:.4e} "
+              f"{high:.4e} {TABLE_PERIOD:.4e})",
+              "xbuf_ref ref_in clock vdd 0 sg13g2_buf_1", "xbuf_div div_in clock vdd 0 sg13g2_buf_1"]
+
+    # Change each code 0.5 ns after the inputs fall, through kit inverters
+    sequence = [codes[0]] + codes
+    for index, net in enumerate(bench.CODE):
+        levels = [vdd * (1 - bits(code, 8)[index]) for code in sequence]
+        points = [f"0 {levels[0]}"]
+        for period in range(1, periods):
+            change = TABLE_START + (period - 1) * TABLE_PERIOD + TABLE_UPDATE
+            points += [f"{change:.4e} {levels[period - 1]}",
+                       f"{change + TABLE_EDGE:.4e} {levels[period]}"]
+        lines.append(f"v{net}_in {net}_in 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"xdrive_{net} {net} {net}_in vdd 0 sg13g2_inv_1")
+
+    # Load each output with two NAND inputs, as the PFD and the sampler
+    stop = TABLE_START + periods * TABLE_PERIOD
+    lines += ["xpair vdd 0 ref_in div_in " + " ".join(bench.CODE) + " ref_out div_out dtc_pair",
+              "xload_ref ref_load ref_out ref_out vdd 0 sg13g2_nand2_1",
+              "xload_div div_load div_out div_out vdd 0 sg13g2_nand2_1",
+              # A 50 ps step limit with trtol=1, as in the dtc bench, keeps the
+              # edges within about 0.3 ps rms of a 5 ps run at a third of its CPU
+              SOLVER, ".options trtol=1", f".tran 50p {stop:.4e}",
+              ".save v(ref_in) v(ref_out) v(div_in) v(div_out)",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              "wrdata dtc_table_wave.txt v(ref_in) v(ref_out) v(div_in) v(div_out)",
+              ".endc", ".end"]
+    run = run_ngspice(corner, "dtc_table", lines)
+
+    # Read the first output edge of every input period on each path
+    data = np.loadtxt(run.folder / "dtc_table_wave.txt", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise SystemExit(f"the pair table's waveform is garbled ({data.shape} values)")
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    time = data[:, 0]
+    delays = {}
+    for name, source, output in (("reference", 1, 2), ("divider", 3, 4)):
+        starts = dtc_table.rising_crossings(time, data[:, source], vdd / 2)
+        if starts.size != periods:
+            raise SystemExit(f"pair table: {starts.size} {name} input edges, expected {periods}")
+        ends = dtc_table.edges_per_period(starts, dtc_table.rising_crossings(
+            time, data[:, output], vdd / 2), time[-1])
+        if any(edges.size != 1 for edges in ends):
+            counts = [edges.size for edges in ends]
+            raise SystemExit(f"pair table: the {name} path gave {counts} output edges a period, "
+                             "not one each")
+        measured_delays = np.array([edges[0] for edges in ends]) - starts
+        if not np.all((measured_delays > 0) & (measured_delays < TABLE_PERIOD / 2)):
+            raise SystemExit(f"pair table: a {name} path delay lies outside 0 to 4 ns")
+        delays[name] = np.interp(np.arange(CODES), codes, measured_delays[1:])
+    common = min(delays["reference"].min(), delays["divider"].min())
+    reference, divider = delays["reference"] - common, delays["divider"] - common
+    differential = reference - divider
+    if not np.all(np.diff(differential) > 0):
+        raise SystemExit("pair table: the differential delay does not rise with the code")
+    print(f"model: DTC pair table from {len(codes)} codes at {corner.name} (every "
+          f"{codes[2] - codes[1]} codes from {codes[1]} to {codes[-2]}, with 0 and 255), the "
+          f"other codes interpolated linearly; {run.cpu_s:.1f} s of CPU", flush=True)
+    return reference, divider, run.cpu_s
+
+
+def pair_figures(reference, divider):
+    """Mid-code step, and INL about a line and peak even part over all 256 codes, of the differential."""
+    codes = np.arange(CODES)
+    differential = reference - divider
+    middle = slice(32, 225)
+    step = np.polyfit(codes[middle], differential[middle], 1)[0]
+    line = np.polyval(np.polyfit(codes, differential, 1), codes)
+    offsets = np.arange(1, CODE_CENTRE)
+    even = (0.5 * (differential[CODE_CENTRE + offsets] + differential[CODE_CENTRE - offsets])
+            - differential[CODE_CENTRE])
+    return step, float(np.max(np.abs(differential - line))), float(np.max(np.abs(even)))
+
+
 def pump_leakage(corner, vtune):
     """Return the held pump's current out of vtune (positive discharges it), the worst input state."""
     vdd = corner.vdd
@@ -161,7 +265,7 @@ def pump_leakage(corner, vtune):
     return currents[worst]
 
 
-def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_step):
+def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, pair):
     """The phase model's parameters from this corner's measurements, the rest typical."""
     typical = typical_parameters()
     frequencies, gains, step = band_table(lines, fit["band"])
@@ -169,8 +273,10 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
     icp = (up + down) / 2
     print(f"model: band table from bands {sorted(lines)} as measured, the others on a fitted "
           f"geometric step of {step:.4%} a band", flush=True)
-    print(f"model: DTC table linear, {dtc_step / 2 * 1e12:.3f} ps a code in each path "
-          f"(pair {dtc_step * 1e12:.3f} ps a code)", flush=True)
+    reference, divider = pair
+    step, inl, even = pair_figures(reference, divider)
+    print(f"model: DTC pair {step * 1e12:.3f} ps a code at mid-code, INL {inl * 1e12:.2f} ps "
+          f"about a line, even part {even * 1e12:.2f} ps peak, both paths as measured", flush=True)
     print("model: not measured at this corner, typical figures taken: "
           + ", ".join(f"{name} {getattr(typical, name) * 1e12:+.3f} ps" for name in UNMEASURED),
           flush=True)
@@ -178,7 +284,7 @@ def corner_parameters(corner, fit, lines, up, down, leakage, filter_parts, dtc_s
     return replace(typical, vdd=vdd, icp=icp, pump_mismatch=(up - down) / icp, leakage=leakage,
                    r1=r1, c1=c1, c2=c2, vtune_min=0.3, vtune_max=vdd - 0.3, preset_voltage=vdd / 2,
                    band_frequency=frequencies, kvco=gains, vtune_reference=vdd / 2,
-                   dtc_table=np.arange(CODES) * dtc_step / 2)
+                   dtc_table=reference, dtc_divider_table=divider)
 
 
 def run_closed_loop(parameters, work):
@@ -204,6 +310,9 @@ def run_closed_loop(parameters, work):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"closed loop: cocotb took {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    for case in tests:
+        print(f"closed loop: {case.get('name')} took {float(case.get('time', 'nan')):.1f} s",
+              flush=True)
 
     failed = [case.get("name") for case in tests if case.find("failure") is not None
               or case.find("error") is not None]
@@ -275,6 +384,68 @@ def closed_loop_figures(records):
     print(f"triangle_rms_pct = {share * 100:.3f}")
 
 
+def spur_figures(sweep, parameters):
+    """Print the largest VCO phase tone of each word of the sweep and the worst of them."""
+    if not isinstance(sweep, dict):
+        raise SystemExit("spur sweep: no record of the sweep")
+    if sweep.get("errors"):
+        raise SystemExit(f"spur sweep: a driver stopped: {sweep['errors'][0]}")
+    words = sweep["words"]
+    if not words or words[0]["locked"] is None:
+        raise SystemExit("spur sweep: the first word never locked")
+    print(f"spur sweep: gain {sweep['gain']:.3f} codes a VCO period at the first lock, "
+          f"{len(words)} words, each from en low with FRAC written while idle", flush=True)
+    if len(words) < 5:
+        raise SystemExit(f"spur sweep: only {len(words)} words recorded")
+
+    # Every word must lock, finish its gears and hold lock to the record's end
+    misses = []
+    for entry in words:
+        word = entry["word"]
+        if entry["locked"] is None:
+            misses.append(f"word {word:.7f} never locked")
+            continue
+        if entry["stage"] != STAGE_RUN:
+            misses.append(f"word {word:.7f} showed stage {entry['stage']} after lock")
+        during = closed_loop.events_between(sweep["events"], entry["locked"], entry["end"])
+        if during or entry["slips"]:
+            misses.append(f"word {word:.7f} lost lock ({entry['slips']} PFD slips"
+                          + "".join(f", {name} at {moment * 1e6:.2f} us" for moment, name in during)
+                          + ")")
+    if misses:
+        raise SystemExit("spur sweep: " + "; ".join(misses))
+
+    worst = None
+    f_ref = parameters.f_ref
+    for entry in words:
+        word = entry["word"]
+        ratios = np.asarray(entry["ratio"], dtype=float)
+        if ratios.size != SWEEP_RECORD:
+            raise SystemExit(f"spur sweep: word {word:.7f} has {ratios.size} edges")
+        if entry["code_low"] < TABLE_CODES[1] or entry["code_high"] > TABLE_CODES[-2]:
+            raise SystemExit(f"spur sweep: word {word:.7f} used codes {entry['code_low']} to "
+                             f"{entry['code_high']}, beyond the table's measured {TABLE_CODES[1]} "
+                             f"to {TABLE_CODES[-2]}")
+        error = closed_loop.count_error(ratios, word)
+        if abs(error) > 4:
+            raise SystemExit(f"spur sweep: word {word:.7f} divided by {ratios.mean():.7f} on "
+                             f"average, {error:+.1f} VCO periods over the record")
+        tones = spur.fractional_tones(word, f_ref, f_ref / 2)
+        level, frequency = closed_loop.largest_phase_tone(entry["rise"], ratios, word * f_ref,
+                                                          f_ref, tones)
+        print(f"spur sweep: word {word:.7f}, lock {(entry['locked'] - entry['enabled']) * 1e6:.2f} us "
+              f"after en, codes {entry['code_low']} to {entry['code_high']}, gain "
+              f"{entry['gain']:.3f}, trim {entry['trim']}: largest tone {level:.2f} dBc at "
+              f"{frequency / 1e6:.4f} MHz", flush=True)
+        if worst is None or level > worst[0]:
+            worst = (level, word, frequency)
+    level, word, frequency = worst
+    print(f"spur sweep: worst {level:.2f} dBc at word {word:.7f}, {frequency / 1e6:.4f} MHz")
+    print(f"frac_spur_dbc = {level:.3f}")
+    print(f"frac_spur_word = {word:.7f}")
+    print(f"frac_spur_tone_mhz = {frequency / 1e6:.4f}", flush=True)
+
+
 def main():
     corner = corner_from_environment()
     print(f"model: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
@@ -303,11 +474,13 @@ def main():
 
     # close the logic around the model at this corner's parameters
     leakage = pump_leakage(corner, fit["vlock"])
-    dtc_step = bench.characterise_dtc(corner)["step"]
-    parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2), dtc_step)
+    reference, divider, _ = dtc_pair_table(corner)
+    parameters = corner_parameters(corner, fit, lines, up, down, leakage, (r1, c1, c2),
+                                   (reference, divider))
     records = run_closed_loop(parameters, corner.workdir / "closed_loop")
     try:
         closed_loop_figures(records)
+        spur_figures(records.get("sweep"), parameters)
     except (ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"closed loop: the records are missing or garbled: {type(error).__name__}: {error}")
 

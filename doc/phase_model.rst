@@ -23,9 +23,9 @@ up pulse.
      - Model
    * - DTC pair
      - the reference edge is delayed by ``dtc_table[c]``, the divider edge
-       by ``dtc_table[255 - c]``; a code set at a falling edge of
-       ``clk_div`` applies to the reference edges after it and to the next
-       divider edge
+       by ``dtc_divider_table[c]``, which defaults to ``dtc_table[255 - c]``;
+       a code set at a falling edge of ``clk_div`` applies to the reference
+       edges after it and to the next divider edge
    * - PFD
      - tri-state; the first edge sets its flip-flop, the second starts a
        reset pulse of ``reset_delay`` with both currents on, and an edge
@@ -106,11 +106,18 @@ frequency is a change of its spacing.
      -
      - edges lost by the PFD so far
 
-``fractional_loop(pars, band_frequency, kvco, dtc_table, band, fraction,
-gain, cycles)`` runs the loop from lock on a fixed 24-bit fraction through
+``fractional_loop(pars, band_frequency, kvco, dtc_table, divider_table,
+band, fraction, gain, cycles)`` runs the loop from lock on a fixed 24-bit fraction through
 MASH1-1, with the code 128 + gain E[n] rounded by first-order error
 feedback, and returns the error and sign of every divider edge. Pass
-``parameters.packed()`` and the parameters' tables.
+``parameters.packed()``, the parameters' tables and
+``parameters.divider_table()``.
+
+A single ``dtc_table`` read in reverse for the divider path holds only the
+odd part of the pair's differential delay about mid-code. Give
+``dtc_divider_table`` as well when the pair's two paths are measured, so
+that an even part (a bow common to both ends of the code range) reaches the
+PFD.
 
 Rate
 ----
@@ -149,9 +156,9 @@ garbled.
        bottom and top (or through its mid-rail point with the chosen band's
        gain where it cannot reach the spread); the other bands on a
        geometric step fitted to their mid-rail frequencies
-   * - DTC table
-     - linear, half the pair's step per code in each path (``dtc_gain``
-       deck)
+   * - DTC tables
+     - both paths of the pair at every fourth code (``dtc_table`` deck,
+       below), the codes between them interpolated
    * - pump offset, sampler offset, trim step, PFD reset delay, divider
        delay
      - not measured at the corner; the typical figures of
@@ -275,6 +282,167 @@ rose again 0.3 to 1.5 µs after the return and before the lock flag, and
 the bench prints such stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.
+
+Fractional spur sweep
+---------------------
+
+The model bench measures the fractional spur with the logic in the loop,
+the spread off and both calibration loops running, at the DTC pair's own
+delays at the corner.
+
+Pair table
+~~~~~~~~~~
+
+The ``dtc_table`` deck drives ``dtc_pair`` as the ``dtc`` bench does: kit
+buffers on both inputs, the code lines through kit inverters that change
+0.5 ns after the inputs fall, and each output loaded by two NAND inputs. It
+holds one code for each 8 ns period after a lead-in period, at every fourth
+code from 36 to 220 and at 0 and 255, and reads the first output edge of
+each path in each period. The 256-code tables are built by linear
+interpolation between the measured codes, and the delay common to both
+paths is taken out. The reference path's delay at code c becomes
+``dtc_table[c]`` and the divider path's ``dtc_divider_table[c]``, so the
+model carries the pair's real differential delay with its even part. The
+loop uses the codes 128 ± (g + 1), which lie inside the measured span for a
+gain of up to 91 codes a VCO period, and the sweep fails when a word uses a
+code outside it. Every closed-loop run of the bench uses these tables.
+
+Sweep
+~~~~~
+
+The ``fractional_sweep`` case reaches every word as you would in use, with
+the loop disabled while ``FRAC`` is written. For each word the bench lowers
+``en`` and reads ``STATUS`` until the sequencer state is idle and the
+running bit is clear, which shows that the disable sequence has finished.
+It then writes ``FRAC`` (low half first), writes ``CTRL`` with ``dtc_en``
+alone and raises ``en``. The logic runs its whole automatic sequence at the
+new word: start timer, band search, lock count and the three gears of the
+gain LMS. There is no ramp-in, so the lock flag rises after the gears,
+about 46 µs after ``en``. With the spread off the modulator runs the
+``FRAC`` word less the triangle's half depth (1024 × 1049), so the bench
+writes the fraction plus that offset.
+
+The first word is the spread's bottom, 25.472, which is the lowest word of
+every sweep. 160 cycles after its lock the bench reads the calibrated gain
+from ``GAIN``. With G the whole part of that gain, the words are:
+
+* the spread's bottom, centre and top (25.472, 25.536 and 25.6);
+* 25.501 and 25.504, whose even harmonics fall in band at 250 kHz and
+  1 MHz;
+* 25 + (k + 0.003)/G and 25 + (k + 0.008)/G for every k with k/G inside
+  the range, where plain rounding of the code would put a tone at about
+  375 kHz and 1 MHz.
+
+The words are taken in rising order, each from its own disable. The gain
+and the trim start from their presets at each enable and are calibrated
+again. The sweep fails on a word that does not lock within 150 µs of
+``en``, on a stage other than running after the lock, and, from the lock to
+the end of the record, on a rise of ``lol``, ``lor`` or ``cp_hold``, a fall
+of ``lock`` or a PFD slip. It also fails on a word whose ratios over the
+record count more than 4 VCO periods off the written word.
+
+At each word the bench waits 1024 cycles after the lock and then records
+8192 divider periods. The VCO phase at divider rising edge k is
+
+   phi[k] = 2 pi (sum of the ratios up to edge k - f_c t[k])
+
+with f_c the word times 125 MHz. The mean and a linear trend against k
+are removed. ``closed_loop.largest_phase_tone`` then measures the largest
+tone of phi with a Blackman-Harris window over the band that the record
+resolves (8 bins above zero to 8 bins below 62.5 MHz, 122 kHz to 62.4
+MHz). Every bin and each of the word's fractional harmonics is a
+candidate, and the largest is refined within a bin either side. A tone of
+phase amplitude phi is 20 log10(phi/2) dBc. ``frac_spur_dbc`` is the worst
+over the words, printed with ``frac_spur_word`` and ``frac_spur_tone_mhz``.
+The records stay in the run folder (``closed_loop/model_records.json``).
+
+Results
+~~~~~~~
+
+The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
+(schematic) at commit 10b7dbe, with each word reached from a disabled loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DTC pair step at mid-code (ps a code)
+     - 6.013
+     - 9.393
+     - 3.647
+   * - INL about a line, even part, over the 256 interpolated codes (ps
+       peak)
+     - 5.10, 0.61
+     - 8.98, 0.58
+     - 2.78, 0.31
+   * - calibrated gain at the first lock (codes a VCO period)
+     - 52.602
+     - 33.820
+     - 86.430
+   * - words, codes used
+     - 19, 75 to 180
+     - 13, 94 to 162
+     - 27, 42 to 215
+   * - ``frac_spur_dbc``
+     - -61.99
+     - -54.77
+     - -50.65
+   * - word, tone
+     - 25.504, 0.9952 MHz
+     - 25.504, 0.9985 MHz
+     - 25.504, 1.0001 MHz
+   * - ``dtc_table`` deck CPU (s)
+     - 106.6
+     - 82.5
+     - 117.1
+   * - ``fractional_sweep`` CPU (s)
+     - 142.3
+     - 91.2
+     - 159.8
+
+The worst word is 25.504 at every corner, and its largest tone is the
+second harmonic of the quantization error at 1 MHz, made by the pair's
+INL. 25.501 follows within 1.1 dB, with its tone at 250 kHz at slow and
+fast and at 500 kHz at tt.
+At the words near the rounding points the tone at the rounding offset
+(0.003 or 0.008 of 125 MHz) reads -79.1 dBc or lower at tt, -76.2 dBc or
+lower at slow and -80.4 dBc or lower at fast, so the first-order error
+feedback keeps the rounding tone far below the row. Every word locked 45.7
+to 46.4 µs after ``en`` and held lock with no PFD slip to the end of its
+record. The gain that each enable calibrated stayed within 1.1 % of the
+first lock's and the trim within one code. Tones closer to the carrier than
+122 kHz are not resolved by the 8192-period record and are not measured.
+
+A word costs about 15,000 reference cycles (the lock, 1024 settling cycles
+and the record), so the sweep took 6 to 7.5 s of CPU a word and 91 to
+160 s a corner. The walk that it replaces, which wrote ``FRAC`` with
+``en`` high, took 69 to 128 s. The
+``dtc_table`` deck ran 69 to 93 s a corner on a quieter machine before, and
+the CPU figures above were read with other runs loading the machine. The
+other figures of the bench did not change with the sweep (tt 54.203 µs,
+1.332 periods, 0.2671 %, 2.674 µs, 0.152 %, 1.6541 MHz, 58.647°; slow
+54.123, 1.337, 0.2149, 3.646, 0.176, 1.4032, 57.982; fast 53.979, 1.337,
+0.318, 2.426, 0.137, 1.7737, 57.763 for ``lock_time_us``, ``lor_periods``,
+``holdover_pct``, ``relock_us``, ``triangle_rms_pct``, ``bandwidth_mhz`` and
+``phase_margin_deg``). Against the CI figures in the README only relock at
+fast moved, from 2.32 to 2.43 µs, because the closed-loop runs take the
+pair's measured tables in place of a linear one.
+
+The present sweep at ``typical_parameters()``, outside the bench, read
+-73.4 dBc at 25.6 (2.06 MHz) as its worst. At a word this close to 3/5 the
+first residue repeats every five cycles with an offset d that the
+modulator's history leaves, so the pattern of the second residue drifts at
+d times the reference frequency and puts a tone wherever d sets it. Each
+enable now starts the modulator from its reset, which sets d as in use.
+The chain was also checked once with the earlier walk at
+``typical_parameters()``. With a quadratic bow of 10 ps at mid-code on the
+divider path (zero at E = ±1), 25.501 read -52.9 dBc at 246 kHz, against
+-53.5 dBc from the linear loop and the cleared modulator of
+``spur.fractional_spur_dbc``. That check was not repeated with the present
+sweep.
 
 Agreement with the transistors
 ------------------------------

@@ -10,6 +10,7 @@ import cocotb
 import harness
 import schedule
 from harness import LoopBench
+from spreadclock import closed_loop, spur
 from spreadclock.phase_model import ModelParameters
 
 PERIOD = schedule.REFERENCE_PERIOD
@@ -126,3 +127,109 @@ def stop_case(point):
 
 for number in range(STOPS):
     globals()[f"stop_{number}"] = cocotb.test(name=f"stop_{number}")(stop_case(number))
+
+
+# Fractional spur sweep with the spread off
+SWEEP_SETTLE = 1024
+SWEEP_RECORD = 1 << 13
+SWEEP_WORDS_MOST = 40
+COPY_WAIT = 160
+IDLE_POLL = 0.1e-6
+IDLE_LIMIT = 5e-6
+STATUS_RUNNING = 0x10
+STATE_SHIFT = 11
+STATE_MASK = 0x7
+STAGE_RUN = 7
+WORD_TIME = IDLE_LIMIT + LOCK_LIMIT + (SWEEP_SETTLE + SWEEP_RECORD + 8) * PERIOD
+# With the spread off the modulator runs the FRAC word less the triangle's half depth
+HALF_DEPTH = 1024 * 1049
+SWEEP_EVENTS = (("lol", "rises"), ("lor", "rises"), ("cp_hold", "rises"), ("lock", "falls"))
+
+
+async def write_fraction(bench, fraction):
+    """Set the modulator's fraction through FRAC, low half first."""
+    value = fraction + HALF_DEPTH
+    await bench.apb_write(harness.ADDR_FRAC_LO, value & 0xFFFF)
+    await bench.apb_write(harness.ADDR_FRAC_HI, value >> 16)
+
+
+async def disable(bench):
+    """Lower en and wait until the status shows the sequencer idle; return the time."""
+    bench.dut.en.value = 0
+    limit = bench.now() + IDLE_LIMIT
+    while bench.now() < limit:
+        status = await bench.apb_read(harness.ADDR_STATUS)
+        if (status >> STATE_SHIFT) & STATE_MASK == 0 and not status & STATUS_RUNNING:
+            return bench.now()
+        await bench.wait_for(IDLE_POLL)
+    raise RuntimeError(f"the sequencer was not idle {IDLE_LIMIT * 1e6:.0f} us after en fell")
+
+
+async def sweep_word(bench, fraction):
+    """Reach one word as a user does, from a disabled loop, and record its divider edges."""
+    idle = await disable(bench)
+    await write_fraction(bench, fraction)
+    enabled = await bench.enable(harness.CONTROL_DTC)
+    entry = {"word": 25 + fraction / (1 << 24), "fraction": fraction, "idle": idle,
+             "enabled": enabled}
+    locked = await bench.wait_for_level("lock", 1, enabled + LOCK_LIMIT)
+    if locked is None:
+        entry["locked"] = None
+        cocotb.log.info(f"sweep: word {entry['word']:.7f} never locked")
+        return entry
+
+    # Lock comes only after the calibration stage, so the gears have finished
+    await bench.wait_until(locked + COPY_WAIT * PERIOD)
+    status = await bench.apb_read(harness.ADDR_STATUS)
+    entry.update(locked=locked, stage=(status >> harness.STAGE_SHIFT) & harness.STAGE_MASK,
+                 gain=await bench.apb_read(harness.ADDR_GAIN) / 256,
+                 trim=await bench.apb_read(harness.ADDR_TRIM))
+
+    # Settle, then record
+    start = locked + (SWEEP_SETTLE + 2) * PERIOD
+    await bench.wait_until(start)
+    slips = bench.loop.slips
+    await bench.wait_until(start + (SWEEP_RECORD + 2) * PERIOD)
+    first = bench.cycle_index(start)
+    last = first + SWEEP_RECORD
+    entry.update(start=start, end=bench.now(), slips=bench.loop.slips - slips,
+                 rise=[float(value) for value in bench.trace["rise"][first:last]],
+                 ratio=[int(value) for value in bench.trace["ratio"][first:last]],
+                 code_low=int(min(bench.trace["code"][first:last])),
+                 code_high=int(max(bench.trace["code"][first:last])))
+    cocotb.log.info(f"sweep: word {entry['word']:.7f} locked {(locked - enabled) * 1e6:.2f} us "
+                    f"after en, codes {entry['code_low']} to {entry['code_high']}, gain "
+                    f"{entry['gain']:.3f}, trim {entry['trim']}")
+    return entry
+
+
+@cocotb.test()
+async def fractional_sweep(dut):
+    parameters = load_parameters()
+    bench = LoopBench(dut, parameters=parameters, seed=SEED, first_edge=FIRST_EDGE,
+                      end=SWEEP_WORDS_MOST * WORD_TIME + 10e-6)
+    await bench.start()
+    result = {"errors": bench.errors, "words": []}
+
+    # Lock first at the spread's bottom, the lowest word of every sweep
+    first = await sweep_word(bench, spur.word_fraction(spur.WORD_MIN))
+    result["words"].append(first)
+    if first["locked"] is None:
+        bench.stop()
+        record("sweep", result)
+        return
+    words = closed_loop.sweep_words(first["gain"])
+    if spur.word_fraction(words[0]) != first["fraction"]:
+        raise RuntimeError(f"the sweep starts at {words[0]:.7f}, not at the first lock's word")
+    if len(words) > SWEEP_WORDS_MOST:
+        raise RuntimeError(f"{len(words)} sweep words overrun the reference schedule")
+    result["gain"] = first["gain"]
+    cocotb.log.info(f"sweep: gain {first['gain']:.3f} codes a VCO period, {len(words)} words")
+
+    for word in words[1:]:
+        result["words"].append(await sweep_word(bench, spur.word_fraction(word)))
+
+    await disable(bench)
+    result["events"] = {f"{name}_{edge}": getattr(bench, edge)(name) for name, edge in SWEEP_EVENTS}
+    bench.stop()
+    record("sweep", result)
