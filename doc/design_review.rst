@@ -98,8 +98,13 @@ First review
        cubic INL budget of 2 ps peak for the pair; cubic predistortion as a
        register mode.
      - Closed-form tests of the spur model (``tests/test_spur.py``);
-       ``dtc`` bench spur from the measured INL. The model's frac_spur sweep
-       at every corner is not built yet.
+       ``dtc`` bench spur from the measured INL. The ``model`` bench sweeps
+       the word with the logic in the loop (its code arithmetic bit for bit),
+       the spread off and the gain from the LMS, over the spread's ends and
+       centre, words beside low-order fractions and the words near
+       (k + 0.003)/⌊g⌋ and (k + 0.008)/⌊g⌋, with the pair's two path tables
+       measured at the corner: -62.0, -54.8 and -50.7 dBc at tt, slow and
+       fast (``signoff sim`` runs at 10b7dbe, model and schematic).
    * - DR8. A constant-gm pump current makes Icp·R1 follow 1/(µR), so the
        crossover leaves 1.05 to 1.95 MHz at slow and fast.
      - High
@@ -366,8 +371,10 @@ Review of the corner repairs
        sampler 10 ps off, the logic's unit test reaches the model's trim
        within 2 codes and its gain within 1 %. The ``logic`` bench with 15 ps
        between the two zeros ends with the gain 0.11 % from the value that
-       cancels E[n] and the sign's mean at 0.502. The model's frac_spur after
-       both loops is not built yet (pending).
+       cancels E[n] and the sign's mean at 0.502. The model bench's
+       frac_spur sweep runs with both loops active and the sampler offset
+       and pump offset at their typical figures (the pump's offset and the
+       sampler's are not measured by that bench at the corner).
    * - RV14. The output converter has no gain at ss, 1.14 V and -40 °C, so
        the output stops and the divider miscounts, and the constant-gm
        bias shrinks every CML swing there.
