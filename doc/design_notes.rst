@@ -1127,6 +1127,60 @@ Whole run past 60 minutes
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
    end it. A third attempt is not made yet.
+
+Offset run of the sampler bench held to 1.7 ps
+   Not taken. The ``bbpd`` bench cost 292 s of CPU at tt and 373 s at
+   slow (``signoff sim`` runs, schematic), of which the offset run takes
+   about 150 s at tt and the trim run 140 s. Two 200 GHz sources in
+   quadrature, each on 1 pF and gated on from 150 ps before each reference
+   edge to 800 ps after it, held the step near 1.66 ps there, and the
+   limit between was 197.3 ps. The offset run then took 34,571 time points
+   and 109 s and read the same offset of -0.25 ps, but the supply power
+   rose from 173.57 to 176.39 µW, since the falling edges 1 ns after the
+   rising ones lay outside the window (hand run of the bench's tt deck). A
+   second window over the falling edges (850 to 1,350 ps) made the run
+   slower than the plain 1.7 ps limit, because the sampler holds its own
+   steps near 3 ps between the windows (a three-cycle hand run). The
+   offset run keeps its 1.7 ps limit.
+
+Trim run of the sampler bench held to 19.7 ps
+   Not taken. The trim run's limit binds for most of each 4 ns period
+   (33,128 time points at tt). Two 17.5 GHz sources in quadrature, gated
+   on from 150 ps before each reference edge to 650 ps after it, held the
+   step near 17 ps and under 20 ps there, and the limit between was
+   197.3 ps. Twelve periods then took 2,031 time points and 9.2 s against
+   3,006 and 13.9 s (hand runs at tt). The whole bench at tt read a range
+   of 34.726 ps against 34.845 ps and a largest step of 0.5923 ps against
+   0.5953 ps, but each code's delay moved by 0.13 ps rms and by 0.22 ps at
+   worst, against the 0.03 ps that the 19.7 ps limit holds, and the bench
+   took 285 s of CPU against 292 s. At slow the trim run stopped with a
+   time step too small in the reference buffer at 59.03 ns, 1.03 ns after
+   a reference edge (``signoff sim`` runs of the bench with the pacer,
+   schematic). The trim run keeps its 19.7 ps limit.
+
+Pump bench held to 10 ps
+   Not taken. The ``pump`` deck cost 96 s of CPU at tt, of which its three
+   transients took 74 s with 2,800, 2,800 and 2,658 time points, so the
+   10 ps limit binds nearly throughout (hand run of the bench's tt deck).
+   Two 34 GHz sources in quadrature, gated on around each group of edges
+   (from 200 ps before the rising edges to 2 to 3 ns after them, and for
+   0.9 ns at the falling edges), with a 197.3 ps limit between, cut the
+   transients to 1,994, 1,988 and 1,838 time points and about 56 s.
+   vtune_step_v moved from 0.113325 to 0.113323 V, and dn_width_ns and
+   power_mw by less than 0.001 %, but offset_ps fell from 3.945 to
+   3.121 ps. The third transient alone, with the pacer on throughout and
+   steps near 7 ps (3,546 time points), read a net charge of 1.907 fC
+   against 2.408 fC, so the net charge follows the pattern of the steps
+   and the 10 ps deck's offset_ps holds to about 0.8 ps only. The deck
+   keeps its 10 ps limit. The pump_offset row is read from the ``pfdcp``
+   bench, not from this figure.
+
+Truncation tolerance and re-parsing on the block decks
+   The ``bbpd``, ``pump`` and ``vco`` decks hold no XSPICE instance, so
+   ngspice keeps its default trtol of 7 and ``xtrtol`` has nothing to
+   relax. Each ``alterparam`` and ``reset`` of the pump and sampler decks
+   re-reads the netlist in 0.6 to 1.1 s, which was left as it is.
+
 Logic bench
 -----------
 
