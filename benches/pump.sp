@@ -1,6 +1,10 @@
 Charge pump with its loop filter
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Go straight to gmin stepping at each operating point.
+* The direct Newton attempt ran to its 100 iterations and failed at every one.
+.options noopiter
+
 * supplies
 vdd vdd 0 {vdd}
 vdd_tr vdd_tr 0 {vdd}

@@ -66,6 +66,10 @@ xw_clk clk 0 cparasitic C=5f
 
 .tran 6p 3.9n
 
+* Go straight to gmin stepping at each point's operating point.
+* The direct Newton attempt ran to its 100 iterations and failed at every one.
+.options noopiter
+
 .control
 set num_threads=1
 option method=trap

@@ -1181,6 +1181,37 @@ Truncation tolerance and re-parsing on the block decks
    relax. Each ``alterparam`` and ``reset`` of the pump and sampler decks
    re-reads the netlist in 0.6 to 1.1 s, which was left as it is.
 
+Failed direct Newton attempt at each operating point
+   Every operating point of the ``vco`` and ``pump`` decks first ran
+   ngspice's direct Newton attempt to its limit of 100 iterations, failed,
+   and was then found by dynamic gmin stepping. The VCO deck solves one
+   before each of its 93 to 105 points and the pump deck eleven in a run.
+   Both decks now set ``noopiter``, which starts with gmin stepping. At tt
+   the VCO deck then took 251,638 Newton iterations against 261,938 and
+   550.8 s of CPU against 571.7 s (the bench's tt deck run twice side by
+   side), and every point's frequency, amplitude, headroom and swing
+   printed the same to six digits, as did every figure. At slow all 93
+   points printed the same as in CI8, a run of the same deck before the
+   change. At fast 24 of 105 points moved, the frequency by at most
+   1.5e-5 of itself, the amplitude by 0.12 % and the buffer swing by
+   0.08 %, and f_high_ghz read 3.40665 against 3.40668, tail_headroom_v
+   0.408505 V against 0.408516 V and swing_v 0.707274 V against
+   0.706893 V, while the other figures printed the same. These moves lie
+   far inside a tenth of each row's margin (17.7 MHz and 15.9 mV). Their
+   cause was not traced. Gmin stepping that starts afresh may end on an
+   operating point that differs within the solver's tolerance, and the
+   VCO's AC-coupled nodes carry it into the window read from 2 ns.
+   These slow and fast runs were hand runs of the bench's decks, and the
+   tt figures were checked again by a ``signoff sim`` run of the changed
+   bench. The pump deck took 100 iterations fewer at each operating point
+   (697 against 797 for the one before each transient at tt). Its
+   ``signoff sim`` runs at tt, slow and fast with their crossing
+   temperatures printed every figure as in CI8, except leak_na at slow and
+   fast at -40 °C, which moved in the sixth digit, where the leakage row
+   does not read it. Its saving, about 1,100 iterations a run, was smaller
+   than the spread that the machine's load gave two back-to-back runs (72
+   and 98 s of CPU with the same transient iterations).
+
 Logic bench
 -----------
 
