@@ -1410,9 +1410,8 @@ Output path and divider benches
    taken. The divider deck takes 35 steps a VCO cycle through each
    frequency step while the VCO and the divider run, and already sets
    ``xtrtol=7`` for its XSPICE sequencer, so it was not run here.
-   end it. A third attempt is not made yet.
 
-Offset run of the sampler bench held to 1.7 ps
+Offset run of the sampler bench, window over the rising edges only
    Not taken. The ``bbpd`` bench cost 292 s of CPU at tt and 373 s at
    slow (``signoff sim`` runs, schematic), of which the offset run takes
    about 150 s at tt and the trim run 140 s. Two 200 GHz sources in
@@ -1425,7 +1424,9 @@ Offset run of the sampler bench held to 1.7 ps
    second window over the falling edges (850 to 1,350 ps) made the run
    slower than the plain 1.7 ps limit, because the sampler holds its own
    steps near 3 ps between the windows (a three-cycle hand run). The
-   offset run keeps its 1.7 ps limit.
+   window taken instead runs to 1.05 ns after each reference edge and so
+   covers the falling edges (Offset run of the sampler bench held to
+   1.7 ps, above).
 
 Trim run of the sampler bench held to 19.7 ps
    Not taken. The trim run's limit binds for most of each 4 ns period
