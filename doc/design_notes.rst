@@ -1576,6 +1576,16 @@ BLAS threads beside the rate script
    ``OPENBLAS_NUM_THREADS=1`` 1.52 million, in back-to-back runs on the
    same loaded machine. The script sets one BLAS thread before it imports
    numpy.
+
+Held pump current applied in lock
+   The model let the held pump's current flow at all times, on top of the
+   pump's pulses. That current is read with the pump held, so a pump whose
+   down driver ignored hold read 127 µA at tt and would have been modelled
+   as a 127 µA leak in lock as well, where the real pump passes only its
+   pulses. The held current now flows only while ``cp_hold``,
+   ``cp_preset`` or the watchdog's cut holds the pump (``tests/test_phase_model.py``
+   checks that it moves no error in lock).
+
 One DTC table held only the odd part of the pair
    The model delayed the reference edge by ``dtc_table[c]`` and the divider
    edge by ``dtc_table[255 - c]``, so the differential delay at c and at

@@ -283,6 +283,14 @@ the bench prints such stops. The triangle's stops
 came at phases 0, 512, 1024, 1537, 2049, 2561, 3073 and 3585 of 4096 at
 each corner.
 
+The planted fault ``tests/faults/pump_hold_unwired.patch`` draws the hold
+gates of the pump's down switch driver on the supply, so the held pump
+still passes ``dn``. In a patched copy the held pump read 127 µA in its
+``down`` state at tt, and the holdover row read 1.30 % against 0.5 %, with
+the other closed-loop rows met (``signoff sim`` of the model bench at tt on
+commit 423f620, schematic). CI plants it on a copy and expects the
+holdover row to fail.
+
 Fractional spur sweep
 ---------------------
 
