@@ -1126,7 +1126,12 @@ Whole run past 60 minutes
    time points as CI5 at about three quarters of the CPU, so on this
    machine the run is bound by the total CPU on 8 cores, and the last
    rows to start (the divider's crossing rows, about 9.5 minutes each)
-   end it. The entries below are the third cut.
+   end it. The entries below are the third cut. CI9, a clean clone of
+   4cfe793 run here after it, with the model bench's word sweep and the
+   planted pump fault added, took 92 minutes with 556 minutes of CPU. Its
+   spec checks took 65 minutes, against 68 in CI8, and its planted faults
+   25 minutes, set by the pump fault, whose model bench ran at three
+   corners for 24 minutes after the spec checks had ended.
 
 Truncation tolerance on the settling run
    The third attempt raised the settling deck's truncation tolerance and

@@ -16,7 +16,7 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-The figures below are on the schematic and come from CI7, a `.ci/run` on a clean clone of commit 7a72507 with an empty HOME, which took 67 minutes on 8 cores and ended SIGNOFF OPEN (everything that failed stands in `signoff/pending`). Where a row names another run, the figure is from that run. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
+The figures below are on the schematic and come from CI9, a `.ci/run` on a clean clone of commit 4cfe793 with an empty HOME, which took 92 minutes on 8 cores and ended SIGNOFF OPEN (everything that failed stands in `signoff/pending`). Where a row names another run, the figure is from that run. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -26,20 +26,20 @@ The figures below are on the schematic and come from CI7, a `.ci/run` on a clean
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
 | DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
 | Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.6 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
-| Fractional spur after gain trim, spread off, worst over the word sweep | at most -40 dBc | -62.0 | -54.8 | -50.7 | `model` bench by `signoff sim` at commit 10b7dbe, logic in the loop, each word reached from a disabled loop, both paths of the pair from the bench's own code sweep at the corner (schematic) |
+| Fractional spur after gain trim, spread off, worst over the word sweep | at most -40 dBc | -62.0 | -54.8 | -50.6 | `model` bench, logic in the loop, each word reached from a disabled loop, both paths of the pair from the bench's own code sweep at the corner |
 | Shortest output phase | at least 125 ps | 149.1 | 141.3 | 147.1 | `outpath` bench |
 | Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
 | Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 19.1 | 19.7 | 8.2 | `loop` bench, settling run |
-| Model against transistors on the word step | at most 20 % | 9.64 | 14.24 | 6.73 | `loop` bench, settling run against the event-driven model, CI8's runs recomputed by `benches/loop_agreement.py` |
+| Model against transistors on the word step | at most 20 % | 9.58 | 14.17 | 6.69 | `loop` bench, settling run against the event-driven model on the same start, ratios and codes |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
 | Enable to lock flag, DTC calibrated, spread on | at most 80 µs | 54.2 | 54.1 | 54.0 | `model` bench, logic closed around the event-driven model with the corner's block figures |
 | Loss of reference flagged and pump held | at most 2 periods | 1.33 | 1.34 | 1.34 | `model` bench, worst of 8 stops over the triangle |
 | Holdover drift over 100 µs | at most 0.5 % | 0.267 | 0.215 | 0.318 | `model` bench, leakage from the held pump at the corner |
-| Relock after the reference returns | at most 20 µs | 2.69 | 3.65 | 2.32 | `model` bench, returns at ±0.3 % |
-| Triangle rms deviation (stretch) | at most 2 % of depth | 0.152 | 0.175 | 0.133 | `model` bench |
+| Relock after the reference returns | at most 20 µs | 2.67 | 3.58 | 2.43 | `model` bench, returns at ±0.3 % |
+| Triangle rms deviation (stretch) | at most 2 % of depth | 0.152 | 0.176 | 0.137 | `model` bench |
 | Analog power, output loaded | at most 35 mW | 14.2 | | | `loop` bench, transistor run |
 | Random jitter, 10 kHz to 60 MHz, spread off | at most 2.5 ps | 2.111 | | | `noise` bench, an estimate from `.noise`, the VCO's impulse sensitivity and its tail gain |
 | Logic bench failed checks | 0 | 0 | | | `logic` bench, cocotb around the event-driven model |
@@ -79,15 +79,15 @@ Bold figures miss their limit, and each stands in `signoff/pending` with its rea
 
 The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve from settled points, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The transistor run (every analog block on transistors, the coil's pi model aside) starts from a VCO settled at the lock voltage, with the reference placed from the whole loop's first cycle, and runs ten reference cycles.
 
-| Loop bench in CI7 | tt | slow | fast |
+| Loop bench in CI9 | tt | slow | fast |
 |---|---|---|---|
 | Settling: cycles run of the cap, slowest pole | 142 of 165, 219.6 ns | 162 of 249, 330.7 ns | 130 of 142, 188.6 ns |
 | Settling: mean error over the hold window | -14.9 ps | -16.0 ps | -5.4 ps |
-| Settling: time points, CPU | 83,654, 1,706 s | 82,735, 1,730 s | 81,964, 1,665 s |
-| Transistor: time points, CPU | 17,239, 750 s | 17,216, 642 s | 17,293, 780 s |
-| Reference placement and divider decks, CPU | 210 s, 88 s | 168 s, 81 s | 228 s, 84 s |
+| Settling: time points, CPU | 83,654, 1,885 s | 82,735, 1,917 s | 81,964, 1,839 s |
+| Transistor: time points, CPU | 17,239, 865 s | 17,216, 750 s | 17,293, 899 s |
+| Reference placement and divider decks, CPU | 278 s, 125 s | 222 s, 119 s | 290 s, 126 s |
 | Tuning step against PFD error, correlation | 0.23 | 0.67 | 0.26 |
-| Whole bench, CPU and wall | 3,017 s, 41 min | 2,884 s, 42 min | 3,067 s, 42 min |
+| Whole bench, CPU and wall | 3,490 s, 49 min | 3,340 s, 48 min | 3,560 s, 48 min |
 
 The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine.
 
@@ -100,6 +100,8 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI5 | 864f3ec | stopped after 96 min, with the settled `vco` bench at fast still running (about 100 minutes of CPU) and the `pfdcp`, `bbpd` and crossing rows and the faults not finished | not reached |
 | CI6 | e84551e | 94 min (5,647 s, the landing run of the repairs of the corners) | green (exit 0, so nothing failed outside `signoff/pending`); its log is not kept here, so its figures are not quoted |
 | CI7 | 7a72507 | 67 min (4,029 s; 470 minutes of CPU) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
+| CI8 | 6cc3f10 | 73 min here (4,379 s); its landing run took 82 min (4,943 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
+| CI9 | 4cfe793 | 92 min (5,515 s; 556 minutes of CPU): the spec checks 65 min and the three planted faults 25 min, which the pump fault's model bench at three corners sets (24 min) | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
 
 ## Plots
 
