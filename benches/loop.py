@@ -535,9 +535,7 @@ def codes_before(data, times, vdd, first):
 
 def code_before(data, time_at, vdd, first):
     """Return the DTC code that the logic holds just before a time."""
-    levels = [np.interp(time_at - 0.1e-9, data.time, data.values[first + index]) > vdd / 2
-              for index in range(8)]
-    return int(sum(int(level) << (7 - index) for index, level in enumerate(levels)))
+    return int(codes_before(data, [time_at], vdd, first)[0])
 
 
 def reference_for(error, data, vdd, after, dtc, code_column):
@@ -925,6 +923,7 @@ def model_parameters(vdd, fit, dtc, pump, case):
             kvco=np.full(phase_model.BANDS, kvco), vtune_reference=vtune_reference,
             divider_delay=float(np.mean(list(fit["delays"].values()))),
             high_cycles=fit["high_cycles"], dtc_table=table,
+            dtc_divider_table=np.zeros(phase_model.CODES),
             sampler_offset=typical.sampler_offset, trim_step=typical.trim_step,
             reset_delay=typical.reset_delay, watchdog=typical.watchdog)
     except ValueError as error:

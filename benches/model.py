@@ -14,7 +14,7 @@ import dtc_table
 import loop as bench
 from looplib import (ROOT, SOLVER, bits, buffered, corner_from_environment, deck_head, measured,
                      run_cocotb, run_ngspice)
-from spreadclock import closed_loop, spur
+from spreadclock import closed_loop, spur, waveform
 from spreadclock.loop import Loop, worst_case
 from spreadclock.phase_model import BANDS, CODE_CENTRE, CODES, ModelParameters, typical_parameters
 
@@ -195,18 +195,21 @@ def dtc_pair_table(corner, codes=TABLE_CODES):
     run = run_ngspice(corner, "dtc_table", lines)
 
     # Read the first output edge of every input period on each path
-    data = np.loadtxt(run.folder / "dtc_table_wave.txt", skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"the pair table's waveform is garbled ({data.shape} values)")
-    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
-    time = data[:, 0]
+    try:
+        data = waveform.read_wrdata(run.folder / "dtc_table_wave.txt")
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"the pair table's waveform is garbled: {error}")
+    vectors = ("v(ref_in)", "v(ref_out)", "v(div_in)", "v(div_out)")
+    if data.names != vectors:
+        raise SystemExit(f"the pair table's waveform holds {data.names}, not {vectors}")
+    time = data.time
     delays = {}
-    for name, source, output in (("reference", 1, 2), ("divider", 3, 4)):
-        starts = dtc_table.rising_crossings(time, data[:, source], vdd / 2)
+    for name, source, output in (("reference", 0, 1), ("divider", 2, 3)):
+        starts = dtc_table.rising_crossings(time, data.values[source], vdd / 2)
         if starts.size != periods:
             raise SystemExit(f"pair table: {starts.size} {name} input edges, expected {periods}")
         ends = dtc_table.edges_per_period(starts, dtc_table.rising_crossings(
-            time, data[:, output], vdd / 2), time[-1])
+            time, data.values[output], vdd / 2), time[-1])
         if any(edges.size != 1 for edges in ends):
             counts = [edges.size for edges in ends]
             raise SystemExit(f"pair table: the {name} path gave {counts} output edges a period, "

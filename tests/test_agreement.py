@@ -61,31 +61,36 @@ def test_garbled_responses_fail(model, transistor):
         step_error_pct(model, transistor)
 
 
-def test_pair_table_keeps_a_linear_skew_about_mid_code():
+def test_pair_table_keeps_a_linear_skew():
     codes = [32, 80, 128, 176, 224]
     step, offset = 6.0 * PS, 3.5 * PS
     table = pair_table(codes, [offset + step * (code - 128) for code in codes])
     every = np.arange(256)
-    differential = table - table[255 - every]
-    print(f"pair step {np.mean(np.diff(differential)) / PS:.4f} ps a code, "
-          f"path span {np.ptp(table) / PS:.1f} ps")
-    assert differential == pytest.approx(step * (every - 127.5), abs=1e-18)
-    assert table.min() == 0.0
-    assert np.ptp(table) == pytest.approx(255 * step / 2, rel=1e-12)
+    print(f"pair step {np.mean(np.diff(table)) / PS:.4f} ps a code, span {np.ptp(table) / PS:.1f} ps")
+    assert table == pytest.approx(step * every, abs=1e-18)
 
 
 def test_pair_table_follows_the_measured_codes_and_extends_the_ends():
     codes = [32, 80, 128, 176, 224]
     skews = np.array([-600, -290, 0, 300, 620]) * PS
     table = pair_table(codes, skews)
-    differential = table - table[::-1]
 
-    # Check the skew's odd part about mid-code, then the end segments
-    assert differential[128] == pytest.approx(290 * PS / 48 / 2, rel=1e-9)
-    assert differential[80] == pytest.approx((-290 * PS - 300 * PS * 47 / 48) / 2, rel=1e-9)
+    # Check the measured codes, a point between them, then the end segments
+    assert table[list(codes)] - table[128] == pytest.approx(skews, abs=1e-18)
+    assert table[104] - table[128] == pytest.approx(-145 * PS, rel=1e-9)
     assert table[0] == 0.0
-    assert table[1] - table[0] == pytest.approx(310 * PS / 48 / 2, rel=1e-9)
-    assert table[255] - table[254] == pytest.approx(320 * PS / 48 / 2, rel=1e-9)
+    assert table[1] - table[0] == pytest.approx(310 * PS / 48, rel=1e-9)
+    assert table[255] - table[254] == pytest.approx(320 * PS / 48, rel=1e-9)
+
+
+def test_pair_table_keeps_an_even_bow():
+    codes = [32, 80, 128, 176, 224]
+    bow = 4 * PS
+    skews = [6 * PS * (code - 128) + bow * ((code - 128) / 96) ** 2 for code in codes]
+    table = pair_table(codes, skews)
+    even = 0.5 * (table[32] + table[224]) - table[128]
+    print(f"even part at codes 32 and 224: {even / PS:.3f} ps against {bow / PS:.3f} ps")
+    assert even == pytest.approx(bow, rel=1e-9)
 
 
 @pytest.mark.parametrize("codes, skews", [

@@ -136,10 +136,6 @@ SWEEP_WORDS_MOST = 40
 COPY_WAIT = 160
 IDLE_POLL = 0.1e-6
 IDLE_LIMIT = 5e-6
-STATUS_RUNNING = 0x10
-STATE_SHIFT = 11
-STATE_MASK = 0x7
-STAGE_RUN = 7
 WORD_TIME = IDLE_LIMIT + LOCK_LIMIT + (SWEEP_SETTLE + SWEEP_RECORD + 8) * PERIOD
 # With the spread off the modulator runs the FRAC word less the triangle's half depth
 HALF_DEPTH = 1024 * 1049
@@ -159,7 +155,8 @@ async def disable(bench):
     limit = bench.now() + IDLE_LIMIT
     while bench.now() < limit:
         status = await bench.apb_read(harness.ADDR_STATUS)
-        if (status >> STATE_SHIFT) & STATE_MASK == 0 and not status & STATUS_RUNNING:
+        if ((status >> harness.STATE_SHIFT) & harness.STATE_MASK == 0
+                and not status & harness.STATUS_RUNNING):
             return bench.now()
         await bench.wait_for(IDLE_POLL)
     raise RuntimeError(f"the sequencer was not idle {IDLE_LIMIT * 1e6:.0f} us after en fell")

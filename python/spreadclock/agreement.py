@@ -32,14 +32,13 @@ def step_error_pct(model, transistor):
 
 
 def pair_table(codes, skews, count=256):
-    """Return each path's delay a code from the pair's skew at a few codes.
+    """Return the reference path's delay a code from the pair's skew at a few codes.
 
     The skew is the reference path's delay minus the divider path's. It is
     taken piecewise linear between the measured codes and along the end
-    segments beyond them. Each path takes half of it, shifted so that the
-    shortest delay is zero, so the model's pair (reference at code c,
-    divider at count - 1 - c) keeps the skew's odd part about mid-code. The
-    even part is a constant offset, which the start placement absorbs.
+    segments beyond them, and shifted so that the shortest delay is zero.
+    The whole skew goes on the reference path, and the divider path takes
+    no code-dependent delay, so the model sees the skew's even part too.
     """
     codes = np.asarray(codes, dtype=float)
     skews = np.asarray(skews, dtype=float)
@@ -57,9 +56,7 @@ def pair_table(codes, skews, count=256):
     above = every > codes[-1]
     skew[below] = skews[0] + (every[below] - codes[0]) * (skews[1] - skews[0]) / (codes[1] - codes[0])
     skew[above] = skews[-1] + (every[above] - codes[-1]) * (skews[-1] - skews[-2]) / (codes[-1] - codes[-2])
-
-    half = skew / 2
-    return half - half.min()
+    return skew - skew.min()
 
 
 def word_line(voltages, frequencies, low_word, high_word, f_ref):
