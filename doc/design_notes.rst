@@ -1615,6 +1615,15 @@ The spur sweep wrote FRAC while the loop ran
    loop with ``dtc_en`` alone, and the record starts 1024 cycles after the
    lock. Each word then costs a full lock (about 46 µs) instead of a walk.
 
+Agreement model kept only the pair's odd skew
+   The loop bench's model split the DTC pair's five-code skew half and half
+   between the two paths and read the divider path in reverse, the same
+   limit as the model's single table, so the skew's even part never reached
+   the PFD. Its figures in CI9 were 9.58, 14.17 and 6.69 %. The whole skew
+   now goes on the reference path through the model's divider-path table,
+   and CI9's run folders recomputed by ``benches/loop_agreement.py`` give
+   10.11, 16.22 and 8.49 % at tt, slow and fast.
+
 Noise estimate
 --------------
 

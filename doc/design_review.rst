@@ -332,10 +332,10 @@ Review of the changed plan
        model on the same start, ratios and codes with the corner's pump,
        filter, oscillator, DTC and divider figures, and prints
        step_error_pct, the largest difference of the two error responses
-       over the transistor response's peak: 9.64 % at tt (the bench's own
-       run on 0836fc8), 14.24 % at slow and 6.73 % at fast (CI8's runs,
-       recomputed by ``benches/loop_agreement.py``), from the model and
-       the schematic.
+       over the transistor response's peak: 10.11, 16.22 and 8.49 % at tt,
+       slow and fast (CI9's runs recomputed by
+       ``benches/loop_agreement.py`` on commit 70fd7c6), from the model and the
+       schematic.
    * - RC3. A 2 % pump mismatch breaks the 5 ps offset row.
      - Medium
      - Mismatch at most 1 % over the output range.

@@ -486,8 +486,9 @@ from the model and the schematic. The comparison is
        lie on one segment
    * - DTC table
      - piecewise linear through the pair's skew at codes 32, 80, 128, 176
-       and 224 and along the end segments beyond them, half in each path
-       (``dtc_gain`` deck at the corner)
+       and 224 and along the end segments beyond them, all of it on the
+       reference path and none on the divider path, so that the skew's even
+       part reaches the PFD (``dtc_gain`` deck at the corner)
    * - divider delay, high time
      - mean of the divider deck's fitted delays of ratios 24 to 27, and its
        high time, at the corner
@@ -516,14 +517,15 @@ run ``benches/loop_agreement.py FOLDER``. It reads the folder's
 ``characterisation.json``, ``header.spice``, ``pump_filter/pump_filter.log``
 and ``settling/settling.txt``, and fails if any is missing or garbled.
 
-The table gives the figure on CI8, a clean CI run of commit 6cc3f10,
-computed from its recorded run folders by ``benches/loop_agreement.py`` on
-commit 0836fc8. The specification allows 20 %. At tt the bench itself
-(``signoff sim signoff/baispreadclock.toml loop --corner tt`` on commit
-0836fc8, schematic) printed 9.63864 %, and every other figure of the
-bench as in CI8's tt run. That run took 41 minutes of wall time and 3,734 s
-of CPU with two ngspice processes. Slow and fast were not run by the bench
-on this commit.
+The first version of the bench split the skew half and half between the
+two paths, read in reverse for the divider path, which kept only the
+skew's odd part about mid-code. CI9, a clean CI run of commit 4cfe793,
+printed 9.58, 14.17 and 6.69 % with it. The bench now puts the whole skew
+on the reference path through the model's divider-path table. The table
+gives the figure computed from CI9's recorded run folders by
+``benches/loop_agreement.py`` on commit 70fd7c6, from the model and the
+schematic. The bench itself has not run on that commit. The specification
+allows 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -533,17 +535,17 @@ on this commit.
      - slow
      - fast
    * - ``step_error_pct``
-     - 9.64
-     - 14.24
-     - 6.73
+     - 10.11
+     - 16.22
+     - 8.49
    * - transistor response's peak (ps)
      - 324.4
      - 326.4
      - 317.9
    * - largest difference (ps), at cycle
-     - 31.3, 24
-     - 46.5, 26
-     - 21.4, 17
+     - 32.8, 24
+     - 52.9, 26
+     - 27.0, 17
    * - cycles compared
      - 142
      - 162
@@ -554,7 +556,9 @@ on this commit.
      - 85.0
 
 The largest differences come as the response swings through its negative
-peak, 17 to 30 cycles after the release. There the transistor response
+peak, 17 to 30 cycles after the release. The figures in the rest of this
+paragraph, and the alignment check above, come from CI8's runs (commit
+6cc3f10) with the skew's odd part only, on commit 0836fc8. There the transistor response
 overshoots further than the model's (at tt -172.2 ps against -153.7 ps at
 cycle 30). At the end of the runs the transistor errors hold -12 to -16 ps
 at tt and slow and about -4 ps at fast, while the model settles towards

@@ -31,7 +31,7 @@ The figures below are on the schematic and come from CI9, a `.ci/run` on a clean
 | Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
 | Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 19.1 | 19.7 | 8.2 | `loop` bench, settling run |
-| Model against transistors on the word step | at most 20 % | 9.58 | 14.17 | 6.69 | `loop` bench, settling run against the event-driven model on the same start, ratios and codes |
+| Model against transistors on the word step | at most 20 % | 10.11 | 16.22 | 8.49 | `loop` bench, settling run against the event-driven model on the same start, ratios and codes; CI9's run folders recomputed by `benches/loop_agreement.py` on commit 70fd7c6, whose model takes the pair's whole skew (CI9 itself printed 9.58, 14.17 and 6.69 % with its odd part only) |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
