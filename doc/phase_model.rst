@@ -524,8 +524,11 @@ printed 9.58, 14.17 and 6.69 % with it. The bench now puts the whole skew
 on the reference path through the model's divider-path table. The table
 gives the figure computed from CI9's recorded run folders by
 ``benches/loop_agreement.py`` on commit 70fd7c6, from the model and the
-schematic. The bench itself has not run on that commit. The specification
-allows 20 %.
+schematic. At tt the bench itself (``signoff sim
+signoff/baispreadclock.toml loop --corner tt`` on commit ac3b07f, which
+holds the same code) printed 10.1131 %, with every other loop figure as in
+CI9. Slow and fast were not run by the bench on that commit. The
+specification allows 20 %.
 
 .. list-table::
    :header-rows: 1
