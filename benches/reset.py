@@ -16,6 +16,8 @@ CHECKPOINTS = [
     "apb_read_0a",
     "clk_div_running",
     "apb_read_00",
+    "manual_gate_open",
+    "manual_stopping",
     "after_disable",
     "auto_after_en",
     "auto_clk_div_running",

@@ -1555,6 +1555,16 @@ Lock flag a period behind the monitor
    period after ``lor`` rose. It is now the monitor's lock state gated by
    the final stage, which is entered by one bit and never left, so the flag
    falls with ``lor`` and has no glitch.
+
+Output phases cut in the manual mode
+   The manual sequence raised ``bias_pd`` and cleared ``out_en`` on one
+   reference edge, and the bias's clear of the output gate cut a phase to
+   105.6 ps at tt. On enable it opened the gate with the bias, so the gate
+   passed the growing oscillation, with phases down to 85.4 ps at slow. The
+   manual sequence now leaves through the stop and off states and opens the
+   gate 250 reference cycles after the bias starts (``outpath_manual``
+   bench, ``signoff sim`` runs before and after the change, schematic).
+
 Event-driven model
 ------------------
 

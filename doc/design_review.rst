@@ -156,6 +156,12 @@ Second review
      - The ``outpath`` bench disables the gate with en first and cuts the
        bias 3 ns later. The logic's unit test with ideal clocks gives out_en
        low 21 ns and bias_pd high 55 ns after en falls.
+   * - In manual mode the bias and the output gate switched on one edge and
+       cut output phases.
+     - High
+     - The gate closes 4 cycles before the bias powers down and opens 250
+       cycles after it starts.
+     - ``outpath_manual`` bench; ``manual_bench`` unit test.
    * - en falls while the reference is missing; the en synchroniser on
        clk_ref never sees it, and at start no status is reported.
      - High

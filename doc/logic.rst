@@ -396,10 +396,11 @@ count ends.
 Disable
 ~~~~~~~
 
-When ``en`` falls, the sequencer first clears ``out_en``, waits 4 reference
-cycles for the output gate to close, then raises ``bias_pd``, and only one
-cycle later resets the ``clk_div`` domain. In the whole-sequence testbench
-``out_en`` falls 21 ns and ``bias_pd`` rises 55 ns after ``en``.
+When ``en`` falls, in the automatic and in the manual sequence, the
+sequencer first clears ``out_en``, waits 4 reference cycles for the output
+gate to close, then raises ``bias_pd``, and only one cycle later resets the
+``clk_div`` domain. In the whole-sequence testbench ``out_en`` falls 21 ns
+and ``bias_pd`` rises 55 ns after ``en``.
 
 Without a reference the sequencer can't see ``en`` fall. The ``clk_div``
 domain therefore synchronizes ``en`` too, while the VCO runs in holdover:
@@ -424,18 +425,23 @@ the ``clk_div`` domain is held in reset with ``p`` = 9 and ``code`` = 128.
 
 When ``en`` rises with ``manual`` set, ``en`` passes two flops on
 ``clk_ref`` and the sequencer enters its manual state on the next edge.
-``bias_pd``, ``cp_hold`` and ``cp_preset`` fall, ``out_en`` rises and
-``pfd_guard`` stays low. The band, gain, trim and cubic coefficient are
-taken from their registers, and the word from ``FRAC``. There is no start
-timer, search, calibration or triangle, and ``lock``, ``lol``, ``lor`` and
-``cal_fail`` stay low. The ``clk_div`` domain leaves reset through two flops
-and ``RELEASE_EDGES`` further falling edges, and the modulator and the code
-run with the registered word and gain. When ``en`` falls, the sequencer
-returns to idle at once.
+``bias_pd``, ``cp_hold`` and ``cp_preset`` fall and ``pfd_guard`` stays
+low. ``out_en`` rises ``START_CYCLES`` reference cycles later, once the
+bias and the VCO have started, because the output gate would otherwise pass
+the short phases of the growing oscillation. The band, gain, trim and cubic
+coefficient are taken from their registers, and the word from ``FRAC``.
+There is no search, calibration or triangle, and ``lock``, ``lol``, ``lor``
+and ``cal_fail`` stay low. The ``clk_div`` domain leaves reset through two
+flops and ``RELEASE_EDGES`` further falling edges, and the modulator and the
+code run with the registered word and gain. When ``en`` falls, the
+sequencer leaves through the stop and off states of the disable, so the
+output gate closes 4 reference cycles before the bias powers down.
 
-With ``clk_ref`` at 125 MHz, the pump is released 25 ns after ``en`` rises.
-With the default ``RELEASE_EDGES``, ``p`` first leaves 9 about 200 ns
-after ``en``.
+With ``clk_ref`` at 125 MHz, the pump is released 25 ns after ``en`` rises
+and ``out_en`` rises 2 µs after ``bias_pd`` falls. With the default
+``RELEASE_EDGES``, ``p`` first leaves 9 about 200 ns after ``en``. When
+``en`` falls, ``out_en`` falls 16 to 24 ns later and ``bias_pd`` rises
+32 ns after ``out_en``.
 
 Registers
 ---------
@@ -765,6 +771,13 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
        falling edge after the missing edge, frozen codes, relock without a second
        ``lor``, disable order
    * -
+     - ``manual_bench``
+     - the manual sequence: ``bias_pd``, ``cp_hold``, ``cp_preset`` and the
+       ``clk_div`` domain start on one edge and ``out_en`` rises 250
+       reference cycles later; on disable ``out_en`` falls 4 cycles before
+       ``bias_pd`` rises and the ``clk_div`` domain stops one cycle after
+       that; ``en`` falling in the start leaves ``out_en`` low
+   * -
      - ``disable_bench``
      - with short windows: ``missing_reference`` without ``clk_ref``, disable
        without a reference and restart, reference lost during the search,
@@ -773,10 +786,10 @@ The unit tests run the RTL in Icarus under cocotb, each in a few seconds.
 The reset test ``benches/reset.py`` compiles the RTL with a testbench in
 Icarus, asserts reset with ``clk_div`` stopped while ``clk_ref`` and ``pclk``
 run, and counts output bits that are unknown at each checkpoint: in reset,
-after reset, after ``en``, during APB reads, with ``clk_div`` running and
-after ``en`` falls, first in manual mode and then in the automatic sequence
-(after ``en`` with ``clk_div`` stopped, in the band search, while stopping
-and after the disable). It checks the sequencer's outputs at each step and
+after reset, after ``en``, during APB reads, with ``clk_div`` running, after
+the start timer, while stopping and after the disable in manual mode, and
+then in the automatic sequence (after ``en`` with ``clk_div`` stopped, in the
+band search, while stopping and after the disable). It checks the sequencer's outputs at each step and
 prints ``unknown_outputs = N``. It exits non-zero when Icarus is missing or
 a checkpoint is not reached.
 
@@ -842,6 +855,6 @@ Synthesis
 ---------
 
 The RTL synthesises in Yosys with ``read_slang`` and ``synth -top
-spreadclock_ctrl`` without latches, to 8455 generic cells and 691 flops.
+spreadclock_ctrl`` without latches, to 8488 generic cells and 693 flops.
 Most of the cells are the multipliers of the gain product and the cubic
 term.

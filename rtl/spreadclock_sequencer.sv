@@ -33,6 +33,7 @@ module spreadclock_sequencer #(
   logic       en_sync;
   logic       bias_off_sync;
   logic [7:0] timer;
+  logic       started;
 
   spreadclock_bit_sync u_en_sync (
     .clk   (clk),
@@ -48,10 +49,13 @@ module spreadclock_sequencer #(
     .q     (bias_off_sync)
   );
 
+  // The manual state opens the output gate once its start timer has run out
+  assign started = timer == 8'(START_CYCLES - 1);
+
   // Choose the next state
-  // The automatic sequence closes the output gate in STOP, powers the bias
-  // down in OFF, and only then resets the clk_div domain in IDLE. A bias
-  // already powered down from the clk_div domain also ends the run.
+  // Both sequences close the output gate in STOP, power the bias down in
+  // OFF, and only then reset the clk_div domain in IDLE. A bias already
+  // powered down from the clk_div domain also ends the automatic run.
   always_comb begin
     state_next = state;
     case (state)
@@ -59,7 +63,7 @@ module spreadclock_sequencer #(
         if (en_sync && manual) state_next = MANUAL;
         else if (en_sync) state_next = START;
       MANUAL:
-        if (!en_sync) state_next = IDLE;
+        if (!en_sync) state_next = STOP;
       START:
         if (!en_sync) state_next = STOP;
         else if (timer == 8'(START_CYCLES - 1)) state_next = RUN;
@@ -87,12 +91,13 @@ module spreadclock_sequencer #(
       run       <= 1'b0;
     end else begin
       state     <= state_next;
-      timer     <= (state_next != state) ? '0 : timer + 1'b1;
+      if (state_next != state) timer <= '0;
+      else if (!(state == MANUAL && started)) timer <= timer + 1'b1;
       bias_pd   <= state_next == IDLE || state_next == OFF;
       cp_hold   <= state_next != MANUAL && state_next != RUN;
       cp_preset <= state_next != MANUAL && state_next != RUN;
       pfd_guard <= 1'b0;
-      out_en    <= state_next == MANUAL || state_next == RUN;
+      out_en    <= state_next == RUN || (state_next == MANUAL && state == MANUAL && started);
       run       <= state_next == MANUAL || state_next == RUN || state_next == STOP
                    || state_next == OFF;
     end

@@ -75,3 +75,10 @@ def test_disable_and_missing_reference_with_short_windows():
     assert names == ["missing_reference_is_reported_on_pclk", "disable_without_reference",
                      "reference_lost_during_search_restarts_it",
                      "first_lock_missing_restarts_the_search"], names
+
+
+def test_manual_sequence_orders_the_gate_and_the_bias():
+    names = run_icarus("spreadclock_ctrl", "manual_bench", "manual", parameters={"RESET_MANUAL": 1})
+    assert names == ["manual_enable_starts_the_bias_before_the_gate",
+                     "manual_disable_closes_the_gate_before_the_bias",
+                     "manual_disable_before_the_gate_opens"], names

@@ -119,10 +119,12 @@ def test_cosim_smoke_against_closed_form():
         for match in re.finditer(r"^sample (\d+) p (\S+) code (\S+)$", run.stdout, re.M)
     ]
     assert [index for index, _, _ in samples] == list(range(240)), "sample lines missing"
-    figures = dict(re.findall(r"^(\w+_run)\s*=\s*(\S+)", run.stdout, re.M))
+    figures = dict(re.findall(r"^(\w+_(?:run|start|ns))\s*=\s*(\S+)", run.stdout, re.M))
     assert float(figures["bias_pd_run"]) < 0.1
     assert float(figures["cp_hold_run"]) < 0.1
+    assert float(figures["out_en_start"]) < 0.1
     assert float(figures["out_en_run"]) > 1.1
+    assert abs(float(figures["gate_open_ns"]) - 2000) < 1
     assert round(float(figures["trim_run"])) == 64
 
     # Find where the modulator starts, then compare every later edge

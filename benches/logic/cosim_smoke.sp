@@ -38,7 +38,7 @@ aout [d_bias_pd d_cp_hold d_cp_preset d_pfd_guard d_out_en
 
 .control
 set num_threads=1
-tran 50p 2u
+tran 50p 2.2u
 rusage time
 
 * Form the buses
@@ -48,7 +48,8 @@ let codebus = (128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code
 
 * Check the static controls once running
 meas tran bias_pd_run find v(bias_pd) at=1u
-meas tran out_en_run find v(out_en) at=1u
+meas tran out_en_start find v(out_en) at=1u
+meas tran out_en_run find v(out_en) at=2.15u
 meas tran cp_hold_run find v(cp_hold) at=1u
 meas tran trim_run find trimbus at=1u
 
@@ -57,6 +58,12 @@ meas tran t_en when v(en)=0.6 rise=1
 meas tran t_pump when v(cp_hold)=0.6 fall=1
 let pump_release_ns = (t_pump - t_en)*1e9
 print pump_release_ns
+
+* Time the output gate after the bias
+meas tran t_bias when v(bias_pd)=0.6 fall=1
+meas tran t_gate when v(out_en)=0.6 rise=1
+let gate_open_ns = (t_gate - t_bias)*1e9
+print gate_open_ns
 
 * Sample p and code 0.2 ns before each rising edge of clk_div
 let k = 0

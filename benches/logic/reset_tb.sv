@@ -106,7 +106,7 @@ module reset_tb;
     expect_bit("cp_hold after en", cp_hold, 1'b0);
     expect_bit("cp_preset after en", cp_preset, 1'b0);
     expect_bit("pfd_guard after en", pfd_guard, 1'b0);
-    expect_bit("out_en after en", out_en, 1'b1);
+    expect_bit("out_en in the manual start", out_en, 1'b0);
     apb_read(6'h0A, status);
     expect_bit("running status", status[4], 1'b1);
 
@@ -115,8 +115,15 @@ module reset_tb;
     #400 check_known("clk_div_running");
     apb_read(6'h00, status);
 
-    // Drop en and return to idle
+    // Let the start timer run out
+    #1500 check_known("manual_gate_open");
+    expect_bit("out_en after the manual start", out_en, 1'b1);
+
+    // Drop en: the gate closes before the bias powers down
     en = 1'b0;
+    #40 check_known("manual_stopping");
+    expect_bit("out_en while stopping", out_en, 1'b0);
+    expect_bit("bias_pd while stopping", bias_pd, 1'b0);
     #200 check_known("after_disable");
     expect_bit("bias_pd after disable", bias_pd, 1'b1);
     expect_bit("out_en after disable", out_en, 1'b0);

@@ -73,9 +73,13 @@ Rows of the project's own, from the architecture's budgets and the design review
 | Output converter swing | at least 1.0 V | 1.294 | 1.177 | 1.364 | `outpath` bench |
 | Divider fmax at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C | at least 3.4 GHz | | 3.4 | 3.4 | `divider` bench at the crossings |
 | Shortest output phase at the same crossings | at least 125 ps | | 139.1 | 140.0 | `outpath` bench at the crossings |
+| Shortest output phase, manual disable over 8 phases of a VCO period | at least 125 ps | 149.63 | 140.41 | 149.96 | `outpath_manual` bench, `signoff sim` runs |
+| Shortest output phase, manual enable from a stopped oscillator | at least 125 ps | 151.66 | 135.69 | 150.87 | `outpath_manual` bench, `signoff sim` runs, gate opened 150 ns after the bias |
 | Bias start-up | at most 1000 ns | 69.3 | 87.9 | 64.4 | `bias` bench |
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. CI's `vco` bench reads each point in a window from 2 ns after start-up, so its frequencies read up to 0.37 % low. The settled bench (`make vco-settled`) gave 2.9945 and 2.9062 GHz lowest, 3.3995 and 3.3281 GHz highest and 34.6 and 28.6 MHz of overlap at tt and slow in CI5, and did not finish at fast. The crossing rows' slow column is ss, 1.14 V and -40 °C with the cold coil, and their fast column ff, 1.14 V and 125 °C with the hot coil. The pump offset is read with the divider held 20 ps late and 20 ps early behind the DTC pair at each of three tuning voltages until each zero-charge error moves less than 0.2 ps over 8 cycles. The crossings are in `doc/crossings.rst` and the other settling cases in `doc/settling_cases.rst`.
+
+The `outpath_manual` bench runs the logic's manual sequence in Icarus and drives the oscillator half as placed (bias, VCO and coil, the divider's buffer and first cell, the output path into its pad load, and the pump and filter) with those control times, each control through the top's kit buffer. It disables from the running state at 3.2 GHz with the controls moved over 8 phases of a VCO period, and enables from idle with the tank at rest and vtune preset to mid-rail in the same band, started by a 2 µA current at 3.2 GHz into one tank node. The logic opens the gate 2 µs after the bias starts. The deck opens it 150 ns after, which only shortens the oscillator's start, and the tank has reached full swing by then at every corner.
 
 The loop bench first measures the blocks at its corner: the VCO band nearest the spread's centre and its tuning curve from settled points, the DTC pair's gain, and the retimed divider's delay and high time from a divider deck on transistors. Two runs then go at once, as two ngspice processes. The settling run (transistor detector, behavioural oscillator and divider fitted at the corner) starts with the divider 320 ps late and the fractional word stepping from 25.6 to 25.568 at the same moment, so that the slow tails of the two steps add in the linear loop model. It runs until the last 16 cycles lie within 30 ps and drift less than 3 ps across the window, or until its cap of six times the slowest closed-loop pole of the loop fitted at that corner (the pump and filter read at the corner, Kvco from the characterisation). A run that stops at its cap still drifting fails the row lock_hold_drift. The transistor run (every analog block on transistors, the coil's pi model aside) starts from a VCO settled at the lock voltage, with the reference placed from the whole loop's first cycle, and runs ten reference cycles.
 
@@ -138,7 +142,7 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | `xschem/` | leaf blocks, one xschem schematic each |
 | `spice/` | hand-written levels above the leaves: `coil`, `mmd`, `dtc_pair`, `outpath`, `pll_detector`, `pll_oscillator`, `pll_core`, `baispreadclock` |
 | `rtl/` | the logic, `spreadclock_ctrl` and its modules |
-| `benches/` | ngspice decks, their posts and the command benches `loop`, `model`, `noise` and `logic`; `benches/logic/` holds the cocotb logic bench, `benches/behavioural/` the bench-only behavioural models |
+| `benches/` | ngspice decks, their posts and the command benches `loop`, `model`, `noise`, `outpath_manual` and `logic`; `benches/logic/` holds the cocotb logic bench, `benches/behavioural/` the bench-only behavioural models |
 | `python/spreadclock/` | measurement code, the spur model, the linear loop model, the event-driven loop model (`phase_model.py`) and the noise estimate |
 | `tests/` | pytest and cocotb tests, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
