@@ -21,7 +21,9 @@ Operating conditions
    * - Supply
      - 1.14 to 1.26 V
    * - Temperature
-     - -40 to 125 °C
+     - -40 to 125 °C. The band is searched at each enable and then held, so
+       a part that warms or cools across most of the range after lock loses
+       lock. Lower and raise ``en`` to search again.
    * - Reference
      - 125 MHz, driven through 50 Ω with 50 ps edges
    * - Output
@@ -124,4 +126,4 @@ Phase detector
 
 Spread
    The triangle adds to the 24-bit fractional word at the reference rate, so
-   the spread needs no analog path. The triangle generator is not built yet.
+   the spread needs no analog path.

@@ -103,8 +103,9 @@ First review
        the spread off and the gain from the LMS, over the spread's ends and
        centre, words beside low-order fractions and the words near
        (k + 0.003)/⌊g⌋ and (k + 0.008)/⌊g⌋, with the pair's two path tables
-       measured at the corner: -62.0, -54.8 and -50.7 dBc at tt, slow and
-       fast (``signoff sim`` runs at 10b7dbe, model and schematic).
+       measured at the corner. Its spur figures are optimistic and are not
+       quoted, because the bench reads the pair every fourth code and
+       interpolates, which hides the steps of the two lowest code bits.
    * - DR8. A constant-gm pump current makes Icp·R1 follow 1/(µR), so the
        crossover leaves 1.05 to 1.95 MHz at slow and fast.
      - High
@@ -141,13 +142,12 @@ Second review
        while locked. Coil Q falling from 13 to 7.5 was estimated to lower the
        tank by 19 MHz and run vtune out of range.
      - Medium
-     - None yet. A hand run of the VCO schematic (tt models, 1.14 V, vtune
-       0.57 V, -40 °C with Q 13 against 125 °C with Q 7.5) moved the
-       frequency by -3.3 to -4.8 MHz at bands 14 to 18, about 0.05 V of
-       vtune, far less than the estimate, because the tank's loss enters the
-       frequency only through the small 1/Q² term.
-     - A bench that holds the band chosen at one end of the range and checks
-       vtune at the other is not built yet (pending).
+     - None yet. The case fails. A band searched at one end of the
+       temperature range and held to the other leaves 3.184 to 3.2 GHz
+       outside the VCO's tuning range over vtune 0.3 V to vdd - 0.3 V,
+       because the VCO's tail current follows the constant-gm bias.
+     - Pending. The band must be searched again (``en`` lowered and raised)
+       after a large temperature change.
    * - en falls while locked; the bias collapses before the output gate has
        closed, so runts leave.
      - High

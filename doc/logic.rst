@@ -639,9 +639,11 @@ The reference path of the DTC pair takes ``code`` and the divider path takes
 where g is the number of codes per VCO period of differential delay (the VCO
 period divided by the change of the reference-path delay minus the
 divider-path delay for one code). A late divider edge therefore delays the
-reference edge by the same time. g is about 114 at the fast corner, 78 at
-typical and 47 at the slow corner. Codes stay inside 0 to 255 for g up to 127,
-and are clipped beyond.
+reference edge by the same time. With the pair's mid-code steps in the
+datasheet (DTC step), g is about 86 at the fast corner, 52 at typical and 33
+at the slow corner, and ``RESET_GAIN`` holds the typical value. In the
+manual mode, preset ``GAIN`` from the step of your corner. Codes stay inside
+0 to 255 for g up to 127, and are clipped beyond.
 
 E is floored to 16 fraction bits. The product g E is truncated to 8
 fraction bits and rounded by first-order error feedback: the

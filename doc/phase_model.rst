@@ -395,9 +395,9 @@ The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
      - 13, 94 to 162
      - 27, 42 to 215
    * - ``frac_spur_dbc``
-     - -61.99
-     - -54.77
-     - -50.65
+     - not quoted
+     - not quoted
+     - not quoted
    * - word, tone
      - 25.504, 0.9952 MHz
      - 25.504, 0.9985 MHz
@@ -411,8 +411,10 @@ The runs are ``signoff sim signoff/baispreadclock.toml model --corner C``
      - 91.2
      - 159.8
 
-The worst word is 25.504 at every corner, and its largest tone is the
-second harmonic of the quantization error at 1 MHz, made by the pair's
+The bench reads the pair every fourth code and interpolates, which hides
+the steps of the two lowest code bits, so its spur figures are optimistic
+and are not quoted. The worst word is 25.504 at every corner, and its
+largest tone is the second harmonic of the quantization error at 1 MHz, made by the pair's
 INL. 25.501 follows within 1.1 dB, with its tone at 250 kHz at slow and
 fast and at 500 kHz at tt.
 At the words near the rounding points the tone at the rounding offset

@@ -26,7 +26,7 @@ The figures below are on the schematic and come from CI9, a `.ci/run` on a clean
 | Divider fmax, ratios 24 to 27 | at least 3.4 GHz | 3.4 | 3.4 | 3.4 | `divider` bench, sweep ends at 3.4 GHz |
 | DTC pair range | at least 700 ps | 1550 | 2423 | 939 | `dtc` bench |
 | Fractional spur from DTC INL, mismatch | at most -40 dBc | -53.5 to -48.6 | | | `dtc` bench, 5 mismatch samples at tt, spur model |
-| Fractional spur after gain trim, spread off, worst over the word sweep | at most -40 dBc | -62.0 | -54.8 | -50.6 | `model` bench, logic in the loop, each word reached from a disabled loop, both paths of the pair from the bench's own code sweep at the corner |
+| Fractional spur after gain trim, spread off, worst over the word sweep | at most -40 dBc | | | | `model` bench, logic in the loop, each word reached from a disabled loop, both paths of the pair from the bench's own code sweep at the corner; the bench reads the pair every fourth code and interpolates, which hides the two lowest bits' steps, so its spur figures are optimistic and are not quoted |
 | Shortest output phase | at least 125 ps | 149.1 | 141.3 | 147.1 | `outpath` bench |
 | Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
 | Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
