@@ -1131,7 +1131,11 @@ Whole run past 60 minutes
    planted pump fault added, took 92 minutes with 556 minutes of CPU. Its
    spec checks took 65 minutes, against 68 in CI8, and its planted faults
    25 minutes, set by the pump fault, whose model bench ran at three
-   corners for 24 minutes after the spec checks had ended.
+   corners for 24 minutes after the spec checks had ended. CI10, a clean
+   clone of 035bed4 with the ``outpath_manual`` bench added, took 50
+   minutes (spec checks 37, planted faults 12). Its decks ran the same time
+   points as CI9's in about 45 % of the CPU time, so the machine was faster,
+   and no cut made the difference.
 
 Truncation tolerance on the settling run
    The third attempt raised the settling deck's truncation tolerance and

@@ -339,9 +339,8 @@ Review of the changed plan
        filter, oscillator, DTC and divider figures, and prints
        step_error_pct, the largest difference of the two error responses
        over the transistor response's peak: 10.11, 16.22 and 8.49 % at tt,
-       slow and fast (CI9's runs recomputed by
-       ``benches/loop_agreement.py`` on commit 70fd7c6), from the model and the
-       schematic.
+       slow and fast (CI10, a clean CI run of 035bed4), from the model and
+       the schematic.
    * - RC3. A 2 % pump mismatch breaks the 5 ps offset row.
      - Medium
      - Mismatch at most 1 % over the output range.

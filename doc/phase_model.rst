@@ -529,8 +529,8 @@ gives the figure computed from CI9's recorded run folders by
 schematic. At tt the bench itself (``signoff sim
 signoff/baispreadclock.toml loop --corner tt`` on commit ac3b07f, which
 holds the same code) printed 10.1131 %, with every other loop figure as in
-CI9. Slow and fast were not run by the bench on that commit. The
-specification allows 20 %.
+CI9. CI10, a clean CI run of commit 035bed4, printed 10.11, 16.22 and
+8.49 % at tt, slow and fast. The specification allows 20 %.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ baispreadclock is a spread-spectrum clock generator IP on IHP SG13G2 (1.2 V ±5 
 
 ## Results
 
-The figures below are on the schematic and come from CI9, a `.ci/run` on a clean clone of commit 4cfe793 with an empty HOME, which took 92 minutes on 8 cores and ended SIGNOFF OPEN (everything that failed stands in `signoff/pending`). Where a row names another run, the figure is from that run. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
+The figures below are on the schematic and come from CI10, a `.ci/run` on a clean clone of commit 035bed4 with an empty HOME, which took 50 minutes on 8 cores and ended SIGNOFF OPEN (everything that failed stands in `signoff/pending`). Where a row names another run, the figure is from that run. `build/signoff/baispreadclock/spec/table.md` and `values.csv` hold a run's own table, and CI's `signoff run` makes the authoritative one on every landing.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures below are on the schematic and come from CI9, a `.ci/run` on a clean
 | Duty cycle under mismatch (stretch) | 47 to 53 % | 48.3 to **53.9** (10 samples) | | | `outpath` bench, 10 mismatch samples at tt |
 | Lock at tt | at most 30 ps | 19.1 | | | `loop` bench, settling run |
 | Lock, PFD error over the last 16 cycles | at most 30 ps | 19.1 | 19.7 | 8.2 | `loop` bench, settling run |
-| Model against transistors on the word step | at most 20 % | 10.11 | 16.22 | 8.49 | `loop` bench, settling run against the event-driven model on the same start, ratios and codes; CI9's run folders recomputed by `benches/loop_agreement.py` on commit 70fd7c6, whose model takes the pair's whole skew (CI9 itself printed 9.58, 14.17 and 6.69 % with its odd part only) |
+| Model against transistors on the word step | at most 20 % | 10.11 | 16.22 | 8.49 | `loop` bench, settling run against the event-driven model on the same start, ratios and codes, with the pair's whole skew |
 | Divider counts against the modulator | 0 | 0 | 0 | 0 | `loop` bench, transistor run |
 | Unity-gain frequency, worst over bands | 1.05 to 1.95 MHz | 1.654 | 1.403 | 1.774 | `model` bench, linear model |
 | Phase margin, worst over bands | at least 50° | 58.6 | 58.0 | 57.8 | `model` bench, linear model |
@@ -73,8 +73,8 @@ Rows of the project's own, from the architecture's budgets and the design review
 | Output converter swing | at least 1.0 V | 1.294 | 1.177 | 1.364 | `outpath` bench |
 | Divider fmax at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C | at least 3.4 GHz | | 3.4 | 3.4 | `divider` bench at the crossings |
 | Shortest output phase at the same crossings | at least 125 ps | | 139.1 | 140.0 | `outpath` bench at the crossings |
-| Shortest output phase, manual disable over 8 phases of a VCO period | at least 125 ps | 149.63 | 140.41 | 149.96 | `outpath_manual` bench, `signoff sim` runs |
-| Shortest output phase, manual enable from a stopped oscillator | at least 125 ps | 151.66 | 135.69 | 150.87 | `outpath_manual` bench, `signoff sim` runs, gate opened 150 ns after the bias |
+| Shortest output phase, manual disable over 8 phases of a VCO period | at least 125 ps | 149.63 | 140.41 | 149.96 | `outpath_manual` bench |
+| Shortest output phase, manual enable from a stopped oscillator | at least 125 ps | 151.66 | 135.69 | 150.87 | `outpath_manual` bench, gate opened 150 ns after the bias |
 | Bias start-up | at most 1000 ns | 69.3 | 87.9 | 64.4 | `bias` bench |
 
 Bold figures miss their limit, and each stands in `signoff/pending` with its reason, as does every part not built yet. CI's `vco` bench reads each point in a window from 2 ns after start-up, so its frequencies read up to 0.37 % low. The settled bench (`make vco-settled`) gave 2.9945 and 2.9062 GHz lowest, 3.3995 and 3.3281 GHz highest and 34.6 and 28.6 MHz of overlap at tt and slow in CI5, and did not finish at fast. The crossing rows' slow column is ss, 1.14 V and -40 °C with the cold coil, and their fast column ff, 1.14 V and 125 °C with the hot coil. The pump offset is read with the divider held 20 ps late and 20 ps early behind the DTC pair at each of three tuning voltages until each zero-charge error moves less than 0.2 ps over 8 cycles. The crossings are in `doc/crossings.rst` and the other settling cases in `doc/settling_cases.rst`.
@@ -93,7 +93,7 @@ The loop bench first measures the blocks at its corner: the VCO band nearest the
 | Tuning step against PFD error, correlation | 0.23 | 0.67 | 0.26 |
 | Whole bench, CPU and wall | 3,490 s, 49 min | 3,340 s, 48 min | 3,560 s, 48 min |
 
-The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine.
+The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine. CI10's loop bench ran the same time points with the same figures in about 45 % of CI9's CPU time (settling run 853, 870 and 828 s), because the machine was faster.
 
 | Whole CI run on a clean clone | Commit | Time | Verdict |
 |---|---|---|---|
@@ -106,6 +106,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI7 | 7a72507 | 67 min (4,029 s; 470 minutes of CPU) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI8 | 6cc3f10 | 73 min here (4,379 s); its landing run took 82 min (4,943 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI9 | 4cfe793 | 92 min (5,515 s; 556 minutes of CPU): the spec checks 65 min and the three planted faults 25 min, which the pump fault's model bench at three corners sets (24 min) | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
+| CI10 | 035bed4 | 50 min (3,004 s): the spec checks 37 min and the three planted faults 12 min, with the `outpath_manual` bench added; its decks ran the same time points as CI9's in about 45 % of the CPU time, so the faster machine, not a cut, made the difference | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
 
 ## Plots
 
