@@ -170,15 +170,16 @@ def enable_deck(corner, fit, timing):
     return oscillator_deck(corner, fit, "Manual enable from a stopped oscillator", controls, stop, extra), opened
 
 
-def read_run(run, vdd):
-    """Return the saved traces of a run."""
+def read_run(run):
+    """Return the time and the saved traces of a run."""
     data = waveform.read_wrdata(run.folder / "manual.txt")
-    return data.time, {name: data[name] for name in SAVED}, vdd / 2
+    return data.time, {name: data[name] for name in SAVED}
 
 
 def disable_figures(run, vdd, first, timing):
     """Return the shortest output phase of a disable run, checking that the output stops."""
-    t, traces, half = read_run(run, vdd)
+    t, traces = read_run(run)
+    half = vdd / 2
     width, start = manual.shortest_phase(t, traces["v(clk_out)"], half, DISABLE_SETTLE)
     powered_down = edges.crossings(t, traces["v(bias_pd_b)"], half, rising=True)[-1]
     late = manual.crossings_after(t, traces["v(clk_out)"], half, powered_down + CLEAR_DELAY)
@@ -192,8 +193,8 @@ def disable_figures(run, vdd, first, timing):
 
 def enable_figures(run, vdd, opened):
     """Return the shortest output phase of the enable run and the tank's swing when the gate opens."""
-    t, traces, half = read_run(run, vdd)
-    width, start = manual.shortest_phase(t, traces["v(clk_out)"], half, 0.0)
+    t, traces = read_run(run)
+    width, start = manual.shortest_phase(t, traces["v(clk_out)"], vdd / 2, 0.0)
     tank = traces["v(tank_p)"] - traces["v(tank_n)"]
     at_open = ENABLE_AT + opened
     before = manual.swing(t, tank, at_open - PERIOD, at_open)

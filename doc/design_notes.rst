@@ -1133,9 +1133,9 @@ Whole run past 60 minutes
    25 minutes, set by the pump fault, whose model bench ran at three
    corners for 24 minutes after the spec checks had ended. CI10, a clean
    clone of 035bed4 with the ``outpath_manual`` bench added, took 50
-   minutes (spec checks 37, planted faults 12). Its decks ran the same time
-   points as CI9's in about 45 % of the CPU time, so the machine was faster,
-   and no cut made the difference.
+   minutes (spec checks 37, planted faults 12). Its loop bench's settling
+   and transistor runs took the same time points as CI9's in 45 to 51 % of
+   the CPU time, so the machine was faster, and no cut made the difference.
 
 Truncation tolerance on the settling run
    The third attempt raised the settling deck's truncation tolerance and
@@ -1566,8 +1566,10 @@ Output phases cut in the manual mode
    105.6 ps at tt. On enable it opened the gate with the bias, so the gate
    passed the growing oscillation, with phases down to 85.4 ps at slow. The
    manual sequence now leaves through the stop and off states and opens the
-   gate 250 reference cycles after the bias starts (``outpath_manual``
-   bench, ``signoff sim`` runs before and after the change, schematic).
+   gate 250 reference cycles after the bias starts. The figures come from
+   ``signoff sim`` runs of the ``outpath_manual`` bench of 755e379 with the
+   sequencer of 52a1509, on the schematic. With the change CI10 gives
+   140.41 ps (disable) and 135.69 ps (enable) at slow, the worst corner.
 
 Event-driven model
 ------------------

@@ -438,10 +438,11 @@ sequencer leaves through the stop and off states of the disable, so the
 output gate closes 4 reference cycles before the bias powers down.
 
 With ``clk_ref`` at 125 MHz, the pump is released 25 ns after ``en`` rises
-and ``out_en`` rises 2 µs after ``bias_pd`` falls. With the default
-``RELEASE_EDGES``, ``p`` first leaves 9 about 200 ns after ``en``. When
-``en`` falls, ``out_en`` falls 16 to 24 ns later and ``bias_pd`` rises
-32 ns after ``out_en``.
+and ``out_en`` rises 2 µs after ``bias_pd`` falls (co-simulation smoke
+deck). With the default ``RELEASE_EDGES``, ``p`` first leaves 9 about
+200 ns after ``en``. In the manual testbench ``benches/logic/manual_tb.sv``,
+``out_en`` falls 16.7 ns after ``en`` and ``bias_pd`` rises 32 ns after
+``out_en``.
 
 Registers
 ---------

@@ -33,7 +33,7 @@ module spreadclock_sequencer #(
   logic       en_sync;
   logic       bias_off_sync;
   logic [7:0] timer;
-  logic       started;
+  logic       start_done;
 
   spreadclock_bit_sync u_en_sync (
     .clk   (clk),
@@ -49,8 +49,8 @@ module spreadclock_sequencer #(
     .q     (bias_off_sync)
   );
 
-  // The manual state opens the output gate once its start timer has run out
-  assign started = timer == 8'(START_CYCLES - 1);
+  // Both start states wait for the bias and the VCO before the gate opens
+  assign start_done = timer == 8'(START_CYCLES - 1);
 
   // Choose the next state
   // Both sequences close the output gate in STOP, power the bias down in
@@ -66,7 +66,7 @@ module spreadclock_sequencer #(
         if (!en_sync) state_next = STOP;
       START:
         if (!en_sync) state_next = STOP;
-        else if (timer == 8'(START_CYCLES - 1)) state_next = RUN;
+        else if (start_done) state_next = RUN;
       RUN:
         if (!en_sync || bias_off_sync) state_next = STOP;
       STOP:
@@ -92,12 +92,12 @@ module spreadclock_sequencer #(
     end else begin
       state     <= state_next;
       if (state_next != state) timer <= '0;
-      else if (!(state == MANUAL && started)) timer <= timer + 1'b1;
+      else if (!(state == MANUAL && start_done)) timer <= timer + 1'b1;
       bias_pd   <= state_next == IDLE || state_next == OFF;
       cp_hold   <= state_next != MANUAL && state_next != RUN;
       cp_preset <= state_next != MANUAL && state_next != RUN;
       pfd_guard <= 1'b0;
-      out_en    <= state_next == RUN || (state_next == MANUAL && state == MANUAL && started);
+      out_en    <= state_next == RUN || (state_next == MANUAL && state == MANUAL && start_done);
       run       <= state_next == MANUAL || state_next == RUN || state_next == STOP
                    || state_next == OFF;
     end

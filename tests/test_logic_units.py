@@ -79,6 +79,5 @@ def test_disable_and_missing_reference_with_short_windows():
 
 def test_manual_sequence_orders_the_gate_and_the_bias():
     names = run_icarus("spreadclock_ctrl", "manual_bench", "manual", parameters={"RESET_MANUAL": 1})
-    assert names == ["manual_enable_starts_the_bias_before_the_gate",
-                     "manual_disable_closes_the_gate_before_the_bias",
+    assert names == ["manual_gate_opens_after_the_bias_and_closes_before_it",
                      "manual_disable_before_the_gate_opens"], names

@@ -75,17 +75,25 @@ def sequence_timing(found):
     return timing
 
 
+def crossings(t, v, level):
+    """Return the times of every crossing of level, rising and falling, in order."""
+    edges.check_trace(t, v)
+    found = []
+    for rising in (True, False):
+        try:
+            found.append(edges.crossings(t, v, level, rising=rising))
+        except ValueError:
+            pass
+    return np.sort(np.concatenate(found)) if found else np.array([])
+
+
 def shortest_phase(t, v, level, after):
     """Return the shortest high or low phase that starts at or after a time, and its start.
 
     A phase lies between two successive crossings of level, so the partial
     phases at the ends of the trace are not counted.
     """
-    t, v = edges.check_trace(t, v)
-    above = v > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    share = (level - v[index]) / (v[index + 1] - v[index])
-    times = t[index] + share * (t[index + 1] - t[index])
+    times = crossings(t, v, level)
     times = times[times >= after]
     if times.size < 2:
         raise ValueError(f"fewer than two crossings of {level:g} after {after * 1e9:.2f} ns, so no whole phase")
@@ -96,9 +104,7 @@ def shortest_phase(t, v, level, after):
 
 def crossings_after(t, v, level, after):
     """Return the number of crossings of level after a time."""
-    t, v = edges.check_trace(t, v)
-    above = v[t >= after] > level
-    return int(np.count_nonzero(above[1:] != above[:-1]))
+    return int(np.count_nonzero(crossings(t, v, level) > after))
 
 
 def swing(t, v, start, stop):

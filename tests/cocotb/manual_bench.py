@@ -64,29 +64,24 @@ def change(times, name, value):
 
 
 @cocotb.test()
-async def manual_enable_starts_the_bias_before_the_gate(dut):
+async def manual_gate_opens_after_the_bias_and_closes_before_it(dut):
     times, enabled, disabled = await manual_run(dut, 4000)
+
+    # Enable: the bias, the pump and the divider domain start on one edge, the gate 2 us later
     bias_on = change(times, "bias_pd", 0)
     gate_open = change(times, "out_en", 1)
     assert enabled < bias_on < enabled + 4 * T_REF_NS, "the bias starts late"
     assert gate_open - bias_on == START_CYCLES * T_REF_NS, (
         f"out_en rose {gate_open - bias_on:.0f} ns after the bias started")
-
-    # The pump and the divider domain start with the bias
     assert change(times, "cp_hold", 0) == bias_on and change(times, "cp_preset", 0) == bias_on
     assert change(times, "run", 1) == bias_on
 
-
-@cocotb.test()
-async def manual_disable_closes_the_gate_before_the_bias(dut):
-    times, enabled, disabled = await manual_run(dut, 4000)
+    # Disable: the gate closes, then the bias, then the divider domain stops
     gate_shut = change(times, "out_en", 0)
     bias_off = change(times, "bias_pd", 1)
     assert disabled < gate_shut < disabled + 4 * T_REF_NS, "the gate closes late"
     assert bias_off - gate_shut == STOP_CYCLES * T_REF_NS, (
         f"bias_pd rose {bias_off - gate_shut:.0f} ns after out_en fell")
-
-    # The divider domain stops only after the bias
     assert change(times, "run", 0) == bias_off + T_REF_NS
 
 

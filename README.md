@@ -93,7 +93,7 @@ The loop bench first measures the blocks at its corner: the VCO band nearest the
 | Tuning step against PFD error, correlation | 0.23 | 0.67 | 0.26 |
 | Whole bench, CPU and wall | 3,490 s, 49 min | 3,340 s, 48 min | 3,560 s, 48 min |
 
-The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine. CI10's loop bench ran the same time points with the same figures in about 45 % of CI9's CPU time (settling run 853, 870 and 828 s), because the machine was faster.
+The correlation is positive when the pump corrects the error, because Kvco is positive. It is smaller than before because the transistor run now starts settled, so its error moves in small steps. At about 20 to 50 ms of CPU a time point, a whole transistor loop settling from 320 ps would take hours a corner, so the specification's two-run split serves instead. The three corners ran side by side with the other benches on 8 cores, so the wall times are longer than on a quiet machine. CI10's loop bench ran the same time points with the same figures in 45 to 51 % of CI9's CPU time (settling run 853, 870 and 828 s, transistor run 428, 370 and 456 s), because the machine was faster.
 
 | Whole CI run on a clean clone | Commit | Time | Verdict |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI7 | 7a72507 | 67 min (4,029 s; 470 minutes of CPU) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI8 | 6cc3f10 | 73 min here (4,379 s); its landing run took 82 min (4,943 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI9 | 4cfe793 | 92 min (5,515 s; 556 minutes of CPU): the spec checks 65 min and the three planted faults 25 min, which the pump fault's model bench at three corners sets (24 min) | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
-| CI10 | 035bed4 | 50 min (3,004 s): the spec checks 37 min and the three planted faults 12 min, with the `outpath_manual` bench added; its decks ran the same time points as CI9's in about 45 % of the CPU time, so the faster machine, not a cut, made the difference | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
+| CI10 | 035bed4 | 50 min (3,004 s): the spec checks 37 min and the three planted faults 12 min, with the `outpath_manual` bench added; its loop bench's settling and transistor runs took the same time points as CI9's in 45 to 51 % of the CPU time, so the faster machine, not a cut, made the difference | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
 
 ## Plots
 
