@@ -107,6 +107,7 @@ The correlation is positive when the pump corrects the error, because Kvco is po
 | CI8 | 6cc3f10 | 73 min here (4,379 s); its landing run took 82 min (4,943 s) | SIGNOFF OPEN: everything that failed stands in `signoff/pending` |
 | CI9 | 4cfe793 | 92 min (5,515 s; 556 minutes of CPU): the spec checks 65 min and the three planted faults 25 min, which the pump fault's model bench at three corners sets (24 min) | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
 | CI10 | 035bed4 | 50 min (3,004 s): the spec checks 37 min and the three planted faults 12 min, with the `outpath_manual` bench added; its loop bench's settling and transistor runs took the same time points as CI9's in 45 to 51 % of the CPU time, so the faster machine, not a cut, made the difference | SIGNOFF OPEN: everything that failed stands in `signoff/pending`; all three faults caught |
+| CI11 | 743d2d9 | 51 min (3,030 s): the spec checks 36 min and the three planted faults 13 min, after the review's clean-ups of the sequencer and the manual bench | SIGNOFF OPEN with every figure equal to CI10's; all three faults caught |
 
 ## Plots
 
